@@ -45,8 +45,6 @@ is transistors, and work in build/model/.
 import argparse
 import os
 import pathlib
-import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -57,6 +55,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+import ring  # noqa: E402
+import spice  # noqa: E402
 import trim  # noqa: E402
 
 # ---- the loop's numbers (the architecture, Budgets) ----
@@ -78,7 +78,6 @@ WINDOW_PERIODS = 50  # whole reference periods in the window (2 us)
 TMAX = 1.0 / (50 * N * FREF)  # trap, 50 steps a VCO cycle
 TRIAL_DV_START = 5e-3   # trials: vctrl this far above the lock voltage at the start (C2 only)
 TRIAL_DT_REF0 = 100e-12  # trials: the first reference edge this late against the first fb edge
-RING_TRIES = 5       # runs a ring point may take before it is called dead
 TIMEOUT_S = {"ring": 900, "pre": 600, "loop": 10800}   # one ngspice run, wall clock (the bench's 200 minutes less the rest)
 
 
@@ -129,9 +128,7 @@ def div_ic(cell=DIV_CELL):
     return state
 
 
-# The ring's kick: the first stage's output held low in the operating point (as the vco bench);
-# the tap buffer then starts low, as the divider's start state wants its clock.
-RING_KICK = {"n1": "L"}
+RING_KICK = ring.KICK
 
 # Each block's ideal and transistor instantiation, in one place. The nets are pll_core's
 # (cells/pll_core.spice); tests/test_run.py checks that they agree.
@@ -168,13 +165,8 @@ def probe_vectors(core):
     return ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", f"v({inner}up)", f"v({inner}dn)"]
 
 
-def fail(message):
-    print(f"model/run.py: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def note(message):
-    print(f"model/run.py: {message}", file=sys.stderr)
+fail = spice.fail
+note = spice.note
 
 
 def bits(value, width):
@@ -189,171 +181,26 @@ def controls(band, code):
     return "\n".join(lines)
 
 
-def under_signoff():
-    head, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if head or netlist:
-        if not (head and netlist):
-            fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set under signoff")
-        return head, netlist
-    return None
+under_signoff = spice.under_signoff
+corner_vdd = spice.corner_vdd
+fill = spice.fill
+ERRORS = spice.ERRORS
 
 
 def header(cells, core=False):
-    """The corner's lines: signoff's header and netlist, or the developer's own with these cells.
-
-    core: then cells/pll_core.spice, the level above the leaves (not listed in signoff).
-    """
-    lines = []
-    given = under_signoff()
-    if given:
-        lines += [f'.include "{given[0]}"', f'.include "{given[1]}"']
-    else:
-        lines += [".param vdd=1.8", ".temp 27"]
-        if cells:
-            pdk = os.environ.get("PDK_ROOT")
-            if not pdk:
-                fail("PDK_ROOT is not set: a transistor block needs the kit's models")
-            lines.append(f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt')
-            lines.append(f'.include "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
-            for name in sorted(cells):
-                for cell in (BLOCKS[name].cell, *BLOCKS[name].children):
-                    path = ROOT / "cells" / f"{cell}.spice"
-                    if not path.exists():
-                        fail(f"{path} is missing: block {name} has no transistor cell yet")
-                    lines.append(f'.include "{path}"')
-    if core:
-        lines.append(f'.include "{ROOT / "cells" / "pll_core.spice"}"')
-    return "\n".join(lines)
+    """The corner's lines (model/spice.py) for these blocks' cells."""
+    return spice.header({BLOCKS[name].cell for name in cells}, core)
 
 
-def corner_vdd():
-    """The supply the decks run at: signoff's, or the developer's 1.8 V."""
-    value = os.environ.get("SIGNOFF_VDD")
-    return float(value) if value else 1.8
-
-
-def fill(template, fields, deck):
-    text = (HERE / template).read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if left := re.findall(r"@[A-Z_0-9]+@", text):
-        fail(f"{template}: the template left {left} unfilled")
-    deck.write_text(text)
-    return deck
-
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|could not find|"
-                    r"unknown subckt|singular matrix", re.I | re.M)
-
-
-# The ring deck's probes may fail while a point is being found (model/ring.sp): those lines only.
-RING_PROBES = re.compile(r"^Error: measure\s+(ta|tb|t2|t3)\s+when\(WHEN\) : out of interval\s*$")
+RING_PROBES = ring.PROBES
 
 
 def simulate(deck, folder, data, kind):
-    """Run ngspice on deck; fail on any error line, a non-zero exit, or no data file.
-
-    In the ring deck (kind "ring") a failed probe of a point being found is expected.
-    """
-    env = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in env:  # under signoff its own start-up file is used
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        env["SPICE_USERINIT_DIR"] = str(folder)
-    if data is not None:
-        data.unlink(missing_ok=True)
-    log = deck.with_suffix(".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=TIMEOUT_S[kind])
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice ran over {TIMEOUT_S[kind]} s on {deck}")
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    found = [line.strip() for line in text.splitlines() if ERRORS.search(line)
-             and not (kind == "ring" and RING_PROBES.match(line.strip()))]
-    if done.returncode != 0 or found:
-        fail(f"ngspice failed (exit {done.returncode}): {found[:3]}; see {log}")
-    if data is not None and not data.exists():
-        fail(f"ngspice wrote no {data}; see {log}")
-    return text
+    """Run ngspice on deck (model/spice.py); the ring deck's probes may fail while a point is found."""
+    return spice.simulate(deck, folder, data, TIMEOUT_S[kind], RING_PROBES if kind == "ring" else None)
 
 
 # ---- 1. the ring's tuning curve ----
-
-def ring_point_lines(index, band, tap, vdd, guess):
-    """The control lines of one tuning point (see model/ring.sp)."""
-    b = bits(band, 3)
-    return f"""* point {index}: band {band}, tap {tap} ({trim.tap_fraction(tap):.2f} Vdd)
-alter vb0 dc = {b[0] * vdd:g}
-alter vb1 dc = {b[1] * vdd:g}
-alter vb2 dc = {b[2] * vdd:g}
-alter vc dc = {trim.tap_fraction(tap) * vdd:.6g}
-let const.tg = {guess:.6g}
-let const.tries = 0
-let const.done = 0
-while const.done = 0
-  let const.tstop = 12*const.tg
-  let const.tmax = const.tg/50
-  tran $&const.tmax $&const.tstop 0 $&const.tmax
-  let ta = -1
-  let tb = -1
-  let t2 = -1
-  let t3 = -1
-  meas tran ta when v(out)=$&const.vth rise=3
-  meas tran tb when v(out)=$&const.vth rise=9
-  if tb > 0
-    let tper = (tb - ta)/6
-    if tper < 0.7*const.tg
-      let const.tg = tper
-    else
-      let fpt = 1/tper
-      echo "ring_point {index} $&fpt"
-      let const.done = 1
-    end
-  else
-    meas tran t2 when v(out)=$&const.vth rise=1
-    meas tran t3 when v(out)=$&const.vth rise=2
-    if t3 > 0
-      let const.tg = 1.05*(t3 - t2)
-    else
-      let const.tg = 8*const.tg
-    end
-  end
-  let const.tries = const.tries + 1
-  if const.tries >= {RING_TRIES}
-    if const.done = 0
-      echo "ring_point {index} dead"
-      let const.done = 1
-    end
-  end
-  destroy all
-end
-"""
-
-
-def ring_points(folder, points, vdd, guess, name):
-    """Frequencies (Hz) of vco_ring alone at points [(band, tap)], 0.0 where it does not run."""
-    lines = [ring_point_lines(i, band, tap, vdd, guess) for i, (band, tap) in enumerate(points)]
-    kick = " ".join(f"v(xring.{node})={level(value, vdd)}" for node, value in RING_KICK.items())
-    deck = fill("ring.sp", {"HEADER": header({"vco_ring"}), "KICK": kick, "VTH": f"{vdd / 2:.6g}",
-                            "TRIES": RING_TRIES, "POINTS": "\n".join(lines)}, folder / f"{name}.sp")
-    text = simulate(deck, folder, None, "ring")
-    found = dict(re.findall(r"^ring_point (\d+) (\S+)\s*$", text, re.M))
-    result = {}
-    for i, point in enumerate(points):
-        word = found.get(str(i))
-        if word is None:
-            fail(f"the ring deck printed no result for point {i} {point}; see {deck.with_suffix('.log')}")
-        try:
-            value = 0.0 if word == "dead" else float(word)
-        except ValueError:
-            fail(f"the ring deck printed '{word}' for point {i} {point}")
-        if not np.isfinite(value) or value < 0:
-            fail(f"the ring deck printed {value} for point {i} {point}")
-        result[point] = value
-    return result
-
 
 def ideal_ring(fraction, vdd):
     """The ideal ring's frequency at vctrl = fraction * vdd (it stops where the line reaches 0)."""
@@ -364,14 +211,14 @@ def operating_point(transistor_ring, folder, vdd):
     """The band, the pump code and the lock voltage, chosen as the logic will (model/trim.py)."""
     target = N * FREF
     if transistor_ring:
-        preset = ring_points(folder, [(b, trim.PRESET) for b in range(trim.BANDS)], vdd, 1.0 / target,
+        preset = ring.ring_points(folder, [(b, trim.PRESET) for b in range(trim.BANDS)], vdd, 1.0 / target,
                              "ring_bands")
         f_preset = [preset[(b, trim.PRESET)] for b in range(trim.BANDS)]
         band = trim.nearest_band(f_preset, N)
         note("ring at the preset, MHz by band: " + " ".join(f"{f / 1e6:.1f}" for f in f_preset))
         guess = 1.0 / f_preset[band] if f_preset[band] > 0 else 1.0 / target
         taps = [k for k in range(trim.TAPS) if k != trim.PRESET]
-        curve = ring_points(folder, [(band, k) for k in taps], vdd, guess, "ring_taps")
+        curve = ring.ring_points(folder, [(band, k) for k in taps], vdd, guess, "ring_taps")
         f_taps = [f_preset[band] if k == trim.PRESET else curve[(band, k)] for k in range(trim.TAPS)]
     else:
         band = 0
