@@ -405,7 +405,15 @@ def main():
     parser.add_argument("--timeout", type=float, default=TIMEOUT_S["loop"],
                         help=f"wall-clock limit of the loop's ngspice run, s (default {TIMEOUT_S['loop']}: "
                              "the bench's 200 minutes less the rest)")
+    parser.add_argument("--bench", choices=("model", "loop"),
+                        help="the signoff bench of that name (the architecture, Model)")
     args = parser.parse_args()
+    if args.bench == "model":
+        import modelbench
+        modelbench.main()
+        return
+    if args.bench == "loop":
+        fail("the loop bench's three runs are not built yet")
     TIMEOUT_S["loop"] = args.timeout
     if args.transistors and args.cell:
         parser.error("--transistors already runs every block as transistors")
