@@ -1,15 +1,15 @@
 # PACED-RING: the main job and the tests.
 #   make            netlists, ring sizing report, and the whole sign-off with the transistor loop (the main job)
 #   make test       unit tests and `signoff run signoff/paced_ring.toml` (what .ci/run calls)
-#   make loop       sign-off with the whole transistor loop (signoff/paced_ring_loop.toml): every
-#                   row of CI's run and the loop bench at every corner; 2.5 hours on 3 or more cores
+#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; about 2.5
+#                   hours on 3 cores; appends what it ran and what it gave to longruns/record.md
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/paced_ring.toml
 
-.PHONY: all netlists size unit test signoff loop clean
+.PHONY: all netlists size unit test signoff loop-long clean
 
-all: netlists size loop
+all: netlists size signoff
 
 # ---- netlists generated from schematics (vco_cell) ----
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -33,8 +33,15 @@ unit:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-loop:
-	$(SIGNOFF) run signoff/paced_ring_loop.toml
+# ---- the whole transistor loop, out of CI ----
+LONG := longruns/paced_ring_long.toml
+loop-long:
+	mkdir -p build/loop-long
+	status=0; $(SIGNOFF) sim $(LONG) loop > build/loop-long/sim.log 2>&1 || status=$$?; \
+	{ echo; echo "## $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD), exit $$status"; \
+	  echo; echo '```'; grep -E '^(loop |row |Not a sign-off)' build/loop-long/sim.log || tail -n 20 build/loop-long/sim.log; \
+	  echo '```'; } >> longruns/record.md; \
+	tail -n 30 build/loop-long/sim.log; exit $$status
 
 test: unit signoff
 
