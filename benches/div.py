@@ -13,7 +13,7 @@ At the corner that signoff gives (or the developer's tt, 1.8 V, 27 C):
      The high test frequency is F_MARGIN (1.1) times that (the architecture, Budgets: divider).
   2. The divider, one ngspice run with a case for each (frequency, N): an ideal clock (60 ps
      edges, 50% duty) starting low, its first rising edge a quarter period after t = 0; the
-     divider starts from the .ic state of cells/div.spice (just after an fb rising edge); fb
+     divider starts from the start state that cells/div.spice documents (just after an fb rising edge); fb
      drives CFB; n[5:0] through RBIT. Each case runs to fb's rising edge PERIODS + 1, three
      division cycles in all, and is judged on:
        - start (the first cycle, from the .ic state): the first fb edge follows the N-th rising
@@ -52,6 +52,8 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import divider  # noqa: E402
 
 F_LOW = 400e6        # the low test frequency, Hz
 F_POWER = 800e6      # power is stated at 800 MHz (the architecture, Budgets: power)
@@ -64,22 +66,6 @@ CRING = 20e-15       # ring's out load, as in the vco bench
 RBIT = 1e3           # n[5:0] are driven through 1 k (logic outputs)
 STEPS = 15           # tmax: steps an input cycle (the divider cases)
 RING_TRIES = 8
-
-# The .ic state of cells/div.spice: just after an fb rising edge, clk low. 1 = vdd, 0 = 0.
-# Cells 3 and 4 leave out their transparent p-latch (sa, sd, sn): those nodes follow p.
-IC = {
-    "c1": 1, "c2": 1, "c3": 0, "c4": 0, "c5": 0,
-    "m0": 0, "m1": 0, "m2": 1, "m3": 1, "m4": 1,
-    "m4b": 0, "mi3": 1, "fbb": 0,
-    "x0.bb": 0, "x0.sd": 1, "x0.sn": 1, "x0.sa": 0,
-    "x0.md": 0, "x0.mn": 1, "x0.ma": 1, "x0.ml": 0, "x0.mlb": 1,
-    "x1.bb": 0, "x1.sd": 0, "x1.sn": 1, "x1.sa": 0,
-    "x1.md": 0, "x1.mn": 1, "x1.ma": 0, "x1.ml": 0, "x1.mlb": 1,
-    "x2.bb": 1, "x2.sd": 1, "x2.sn": 0, "x2.sa": 0,
-    "x2.md": 1, "x2.mn": 0, "x2.ma": 0, "x2.ml": 1, "x2.mlb": 0,
-    "x3.bb": 1, "x3.md": 0, "x3.mn": 1, "x3.ma": 1, "x3.ml": 1, "x3.mlb": 0,
-    "x4.bb": 1, "x4.md": 0, "x4.mn": 1, "x4.ma": 1, "x4.ml": 1, "x4.mlb": 0,
-}
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
@@ -210,9 +196,10 @@ def bits(n):
     return [(n >> k) & 1 for k in range(6)]
 
 
-def divider_deck(head, vdd, cases):
+def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
     """One deck, a tran for each case (f, N); case k writes div_case{k}.raw."""
     f0 = cases[0][0]
+    level = {"H": f"{vdd:g}", "L": "0"}
     lines = ["* div bench, step 2: the divider from its .ic state, a case for each (frequency, N)",
              *head,
              "Vdd vdd 0 {vdd}", "Vss vss 0 0",
@@ -222,8 +209,8 @@ def divider_deck(head, vdd, cases):
         lines += [f"Rn{k} n{k} n{k}s {RBIT:g}", f"Vn{k} n{k}s 0 0"]
     lines += ["Xdut clk n0 n1 n2 n3 n4 n5 fb vdd vss div",
               f"Cfb fb 0 {CFB:g}",
-              ".ic " + " ".join(f"v(xdut.{node})={vdd * level:g}" for node, level in IC.items())
-              + f" v(fb)={vdd:g}",
+              ".ic " + " ".join(f"v(xdut.{node})={level[value]}" for node, value in divider.div_ic(cell).items())
+              + " " + " ".join(f"v({net})={level[value]}" for net, value in divider.DIV_PORT_STATE.items()),
               ".option method=trap",
               ".control"]
     for k, (f, n) in enumerate(cases):

@@ -58,6 +58,7 @@ import measure  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
 import trim  # noqa: E402
+from divider import DIV_PORT_STATE, div_ic  # noqa: E402
 
 # ---- the loop's numbers (the architecture, Budgets) ----
 FREF = trim.FREF     # reference, Hz
@@ -95,37 +96,9 @@ class Block:
     cell_port_ic: dict = field(default_factory=dict)  # .ic of the transistor form on its ports' nets
 
 
-# The divider's start state is the one cells/div.spice documents in its header ("Known start
-# state for the closed-loop run"): the state just after an fb rising edge, with clk low; the first
-# fb rising edge then follows the N-th rising edge of clk. It is read from there, so that the
-# loop and the divider's own bench (benches/div.py, row div_start) start from one table. H is vdd,
-# L is 0; '.' (the transparent latches of cells 3 and 4) is left to the operating point.
-DIV_CELL = ROOT / "cells" / "div.spice"
-DIV_PORT_STATE = {"fb": "H"}   # a port of div: set on the net it drives
+# The divider's start state is the table in cells/div.spice, read by model/divider.py for the
+# loop and for the divider's own bench alike.
 DIV_STATE = "cells/div.spice documents (just after an fb rising edge, clk low)"
-
-
-def div_ic(cell=DIV_CELL):
-    """The divider's documented start state, read from its header: inner node -> 'H' or 'L'."""
-    lines = [line.lstrip("*").strip() for line in cell.read_text().splitlines() if line.startswith("*")]
-    try:
-        first = next(i for i, line in enumerate(lines) if line.startswith("top of div:"))
-    except StopIteration:
-        raise SystemExit(f"model/run.py: {cell} documents no start state ('top of div:')")
-    words = (lines[first].removeprefix("top of div:") + " " + lines[first + 1].split(";")[0]).split()
-    state = dict(zip(words[0::2], words[1::2], strict=True))
-    header = lines[first + 2].split()
-    if header[0] != "cell":
-        raise SystemExit(f"model/run.py: {cell}: no 'cell' line under 'top of div:'")
-    nodes = header[1:header.index("(cells")] if "(cells" in header else header[1:]
-    for line in lines[first + 3:first + 8]:
-        words = line.split()
-        for node, level in zip(nodes, words[1:1 + len(nodes)], strict=True):
-            if level != ".":
-                state[f"{words[0]}.{node}"] = level
-    if len(state) < 13 + 5 * 6 or set(state.values()) - {"H", "L"}:
-        raise SystemExit(f"model/run.py: {cell}: the start-state table does not read as H and L")
-    return state
 
 
 RING_KICK = ring.KICK

@@ -14,6 +14,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import divider  # noqa: E402
 import run  # noqa: E402
 import trim  # noqa: E402
 
@@ -278,23 +279,36 @@ def test_div_start_state_names_real_nodes():
     nets = {w for line in div.splitlines() if line[:1].upper() == "X" for w in line.split()[1:]}
     inner = {w for line in div23.splitlines() if line[:1].upper() == "X" for w in line.split()[1:]}
     cells = {line.split()[0].lower() for line in div.splitlines() if line[:1].upper() == "X"}
-    for node, value in run.div_ic().items():
+    for node, value in divider.div_ic().items():
         assert value in ("H", "L"), node
         if "." in node:
             cell, name = node.split(".")
             assert cell in cells and name in inner, node
         else:
             assert node in nets, node
-    assert set(run.DIV_PORT_STATE) <= set(run.BLOCKS["div"].ports.split())
+    assert set(divider.DIV_PORT_STATE) <= set(run.BLOCKS["div"].ports.split())
+    assert run.BLOCKS["div"].cell_ic == divider.div_ic()
 
 
-def test_div_start_state_is_the_div_bench_state():
-    # The loop starts the divider from the same state as the divider's own bench (row div_start).
+def test_div_start_state_is_the_div_bench_state(tmp_path):
+    # The divider's bench starts every case from the table in cells/div.spice, read by the same
+    # reader as the loop: its .ic line holds exactly that state, and a changed table changes it.
     import importlib.util
     spec = importlib.util.spec_from_file_location("div_bench", ROOT / "benches" / "div.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    assert run.div_ic() == {node: "H" if level else "L" for node, level in bench.IC.items()}
+
+    def start(cell):
+        deck = bench.divider_deck([], 1.8, [(400e6, 16)], cell)
+        line = next(line for line in deck.splitlines() if line.startswith(".ic "))
+        return dict(word.split("=") for word in line.split()[1:])
+
+    want = {f"v(xdut.{node})": "1.8" if level == "H" else "0" for node, level in divider.div_ic().items()}
+    want |= {f"v({net})": "1.8" if level == "H" else "0" for net, level in divider.DIV_PORT_STATE.items()}
+    assert start(divider.DIV_CELL) == want
+    changed = tmp_path / "div.spice"
+    changed.write_text(divider.DIV_CELL.read_text().replace("c1 H  c2 H", "c1 L  c2 H", 1))
+    assert start(changed)["v(xdut.c1)"] == "0"
 
 
 def test_div_start_state_without_table_is_an_error(tmp_path):
