@@ -1,9 +1,4 @@
-"""PACED-RING measurements: plain numpy functions on sampled waveforms and edge times.
-
-Every function raises ValueError when its input cannot give an honest figure (too few edges,
-a band outside the data, a record too short); none returns zero or nan in place of a result.
-Times are in seconds, frequencies in hertz, voltages in volts, currents in amperes.
-"""
+"""Measurements on waveforms and edge times (SI units); input with no honest figure raises ValueError."""
 
 import numpy as np
 

@@ -1,47 +1,30 @@
-"""PACED-RING: the logic's band choice, tap pair, gain trim and lock point, as plain functions.
-
-The architecture's pll_ctrl sequence (steps 2 to 5), written on a tuning curve f(vctrl) known at
-the preset taps, the way the logic will see it through its counts. The loop bench (model/run.py
---transistors) takes its band, pump code and start voltage from here; the logic uses the same
-constants.
-
-    taps      vctrl = (TAP0 + TAP_STEP k) Vdd, k = 0 .. 10 (0.30 to 0.80 Vdd)
-    target    N fref, the ring frequency at lock
-    count     C = floor(M f / (N fref)): whole fb edges in M reference cycles
-    band      the band whose frequency at the PRESET tap is nearest the target; a search that
-              ends on band 7 counting low counts band 7 again at the top tap (band 0 counting
-              high: again at the bottom tap), and is out of range only if that count still
-              misses MB by 2 or more
-    pair      the taps m - 1 and m + 1 (0.1 Vdd apart) around the tap m nearest the lock
-              point, m within 1 .. 9: they bracket the target, and their secant is the slope
-              nearest the one the loop runs on (the design review, DR-2)
-    code      dC = C_hi - C_lo over MG reference cycles; code = clamp(round(G / dC), 4, 31);
-              dC below DC_FLOOR is a dead or stuck ring (trim_fail)
-    v_lock    vctrl where f crosses the target, linear between the two taps around it
-
-The trim constant G. With fc = Icp R Kvco / (2 pi N), Icp = code Iu and the counts'
-dC = MG Kvco (0.1 Vdd) / (N fref), code = G / dC holds fc at its nominal value when
-    G = 2 pi fc MG (0.1 Vdd) / (fref Iu R).
-Iu = a Vdd / Rref (the architecture, The pump's reference current), so Vdd cancels, and Rref / R
-is a ratio of like resistors: G holds at every corner. Numbers, as designed at tt (1.8 V, 27 C),
-from one operating point of the bias and pump cells and the filter cell (build/loop/iu.sp):
-    fc = 1.1 MHz (the architecture, Budgets), MG = 64, fref = 25 MHz, Vdd = 1.8 V,
-    Iu = 39.93 uA / 16 = 2.4954 uA (code 16, up on, vctrl = 0.55 Vdd),
-    R  = 2.5004 k (the filter's res_high_po_1p41, l = 9.65 um),
-    G  = 2 pi 1.1e6 * 64 * 0.18 / (25e6 * 2.4954e-6 * 2500.4) = 510.4, taken as the integer 510.
-So at Kvco = 2.5 GHz/V and N = 32, dC = 36 and code 14.
-"""
+"""The logic's band choice, tap pair, gain trim and lock point, as plain functions."""
 
 import math
 
 import numpy as np
 
+# The logic's constants (the architecture, pll_ctrl, steps 2 to 5); the loop bench takes its band,
+# pump code and start voltage from these functions.
 FREF = 25e6            # reference, Hz
 TAP0, TAP_STEP, TAPS = 0.30, 0.05, 11   # preset taps, fractions of Vdd
 PRESET = 5             # the band search's tap: 0.55 Vdd
 MB = 16                # band and locate count window, reference cycles
 MG = 64                # trim count window, reference cycles
-G = 510                # trim constant (derivation above)
+
+# The trim constant. With fc = Icp R Kvco / (2 pi N), Icp = code Iu and the counts'
+# dC = MG Kvco (0.1 Vdd) / (N fref), code = G / dC holds fc at its nominal value when
+#     G = 2 pi fc MG (0.1 Vdd) / (fref Iu R).
+# Iu = a Vdd / Rref (the architecture, The pump's reference current), so Vdd cancels, and Rref / R
+# is a ratio of like resistors: G holds at every corner. Numbers, as designed at tt (1.8 V, 27 C),
+# from one operating point of the bias and pump cells and the filter cell (build/loop/iu.sp):
+#     fc = 1.1 MHz (the architecture, Budgets), MG = 64, fref = 25 MHz, Vdd = 1.8 V,
+#     Iu = 39.93 uA / 16 = 2.4954 uA (code 16, up on, vctrl = 0.55 Vdd),
+#     R  = 2.5004 k (the filter's res_high_po_1p41, l = 9.65 um),
+#     G  = 2 pi 1.1e6 * 64 * 0.18 / (25e6 * 2.4954e-6 * 2500.4) = 510.4, taken as the integer 510.
+# So at Kvco = 2.5 GHz/V and N = 32, dC = 36 and code 14.
+G = 510
+
 CODE_MIN, CODE_MAX = 4, 31
 DC_FLOOR = 4           # dC below this is a dead or stuck ring: trim_fail (code 127 and up)
 BANDS = 8
@@ -118,7 +101,11 @@ def lock_voltage(f_taps, target, vdd):
 
 
 def bracket_pair(f_taps, target):
-    """The taps (m - 1, m + 1) around the tap m nearest the lock point, m in 1 .. TAPS - 2."""
+    """The taps (m - 1, m + 1) around the tap m nearest the lock point, m in 1 .. TAPS - 2.
+
+    They are 0.1 Vdd apart and bracket the target, and their secant is the slope nearest the one
+    the loop runs on (the design review, DR-2).
+    """
     f = _checked_curve(f_taps)
     x = lock_voltage(f, target, 1.0)
     m = int(round((x - TAP0) / TAP_STEP))

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Balanced-cell sizing of the ring's delay cell, vco_cell, on ngspice.
-
-The method is the specification's (the oscillator paragraph) and the reference note on sizing
-current-starved ring VCOs (sections 2 and 3):
-  1. Wn is minimum (0.42 um); Wp gives the NMOS's current at Vgs = Vds = Vdd/2 (typical, 1.8 V, 27 C).
-  2. A cell's delay td is measured on a chain of 17 cells, from the input of cell 6 to the output of
-     cell 15 (ten cells), td = delay / 10, so f = 1 / (2 * 5 * td).
-  3. A dichotomy on L (one L for the core and the starving devices, bounded by an iteration count)
-     finds the longest L whose f in band 7 (K = 3) at Vctrl = 0.8 Vdd reaches the budget, 880 MHz
-     (the architecture, Budgets, band coverage; the limit is 800 MHz), at ss, 1.71 V, 125 C, with the
-     ring's wire loads and its dummy load on every node.
-  4. f is checked against the closed five-stage ring (cells/vco_ring.spice at the chosen sizes).
-  5. Band 0's bottom (Vctrl = 0.3 Vdd) is reported at ff and tt, both 125 C (budget <= 360 MHz, the
-     design review DR-5), and the overlap of adjacent bands (budget >= 20%) at the hot corners.
-
-The cell is read from cells/vco_cell.spice and every chain is built from that very netlist with the
-sizes substituted: NMOS on `in` or `vctrl` take (Wn, L), PMOS on `in` or `vp` take (Wp, L); the band
-switches keep their sizes. The ring's unit devices (mirror, tap buffer, dummies) take the same unit.
-The ring uses m parallel units of the cell (the design review DR-7): m, the legs and the switches
-are the schematic's and are not changed here. Scratch decks go to build/sizing/, results to stdout
-and to sizing/sizing_report.txt.
-"""
+"""Balanced-cell sizing of the ring's delay cell, vco_cell, on ngspice."""
 
 import argparse
 import math
@@ -38,6 +17,10 @@ RING = ROOT / "cells" / "vco_ring.spice"
 OUT = ROOT / "build" / "sizing"
 REPORT = ROOT / "sizing" / "sizing_report.txt"
 
+# The specification's method (the oscillator paragraph) and the reference note on sizing
+# current-starved ring VCOs (sections 2 and 3). The cell is read from cells/vco_cell.spice and
+# every chain is built from that very netlist with the sizes substituted; m, the legs and the
+# switches stay the schematic's (the design review, DR-7).
 WN = 0.42             # um, minimum width (the specification: Wn is minimum)
 LMIN = 0.15           # um
 L_GRID = 0.005        # um, the kit's grid; L is rounded down onto it (shorter is faster)
@@ -46,10 +29,13 @@ WP_MAX = 20.0         # um; a unit that needs a wider PMOS to balance is out of 
 TARGET_HZ = 880e6     # the budget (limit 800 MHz)
 FMIN_BUDGET_HZ = 360e6
 OVERLAP_BUDGET_PCT = 20.0
+# td is the delay of a 17-cell chain from the input of cell 6 (node c5) to the output of cell 15
+# (c15) over ten cells, and f = 1 / (2 * 5 * td), checked against the closed ring
 CHAIN_CELLS = 17
-CHAIN_FROM, CHAIN_TO = 5, 15   # node c5 is the input of cell 6, c15 the output of cell 15
-BALANCE = ("tt", 1.8, 27.0)
-SIZING = ("ss", 1.71, 125.0)
+CHAIN_FROM, CHAIN_TO = 5, 15
+BALANCE = ("tt", 1.8, 27.0)     # Wp gives the NMOS's current at Vgs = Vds = Vdd/2 here
+SIZING = ("ss", 1.71, 125.0)    # the dichotomy on L runs here, with the ring's wire and dummy loads
+# band 0's bottom at ff and tt (DR-5) and the overlap of adjacent bands, at the hot corners
 HOT = [("ss", 1.71, 125.0), ("tt", 1.8, 125.0), ("ff", 1.89, 125.0)]
 VFRAC_TOP, VFRAC_BOTTOM = 0.8, 0.3
 RETRIES = 6           # runs of a chain point whose edges did not all arrive, or came too early
