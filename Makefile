@@ -7,9 +7,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/paced_ring.toml
 
-.PHONY: all netlists size unit test signoff loop-long clean
+.PHONY: all netlists model size unit test signoff loop-long clean
 
-all: netlists size signoff
+all: netlists model size signoff
 
 # ---- netlists generated from schematics (vco_cell) ----
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -23,11 +23,19 @@ cells/vco_cell.spice: cells/vco_cell.sch
 	  grep -v '^\*\* sch_path:' build/netlists/vco_cell.spice | grep -v '^\.end$$'; } > $@
 	grep -q '^\.subckt vco_cell in out vctrl vp b0 b1 b2 b0n b1n b2n vdd vss$$' $@
 
+# ---- the model's oscillator and divider (model/vco_div.va), compiled for ngspice ----
+OPENVAF ?= openvaf
+model: build/model/vco_div.osdi
+
+build/model/vco_div.osdi: model/vco_div.va
+	mkdir -p build/model
+	$(OPENVAF) model/vco_div.va -o $@
+
 # ---- the balanced-cell sizing run of the ring ----
 size: cells/vco_cell.spice
 	$(PYTHON) sizing/size_ring.py
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -43,7 +51,7 @@ loop-long:
 	  echo '```'; } >> longruns/record.md; \
 	tail -n 30 build/loop-long/sim.log; exit $$status
 
-test: unit signoff
+test: model unit signoff
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
 PACED-RING ring tuning points (written by model/run.py from model/ring.sp)
 * vco_ring alone at the corner, one short transient a point (band, vctrl): the frequency of `out`
 * over 6 whole periods (rising edges 3 to 9 at mid-rail) after start-up, trap, 50 steps of the
-* guessed period. A point whose period is below 0.7 of the guess is run again at that period (finer
-* steps); one that shows no 9 rising edges is run again over a longer window; after @TRIES@ runs a
-* point is printed as dead (no oscillation within the last window). `out` drives 20 fF, about the
-* divider's clock input and the output mux's (as on the vco bench). The ring starts from the
-* operating point with its first stage's output held low (.ic, no uic).
+* guessed period. A point whose period is more than 7% off the guess is run again at that period
+* (model/ring.py, STEP_MATCH); one that shows no 9 rising edges is run again over a longer window;
+* after @TRIES@ runs a point is printed as dead (no oscillation within the last window). `out`
+* drives 20 fF, about the divider's clock input and the output mux's (as on the vco bench). The
+* ring starts from the operating point with its first stage's output held low (.ic, no uic).
 
 * ---- corner: models, temperature, vdd ----
 @HEADER@
