@@ -1,33 +1,111 @@
-PACED-RING: cases from the second review of the plan
-====================================================
+PACED-RING design review
+========================
 
-The second review read the plan and the specification; it simulated nothing. Each case below held
-for the plan as written; each says where the project now handles it. The first review's findings
-and the test or run that covers each are in the project's review table (Design review table).
+The plan was reviewed twice before design work, and the loop bench's three runs once more when
+they replaced the whole transistor run in CI. Each reviewer had only the specification and the plan,
+worked concrete cases through it and reported faults with their failing case. Each row below is one
+such fault: the case, its severity, the fix carried into the plan, and the test or run that covers
+it, with its status in this project. Severity is *serious* where the case breaks a row of the
+specification or the lock, and *minor* where it costs margin or run time.
 
-Case 1: the returning reference could ungate the output before lock was cleared
--------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
 
-*Where:* the logic (pll_ctrl): reference loss (the architecture, pll_ctrl, step 7) and the list
-of clock crossings.
-
-*What holds for the plan:* while the reference is stopped, the reference-domain registers
-``lock`` and ``sel_pll`` keep their last values (1), masked only by ``ref_lost``, which the
-feedback domain sets. Over a long outage the allowed leakage (1 nA into 255 pF) lifts vctrl by
-about 0.2 V in 50 ms, and at about 2.5 GHz/V the oscillator then runs near 1.3 GHz (fb period
-about 25 ns). When the reference returns, the heartbeat moves again and the feedback domain can
-clear ``ref_lost`` after two fb flops (50 to 75 ns), but the reference domain clears ``lock`` and
-``sel_pll`` only after ``ref_lost`` has crossed its two flops (about 80 ns). In between, the mux
-would pass a clock far above 800 MHz with the lock pin high. No crossing of the plan lets the
-feedback domain wait for the reference domain.
-
-*Rule for the logic:* the feedback domain holds ``ref_lost`` (and so keeps the output gated, the
-pump tri-stated and the lock pin low) until the reference domain acknowledges that its ``lock``
-and ``sel_pll`` registers are cleared: a new crossing (f), an acknowledge from the reference
-domain into the feedback domain through two flops, added to the list of crossings. The output is
-ungated only by a new lock.
-
-*Status:* not built yet. The logic is the next part of the work; the rule stands in its open item
-on the project's pending list, and its logic-bench case (a reference that stops for long enough
-to move the oscillator, then returns, checking that the output stays gated and the lock pin low
-until relock) is listed there too.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-1
+     - ss, N = 32: band 7 counts 11 to 13 of 16 at the 0.55 Vdd preset, and the band search flags
+       out_of_range although the range row certifies 800 MHz (mirror case ff, N = 16, band 0)
+     - serious
+     - 11 preset taps from 0.30 to 0.80 Vdd, and a saturated search counts again at the window end
+       before it flags
+     - STATUS-DR1
+   * - DR-2
+     - the gain trim on a mid-window secant gives fc 0.65 MHz at tt near 0.3 Vdd
+     - serious
+     - trim on the tap pair 0.1 Vdd apart that brackets the lock point
+     - STATUS-DR2
+   * - DR-3
+     - in lock, ref sampled by fb flops reads one level every cycle, and ref_lost fires about 160 ns
+       after lock
+     - serious
+     - a reference-domain Gray heartbeat sampled by two fb flops, with a longer limit in the search
+     - STATUS-DR3
+   * - DR-4
+     - a reference that stops mid-lock leaves STATUS and the lock pin reading locked, and its
+       return reuses a half-finished search
+     - serious
+     - ref_lost into the pclk domain, the lock pin resolved in the fb domain, open windows dropped
+       on return, ACQUIRE times out to BAND
+     - STATUS-DR4
+   * - DR-5
+     - ff, 1.89 V, 0.3 Vdd: band 0 runs 1.5 to 2 times faster at 125 C than at -40 C, so a bottom
+       budget set cold fails range_low hot
+     - serious
+     - band 0's bottom budget (360 MHz) set at ff and tt, 125 C
+     - STATUS-DR5
+   * - DR-6
+     - R = 10 k at 125 C gives 8.5 ps from the filter resistor alone
+     - serious
+     - R about 2.5 k, C1 about 240 pF, C2 = C1/16, Icp about 40 uA
+     - STATUS-DR6
+   * - DR-7
+     - a minimum-width ring draws 0.3 mW and gives about 10 ps on its own
+     - serious
+     - m parallel units of the balanced cell (3 to 5 mW), L of twice the minimum where range allows
+     - STATUS-DR7
+   * - DR-8
+     - an 8 us transistor run with a 6 us step window reads 500 ppm from the acquisition tail, and
+       takes 100 to 110 minutes on 2 cores
+     - serious
+     - start at the transistors' own lock voltage with the divider set by .ic, settle, then
+       measure over whole reference periods
+     - STATUS-DR8
+   * - DR-9
+     - a lock flag that rises while the output is still gated reads as locked
+     - minor
+     - lock time is the latest of the flag, the output enable and phase settling within 400 ps
+     - STATUS-DR9
+   * - DR-10
+     - a ten-cycle run started 40 ps off in phase reads 115 ppm and fails `locked` on a correct loop
+     - serious
+     - the reference placed from the first fb edge of a pre-run of the same deck plus the settling
+       run's static offset, within 10 ps
+     - STATUS-DR10
+   * - DR-11
+     - absolute step figures pass a dead pump (correction_sign +1) and fail an exact model with
+       another static offset (27%)
+     - serious
+     - step responses differenced against the run without the step, for the transistors and the
+       model alike
+     - STATUS-DR11
+   * - DR-12
+     - at ff the ten-cycle runs and a 10 us settling run at 25 ps steps take 46 to 56 core-minutes
+     - minor
+     - a 6 us settling run whose step is found by halving, beside the lock-voltage search
+     - STATUS-DR12
+   * - DR-13
+     - ss, code 30: a reference that returns for four edges and stops again lets the pump sink
+       37 mV a round until vctrl leaves the window
+     - serious
+     - lock_clear a toggle for each loss, the pump held off until the reference domain sees
+       ref_lost low
+     - STATUS-DR13
+   * - DR-14
+     - a 0.44 us run leaves 0.2 ns after the eleventh fb edge, and a lagging reference's last pump
+       pulse is cut off
+     - minor
+     - ten-cycle runs last 0.48 us, with no expected failure of their measures
+     - STATUS-DR14
+   * - Second review, case 1
+     - a reference returning after a long outage lets the fb domain clear ref_lost before the
+       reference domain clears lock and sel_pll, passing a clock far above 800 MHz with the lock
+       pin high
+     - serious
+     - the fb domain holds ref_lost until the reference domain acknowledges that lock and sel_pll
+       are cleared (crossing f)
+     - STATUS-CASE1
