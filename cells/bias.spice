@@ -1,32 +1,4 @@
-* bias: constant-gm (beta-multiplier) bias with start-up and power-down (PACED-RING)
-*
-*            vdd ──┬──────────────┬──────────── (MPD: pb to vdd when en = 0)
-*                 M3 ─── pb ───── M4 (diode)
-*                  │              │
-*   nbias ─────────┤              pb
-*          (diode) M1 ── nbias ── M2 (4x)
-*                  │              │
-*                 vss             Rs
-*                                 │
-*                                vss
-*
-* The loop M1-M2-M4-M3 has two states: zero current and I = (weak/moderate inversion)
-* about n kT/q ln(4) / Rs, so gm of M1 is set by Rs alone (constant-gm). Its output nbias is
-* the gate voltage of M1: an NMOS of M1's size (w = 2, l = 2) in saturation gets the branch
-* current, the unit tail current of the pump's amplifiers: 2.55 uA at tt, 2.61 uA at ss,
-* 2.65 uA at ff (bias bench, bias_tail_ua, drain at Vdd/2); 1.80 uA at ss, -40 C and 3.76 uA
-* at ff, 125 C (the same deck run by hand at those temperatures). It settles within 0.17 us of
-* en at all five.
-*
-* Start-up: while nbias is below MS2's threshold, the weak pull-up MS1 holds su high, and MS3
-* pulls pb low, so M3 pushes current into nbias; once nbias passes MS2's threshold su falls
-* and MS3 is off. In the running state only MS1's current remains.
-*
-* en = 0: pb is pulled to vdd (M3, M4 off), nbias to vss (M1, M2 off), the start-up's pull-up
-* is cut and su held low: no current but leakage.
-*
-* Ports (the architecture, Blocks and ports): en nbias vdd vss.
-
+* bias: constant-gm (beta-multiplier) bias with start-up and power-down
 .subckt bias en nbias vdd vss
 
 * ---- enable inverter: enb = not en (static, no standing current) ----
@@ -34,6 +6,11 @@ XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ---- beta multiplier ----
+* The loop M1-M2-M4-M3 has two states: zero current, and I about n kT/q ln(4) / Rs (weak to
+* moderate inversion), so gm of M1 is set by Rs alone. nbias is M1's gate: an NMOS of M1's size in
+* saturation gets the branch current, the unit tail current of the pump's amplifiers (bias bench,
+* drain at Vdd/2): 2.55 uA at tt, 2.61 at ss, 2.65 at ff, 1.80 at ss, -40 C, 3.68 at ff, 1.71 V,
+* 125 C and 3.93 at ss with low resistors (the crossing runs). It settles within 0.17 us of en.
 * M1: the unit. l = 2 for output resistance and matching with the tails it sets; w = 2 puts
 *     2.6 uA in moderate inversion (Vgs 0.68 to 0.72 V), so the tails keep Vdsat near 0.15 V.
 XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1
@@ -50,6 +27,9 @@ XM4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=1
 XM3 nbias pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=1
 
 * ---- start-up ----
+* While nbias is below MS2's threshold, the weak pull-up MS1 holds su high and MS3 pulls pb low,
+* so M3 pushes current into nbias; once nbias passes MS2's threshold su falls and MS3 is off. In
+* the running state only MS1's current remains.
 * MS1: weak pull-up, only while en = 1: two w/l = 0.42/20 in series (the kit's models stop at
 *      l = 20; one 0.42/10 drew 0.8 to 1.6 uA, a sixth of the block's current, for nothing in
 *      the running state).
@@ -64,6 +44,8 @@ XMS3 pb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XMS4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ---- power-down ----
+* en = 0: pb to vdd (M3, M4 off), nbias to vss (M1, M2 off), the start-up's pull-up cut and su
+* held low, so no current but leakage.
 * MPD: pb to vdd when en = 0 (M3, M4 off). MND: nbias to vss when en = 0.
 XMPD pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XMND nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

@@ -1,34 +1,16 @@
-* clkmux: glitch-free output clock mux of PACED-RING (SKY130, 1.71 to 1.89 V, -40 to 125 C).
-*
-* out = clk_pll AND ep  OR  clk_ref AND er, where each enable (ep, er) is the output of a
-* two-flop synchroniser clocked on the falling edge of its own clock, so an enable only changes
-* while its clock is low and the AND never cuts a phase short.
-*   dp = sel_pll AND NOT sel_ref AND ref path idle     (ref path idle  = NOT (r1 OR r2))
-*   dr = sel_ref AND PLL path idle                      (PLL path idle  = NOT (p1 OR p2))
-*   p1 <- dp, p2 <- p1 on clk_pll falling; r1 <- dr, r2 <- r1 on clk_ref falling; ep = p2, er = r2.
-* A path starts only after both flops of the other path are clear (its last pulse already ended),
-* so the two gated clocks never overlap. A handover takes 2 falling edges of the clock being left,
-* then 2 of the clock taken, and its next rising edge: about 85 ns next to bypass, 4 ns between
-* PLL and gated.
-* Both selects 0: both paths clear, out held low. Both selects 1: sel_ref wins (bypass): the PLL
-* path is turned off and the reference is passed, as for sel_ref = 1, sel_pll = 0 (a scratch run
-* at tt, sel_ref raised and dropped under sel_pll = 1: shortest output phase 621 ps).
-* rst_n = 0 clears all four flops at once (asynchronous), out low at once. On release every flop
-* holds 0 until a falling edge of its clock, so a path restarts with whole pulses.
-* sel_pll and sel_ref are asynchronous to both clocks. Use condition: a select setting is held until
-* its handover has finished (above); a clock that stops while its path is selected parks out at
-* its level until it runs again (then the mux goes on, or finishes a handover asked meanwhile) or
-* rst_n clears the mux.
-* Measured (the mux bench, through outbuf into 200 fF): shortest output phase 49.3% (tt),
-* 48.9% (ss), 48.4% (ff) of 1.25 ns over 80 select changes; duty of the PLL clock 50.1, 49.5,
-* 51.3%; power 69 uW at 800 MHz, tt. PLL <-> gated at 16 select phases also holds with 1.0, 1.25
-* and 1.5 GHz clocks at ss, 1.71 V, 125 C (shortest phase 48.4, 48.0, 47.5% of the period, into
-* 10 fF, a scratch run).
-*
-* Devices: L = 0.15 um throughout (speed). Unit inverter Wn 0.42 / Wp 0.84: the pfet needs about
-* twice the width for equal rise and fall (27 C, 1.8 V, measured on an inverter chain).
+* clkmux: glitch-free output clock mux with resynchronising flip-flops in each clock's domain
 .subckt clkmux clk_pll clk_ref sel_pll sel_ref rst_n out vdd vss
 * reset and select decoding (static, not timing critical: minimum sizes)
+*   dp = sel_pll AND NOT sel_ref AND ref path idle     (ref path idle = NOT (r1 OR r2))
+*   dr = sel_ref AND PLL path idle                      (PLL path idle = NOT (p1 OR p2))
+* A path starts only after both flops of the other path are clear (its last pulse has ended), so
+* the two gated clocks never overlap. A handover takes 2 falling edges of the clock being left,
+* then 2 of the clock taken, and its next rising edge: about 85 ns next to bypass, 4 ns between
+* PLL and gated. Both selects 0: out held low. Both selects 1: sel_ref wins (bypass; a scratch
+* run at tt, sel_ref raised and dropped under sel_pll = 1: shortest output phase 621 ps).
+* sel_pll and sel_ref are asynchronous to both clocks; a setting must be held until its handover
+* has finished. A clock that stops while its path is selected parks out at its level until it
+* runs again or rst_n clears the mux.
 Xirst rst_n rst vdd vss clkmux_inv wn=0.42 wp=0.84
 Xisr sel_ref sel_refn vdd vss clkmux_inv wn=0.42 wp=0.84
 Xpid p1 p2 pidle vdd vss clkmux_nor2 wn=0.42 wp=1.68
@@ -37,13 +19,18 @@ Xdpn sel_pll sel_refn ridle dpn vdd vss clkmux_nand3 wn=0.63 wp=0.84
 Xdp dpn dp vdd vss clkmux_inv wn=0.42 wp=0.84
 Xdrn sel_ref pidle drn vdd vss clkmux_nand2 wn=0.42 wp=0.84
 Xdr drn dr vdd vss clkmux_inv wn=0.42 wp=0.84
+* Each enable (ep = p2, er = r2) comes from a two-flop synchroniser clocked on the falling edge of
+* its own clock, so it only changes while its clock is low. rst_n = 0 clears all four flops at
+* once and out goes low; on release every flop holds 0 until a falling edge of its clock, so a path
+* restarts with whole pulses.
 * PLL-domain synchroniser (falling edge of clk_pll)
 Xp1 dp clk_pll rst rst_n p1 vdd vss clkmux_dffnr
 Xp2 p1 clk_pll rst rst_n p2 vdd vss clkmux_dffnr
 * reference-domain synchroniser (falling edge of clk_ref)
 Xr1 dr clk_ref rst rst_n r1 vdd vss clkmux_dffnr
 Xr2 r1 clk_ref rst rst_n r2 vdd vss clkmux_dffnr
-* gating and OR as NAND-NAND. The clock drives the nfet next to the output in each gate (its
+* out = clk_pll AND ep OR clk_ref AND er: an enable changes only while its clock is low, so the
+* AND never cuts a phase short. Gating and OR as NAND-NAND. The clock drives the nfet next to the output in each gate (its
 * stack node is already settled by the enable). Two series nfets of Wn against one pfet of
 * about Wn give about equal rise and fall; the gating NAND's pfet is 1.15 Wn so that the PLL
 * clock's rising and falling delays through both NANDs agree within 9 ps at tt, ss and ff
@@ -86,7 +73,9 @@ XT4n cf cp c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XT4p cf cb c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends clkmux_dffnr
 
-* static gates of the mux (sizes given by the instance)
+* static gates of the mux (sizes given by the instance); L = 0.15 um throughout for speed. Unit
+* inverter Wn 0.42 / Wp 0.84: the pfet needs about twice the width for equal rise and fall (27 C,
+* 1.8 V, measured on an inverter chain).
 .subckt clkmux_inv a y vdd vss wn=0.42 wp=0.84
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15

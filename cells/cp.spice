@@ -1,36 +1,4 @@
-* cp: current-steering charge pump with a binary current DAC (PACED-RING)
-*
-* Reference (the architecture, The pump's reference current):
-*   A divider of 12 res_high_po units Ru gives vmid = Vdd/2. A1 drives the PMOS gate line pg
-*   so that the tap 6 Ru up a string of 11 Ru (Rref, rt to vss) sits at vmid: Mr (4 units)
-*   carries Iref = (Vdd/2)/(6 Ru), and rt = (11/12) Vdd, so Mr runs at Vsd = Vdd/12.
-*   The DN side is the mirror image: A3 drives ng so that the tap 6 Ru down a string of 11 Ru
-*   from vdd to ny sits at vmid: Mnr (4 units) sinks the same Iref with Vds = Vdd/12 = ny.
-*   Ru is res_high_po_1p41 (the filter resistor's kind and width), l = 64 um, 15.0 k at tt:
-*   Iref = 10 uA, Iu = Iref/4 = 2.5 uA at 1.8 V, i.e. Iu = Vdd/(48 Ru), 40 uA at code 16.
-* DAC: bit k has 2^k units whose gates are switched to pg (ng) or to vdd (vss) by c[k].
-*   All UP units drain into node xu, which A2 holds at rt (through the cascode Mcu), so every
-*   unit sees the gate and the Vsd of Mr; DN likewise, A4 holds xd at ny through Mcd. The pump
-*   current is thus Iref * code / 4 whatever vctrl does, as long as Mcu, Mcd keep some Vds.
-* Steering: the UP current leaves Mcu at zu and goes through a transmission gate to vctrl
-*   (up_i = up and en) or to the dummy node dmy (otherwise); DN the same from zd. The buffer B
-*   holds dmy at vctrl, so zu and zd do not move when the pump switches.
-* Buffer B: two-stage, lvt NMOS input pair (input down to 0.3 Vdd at ff, -40 C), lvt PMOS
-*   output device; its sink is a 3/2 copy of the DN DAC on the same gate lines, so it can sink
-*   the UP current (dn = 1, up = 0) at any code, and its standing current follows the code.
-* Amplifier tails: nbias from the bias block (unit w = 2, l = 2: 2.55 / 2.61 / 2.65 uA at tt /
-*   ss / ff on the bias bench; 1.8 uA at ss, -40 C and 3.8 uA at ff, 125 C); A4's PMOS tail
-*   from pbi, made from one nbias unit.
-*
-* Headroom at ss, 1.71 V, vctrl = 0.8 Vdd = 1.368 V: Vsd of the UP units 0.143 V, Mcu and the
-*   transmission gate share the remaining 0.2 V (operating point, code 31: xu 1.568 V, zu 1.410 V).
-*
-* Bench (cp bench, signoff sim at tt, ss, ff): Icp 39.9 / 31.7 / 50.2 uA at code 16; flatness
-*   0.11 / 0.23 / 0.05 %; UP-DN match 0.33 / 0.43 / 0.21 %; leakage into vctrl a few pA; pump and
-*   bias 0.36 mW at tt.
-*
-* Ports (the architecture, Blocks and ports): up upn dn dnn en c0 c1 c2 c3 c4 nbias vctrl vdd vss.
-
+* cp: current-steering charge pump with a binary current DAC and a ratiometric unit current
 .subckt cp up upn dn dnn en c0 c1 c2 c3 c4 nbias vctrl vdd vss
 
 * ======================= logic: enable gating and code inverters =======================
@@ -70,6 +38,13 @@ XLC4P c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XLC4N c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ======================= reference: divider, Rref strings =======================
+* The unit current is Iu = Vdd/(48 Ru), a fraction of Vdd over a resistor of the filter's kind
+* (the architecture, The pump's reference current), so Icp R tracks the trim's presets.
+* A divider of 12 Ru gives vmid = Vdd/2. A1 drives the PMOS gate line pg so that the tap 6 Ru up
+* a string of 11 Ru (Rref, rt to vss) sits at vmid: Mr (4 units) carries Iref = (Vdd/2)/(6 Ru),
+* and rt = (11/12) Vdd, so Mr runs at Vsd = Vdd/12. The DN side is the mirror image: A3 drives ng
+* so that the tap 6 Ru down a string of 11 Ru from vdd to ny sits at vmid, and Mnr (4 units)
+* sinks the same Iref with Vds = Vdd/12 = ny.
 * Ru = res_high_po_1p41 l = 64 (15.0 k at tt); every string is made of the same unit, so the
 * taps are set by counts of units.
 * divider: 6 Ru from vdd to vmid, 6 Ru from vmid to vss (10 uA at 1.8 V)
@@ -111,6 +86,8 @@ XRN10 rn9  rn10 vss sky130_fd_pr__res_high_po_1p41 l=64
 XRN11 rn10 ny   vss sky130_fd_pr__res_high_po_1p41 l=64
 
 * ======================= A1: UP reference amplifier (drives pg) =======================
+* Amplifier tails from nbias (unit w = 2, l = 2: 2.55 / 2.61 / 2.65 uA at tt / ss / ff on the bias
+* bench; 1.8 uA at ss, -40 C, and 3.7 to 3.9 uA at ff, 125 C and at ss with low resistors).
 * NMOS pair at vmid (0.9 V): w/l = 2/1, Vgs about 0.7 V, tail node near 0.2 V. The PMOS load
 * is the UP unit's own size, so the output rests near the pg that Mr needs (about Vdd - 1.1 V).
 * su6 on the non-inverting side: su6 low (too little current) lowers pg.
@@ -136,6 +113,11 @@ XMNR ny  ng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
 XCA3 ng ny sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 
 * ======================= UP DAC =======================
+* Bit k has 2^k units whose gates are switched to pg (ng) or to vdd (vss) by c[k]. All UP units
+* drain into xu, which A2 holds at rt through the cascode Mcu, so every unit sees the gate and the
+* Vsd of Mr: the pump current is Iref * code / 4 whatever vctrl does, while Mcu keeps some Vds.
+* Headroom at ss, 1.71 V, vctrl = 0.8 Vdd = 1.368 V: the UP units have 0.143 V, and Mcu and the
+* transmission gate share the remaining 0.2 V (code 31: xu 1.568 V, zu 1.410 V).
 * unit: pfet w/l = 8/2: 2.5 uA near weak inversion, 95% of its saturated current at
 * Vsd = 0.15 V (tt), long L for matching; bit k = 2^k units on gate line guk.
 * gate switch: transmission gate pg-guk when ck = 1, pull-up to vdd when ck = 0.
@@ -220,6 +202,9 @@ XCA4 gcd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 XMCD zd gcd xd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=2
 
 * ======================= steering switches =======================
+* The UP current leaves Mcu at zu and goes to vctrl (up_i = up and en) or to the dummy node dmy
+* (otherwise), DN the same from zd. Buffer B holds dmy at vctrl, so zu and zd do not move when the
+* pump switches; en = 0 steers both to dmy (tri-state).
 * transmission gates (the PMOS passes near 0.8 Vdd, the NMOS near 0.3 Vdd): w = 3 / 8,
 * l = 0.15: 42 mV across at 0.8 Vdd, ss, code 31 (61 uA). Mid-window both devices are weak
 * (up to 0.17 V across at tt, code 31), where the headroom is large.
@@ -235,6 +220,9 @@ XSD2N zd dnn_i dmy   vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 XSD2P zd dn_i  dmy   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 
 * ======================= B: unity-gain buffer, dmy = vctrl =======================
+* Two stages: an lvt NMOS input pair (input down to 0.3 Vdd at ff, -40 C) and an lvt PMOS output
+* device. Its sink is a 3/2 copy of the DN DAC on the same gate lines, so it can sink the UP
+* current (dn = 1, up = 0) at any code, and its standing current follows the code.
 * first stage: lvt NMOS pair w/l = 8/1 (weak inversion, Vgs about 0.4 V), tail 2 units (5 uA)
 * from nbias; lvt PMOS mirror. dmy on the first stage's non-inverting side (the second stage
 * inverts).

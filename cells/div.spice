@@ -1,17 +1,4 @@
-* div: PACED-RING feedback divider, N = n[5:0] = 16..32 (n5 the MSB), SKY130, 1.8 V.
-* Five div23 cells (TSPC 2/3 cells of the Vaucher kind) with the extended-range logic:
-*   cells 0..3 take p = n0..n3 and are always active; cell 4 takes p = n4;
-*   modin of cell 3 = modout4 OR NOT n5, so with n5 = 0 cell 3 is the last active cell and
-*   N = 16 + n[3:0] (16..31, four cells; n4 is then the implicit 16), and with n5 = 1 cell 4
-*   is the last and N = 32 + 16 n4 + n[3:0] (32 is 100000; five cells).
-* fb is cell 2's modout through two inverters: one pulse per division cycle, rising one
-* cell-2 clock-to-output delay after an input edge, high for 4 + n0 + 2 n1 input periods
-* (at least 4, less the difference of its rise and fall delays: 1.40 ns measured at 2.75 GHz at
-* tt and ff, 2.20 ns at 1.76 GHz at ss), so the PFD's kit flip-flops see a wide clock. Cell 0's
-* modout is one input period wide, too narrow at the top of the range.
-* The chain starts by itself: from any state of the ten registers it is dividing right after
-* at most two fb periods (all 1024 states enumerated on div23's equations, N = 16..32).
-* Loads: clk is about 11 um of gate (cell 0's clocked devices); fb is sized for a few tens of fF.
+* div: feedback divider, five div23 cells with extended-range logic, N = n[5:0] = 16..32
 *
 * ---- Known start state for the closed-loop run (.ic) ----
 * The state the divider has just after an fb rising edge, with clk low; the same for every
@@ -37,6 +24,13 @@
 *
 .subckt div clk n0 n1 n2 n3 n4 n5 fb vdd vss
 * ---- the chain: c1..c4 are the divided clocks, m0..m4 the modout signals ----
+* Cells 0..3 take p = n0..n3 and are always active; cell 4 takes p = n4. modin of cell 3 =
+* modout4 OR NOT n5, so with n5 = 0 cell 3 is the last active cell and N = 16 + n[3:0] (16..31,
+* four cells; n4 is then the implicit 16), and with n5 = 1 cell 4 is the last and
+* N = 32 + 16 n4 + n[3:0] (32 is 100000; five cells).
+* The chain starts by itself: from any state of the ten registers it is dividing right after at
+* most two fb periods (all 1024 states enumerated on div23's equations, N = 16..32).
+* clk is about 11 um of gate (cell 0's clocked devices).
 X0 clk m1 n0 m0 c1 vdd vss div23
 X1 c1 m2 n1 m1 c2 vdd vss div23
 X2 c2 m3 n2 m2 c3 vdd vss div23
@@ -54,6 +48,11 @@ XNX3 xx1 m4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 *
 * ---- fb buffer: minimum first inverter keeps cell 2's modout light; the second (x3) drives
 * the PFD flip-flop's clock pin, the logic's clock entry and their wire ----
+* fb is cell 2's modout through two inverters: one pulse per division cycle, rising one cell-2
+* clock-to-output delay after an input edge, high for 4 + n0 + 2 n1 input periods (at least 4,
+* less the difference of its rise and fall delays: 1.40 ns measured at 2.75 GHz at tt and ff,
+* 2.20 ns at 1.76 GHz at ss), so the PFD's kit flip-flops see a wide clock. Cell 0's modout is one
+* input period wide, too narrow at the top of the range.
 XPF1 fbb m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XNF1 fbb m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPF2 fb fbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15

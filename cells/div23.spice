@@ -1,42 +1,25 @@
-* div23: TSPC 2/3 prescaler cell of the Vaucher kind (C. S. Vaucher et al., "A family of
-* low-power truly modular programmable dividers in standard 0.35-um CMOS technology",
-* IEEE JSSC 2000). PACED-RING, SKY130, 1.8 V.
-*
-* Ports: clk   input clock (previous cell's out, or the VCO for cell 0)
-*        modin from the next cell's modout (tie high in the last active cell)
-*        p     programming bit, static
-*        modout to the previous cell's modin; high for one clk period per division cycle
-*        out   divided clock to the next cell's clk
-*
-* Function (both registers are rising-edge flip-flops on clk; B = out, M = modout):
-*   B+ = NOR(B, M & p)      prescaler: toggles (divide by 2), or holds B low for one extra
-*                           clk period when M & p (divide by 3, once per division cycle)
-*   M+ = modin & B          end-of-cycle logic: modin rises just after a rising edge of out,
-*                           so M is set on the next clk edge and lasts one clk period
-* out is high for exactly one clk period; a swallow lengthens its low phase. In a chain the
-* division is N = 2^n + sum(p_i 2^i) for n active cells; M of cell i is high for one period
-* of cell i's clk, and modout of cell 2 is 4 + p0 + 2 p1 input periods wide.
-*
-* Each flip-flop is a p-latch (transparent while clk is low) followed by an n-latch
-* (transparent while clk is high), both of the split-output TSPC kind (Yuan and Svensson):
-* every stage has its clocked device beside its output, so a held node can only keep its value
-* (no precharge, hence no output glitch). The p-latch's first stage carries the logic.
-* Register B stores Bb (n-latch output bb) and the inverter XNO makes out; register M stores M.
-* Held nodes float; the clock's coupling takes them up to 0.4 V past the rails (tt, 3.25 GHz).
-* They are dynamic: the chain divides right at 100 MHz input, ss 1.71 V 125 C, N = 31 and
-* 32 (cell 4's clock then stays low for up to 80 ns).
-*
-* Critical path (cell 0 at the highest input): clk rise -> bb (XNS7) -> out (XNO) -> next
-* cell's clk -> its mn (XNM6) -> its modout (XPM7/XNM8) -> this cell's modin -> ma (XNM1,
-* XNM2) -> md (XPM4, XPM5), settled before the next clk rise: seven stages in one input period.
-* The sizes below were set on that path (tt: 53 ps of the 257 ps at 3 GHz are the out inverter).
-* Top input frequency of div (bisection, N = 17 and 31 alike, fb into 10 fF): 3.45 to 3.50 GHz
-* at tt, 2.65 to 2.70 GHz at ss (1.71 V, 125 C), 4.40 to 4.45 GHz at ff (1.89 V, -40 C).
-*
-* Sizes: L = 0.15 (minimum) everywhere for speed; NMOS in two-high stacks 0.84 (2x minimum),
-* single NMOS 0.42; PMOS 2x the NMOS for the hole mobility, times the stack height.
+* div23: TSPC 2/3 prescaler cell of the Vaucher kind
 .subckt div23 clk modin p modout out vdd vss
+* After C. S. Vaucher et al., "A family of low-power truly modular programmable dividers in
+* standard 0.35-um CMOS technology", IEEE JSSC 2000. In a chain the division is
+* N = 2^n + sum(p_i 2^i) for n active cells; M of cell i is high for one period of cell i's clk.
+* Sizes: L = 0.15 (minimum) everywhere for speed; NMOS in two-high stacks 0.84 (2x minimum),
+* single NMOS 0.42; PMOS 2x the NMOS for the hole mobility, times the stack height. They were set
+* on the critical path (cell 0 at the highest input): clk rise -> bb (XNS7) -> out (XNO) -> next
+* cell's clk -> its mn (XNM6) -> its modout (XPM7/XNM8) -> this cell's modin -> ma (XNM1, XNM2)
+* -> md (XPM4, XPM5), settled before the next clk rise: seven stages in one input period. Top
+* input frequency of div (bisection, N = 17 and 31 alike, fb into 10 fF): 3.45 to 3.50 GHz at tt,
+* 2.65 to 2.70 GHz at ss (1.71 V, 125 C), 4.40 to 4.45 GHz at ff (1.89 V, -40 C).
 *
+* Both registers are rising-edge flip-flops on clk, each a p-latch (transparent while clk is low)
+* followed by an n-latch (transparent while clk is high), both of the split-output TSPC kind (Yuan
+* and Svensson): every stage has its clocked device beside its output, so a held node can only
+* keep its value (no precharge, hence no output glitch). Held nodes float and are dynamic: the
+* clock's coupling takes them up to 0.4 V past the rails (tt, 3.25 GHz), and the chain still
+* divides right at 100 MHz input, ss 1.71 V 125 C, N = 31 and 32 (cell 4's clock then stays low
+* for up to 80 ns).
+* Register B (B = out): B+ = NOR(B, M & p) toggles (divide by 2), or holds B low for one extra clk
+* period when M & p (divide by 3, once per division cycle).
 * ---- register B, p-latch: sa = NOR(B, M & p) while clk is low; sd = NOT sa = next Bb ----
 * Pull-up of sa is a three-high stack (B, M||p, clk): 2.52 = 3 x 0.84. It is on the toggle
 * path, which has half a period of slack; 1.68 here cost 1 to 2% of the top frequency (the
@@ -64,11 +47,15 @@ XNS7 bb clk xs6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XNS8 xs6 sn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 *
 * ---- out = NOT bb: drives the next cell's clock (about 11 um of gate) and 5.5 um here ----
+* out is high for exactly one clk period; a swallow lengthens its low phase. At 3 GHz, tt, this
+* inverter takes 53 ps of the 257 ps critical path.
 * 1.68 / 3.36: best of 0.84, 1.68 and 2.52 (NMOS) on the top frequency at tt, N = 17
 * (bisection brackets 3.13-3.25, 3.38-3.50 and 3.25-3.38 GHz); larger loads bb more than it gains.
 XPO out bb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
 XNO out bb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
 *
+* Register M (M = modout): M+ = modin & B. modin rises just after a rising edge of out, so M is set
+* on the next clk edge and lasts one clk period.
 * ---- register M, p-latch: ma = NAND(modin, B) while clk is low; md = modin & B ----
 * modin arrives last on the critical path: two-high NMOS 0.84 pull-down, PMOS 1.68 (two-high
 * with the clk device)

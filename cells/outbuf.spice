@@ -1,19 +1,13 @@
 * outbuf: tapered inverter chain driving clk_out (200 fF) at up to 800 MHz
-*
-* Four inverters (an even count, so out follows in) taper by about 2.7 a stage from a first
-* stage of 2.5 fF (measured on the bench), which the output mux's weak driver can swing, to a last
-* stage that drives 200 fF with 10-90% edges of 100 ps at tt and 120 ps at ss. Four stages of
-* fanout about 3 (the optimum is e to 4) suit the 80x ratio of load to input and keep every edge sharp,
-* so a small difference of rise and fall delay barely moves the duty cycle; the even count makes
-* the stages' rise and fall mismatches cancel pairwise.
-* P:N width ratio 2:1 at L = 0.15: about equal rise and fall drive in SKY130 (hole mobility about
-* half), so each stage switches near vdd/2 and the 50% input comes out 49 to 51% at every corner
-* (tt, ss, ff, and ss at -40 C, ff at 125 C).
-* Budget (the architecture, Budgets): duty 45 to 55% every corner, power <= 2 mW at 800 MHz, tt,
-* 200 fF included (that load alone is C*Vdd^2*f = 0.52 mW; the chain's own capacitance adds about
-* half as much again).
 .subckt outbuf in out vdd vss
-* stage 1: 2.5 fF, the load the mux sees
+* Four inverters (an even count, so out follows in, and the stages' rise and fall mismatches
+* cancel pairwise) taper by about 2.7 a stage, fanout about 3 for the 80x ratio of load to input,
+* which keeps every edge sharp, so a small difference of rise and fall delay barely moves the duty
+* cycle. P:N width ratio 2:1 at L = 0.15: about equal rise and fall drive (hole mobility about
+* half), so each stage switches near vdd/2 and a 50% input comes out 49 to 51% (tt, ss, ff, and ss
+* at -40 C, ff at 125 C). Budget (the architecture, Budgets): duty 45 to 55% at every corner, power
+* <= 2 mW at 800 MHz, tt, 200 fF included (the load alone is C Vdd^2 f = 0.52 mW).
+* stage 1: 2.5 fF, the load the mux's weak driver sees
 XN1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
 * stage 2: x2.7
@@ -22,7 +16,8 @@ XP2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15
 * stage 3: x7.2, as 2 fingers
 XN3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.35 l=0.15 m=2
 XP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 m=2
-* stage 4: x19, as 4 fingers, about 50 fF of gate driving the 200 fF pin load
+* stage 4: x19, as 4 fingers, about 50 fF of gate driving the 200 fF pin load with 10-90% edges
+* of 100 ps at tt and 120 ps at ss
 XN4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 m=4
 XP4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 m=4
 .ends outbuf

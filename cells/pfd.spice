@@ -1,36 +1,25 @@
-* pfd: tri-state phase-frequency detector with a compensated reset delay
-*
-* Two kit flip-flops with D tied high are set by the rising edges of ref and fb. When both are set,
-* their AND (nand XNA, then the starved stage) raises b after a delay; rstb = not b clears both
-* flip-flops and, through the gates XGU/XGD, ends both output pulses at once. So up and dn are
-* both on for the reset delay in lock, and up - dn is the phase offset.
-*
-* Reset delay, 250 to 400 ps at every corner (the architecture, Budgets: reset pulse <= 400 ps for
-* static phase error, >= 250 ps against the dead zone). Kit gates alone spread about 1.6 to 1.9x
-* from ss (1.71 V, 125 C) to ff (1.89 V, -40 C), the whole of that 1.6x window; a resistor-MIM
-* delay spreads 2x (both passives go high at ss). The delay here is a PMOS starved near threshold
-* (Vsg = 0.8 Vdd from a resistor divider): its current rises with temperature, which offsets the
-* slow-and-hot versus fast-and-cold pairing of the corners, so the whole pulse spreads about 1.4x.
-* Being a temperature compensation it holds only with that pairing: ss at -40 C gives 617 ps and
-* ff at 125 C 234 ps (tt: 396 ps at -40 C, 296 ps at 125 C).
-* The outputs are gated by rstb (XGU, XGD), so the flip-flops' slow reset-to-Q is not in the pulse.
-*
-* Outputs: up/upn and dn/dnn steer the pump's differential switches, so true and complement must
-* cross near mid-rail together. Each pair comes from one node (xu, xd) through two matched stages:
-* a transmission gate and an inverter for the true output, two inverters for the complement.
-*
-* Kit cells: VNB to vss, VPB to vdd.
+* pfd: tri-state phase-frequency detector of kit flip-flops, with a compensated reset delay
 .subckt pfd ref fb rst up upn dn dnn vdd vss
 
 * ---- state: dfrtp_1, the smallest kit flip-flop with an asynchronous active-low reset; D high ----
+* Kit cells: VNB to vss, VPB to vdd.
 XFU ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
 XFD fb vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
 
 * ---- reset path: nand of the Q's, starved delay stage that also takes rst, inverter to RESET_B ----
+* Both flip-flops set: after the reset delay rstb clears them and, through XGU and XGD, ends both
+* pulses at once, so up and dn are both on for the reset delay in lock. The delay must be 250 to
+* 400 ps at every corner (the architecture, Budgets: <= 400 ps for static phase error, >= 250 ps
+* against the dead zone). Kit gates alone spread 1.6 to 1.9x from ss to ff, the whole 1.6x
+* window, and a resistor-MIM delay 2x. Hence the starved stage below.
 * nand2_1: the AND of the two Q's, inverted; the delay stage inverts it back
 XNA qu qd vss vss vdd vdd nab sky130_fd_sc_hd__nand2_1
-* starving bias: Vsg = 0.8 Vdd by a res_high_po divider (80 um over 20 um, about 100 k: 18 uA,
-* 32 uW at tt), a ratio of like resistors, so the bias follows Vdd and not the resistor corner
+* starving bias: Vsg = 0.8 Vdd, near the threshold of this l = 0.5 pfet, so its current rises
+* with temperature and offsets the slow-and-hot, fast-and-cold pairing of the corners (the pulse
+* spreads about 1.4x there). It holds only for that pairing: ss at 1.71 V, -40 C gives 617 ps
+* (failure note "pfd: the reset pulse leaves its window at the crossings of the ranges").
+* The divider (80 um over 20 um, about 100 k: 18 uA, 32 uW at tt) is a ratio of like resistors,
+* so the bias follows Vdd and not the resistor corner.
 XRT vdd vbp vss sky130_fd_pr__res_high_po_0p35 l=80
 XRB vbp vss vss sky130_fd_pr__res_high_po_0p35 l=20
 * 4 x 4 um PMOS gate capacitor (about 0.13 pF) from vbp to vdd holds Vsg against the stage's kick
@@ -53,11 +42,15 @@ XIR rst vss vss vdd vdd rstn sky130_fd_sc_hd__inv_1
 XIRB b vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 
 * ---- output gating: x = not (Q and rstb); an output pulse ends on rstb, not on the reset-to-Q ----
+* The flip-flops' reset-to-Q (about 170 ps at tt) is the slowest and widest-spread delay of the
+* loop, so it is kept out of the pulse.
 * nand2_2: double drive, so that x settles within the shortest pulse and up and dn end alike
 XGU qu rstb vss vss vdd vdd xu sky130_fd_sc_hd__nand2_2
 XGD qd rstb vss vss vdd vdd xd sky130_fd_sc_hd__nand2_2
 
 * ---- up / upn: xu is upn in sense ----
+* up/upn and dn/dnn steer the pump's differential switches, so true and complement must cross
+* near mid-rail together: each pair comes from one node through two matched stages.
 * complement: inv_1 then inv_2 (inv_2 drives the 5 fF of switch gates)
 XIU1 xu vss vss vdd vdd au sky130_fd_sc_hd__inv_1
 XIU2 au vss vss vdd vdd upn sky130_fd_sc_hd__inv_2

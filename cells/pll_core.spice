@@ -1,13 +1,4 @@
-* pll_core: the analog top of PACED-RING. It wires the leaf blocks (the architecture, Blocks and
-* ports) and holds no device of its own. It is not listed in signoff: decks include the leaves
-* as signoff simulates them ($SIGNOFF_NETLIST), then this file.
-*
-* ref        25 MHz reference (also the bypass clock)
-* clk_out    the output buffer's output (the deck loads it with 200 fF)
-* fb         divided clock, to the PFD and to the logic
-* vctrl vc1  the filter's nodes (brought out for the logic's presets and for probing)
-* bias_en band[2:0] code[4:0] cp_en pfd_rst n[5:0] vp_en vp_t[3:0] sel_pll sel_ref rst_n:
-*            the logic's controls, full-swing (the architecture, pll_ctrl)
+* pll_core: the analog top, wiring the leaf blocks; decks include $SIGNOFF_NETLIST, then this file
 .subckt pll_core ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4
 + cp_en pfd_rst n0 n1 n2 n3 n4 n5 vp_en vp_t0 vp_t1 vp_t2 vp_t3 sel_pll sel_ref rst_n vdd vss
 xbias bias_en nbias vdd vss bias

@@ -17,15 +17,7 @@ C {devices/ipin.sym} -400 -380 0 0 {name=p9 lab=b1n}
 C {devices/ipin.sym} -400 -340 0 0 {name=p10 lab=b2n}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p12 lab=vss}
-T {vco_cell: current-starved inverter of the ring (the architecture, Blocks and ports).} -1000 -1500 0 0 0.4 0.4 {}
-T {Core MP/MN; NMOS starving legs on vctrl, PMOS starving legs on vp; legs switched by the band bits so that} -1000 -1450 0 0 0.3 0.3 {}
-T {K = Wstarve/Wcore = (42 + 12 b0 + 24 b1 + 48 b2)/42 = 1 + 2b/7, b = 0..7.} -1000 -1415 0 0 0.3 0.3 {}
-T {Every sized device is m = 42 parallel units (m=) of the balanced unit cell: Wn = 0.42 um (minimum), Wp = 1.41 um, L = 0.155 um.} -1000 -1380 0 0 0.3 0.3 {}
-T {Unit from sizing run 1 (make size, sizing/size_ring.py; figures in sizing/README.md): Wp gives the NMOS's current at} -1000 -1345 0 0 0.3 0.3 {}
-T {Vgs = Vds = Vdd/2 (tt, 27 C); the dichotomy on L reached 880 MHz in band 7 at 0.8 Vdd, ss 1.71 V 125 C, with the ring's} -1000 -1310 0 0 0.3 0.3 {}
-T {wire loads, at L = 0.1588 um; on the 5 nm grid L = 0.155 um gives 948 MHz (chain) and 947 MHz (closed ring).} -1000 -1275 0 0 0.3 0.3 {}
-T {L is not 2 Lmin: the kit's PMOS balanced at Vdd/2 needs Wp = 12.8 um at L = 0.21 um and none under 20 um from 0.26 um} -1000 -1240 0 0 0.3 0.3 {}
-T {(failure note vco-balance-long-l). m = 42 from the ring-power budget, 3 to 5 mW at 800 MHz, tt (the design review DR-7).} -1000 -1205 0 0 0.3 0.3 {}
+T {vco_cell: current-starved inverter of the ring} -1000 -1500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -1000 0 0 {name=MPC0
 L=0.155
 W=1.41
@@ -39,6 +31,7 @@ C {devices/lab_pin.sym} -1020 -1000 0 0 {name=l25 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} -980 -970 0 1 {name=l26 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} -980 -1000 0 1 {name=l27 sig_type=std_logic lab=vdd}
 T {PMOS starving base leg (K = 1): m units of the PMOS unit, on vp from the 1:1 mirror} -890 -990 0 0 0.2 0.2 {layer=4}
+T {legs switched by the band bits: K = Wstarve/Wcore = (42 + 12 b0 + 24 b1 + 48 b2)/42 = 1 + 2b/7} -890 -970 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -1150 0 0 {name=MPS1
 L=0.15
 W=3.4
@@ -130,6 +123,17 @@ C {devices/lab_pin.sym} -1020 -700 0 0 {name=l67 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -980 -670 0 1 {name=l68 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -980 -700 0 1 {name=l69 sig_type=std_logic lab=vdd}
 T {core PMOS: m units of Wp/L, balanced to MN at Vgs = Vds = Vdd/2} -890 -690 0 0 0.2 0.2 {layer=4}
+T {Every sized device: m = 42 units of the balanced unit cell,} -890 -670 0 0 0.2 0.2 {layer=4}
+T {Wn 0.42 um (minimum), Wp 1.41 um, L 0.155 um. From sizing} -890 -650 0 0 0.2 0.2 {layer=4}
+T {run 1 (make size; sizing/README.md): Wp gives the NMOS's} -890 -630 0 0 0.2 0.2 {layer=4}
+T {current at Vgs = Vds = Vdd/2 (tt, 27 C); the dichotomy on L} -890 -610 0 0 0.2 0.2 {layer=4}
+T {reached 880 MHz in band 7 at 0.8 Vdd, ss 1.71 V 125 C, with} -890 -590 0 0 0.2 0.2 {layer=4}
+T {the ring's wire loads, at L = 0.1588 um; on the 5 nm grid} -890 -570 0 0 0.2 0.2 {layer=4}
+T {L = 0.155 um gives 948 MHz (chain), 947 MHz (closed ring).} -890 -550 0 0 0.2 0.2 {layer=4}
+T {L is not 2 Lmin: the kit's PMOS balanced at Vdd/2 needs} -890 -530 0 0 0.2 0.2 {layer=4}
+T {Wp = 12.8 um at L = 0.21 um, none under 20 um from 0.26 um} -890 -510 0 0 0.2 0.2 {layer=4}
+T {(failure note vco-balance-long-l). m = 42 from the ring's} -890 -490 0 0 0.2 0.2 {layer=4}
+T {power budget, 3 to 5 mW at 800 MHz, tt (design review DR-7).} -890 -470 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -400 0 0 {name=MN
 L=0.155
 W=0.42

@@ -1,16 +1,10 @@
-* vco_ring: the five-stage current-starved ring oscillator of PACED-RING (the architecture, Blocks and ports).
-* Ports: vctrl b0 b1 b2 out vdd vss. Band code b = 4*b2 + 2*b1 + b0 sets K = 1 + 2b/7 in every cell; vctrl tunes
-* within a band (0.3 to 0.8 Vdd). Five vco_cell stages n1..n5, a 1:1 mirror (MN1, MP1) making vp for the PMOS
-* starving legs, three band-bit inverters making b0n..b2n, an equal dummy load on n1..n4 (a copy of the tap buffer,
-* so every stage sees the load of the tap) and one tap buffer from n5 to out.
-* A five-stage single-ended ring has one DC state, every node at the trip point, and it is unstable: the ring
-* starts by itself from any state, so it has no reset pin (seen from the trip point and from 0 V: sizing/README.md).
-* Unit devices (MN1, MP1, the tap buffer and its dummies) are of the cell's balanced unit, Wn = 0.42 um,
-* Wp = 1.41 um, L = 0.155 um (sizing run 1, named in cells/vco_cell.sch), so that the mirror is 1:1 to a starving
-* unit and the buffer trips where the cell does (Vdd/2 at tt, 27 C).
-* Junction areas are the kit symbol's formulas for nf=1: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+* vco_ring: five-stage current-starved ring oscillator with band legs, bias mirror and tap buffer
 .subckt vco_ring vctrl b0 b1 b2 out vdd vss
 
+* Unit devices (MN1, MP1, the tap buffer and its dummies) are of the cell's balanced unit, Wn = 0.42 um,
+* Wp = 1.41 um, L = 0.155 um (sizing run 1, named in cells/vco_cell.sch), so that the mirror is 1:1 to a starving
+* unit and the buffer trips where the cell does (Vdd/2 at tt, 27 C). Junction areas are the kit symbol's formulas
+* for nf=1: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 * ---- 1:1 mirror: MN1 copies a starving NMOS unit's current on vctrl into the diode MP1, whose gate is vp ----
 * 2 units each: a few tenths of a mW at the top of the window, and a low enough impedance on vp to hold it
 * against the kick of the switching legs.
@@ -26,6 +20,9 @@ XB2N b2n b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='W*0.29' as='W
 XB2P b2n b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.00 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=1 m=1
 
 * ---- the ring: stage k drives n(k); n5 closes the loop into stage 1 ----
+* Band code b = 4*b2 + 2*b1 + b0 sets K = 1 + 2b/7 in every cell; vctrl tunes within a band (0.3 to 0.8 Vdd).
+* A five-stage single-ended ring has one DC state, every node at the trip point, and it is unstable: the ring
+* starts by itself from any state, so it has no reset pin (seen from the trip point and from 0 V: sizing/README.md).
 X1 n5 n1 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
 X2 n1 n2 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
 X3 n2 n3 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
@@ -45,6 +42,7 @@ CW4 n4 vss 75f
 CW5 n5 vss 75f
 
 * ---- dummy loads on n1..n4: each a copy of the tap buffer without its output load ----
+* so that every stage sees the load of the tap
 XD1AN d1 n1 vss vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=4 m=4
 XD1AP d1 n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.155 W=1.41 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=4 m=4
 XD1BN e1 d1 vss vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=8 m=8
