@@ -1,0 +1,161 @@
+"""The `model` bench: ring and blocks at the corner, the loop over every N and band, the budget."""
+
+import pathlib
+import resource
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import blocks
+import ring
+import smallsignal
+import spice
+import trim
+
+HERE = pathlib.Path(__file__).resolve().parent
+WORKERS = 2          # ngspice processes side by side
+N_OPERATING = 32     # 800 MHz
+RING_GUESS = 1 / 600e6   # a period to start each ring point from (each point finds its own)
+
+
+def fail(message):
+    spice.fail(message, "model bench")
+
+
+def note(message):
+    spice.note(message, "model bench")
+
+
+def characterise_ring(folder, vdd):
+    """{band: frequency at each preset tap, Hz}: vco_ring alone, the bands in two decks side by side."""
+    groups = [[(band, tap) for band in range(start, trim.BANDS, WORKERS) for tap in range(trim.TAPS)]
+              for start in range(WORKERS)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(lambda k: ring.ring_points(folder, groups[k], vdd, RING_GUESS, f"model_ring{k}"),
+                              range(WORKERS)))
+    points = {point: f for part in found for point, f in part.items()}
+    curves = {band: [points[(band, tap)] for tap in range(trim.TAPS)] for band in range(trim.BANDS)}
+    for band, f_taps in curves.items():
+        try:
+            trim._checked_curve(f_taps)
+        except ValueError as error:
+            fail(f"band {band}: {error} (MHz by tap: {' '.join(f'{f / 1e6:.1f}' for f in f_taps)})")
+    return curves
+
+
+def slopes(curves, vdd):
+    """kvco_at(band, v), Hz/V: the fitted curve's slope (model/fit.py) once it exists, else the
+    parabola through the three taps nearest v."""
+    if (HERE / "fit.py").exists():
+        import fit
+        fitted = {band: fit.fit_band(f_taps, vdd) for band, f_taps in curves.items()}
+        note("Kvco: the slope of model/fit.py's fitted curve at the lock point")
+        return lambda band, v: float(fitted[band].kvco(v))
+    note("Kvco: model/fit.py is not there; the slope of the parabola through the three taps nearest "
+         "the lock point stands in")
+    return lambda band, v: smallsignal.local_slope(curves[band], vdd, v)
+
+
+def operating_point(curves, vdd, n=N_OPERATING):
+    """The logic's choice at N: band (search at the preset, window-end recount), pair, code, v_lock."""
+    f_preset = [curves[band][trim.PRESET] for band in range(trim.BANDS)]
+    band = trim.nearest_band(f_preset, n)
+    end = curves[band][-1] if band == trim.BANDS - 1 else curves[band][0]
+    if trim.out_of_range(band, f_preset[band], end, n):
+        fail(f"out_of_range at N = {n}: band {band} misses {n * trim.FREF / 1e6:g} MHz at the window's end")
+    try:
+        choice = trim.locate_and_trim(curves[band], n, vdd)
+    except ValueError as error:
+        fail(f"the logic would stop at N = {n}: {error}")
+    return choice | {"band": band, "n": n}
+
+
+def jitter_figures(folder, op, block, kvco):
+    """The jitter budget at the operating point (model/jitter.py), or nothing until it exists."""
+    if not (HERE / "jitter.py").exists():
+        note("model/jitter.py is not there: no jitter figure is printed")
+        return {}
+    import jitter
+    where = folder / "jitter"
+    where.mkdir(exist_ok=True)
+    result = jitter.budget(where, op["band"], op["v_lock"], kvco, op["code"],
+                           (block["icp_up"] + block["icp_dn"]) / 2, block["r"], block["c1"], block["c2"],
+                           op["n"], block["t_reset"])
+    return jitter.figures(result)
+
+
+def cost():
+    """CPU seconds of this process and its finished children (the ngspice runs)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def table(pairs, fails):
+    """The sweep, one line a pair, for the run's log."""
+    lines = ["   N band taps   dC code  v_lock V  Kvco MHz/V  Icp uA  fc MHz  PM deg  fc16 MHz"]
+    for p in pairs:
+        lines.append(f"  {p['n']:2d}   {p['band']}  {p['tap_lo']:2d}-{p['tap_hi']:<2d} {p['dc']:4d}  {p['code']:3d}"
+                     f"  {p['v_lock']:8.4f}  {p['kvco'] / 1e6:10.1f}  {p['icp'] * 1e6:6.2f}  {p['fc'] / 1e6:6.3f}"
+                     f"  {p['pm']:6.2f}  {p['fc16'] / 1e6:8.3f}")
+    for f in fails:
+        lines.append(f"  {f['n']:2d}   {f['band']}  trim_fail: dC = {f['dc']} below {trim.DC_FLOOR}")
+    return "\n".join(lines)
+
+
+def main():
+    start = time.monotonic()
+    vdd = spice.corner_vdd()
+    folder = spice.run_folder("blocks_model")
+    note(f"corner {spice.corner_name()}, vdd {vdd:g} V, in {folder}")
+
+    # ring, then the operating point at 800 MHz
+    curves = characterise_ring(folder, vdd)
+    for band, f_taps in curves.items():
+        note(f"band {band}, MHz by tap: " + " ".join(f"{f / 1e6:.1f}" for f in f_taps))
+    op = operating_point(curves, vdd)
+    kvco_at = slopes(curves, vdd)
+    kvco = kvco_at(op["band"], op["v_lock"])
+
+    # blocks at that point
+    try:
+        block = blocks.characterise(folder, vdd, op["code"], op["v_lock"], WORKERS)
+    except ValueError as error:
+        fail(str(error))
+    note(f"blocks: Icp up {block['icp_up'] * 1e6:.4g} uA, dn {block['icp_dn'] * 1e6:.4g} uA at code {op['code']}; "
+         f"R {block['r']:.6g} ohm, C1 {block['c1'] * 1e12:.5g} pF, C2 {block['c2'] * 1e12:.5g} pF; "
+         f"reset pulse up {block['t_up'] * 1e12:.4g} ps, dn {block['t_dn'] * 1e12:.4g} ps; "
+         f"divider delay {block['t_div'] * 1e12:.4g} ps")
+
+    # the loop over every N and band
+    try:
+        pairs, fails = smallsignal.sweep(curves, vdd, block["icp"], block["r"], block["c1"], block["c2"], kvco_at)
+        loop = smallsignal.summary(pairs)
+        fc_op, pm_op = smallsignal.loop(block["icp"](op["code"]), kvco, op["n"], block["r"], block["c1"],
+                                        block["c2"])
+    except ValueError as error:
+        fail(str(error))
+    note("the sweep (N, band), the logic's pair and code, the slope at the lock point:\n" + table(pairs, fails))
+    for f in fails:
+        note(f"trim_fail at N = {f['n']}, band {f['band']}: dC = {f['dc']} (no loop; counted in trim_fail_pairs)")
+
+    jitter = jitter_figures(folder, op, block, kvco)
+
+    low, high, margin = loop["bw_min"], loop["bw_max"], loop["pm_min"]
+    before, before_high, before_low = loop["spread_before"]
+    figures = {
+        "bw_min_mhz": low["fc"] / 1e6, "bw_min_n": low["n"], "bw_min_band": low["band"],
+        "bw_max_mhz": high["fc"] / 1e6, "bw_max_n": high["n"], "bw_max_band": high["band"],
+        "pm_min_deg": margin["pm"], "pm_min_n": margin["n"], "pm_min_band": margin["band"],
+        "gain_spread_before": before,
+        "gain_spread_before_max_n": before_high["n"], "gain_spread_before_max_band": before_high["band"],
+        "gain_spread_before_min_n": before_low["n"], "gain_spread_before_min_band": before_low["band"],
+        "gain_spread_after": loop["spread_after"][0],
+        "pairs": len(pairs), "trim_fail_pairs": len(fails),
+        "op800_band": op["band"], "op800_code": op["code"], "op800_vlock_v": op["v_lock"],
+        "op800_kvco_mhz_per_v": kvco / 1e6, "op800_fc_mhz": fc_op / 1e6, "op800_pm_deg": pm_op,
+        "icp_up_ua": block["icp_up"] * 1e6, "icp_dn_ua": block["icp_dn"] * 1e6,
+        "icp_mismatch_pct": 100 * block["icp_mismatch"],
+        "lpf_r_kohm": block["r"] / 1e3, "lpf_c1_pf": block["c1"] * 1e12, "lpf_c2_pf": block["c2"] * 1e12,
+        "pfd_reset_ps": block["t_reset"] * 1e12, "div_delay_ps": block["t_div"] * 1e12,
+    } | jitter
+    figures |= {"model_wall_s": time.monotonic() - start, "model_cpu_s": cost()}
+    print(spice.figure_lines(figures))
