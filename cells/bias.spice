@@ -15,7 +15,7 @@ XMI2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 *     2.6 uA in moderate inversion (Vgs 0.68 to 0.72 V), so the tails keep Vdsat near 0.15 V.
 XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1
 * M2: K = 4 units of M1: Vgs(M1) - Vgs(M2) = I Rs, about 70 mV at 2.6 uA.
-XM2 pb nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4
+XM2 pb nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4
 * Rs: res_high_po_1p41, l = 120 um, about 28 k at tt: sets 2.6 uA with K = 4 (l swept 100 to
 *     180 um at tt).
 *     The filter's resistor kind, so the amplifiers' gm follows 1/R like the rest of the loop.

@@ -97,7 +97,7 @@ XA1M pg  vmid a1t vss sky130_fd_pr__nfet_01v8 w=2 l=1
 XA1L a1d a1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XA1O pg  a1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 * Mr: 4 UP units at Vsd = Vdd/12
-XMR  rt  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4
+XMR  rt  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4
 * Miller capacitor across Mr (A1 and Mr form a two-stage amplifier; rt sees 165 k)
 XCA1 pg rt sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 
@@ -109,7 +109,7 @@ XA3M ng  vmid a3t vss sky130_fd_pr__nfet_01v8 w=2 l=1
 XA3L a3d a3d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XA3O ng  a3d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 * Mnr: 4 DN units at Vds = Vdd/12
-XMNR ny  ng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
+XMNR ny  ng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4
 XCA3 ng ny sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 
 * ======================= UP DAC =======================
@@ -118,6 +118,8 @@ XCA3 ng ny sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 * Vsd of Mr: the pump current is Iref * code / 4 whatever vctrl does, while Mcu keeps some Vds.
 * Headroom at ss, 1.71 V, vctrl = 0.8 Vdd = 1.368 V: the UP units have 0.143 V, and Mcu and the
 * transmission gate share the remaining 0.2 V (code 31: xu 1.568 V, zu 1.410 V).
+* mult = m on every array: the kit divides a device's mismatch by sqrt(l w mult), so with m alone
+* ngspice gives the m units one draw and a 16-unit bit the mismatch of a single unit.
 * unit: pfet w/l = 8/2: 2.5 uA near weak inversion, 95% of its saturated current at
 * Vsd = 0.15 V (tt), long L for matching; bit k = 2^k units on gate line guk.
 * gate switch: transmission gate pg-guk when ck = 1, pull-up to vdd when ck = 0.
@@ -137,10 +139,10 @@ XGU4N pg c4 gu4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGU4P pg c4b gu4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGU4H gu4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMU0 xu gu0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1
-XMU1 xu gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2
-XMU2 xu gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4
-XMU3 xu gu3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8
-XMU4 xu gu4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=16
+XMU1 xu gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2
+XMU2 xu gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4
+XMU3 xu gu3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8 mult=8
+XMU4 xu gu4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=16 mult=16
 
 * ======================= A2: UP cascode regulation (xu = rt) =======================
 * Inputs at 11/12 Vdd: NMOS pair w/l = 0.5/2 (Vgs about 0.9 V) puts the tail near 0.73 V (tt),
@@ -159,7 +161,7 @@ XCA2 gcu vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 * Mcu: lvt cascode, 4 x w/l = 16/0.5: wide, so Vsg stays 0.45 to 0.65 V up to code 31 with
 *      only 0.16 V of Vds (ss, 0.8 Vdd), keeping gcu inside A2's range (a 16/0.5 device needed
 *      gcu near 0.9 V, and A2's pair left saturation: notes/failures/cp-up-regulation.md)
-XMCU zu gcu xu vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 m=4
+XMCU zu gcu xu vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 m=4 mult=4
 
 * ======================= DN DAC =======================
 * unit: nfet w/l = 4/2, 2.5 uA, 93% of its saturated current at Vds = 0.15 V (tt).
@@ -179,10 +181,10 @@ XGD4N ng c4 hd4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGD4P ng c4b hd4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGD4L hd4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMD0 xd hd0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1
-XMD1 xd hd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
-XMD2 xd hd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
-XMD3 xd hd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8
-XMD4 xd hd4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16
+XMD1 xd hd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
+XMD2 xd hd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4
+XMD3 xd hd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8
+XMD4 xd hd4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 mult=16
 
 * ======================= A4: DN cascode regulation (xd = ny) =======================
 * Inputs at Vdd/12: PMOS pair w/l = 2/1 (Vsg about 1.1 to 1.3 V) puts the tail at 1.22 V (ss),
@@ -199,7 +201,7 @@ XA4O gcd a4d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 XCA4 gcd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 * Mcd: lvt cascode, 2 x w/l = 16/0.5, so that gcd sits near A4's balance (a standard 8/0.5
 *      device needed 0.97 V and left xd 5 mV off ny)
-XMCD zd gcd xd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=2
+XMCD zd gcd xd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=2 mult=2
 
 * ======================= steering switches =======================
 * The UP current leaves Mcu at zu and goes to vctrl (up_i = up and en) or to the dummy node dmy
@@ -226,7 +228,7 @@ XSD2P zd dn_i  dmy   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 * first stage: lvt NMOS pair w/l = 8/1 (weak inversion, Vgs about 0.4 V), tail 2 units (5 uA)
 * from nbias; lvt PMOS mirror. dmy on the first stage's non-inverting side (the second stage
 * inverts).
-XBT  bt  nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
+XBT  bt  nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
 XBP  bd  dmy   bt  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XBM  bo1 vctrl bt  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XBL  bd  bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
@@ -234,11 +236,11 @@ XBO  bo1 bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 * second stage: lvt PMOS common source w/l = 40/0.5 (sources up to 2.5 x code current)
 XBS  dmy bo1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5
 * sink: 3/2 copy of the DN DAC on its gate lines (2, 3, 6, 12, 24 units)
-XBK0 dmy hd0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
-XBK1 dmy hd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=3
-XBK2 dmy hd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6
-XBK3 dmy hd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12
-XBK4 dmy hd4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=24
+XBK0 dmy hd0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
+XBK1 dmy hd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=3 mult=3
+XBK2 dmy hd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6
+XBK3 dmy hd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 mult=12
+XBK4 dmy hd4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=24 mult=24
 * Miller compensation with a nulling resistor (res_high_po_1p41, about 2.5 k)
 XCB  bo1 bz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 XRB  bz dmy vss sky130_fd_pr__res_high_po_1p41 l=10

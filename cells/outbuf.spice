@@ -14,10 +14,10 @@ XP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
 XN2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15
 XP2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15
 * stage 3: x7.2, as 2 fingers
-XN3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.35 l=0.15 m=2
-XP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 m=2
+XN3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.35 l=0.15 m=2 mult=2
+XP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 m=2 mult=2
 * stage 4: x19, as 4 fingers, about 50 fF of gate driving the 200 fF pin load with 10-90% edges
 * of 100 ps at tt and 120 ps at ss
-XN4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 m=4
-XP4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 m=4
+XN4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 m=4 mult=4
+XP4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 m=4 mult=4
 .ends outbuf

@@ -29,7 +29,7 @@ XCB vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
 * w sets the pulse width, which is centred in its window: 340 ps tt, 386 ss, 274 ff
 XMS ms vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.5
 * switch in series with it: 2 x 1 um so that it adds little to the starved delay
-XMP b nab ms vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2
+XMP b nab ms vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2
 * pull-down, unstarved: b falls fast when the flip-flops clear, so the reset is released at once;
 * XMR in series opens it while rst = 1
 XMN b nab mr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -36,7 +36,7 @@ XRB6 nb5  vss  vss sky130_fd_pr__res_high_po w=5.73 l=3 m=5 mult=5
 * off and no lvt device of the p tree has a voltage across it. Its on-resistance moves tap k down
 * by (0.3 + 0.05 k) x Rs/(20 Ru) of Vdd: 1500 um of hvt gives Rs = 3 ohm at ss and at ss -40 C
 * (about 225 uS/um at Vsg = Vdd), at most 0.25% of Vdd at tap 10. hvt: 79 pA/um off at ff 125 C.
-XMT ltop ensd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=150
+XMT ltop ensd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=150 mult=150
 
 * ---- n tree: taps 0..6 to vsn; widths in um (w = 10 x m) ----
 * A tree decoder, as in a resistor-string DAC: each level is one bit, each switch's gate a buffered
@@ -55,24 +55,24 @@ XMT ltop ensd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 m=150
 * the step from tap 0 to tap 6 took 1.36 us at tt (failure notes "vpreset: a large step up into the
 * middle tap settled late" and "vpreset: the tree's p path alone slewed tap 6 late").
 *        tap   gate  node
-XNL0  tp0  t0b  n01 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10
-XNL1  tp1  t0s  n01 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10
-XNL2  tp2  t0b  n23 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=15
-XNL3  tp3  t0s  n23 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=15
-XNL4  tp4  t0b  n45 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40
-XNL5  tp5  t0s  n45 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40
-XNL6  tp6  t0b  n6  vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10
-XNA0  n01  t1b  n03 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10
-XNA1  n23  t1s  n03 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=15
-XNA2  n45  t1b  n46 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40
-XNA3  n6   t1s  n46 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10
-XNB0  n03  t2b  n06 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=20
-XNB1  n46  t2s  n06 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40
+XNL0  tp0  t0b  n01 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 mult=10
+XNL1  tp1  t0s  n01 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 mult=10
+XNL2  tp2  t0b  n23 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=15 mult=15
+XNL3  tp3  t0s  n23 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=15 mult=15
+XNL4  tp4  t0b  n45 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40 mult=40
+XNL5  tp5  t0s  n45 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40 mult=40
+XNL6  tp6  t0b  n6  vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 mult=10
+XNA0  n01  t1b  n03 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 mult=10
+XNA1  n23  t1s  n03 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=15 mult=15
+XNA2  n45  t1b  n46 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40 mult=40
+XNA3  n6   t1s  n46 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=10 mult=10
+XNB0  n03  t2b  n06 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=20 mult=20
+XNB1  n46  t2s  n06 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=40 mult=40
 * root: codes 0..7 open the n side; t3r = NOR(t3, ensb) keeps it off while the block is off,
 * when the tree sits at vss and vsn at vdd. Standard, not lvt: off it has vdd across it (an lvt
 * nfet leaks 7.8 nA/um there at ff, 1.71 V, 125 C); 800 um so that it adds about 500 ohm to tap 5
 * at ss, 1.71 V, -40 C.
-XNR   n06  t3r  vsn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=80
+XNR   n06  t3r  vsn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=80 mult=80
 * off-state holders of the n tree's nodes at vss, where the ladder sits (only leakage to hold)
 XHN0  n01 ensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XHN1  n23 ensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
@@ -88,34 +88,34 @@ XHN6  n06 ensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 * (with Vgs = 0 and vdd across, an lvt pfet leaks 0.5 uA/um at ff, 1.71 V, 125 C).
 * Group A (codes 4..7): p45, p67 by t0, p47 by t1. Tap 4's leg (200 um) keeps p45 tied to a tap
 * for every code and adds to the n path at tap 4.
-XPL4  tp4  t0s  p45 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=20
-XPL5  tp5  t0b  p45 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40
-XPL6  tp6  t0s  p67 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40
-XPL7  tp7  t0b  p67 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30
-XPA0  p45  t1s  p47 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40
-XPA1  p67  t1b  p47 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40
-XPRA  p47  g47  vsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=50
+XPL4  tp4  t0s  p45 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=20 mult=20
+XPL5  tp5  t0b  p45 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40 mult=40
+XPL6  tp6  t0s  p67 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40 mult=40
+XPL7  tp7  t0b  p67 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30 mult=30
+XPA0  p45  t1s  p47 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40 mult=40
+XPA1  p67  t1b  p47 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40 mult=40
+XPRA  p47  g47  vsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=50 mult=50
 * Group B (codes 8..15): p89 by t0; p8b is p89 (t1 = 0) or tap 10 (t1 = 1); p8f is p8b (t2 = 0)
 * or tap 10 (t2 = 1). Every node always has one leg on, so none floats.
-XPL8  tp8  t0s  p89 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30
-XPL9  tp9  t0b  p89 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30
-XPB0  p89  t1s  p8b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30
-XPT1  tp10 t1b  p8b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=20
-XPB1  p8b  t2s  p8f vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30
-XPT2  tp10 t2b  p8f vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=20
-XPRB  p8f  g8f  vsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40
+XPL8  tp8  t0s  p89 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30 mult=30
+XPL9  tp9  t0b  p89 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30 mult=30
+XPB0  p89  t1s  p8b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30 mult=30
+XPT1  tp10 t1b  p8b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=20 mult=20
+XPB1  p8b  t2s  p8f vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=30 mult=30
+XPT2  tp10 t2b  p8f vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=20 mult=20
+XPRB  p8f  g8f  vsp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=40 mult=40
 
 * ---- enable pair: every tap passes through one of them ----
 * When off, vsn is held at vdd and vsp at vss, so both see a reverse gate voltage whatever vc1 is
 * in its window (0.3 to 0.8 Vdd): MEN has Vgs = -vc1 <= -0.51 V and MEP has Vsg = vc1 - vdd
 * <= -0.34 V. A plain gate with a joined inner node left one of them at Vgs = 0.
 * MEN: lvt, 280 um, the n path for taps 0..6; at -0.51 V it leaks nothing measurable.
-XMEN vsn ena  vc1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=28
+XMEN vsn ena  vc1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=28 mult=28
 * MEP: lvt for taps 4..7 at ss, -40 C (7 and 17 uS/um at 0.55 and 0.6 Vdd there); L = 1 because
 * at Vsg = -0.34 V an lvt pfet leaks 215 pA/um at L = 0.35 and 0.6 pA/um at L = 1 (ff, 1.71 V,
 * 125 C); 200 um keeps the bench's leakage at 0.17 nA there, under the 0.2 nA budget. Its gate
 * charge moves vc1 by up to 4 mV when en falls, a tenth of a preset step.
-XMEP vsp enab vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=20
+XMEP vsp enab vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=20 mult=20
 * Off-state holders: vsn to vdd, vsp to vss (only leakage to hold; minimum-class devices).
 XMHN vsn ens  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1
 XMHP vsp ensb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
@@ -124,8 +124,8 @@ XMHP vsp ensb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
 * 60 um each, L = 0.15 (both halves are reverse-biased when off): <= 310 ohm at 0.55 Vdd, tt.
 * It sees vctrl = vc1 in lock (R carries no DC), so its off leakage is in parallel with R and adds
 * no charge to the loop.
-XBN vc1 ena  vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=6
-XBP vc1 enab vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6
+XBN vc1 ena  vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=6 mult=6
+XBP vc1 enab vctrl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=6 mult=6
 
 * ---- enable sequencing: break before make, by handshake ----
 * ens (ladder, p roots, holders off) = en OR ena; ena (enable pair, bypass) = en AND ens2, where
@@ -140,34 +140,34 @@ XOP2 ensb ena  xo  vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 XON1 ensb en   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1
 XON2 ensb ena  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1
 * ens = NOT ensb: ensd, MHN and the p roots' NANDs
-XSN  ens  ensb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-XSP  ens  ensb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=4
+XSN  ens  ensb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
+XSP  ens  ensb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=4 mult=4
 * ensd = NOT ens: the ladder switch MT (1500 um, about 2.5 pF)
-XDN  ensd ens  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-XDP  ensd ens  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=4
+XDN  ensd ens  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
+XDP  ensd ens  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=4 mult=4
 * ens2 = NOT ensd: the ladder is on before the enable pair closes
 XE2N ens2 ensd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1
 XE2P ens2 ensd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 * enab = NAND(en, ens): MEP + XBP (310 um, about 0.5 pF); pull-up 8 um for a fast turn-off
-XAN1 enab en   xa  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2
-XAN2 xa   ens2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2
-XAP1 enab en   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
-XAP2 enab ens2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
+XAN1 enab en   xa  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2
+XAN2 xa   ens2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2
+XAP1 enab en   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
+XAP2 enab ens2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
 * ena = NOT enab: MEN + XBN (200 um, about 0.3 pF)
 XEN  ena  enab vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XEP  ena  enab vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
+XEP  ena  enab vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
 
 * ---- p roots: g47 = NAND(ens, t2, t3b) for codes 4..7, g8f = NAND(ens, t3) for codes 8..15 ----
 * Off while ens = 0, so that vsp's holder does not fight the ladder. ens is at the top of each
 * nfet stack: off, it cuts the stack from the output. Roots of 400 to 500 um (about 0.8 pF).
-XGA1 g47  ens  xg1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-XGA2 xg1  t2s  xg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-XGA3 xg2  t3b  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
+XGA1 g47  ens  xg1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
+XGA2 xg1  t2s  xg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
+XGA3 xg2  t3b  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
 XGA4 g47  ens  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 XGA5 g47  t2s  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 XGA6 g47  t3b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
-XGB1 g8f  ens  xg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-XGB2 xg3  t3   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
+XGB1 g8f  ens  xg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
+XGB2 xg3  t3   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2
 XGB3 g8f  ens  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 XGB4 g8f  t3   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 
@@ -178,20 +178,20 @@ XGB4 g8f  t3   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=1
 XI0N t0b  t0   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 XI0P t0b  t0   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=1
 XB0N t0s  t0b  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XB0P t0s  t0b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
+XB0P t0s  t0b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
 XI1N t1b  t1   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 XI1P t1b  t1   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=1
 XB1N t1s  t1b  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XB1P t1s  t1b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
+XB1P t1s  t1b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
 XI2N t2b  t2   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 XI2P t2b  t2   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=1
 XB2N t2s  t2b  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1
-XB2P t2s  t2b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
+XB2P t2s  t2b  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
 XI3N t3b  t3   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 XI3P t3b  t3   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=1
 * t3r = NOR(t3, ensb): the n root (400 um)
-XR3A xr3  t3   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
-XR3B t3r  ensb xr3 vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2
+XR3A xr3  t3   vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
+XR3B t3r  ensb xr3 vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 m=2 mult=2
 XR3C t3r  t3   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 XR3D t3r  ensb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1
 .ends vpreset
