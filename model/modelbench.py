@@ -14,7 +14,9 @@ import trim
 HERE = pathlib.Path(__file__).resolve().parent
 WORKERS = 2          # ngspice processes side by side
 N_OPERATING = 32     # 800 MHz
-RING_GUESS = 1 / 600e6   # a period to start each ring point from (each point finds its own)
+# Two decks side by side: the bottom taps (1 to 250 MHz at tt) and the rest (250 to 1400 MHz), each
+# point starting from its deck's period, so that most points need one or two runs
+RING_DECKS = ((range(0, 4), 1 / 50e6), (range(4, trim.TAPS), 1 / 800e6))
 
 
 def fail(message):
@@ -26,12 +28,11 @@ def note(message):
 
 
 def characterise_ring(folder, vdd):
-    """{band: frequency at each preset tap, Hz}: vco_ring alone, the bands in two decks side by side."""
-    groups = [[(band, tap) for band in range(start, trim.BANDS, WORKERS) for tap in range(trim.TAPS)]
-              for start in range(WORKERS)]
+    """{band: frequency at each preset tap, Hz}: vco_ring alone at every band and tap."""
+    groups = [([(band, tap) for band in range(trim.BANDS) for tap in taps], guess) for taps, guess in RING_DECKS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = list(pool.map(lambda k: ring.ring_points(folder, groups[k], vdd, RING_GUESS, f"model_ring{k}"),
-                              range(WORKERS)))
+        found = list(pool.map(lambda k: ring.ring_points(folder, groups[k][0], vdd, groups[k][1], f"model_ring{k}"),
+                              range(len(groups))))
     points = {point: f for part in found for point, f in part.items()}
     curves = {band: [points[(band, tap)] for tap in range(trim.TAPS)] for band in range(trim.BANDS)}
     for band, f_taps in curves.items():
