@@ -1,27 +1,6 @@
 cp bench: pump current, flatness, UP/DN match, leakage, power, charge per reference cycle
-* One bias + cp, vctrl forced by a source (its current is the current into vctrl).
-* Static states, each a transient over a vctrl staircase, 0.30 .. 0.80 Vdd in 0.01 Vdd steps
-* (level k reached 20 ns after (k - 0.5) us, read at k us, after 480 ns of settling; Gear
-* integration, since trapezoidal rings for hundreds of pA on vctrl's capacitance after each step):
-*   up:   en = 1, up = 1, dn = 0  -> Iup = current into vctrl
-*   dn:   en = 1, up = 0, dn = 1  -> Idn = current out of vctrl
-*   off:  en = 0, up = dn = 1     -> leakage (both sources steered to the dummy all the same)
-*   idle: en = 1, up = dn = 0     -> leakage
-* at codes 4, 31 and 16 (a DC sweep restarts the operating point at every step in this
-* simulator's compatibility mode and took minutes; the staircase takes seconds).
-*   cp_icp16_ua   Iup at 0.55 Vdd, code 16
-*   cp_flat_pct   largest |I(v)/I(0.55 Vdd) - 1| of Iup and Idn over the window, codes 4, 16, 31
-*   cp_match_pct  largest |Iup - Idn| / ((Iup + Idn)/2) over the window, codes 16 and 31
-*   cp_leak_na    largest |current into vctrl| in the off and idle states over the window,
-*                 codes 4, 16, 31
-*   cp_power_mw   Vdd times the supply current (bias + cp) at code 16, 0.55 Vdd: the largest of
-*                 the up, dn and idle states
-* Transient (code 16, vctrl = 0.55 Vdd, trapezoidal, 10 ps steps at most): up and dn pulses of
-* 350 ps (at half swing, 50 ps edges), coincident, every 40 ns (25 MHz); upn and dnn their
-* complements.
-*   cp_charge_fc  net charge into vctrl per cycle, over the 4 cycles after 2 settling ones
-*                 (5 ps steps at most read 0.03 fC more at tt than 10 ps)
-
+* Static states: a transient each over a vctrl staircase held by Vvc, 0.30 to 0.80 Vdd in
+* 0.01 Vdd steps, level k reached 20 ns after (k - 0.5) us and read at k us
 Vvc vcs 0 pwl(0 {0.30*vdd} 500n {0.30*vdd} 520n {0.31*vdd} 1500n {0.31*vdd} 1520n {0.32*vdd} 2500n {0.32*vdd}
 + 2520n {0.33*vdd} 3500n {0.33*vdd} 3520n {0.34*vdd} 4500n {0.34*vdd} 4520n {0.35*vdd} 5500n {0.35*vdd}
 + 5520n {0.36*vdd} 6500n {0.36*vdd} 6520n {0.37*vdd} 7500n {0.37*vdd} 7520n {0.38*vdd} 8500n {0.38*vdd}
@@ -40,24 +19,57 @@ Vvc vcs 0 pwl(0 {0.30*vdd} 500n {0.30*vdd} 520n {0.31*vdd} 1500n {0.31*vdd} 1520
 + 44520n {0.75*vdd} 45500n {0.75*vdd} 45520n {0.76*vdd} 46500n {0.76*vdd} 46520n {0.77*vdd} 47500n {0.77*vdd}
 + 47520n {0.78*vdd} 48500n {0.78*vdd} 48520n {0.79*vdd} 49500n {0.79*vdd} 49520n {0.80*vdd})
 Vdd vdd 0 {vdd}
-* bias enable: always on (the architecture keeps bias_en and cp_en apart); en is the pump's
-Vbe ben 0 {vdd}
-Ven en 0 {vdd}
-* logic inputs: pulse sources, set by alter to a constant level or to the pulse train
-Vup  up  0 pulse(0 0 1 50p 50p 300p 40n)
-Vupn upn 0 pulse(0 0 1 50p 50p 300p 40n)
-Vdn  dn  0 pulse(0 0 1 50p 50p 300p 40n)
-Vdnn dnn 0 pulse(0 0 1 50p 50p 300p 40n)
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vc4 c4 0 0
 
+* ---- drivers, on a supply of their own ----
+* up, upn, dn, dnn through inv_2, the PFD's output cells, so each source carries the complement;
+* en, the code and bias_en through buf_4, the logic's port buffer
+Vdr vdr 0 {vdd}
+Vbe bens 0 {vdd}
+Ven ens 0 {vdd}
+Vup  upb  0 pulse(0 0 1 50p 50p 300p 40n)
+Vupn upnb 0 pulse(0 0 1 50p 50p 300p 40n)
+Vdn  dnb  0 pulse(0 0 1 50p 50p 300p 40n)
+Vdnn dnnb 0 pulse(0 0 1 50p 50p 300p 40n)
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Xbe bens 0 0 vdr vdr ben sky130_fd_sc_hd__buf_4
+Xen ens 0 0 vdr vdr en sky130_fd_sc_hd__buf_4
+Xc0 c0s 0 0 vdr vdr c0 sky130_fd_sc_hd__buf_4
+Xc1 c1s 0 0 vdr vdr c1 sky130_fd_sc_hd__buf_4
+Xc2 c2s 0 0 vdr vdr c2 sky130_fd_sc_hd__buf_4
+Xc3 c3s 0 0 vdr vdr c3 sky130_fd_sc_hd__buf_4
+Xc4 c4s 0 0 vdr vdr c4 sky130_fd_sc_hd__buf_4
+Xup  upb  0 0 vdr vdr up  sky130_fd_sc_hd__inv_2
+Xupn upnb 0 0 vdr vdr upn sky130_fd_sc_hd__inv_2
+Xdn  dnb  0 0 vdr vdr dn  sky130_fd_sc_hd__inv_2
+Xdnn dnnb 0 0 vdr vdr dnn sky130_fd_sc_hd__inv_2
+
+* ---- the pump for the static states: vctrl held, so its current is Vvc's ----
 Xb ben nbias vdd 0 bias
 Xdut up upn dn dnn en c0 c1 c2 c3 c4 nbias vcs vdd 0 cp
 
-.save v(vcs) i(vvc) i(vdd)
+* ---- the pump for the pulses: into the filter, on a supply of its own ----
+* Its drivers idle (up = dn = 0) in the static states. The filter's return, fg, carries the
+* current into the filter.
+Vdp vdp 0 {vdd}
+Vupp  upbp  0 pulse({vdd} {vdd} 1 50p 50p 300p 40n)
+Vupnp upnbp 0 pulse(0 0 1 50p 50p 300p 40n)
+Vdnp  dnbp  0 pulse({vdd} {vdd} 1 50p 50p 300p 40n)
+Vdnnp dnnbp 0 pulse(0 0 1 50p 50p 300p 40n)
+Xupp  upbp  0 0 vdr vdr upp  sky130_fd_sc_hd__inv_2
+Xupnp upnbp 0 0 vdr vdr upnp sky130_fd_sc_hd__inv_2
+Xdnp  dnbp  0 0 vdr vdr dnp  sky130_fd_sc_hd__inv_2
+Xdnnp dnnbp 0 0 vdr vdr dnnp sky130_fd_sc_hd__inv_2
+Xbp ben nbiasp vdp 0 bias
+Xcpp upp upnp dnp dnnp en c0 c1 c2 c3 c4 nbiasp vctrlp vdp 0 cp
+Xlpf vctrlp vc1p fg lpf
+Vfg fg 0 0
+.ic v(vctrlp)={0.55*vdd} v(vc1p)={0.55*vdd}
+
+.save v(vcs) i(vvc) i(vdd) i(vfg) v(upp) v(dnp)
 
 .control
 * the supply of this corner, from the source itself
@@ -66,6 +78,7 @@ set vdv = "$&vdv"
 set flmax = 0
 set mtmax = 0
 set lkmax = 0
+* Gear: trapezoidal rings for hundreds of pA on vctrl's capacitance after each step
 option method=gear
 foreach code 4 31 16
   if $code = 4
@@ -93,31 +106,31 @@ foreach code 4 31 16
   foreach st 1 2 3 4
     if $st = 1
       alter ven dc = $vdv
-      alter @vup[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-      alter @vupn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-      alter @vdn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-      alter @vdnn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+      alter @vup[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+      alter @vupn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+      alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+      alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
     end
     if $st = 2
       alter ven dc = $vdv
-      alter @vup[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-      alter @vupn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-      alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-      alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+      alter @vup[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+      alter @vupn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+      alter @vdn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+      alter @vdnn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
     end
     if $st = 3
       alter ven dc = 0
-      alter @vup[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-      alter @vupn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-      alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-      alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-    end
-    if $st = 4
-      alter ven dc = $vdv
       alter @vup[pulse] = [ 0 0 1 50p 50p 300p 40n ]
       alter @vupn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
       alter @vdn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
       alter @vdnn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+    end
+    if $st = 4
+      alter ven dc = $vdv
+      alter @vup[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+      alter @vupn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+      alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+      alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
     end
     tran 1u 50u 0 50n
     * one sample a level, at the end of its hold (index 25 is 0.55 Vdd)
@@ -172,10 +185,15 @@ foreach code 4 31 16
   end
 end
 
+* Iup at 0.55 Vdd, code 16
 let cp_icp16_ua = $icp16
+* largest |I(v)/I(0.55 Vdd) - 1| of Iup and Idn over the window, codes 4, 16, 31
 let cp_flat_pct = $flmax * 100
+* largest |Iup - Idn| over their mean over the window, codes 16 and 31
 let cp_match_pct = $mtmax * 100
+* largest |current into vctrl| off (en = 0) and idle (up = dn = 0), codes 4, 16, 31
 let cp_leak_na = $lkmax * 1e9
+* bias and pump at code 16, 0.55 Vdd: the largest of the up, dn and idle states
 let cp_power_mw = $pmax * 1e3
 echo "cp_icp16_ua = $&cp_icp16_ua"
 echo "cp_flat_pct = $&cp_flat_pct"
@@ -183,18 +201,33 @@ echo "cp_match_pct = $&cp_match_pct"
 echo "cp_leak_na = $&cp_leak_na"
 echo "cp_power_mw = $&cp_power_mw"
 
-* ---- transient: coincident 350 ps up and dn pulses at 25 MHz, code 16, vctrl = 0.55 Vdd ----
+* ---- coincident 350 ps up and dn pulses at 25 MHz into the filter, code 16, from 0.55 Vdd ----
 option method=trap
 alter ven dc = $vdv
 alter @vvc[pwl] = [ 0 $vm 1 $vm ]
-alter @vup[pulse] = [ 0 $vdv 10n 50p 50p 300p 40n ]
-alter @vdn[pulse] = [ 0 $vdv 10n 50p 50p 300p 40n ]
-alter @vupn[pulse] = [ $vdv 0 10n 50p 50p 300p 40n ]
-alter @vdnn[pulse] = [ $vdv 0 10n 50p 50p 300p 40n ]
+alter @vup[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+alter @vupn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
+alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
+alter @vupp[pulse] = [ $vdv 0 10n 50p 50p 300p 40n ]
+alter @vdnp[pulse] = [ $vdv 0 10n 50p 50p 300p 40n ]
+alter @vupnp[pulse] = [ 0 $vdv 10n 50p 50p 300p 40n ]
+alter @vdnnp[pulse] = [ 0 $vdv 10n 50p 50p 300p 40n ]
 tran 5p 250n 0 10p
-* four whole cycles after two: pulses at 90, 130, 170, 210 ns
-meas tran qnet integ i(vvc) from=80n to=240n
+* net charge into the filter per cycle, four whole cycles after two (pulses at 90 to 210 ns);
+* 5 ps steps at most read 0.03 fC more at tt than 10 ps
+meas tran qnet integ i(vfg) from=80n to=240n
+let vh = $vdv/2
+meas tran upr when v(upp)=$&vh rise=1 from=85n to=95n
+meas tran upf when v(upp)=$&vh fall=1 from=85n to=95n
+meas tran dnr when v(dnp)=$&vh rise=1 from=85n to=95n
+meas tran dnf when v(dnp)=$&vh fall=1 from=85n to=95n
 let cp_charge_fc = qnet / 4 * 1e15
+* the pulses at the pump's pins, at half swing
+let cp_up_pulse_ps = (upf - upr)*1e12
+let cp_dn_pulse_ps = (dnf - dnr)*1e12
 echo "cp_charge_fc = $&cp_charge_fc"
+echo "cp_up_pulse_ps = $&cp_up_pulse_ps"
+echo "cp_dn_pulse_ps = $&cp_dn_pulse_ps"
 .endc
 .end
