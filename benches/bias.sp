@@ -1,34 +1,21 @@
 bias bench: start-up from a supply ramp and from en, power-down, unit tail current
-* Three copies of the bias block, each loaded by one unit tail (nfet w = 2, l = 2, gate nbias,
-* drain held at Vdd/2 by its own source):
-*   A: supply ramps 0 -> Vdd in 1 us, en tied to that supply
-*   B: supply ramps 0 -> Vdd in 20 us (slow), en tied to that supply
-*   C: supply steady; en rises at 1 us, falls at 6 us, rises again at 9 us
-*   D: supply steady, en = 1 (for the operating point)
-* The final value of nbias is copy C's at 14 us (5 us after its last en edge).
-*   bias_started    1 if nbias is within 1% of its final value 2 us after each time en reaches
-*                   its high level (A: 1 us, end of the ramp; B: 20 us; C: 1 us and 9 us) and
-*                   still within 1% at the end (24 us), else 0
-*   bias_start_us   the latest time, after en reaches its high level, at which nbias enters
-*                   the 1% band for the last time (negative: it was there before the ramp ended)
-*   bias_tail_ua    the unit tail's current from the operating point (D); a transient reads
-*                   its current with tens of nA of numerical noise
-*   bias_off_mv     C's nbias with en = 0 (8 us, 2 us after en falls)
-*   bias_off_na     supply current with en = 0 at full supply, from the operating point at t = 0
-*                   of copy C (en is 0 there)
-
+* A: supply ramps in 1 us, en tied to it; B: the same in 20 us; C: supply steady, en rises at
+* 1 us, falls at 6 us, rises at 9 us; D: supply steady, en high (for the operating point)
 VDA vdda 0 pwl(0 0 1u {vdd})
 VDB vddb 0 pwl(0 0 20u {vdd})
 VDC vddc 0 {vdd}
 VDD vddd 0 {vdd}
-VEN enc 0 pwl(0 0 1u 0 1.01u {vdd} 6u {vdd} 6.01u 0 9u 0 9.01u {vdd})
+* C's en from buf_4, the logic's port buffer, on a supply of its own
+Vdr vdr 0 {vdd}
+VEN ens 0 pwl(0 0 1u 0 1.01u {vdd} 6u {vdd} 6.01u 0 9u 0 9.01u {vdd})
+XEN ens 0 0 vdr vdr enc sky130_fd_sc_hd__buf_4
 
 XBA vdda nba vdda 0 bias
 XBB vddb nbb vddb 0 bias
 XBC enc nbc vddc 0 bias
 XBD vddd nbd vddd 0 bias
 
-* unit tails, drains at Vdd/2
+* each loaded by one unit tail of the pump, its drain held at Vdd/2
 VTA tda 0 {vdd/2}
 VTB tdb 0 {vdd/2}
 VTC tdc 0 {vdd/2}
@@ -40,6 +27,7 @@ XTD tdd nbd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 
 .control
 tran 2n 24u 0 10n
+* the final value: C's, 5 us after its last en edge
 meas tran fin find v(nbc) at=14u
 * en high: A at 1 us, B at 20 us (ends of the ramps), C at 1 us and 9 us
 meas tran va2 find v(nba) at=3u
@@ -93,8 +81,12 @@ end
 if tsc2 > tmax
   let tmax = tsc2
 end
+* 1 if nbias is within 1% of its final value 2 us after en reaches its high level (A: 1 us,
+* B: 20 us, C: 1 us and 9 us) and still at the end (24 us)
 let bias_started = ok
+* the latest entry into the 1% band after en reaches its high level (negative: before it)
 let bias_start_us = tmax*1e6
+* C's nbias with en = 0, 2 us after en falls
 let bias_off_mv = voff*1e3
 let bias_nbias_v = fin
 echo "bias_started = $&bias_started"
@@ -103,7 +95,9 @@ echo "bias_nbias_v = $&bias_nbias_v"
 echo "bias_off_mv = $&bias_off_mv"
 * operating point with every source at its t = 0 value: C is off (en = 0), D runs
 op
+* supply current with en = 0 at full supply (C at t = 0)
 let bias_off_na = abs(i(vdc))*1e9
+* the unit tail's current (D); a transient reads it with tens of nA of numerical noise
 let bias_tail_ua = -i(vtd)*1e6
 echo "bias_off_na = $&bias_off_na"
 echo "bias_tail_ua = $&bias_tail_ua"
