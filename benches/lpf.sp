@@ -1,16 +1,9 @@
 lpf bench: the loop filter's R, C1, C2 from its impedance
-* An AC current of 1 A into vctrl makes v(vctrl) the impedance Z, and 1/Z the admittance
-*   Y(jw) = jw C2 + jw C1 / (1 + jw R C1).
-* Low frequency (w R C1 << 1): Im(Y)/w = C1 + C2.
-* High frequency (w R C1 >> 1): Im(Y)/w = C2 and Re(Y) = 1/R.
-* Then C1 = (C1 + C2) - C2, the zero fz = 1/(2 pi R C1), the pole fp = 1/(2 pi R C1 C2/(C1 + C2)).
-* 1 kHz: w R C1 = 4e-3, so (C1 + C2) reads 1.4e-5 low. 1 GHz: w R C1 = 3.8e3, so C2 and 1/R read
-* 7e-8 off. The 1 T bias resistor only gives vctrl a DC level (Vdd/2); its 1e-12 S is 6e-7 of
-* the admittance at 1 kHz and adds to Re(Y) alone.
-
 Xdut vctrl vc1 0 lpf
+* the 1 T resistor only gives vctrl a DC level; its 1e-12 S is 6e-7 of the admittance at 1 kHz
 Vmid mid 0 {vdd/2}
 Rdc  mid vctrl 1e12
+* 1 A into vctrl: v(vctrl) is the impedance, 1/Z = jw C2 + jw C1 / (1 + jw R C1)
 Iin  0 vctrl dc 0 ac 1
 
 .control
@@ -18,6 +11,8 @@ Iin  0 vctrl dc 0 ac 1
 ac dec 1 1e3 1e9
 let y  = 1/v(vctrl)
 let w  = 2*pi*real(frequency)
+* 1 kHz (w R C1 = 4e-3): Im(Y)/w = C1 + C2, 1.4e-5 low; 1 GHz (w R C1 = 3.8e3): Im(Y)/w = C2
+* and Re(Y) = 1/R, 7e-8 off
 let ct = imag(y[0])/w[0]
 let c2 = imag(y[6])/w[6]
 let r  = 1/real(y[6])

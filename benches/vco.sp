@@ -1,19 +1,4 @@
-* vco: vco_ring alone, every band b = 0..7 at Vctrl = 0.30 .. 0.80 Vdd in 0.05 Vdd steps (11 points a band)
-* The frequency of `out` is taken over 6 whole periods (rising edge 3 to rising edge 9) after start-up, with
-* trap and about 50 steps a cycle. Each point's time step and length follow a guess of its period, made from the
-* points before it; a point whose period is under 0.7 of the guess, or that gives fewer than 9 rising edges, is
-* run again with the period it showed, or 8 times longer (at most 10 runs a point; a point that never gives 6
-* whole periods voids the figures). The probes ta, tb, t2, t3 may fail while a point is being found.
-* `out` drives about 20 fF (the divider's clock input and the output mux). The ring starts from the operating
-* point with n1 held low (.ic, no uic); the ring itself needs no reset (cells/vco_ring.spice).
-* Prints: fmin_mhz (band 0 at 0.3 Vdd), fmax_mhz (band 7 at 0.8 Vdd), overlap_min_pct (least over the seven
-* pairs of (f_high(i) - f_low(i+1)) / mean of the two band centres, centre = (f_low + f_high)/2), for each band
-* bandB_flo_mhz, bandB_fhi_mhz and bandB_kvco_mhz_per_v (slope from 0.50 to 0.60 Vdd), the band that holds
-* 800 MHz nearest 0.55 Vdd (band800, vctrl800_vdd, kvco800_mhz_per_v: slope of the 0.05 Vdd step that holds
-* 800 MHz), ring_power_mw in band 7 at 800 MHz (linear between the two points that bracket it; the whole ring
-* with its mirror, band inverters, dummies and tap buffer into 20 fF), and duty_min_pct, duty_max_pct of `out`
-* (time average of v(out) over the whole periods, over Vdd) and duty800_pct at the grid point nearest the 800 MHz
-* lock point; one text line a band gives its 11 frequencies (the tuning curve); fvdd_mhz is band 7 at Vctrl = Vdd.
+vco bench: vco_ring alone, every band at Vctrl 0.30 to 0.80 Vdd in 0.05 Vdd steps
 .param vdd=1.8
 Vdd vdd 0 {vdd}
 Vc vctrl 0 {0.8*vdd}
@@ -21,7 +6,9 @@ Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
 Xdut vctrl b0 b1 b2 out vdd 0 vco_ring
+* the divider's clock input and the output mux
 Cout out 0 20f
+* the ring starts from the operating point with n1 held low (no uic); it needs no reset
 .ic v(xdut.n1)=0
 .option method=trap
 
@@ -69,6 +56,11 @@ while const.qband < 8
     alter vc dc = $&const.qvc
     let const.qtries = 0
     let const.qdone = 0
+    * a point: trap at about 50 steps a cycle, 6 whole periods (rising edges 3 to 9); step and
+    * length follow a guess of the period from the points before. A period under 0.7 of the
+    * guess, or fewer than 9 rising edges, runs again with the period shown or 8 times longer,
+    * 10 runs at most; a point that never gives 6 whole periods voids the figures. The probes
+    * ta, tb, t2, t3 may fail while a point is found.
     while const.qdone = 0
       let const.qtstop = 11*const.qtg
       let const.qtmax = const.qtg/50
@@ -84,6 +76,8 @@ while const.qband < 8
         if tper < 0.7*const.qtg
           let const.qtg = tper
         else
+          * power of the whole ring (mirror, band inverters, dummies, tap buffer into 20 fF) and
+          * duty of out as the time average of v(out) over Vdd
           meas tran iavg avg i(vdd) from=$&ta to=$&tb
           meas tran vavg avg v(out) from=$&ta to=$&tb
           let const.qf[const.qi] = 1/tper
@@ -165,6 +159,8 @@ else
   let fmax = fm[87]
   echo "fmin_mhz = $&fmin"
   echo "fmax_mhz = $&fmax"
+  * least overlap of the seven pairs: (f_high(i) - f_low(i+1)) over the mean of the two band
+  * centres, a centre being (f_low + f_high)/2
   let ovmin = 1e9
   let j = 0
   while j < 7
@@ -187,12 +183,15 @@ else
   while j < 8
     let flo = fm[11*j]
     let fhi = fm[11*j + 10]
+    * slope from 0.50 to 0.60 Vdd
     let kv = (fm[11*j + 6] - fm[11*j + 4])/(0.1*qvs)
     echo "band{$&j}_flo_mhz = $&flo"
     echo "band{$&j}_fhi_mhz = $&fhi"
     echo "band{$&j}_kvco_mhz_per_v = $&kv"
     let j = j + 1
   end
+  * the band that holds 800 MHz nearest 0.55 Vdd, with the slope of the 0.05 Vdd step that holds it
+  * and the duty at the grid point nearest that lock point
   let best = 1e9
   let bsel = -1
   let xsel = 0
@@ -227,6 +226,7 @@ else
   else
     echo "vco: no band holds 800 MHz between 0.3 and 0.8 Vdd"
   end
+  * band 7 at 800 MHz, linear between the two points that bracket it
   let psel = -1
   let k = 0
   while k < 10

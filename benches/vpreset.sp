@@ -1,32 +1,22 @@
 vpreset bench: tap accuracy, settling into the loop filter, leakage and supply current when off
-* Xdut loads the loop filter (lpf) as in pll_core. en = 1 from the start with code 10, so the
-* operating point starts settled on tap 10. Then, 2.5 us each: codes 0, 1, ..., 10 (the first
-* step, 10 -> 0, is the largest, 0.5 Vdd); 0.5 us each: codes 11..15 (all tap 10); 2.5 us each:
-* codes 6, 0, 6, 0, 10 (steps of 0.2 to 0.5 Vdd: into and out of tap 6, where the switches are
-* weakest, and the largest step up).
-* Tap error: at the end of each code's interval, |v - (0.30 + 0.05 k) Vdd| in % of Vdd on vctrl
-* and vc1; the largest is vpreset_tap_err_pct.
-* Settling: from the code change to the last time |v - v_end| exceeds 0.5% of the step
-* |v_end - v_end(previous)|, on vctrl and vc1; the worst is vpreset_settle_us (the architecture's
-* sequence allows 32 reference cycles, 1.28 us).
-* Off (Xlk, en = 0, its own supply): vctrl and vc1 held together at 0.3 Vdd, then at 0.8 Vdd (in
-* the loop they differ only by the pump's ripple across R); vpreset_leak_na is the largest
-* |current| into either, vpreset_off_ua the larger supply current. The leakage read includes
-* ngspice's gmin (1 pS across each junction), which is most of it.
-* Any failed measure withholds every figure.
-
 .options reltol=1e-5
 
 Vdd vdd 0 {vdd}
+* into the loop filter, as in pll_core
 Xdut vctrl vc1 en t0 t1 t2 t3 vdd 0 vpreset
 Xlpf vctrl vc1 0 lpf
+* en = 1 from the start with code 10, so the operating point starts settled on tap 10. Then
+* 2.5 us each: codes 0 to 10 (the first step, 10 to 0, is the largest, 0.5 Vdd); 0.5 us each:
+* codes 11 to 15 (all tap 10); 2.5 us each: codes 6, 0, 6, 0, 10 (into and out of tap 6, where
+* the switches are weakest, and the largest step up)
 Ven en 0 {vdd}
 Vt0 t0 0 pwl(0u 0 3u 0 3.001u {vdd} 5.5u {vdd} 5.501u 0 8u 0 8.001u {vdd} 10.5u {vdd} 10.501u 0 13u 0 13.001u {vdd} 15.5u {vdd} 15.501u 0 18u 0 18.001u {vdd} 20.5u {vdd} 20.501u 0 23u 0 23.001u {vdd} 25.5u {vdd} 25.501u 0 28u 0 28.001u {vdd} 28.5u {vdd} 28.501u 0 29u 0 29.001u {vdd} 29.5u {vdd} 29.501u 0 30u 0 30.001u {vdd} 30.5u {vdd} 30.501u 0)
 Vt1 t1 0 pwl(0u {vdd} 0.5u {vdd} 0.501u 0 5.5u 0 5.501u {vdd} 10.5u {vdd} 10.501u 0 15.5u 0 15.501u {vdd} 20.5u {vdd} 20.501u 0 25.5u 0 25.501u {vdd} 28.5u {vdd} 28.501u 0 29.5u 0 29.501u {vdd} 33u {vdd} 33.001u 0 35.5u 0 35.501u {vdd} 38u {vdd} 38.001u 0 40.5u 0 40.501u {vdd})
 Vt2 t2 0 pwl(0u 0 10.5u 0 10.501u {vdd} 20.5u {vdd} 20.501u 0 28.5u 0 28.501u {vdd} 33u {vdd} 33.001u 0 35.5u 0 35.501u {vdd} 38u {vdd} 38.001u 0)
 Vt3 t3 0 pwl(0u {vdd} 0.5u {vdd} 0.501u 0 20.5u 0 20.501u {vdd} 30.5u {vdd} 30.501u 0 40.5u 0 40.501u {vdd})
 
-* off: en = 0, code 5 (the decoder is gated by en, so the code is moot)
+* off: en = 0, code 5 (the decoder is gated by en, so the code is moot); vctrl and vc1 held
+* together, as in the loop they differ only by the pump's ripple across R
 Vddl vddl 0 {vdd}
 Xlk vctrll vc1l 0 vddl 0 vddl 0 vddl 0 vpreset
 Vlc vctrll 0 {0.3*vdd}
@@ -115,6 +105,7 @@ while idx < 21
   let idx = idx + 1
 end
 
+* the leakage read includes ngspice's gmin (1 pS across each junction), which is most of it
 compose lks values $lkc_lo $lk1_lo $lkc_hi $lk1_hi
 compose sups values $sup_lo $sup_hi
 let leakmax = vecmax(lks)
@@ -122,8 +113,12 @@ let offmax = vecmax(sups)
 if fail > 0
   echo "vpreset: $&fail measures failed; no figures"
 else
+  * largest |v - (0.30 + 0.05 k) Vdd| at the end of a code's interval, vctrl and vc1, % of Vdd
   echo "vpreset_tap_err_pct = $&errmax"
+  * worst time from a code change to the last exit from 0.5% of the step (32 reference cycles
+  * are allowed, 1.28 us)
   echo "vpreset_settle_us = $&tsmax"
+  * largest |current| into vctrl or vc1 when off, and the larger supply current
   echo "vpreset_leak_na = $&leakmax"
   echo "vpreset_off_ua = $&offmax"
 end
