@@ -225,3 +225,134 @@ def mean_power_w(t, i_supply, vdd):
         raise ValueError("mean_power_w: t and i must be 1-d arrays of one length over a window")
     charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
     return vdd * charge / (t[-1] - t[0])
+
+
+# ---- the loop bench's runs: offsets per cycle, the step response, the settling run ----
+
+def edge_offsets_s(ref_edges, fb_edges, count, within=0.25):
+    """e_k = t_fb[k] - t_ref(k) for the first count fb edges, each with its nearest reference edge, s.
+
+    Positive when fb lags. Each pair must lie within `within` of the mean reference period and
+    the fb edges must meet consecutive reference edges (a missing or extra edge is an error).
+    """
+    ref = _edges(ref_edges, 2, "edge_offsets_s, reference")
+    fb = _edges(fb_edges, count, "edge_offsets_s, feedback")[:count]
+    limit = within * (ref[-1] - ref[0]) / (ref.size - 1)
+    j = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    j = np.where(np.abs(fb - ref[j - 1]) <= np.abs(fb - ref[j]), j - 1, j)
+    e = fb - ref[j]
+    if np.any(np.abs(e) > limit):
+        raise ValueError(f"edge_offsets_s: an fb edge lies more than {within:g} of a period from every reference edge")
+    if np.any(np.diff(j) != 1):
+        raise ValueError("edge_offsets_s: the fb edges do not meet consecutive reference edges")
+    return e
+
+
+CYCLES = 10            # cycles of the ten-cycle runs: the response is read at edges 0 .. CYCLES
+START_TOLERANCE = 0.1  # the response at edge 0, as a fraction of the step, lies within this of 1
+NO_CORRECTION_PCT = 1.0  # a residual within this of 100% of the step is no correction
+
+
+def _trajectory(e, what, cycles):
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or e.size != cycles + 1:
+        raise ValueError(f"{what}: {e.size} offsets, {cycles + 1} needed (edges 0 .. {cycles})")
+    if not np.all(np.isfinite(e)):
+        raise ValueError(f"{what}: an offset is not a number")
+    return e
+
+
+def step_response(e_step, e_lock, step_s, cycles=CYCLES):
+    """The response to a reference step, in fractions of the step: r_k = (e_step[k] - e_lock[k]) / step.
+
+    e_step and e_lock are the offsets at the PFD (edge_offsets_s) of the run with the step and of
+    the run in lock from the same start, edges 0 .. cycles; step_s is the step in s (the
+    reference early is a positive step: fb then lags by it). What the two runs share (the static
+    offset, a start frequency error) drops out. In its first cycle a loop of about 1 MHz
+    bandwidth moves fb by far less than a tenth of the step, so r_0 must lie within
+    START_TOLERANCE of 1: anything else is swapped runs, a wrong sign or a wrong step.
+    """
+    a = _trajectory(e_step, "step_response, step run", cycles)
+    b = _trajectory(e_lock, "step_response, in-lock run", cycles)
+    if not np.isfinite(step_s) or step_s == 0:
+        raise ValueError("step_response: the step must be a non-zero number")
+    r = (a - b) / step_s
+    if abs(r[0] - 1.0) > START_TOLERANCE:
+        raise ValueError(f"step_response: the response starts at {r[0]:.3g} of the step, not 1 "
+                         "(swapped runs, a wrong sign or a wrong step)")
+    return r
+
+
+def step_figures(r_transistors, r_model, cycles=CYCLES):
+    """The step figures from the two responses (step_response), edges 0 .. cycles.
+
+        step_error_pct     100 max_k |r_transistors[k] - r_model[k]|
+        step_residual_pct  100 |r_transistors[cycles]|, what is left after the last cycle
+        correction_sign    +1 when that residual is below 100% by more than NO_CORRECTION_PCT,
+                           else -1 (a dead pump leaves 100%; a wrong sign, more)
+    """
+    rt = _trajectory(r_transistors, "step_figures, transistors", cycles)
+    rm = _trajectory(r_model, "step_figures, model", cycles)
+    residual = 100.0 * abs(rt[-1])
+    return {"step_error_pct": 100.0 * float(np.max(np.abs(rt - rm))),
+            "step_residual_pct": residual,
+            "correction_sign": 1 if residual < 100.0 - NO_CORRECTION_PCT else -1}
+
+
+def halves_differ(first, second, fraction=0.1):
+    """True when two half-window figures differ by more than fraction of the larger magnitude."""
+    if not (np.isfinite(first) and np.isfinite(second)):
+        raise ValueError("halves_differ: a half-window figure is not a number")
+    return abs(first - second) > fraction * max(abs(first), abs(second))
+
+
+def spur_dbc_from_phase(t, phase_cycles, f_ref):
+    """Reference spur from an excess phase waveform (in carrier cycles), dBc.
+
+    The phase phi(t) = 2 pi phase_cycles(t), sampled at simulator time points over whole
+    reference periods, less its straight line (least squares), gives the sine and cosine parts at
+    f_ref by trapezoidal integration over the record:
+        a = (2 / T) integral phi cos(2 pi f_ref t) dt,   b likewise with sin,   T the record,
+    and the spur is 20 log10(sqrt(a^2 + b^2) / 2), the sideband of a carrier phase-modulated by
+    that tone (as spur_dbc). The record must span 2 or more whole reference periods (within 1%).
+    """
+    t = np.asarray(t, dtype=float)
+    p = np.asarray(phase_cycles, dtype=float)
+    if t.shape != p.shape or t.ndim != 1 or t.size < 16 or not np.all(np.isfinite(p)):
+        raise ValueError("spur_dbc_from_phase: t and the phase must be 1-d arrays of one length, 16 or more")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("spur_dbc_from_phase: time is not strictly increasing")
+    if f_ref <= 0:
+        raise ValueError("spur_dbc_from_phase: f_ref must be positive")
+    periods = (t[-1] - t[0]) * f_ref
+    if periods < 2 - 0.01 or abs(periods - round(periods)) > 0.01:
+        raise ValueError(f"spur_dbc_from_phase: the record spans {periods:.3f} reference periods, "
+                         "whole periods and 2 or more needed")
+    phi = 2.0 * np.pi * p
+    tc = t - 0.5 * (t[0] + t[-1])
+    slope, offset = np.polyfit(tc, phi, 1)
+    phi = phi - (offset + slope * tc)
+    w = 2.0 * np.pi * f_ref * tc
+    span = t[-1] - t[0]
+    a = 2.0 / span * np.trapezoid(phi * np.cos(w), t)
+    b = 2.0 / span * np.trapezoid(phi * np.sin(w), t)
+    peak = float(np.hypot(a, b))
+    if peak == 0.0:
+        raise ValueError("spur_dbc_from_phase: no phase deviation at f_ref at all (exactly zero)")
+    return 20.0 * np.log10(peak / 2.0)
+
+
+def settle_time_s(t_ref, e, final, band):
+    """The first reference edge from which every later offset stays within band of final, s.
+
+    t_ref[k] is the reference edge of the offset e[k]. The last offset must itself lie within the
+    band (a run that has not settled by its end raises ValueError).
+    """
+    t_ref = np.asarray(t_ref, dtype=float)
+    e = np.asarray(e, dtype=float)
+    if t_ref.shape != e.shape or t_ref.ndim != 1 or t_ref.size < 2 or not np.all(np.isfinite(e)):
+        raise ValueError("settle_time_s: t_ref and e must be 1-d arrays of one length, 2 or more")
+    outside = np.nonzero(np.abs(e - final) > band)[0]
+    if outside.size and outside[-1] == e.size - 1:
+        raise ValueError("settle_time_s: the last offset is outside the band: not settled")
+    return float(t_ref[0] if outside.size == 0 else t_ref[outside[-1] + 1])
