@@ -1,46 +1,5 @@
 #!/usr/bin/env python3
-"""div bench: the feedback divider at every N = 16..32, at 400 MHz and at the high test frequency.
-
-    python3 benches/div.py            (signoff: the command of the `div` bench, cell vco_ring and div)
-    python3 benches/div.py --corner ss --ftest 1760     (outside signoff, while designing)
-
---ftest MHZ skips the ring and tests at that frequency; --corner picks the developer's corner
-(tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Both are refused under signoff.
-
-At the corner that signoff gives (or the developer's tt, 1.8 V, 27 C):
-  1. The VCO's maximum: vco_ring alone, band 7, Vctrl = Vdd, `out` into 20 fF (as in the vco
-     bench), trap at 50 steps a cycle; the frequency over 6 whole periods (rising edges 3 to 9).
-     The high test frequency is F_MARGIN (1.1) times that (the architecture, Budgets: divider).
-  2. The divider, one ngspice run with a case for each (frequency, N): an ideal clock (60 ps
-     edges, 50% duty) starting low, its first rising edge a quarter period after t = 0; the
-     divider starts from the start state that cells/div.spice documents (just after an fb rising edge); fb
-     drives CFB; n[5:0] through RBIT. Each case runs to fb's rising edge PERIODS + 1, three
-     division cycles in all, and is judged on:
-       - start (the first cycle, from the .ic state): the first fb edge follows the N-th rising
-         edge of clk; at 400 MHz it lies within one input period after that edge; at the high
-         frequency its delay from that edge is the 400 MHz delay of the same N to half an
-         input period (so one input period more or less is caught);
-       - ratio: each of the PERIODS whole fb periods after it is N input periods (to a quarter
-         period); a missing edge is a wrong ratio;
-       - fb high time: from each rising edge to the next falling edge.
-  3. Power: N = 32 at 800 MHz, mean supply power of div over PERIODS whole fb periods (the
-     clock input's charge comes from the clock source, that is from the ring's tap buffer).
-Prints (name = number): div_fvco_max_mhz, div_ftest_mhz, div_wrong_ratios (cases of wrong
-ratio, out of 34), div_start_wrong (cases whose first cycle breaks the .ic claim),
-fb_high_min_ns, fb_delay_max_ns (largest clk-to-fb delay at 400 MHz), div_power_mw; and one
-text line for each wrong case. An ngspice error, a missing data file, or a ring that gives no 9
-rising edges exits non-zero and prints no figure.
-
-Time step: trap. The ring at 50 steps a cycle (a frequency). The divider cases count periods
-and take tmax = 1/15 of an input period: the step control adds its own steps on every edge
-(26 points an input cycle at 2.5 GHz), and fb's edge times there agree with 50 steps a cycle
-to 0.3 ps (checked at tt, 2.5 GHz, N = 31; 1.2 ps at 1/25, 2.7 ps at 1/10, 4.5 ps with no
-tmax). It keeps a corner to a few minutes.
-
-Under signoff the decks include $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST
-(vco_ring, div and their children) and work in $SIGNOFF_DIR. Outside it they take the kit's tt
-models and the cells from cells/, at 1.8 V and 27 C (or --corner), and work in build/div/bench.
-"""
+"""div bench: the divider at every N = 16..32, at 400 MHz and at 1.1 times the ring's maximum."""
 
 import argparse
 import os
@@ -60,12 +19,19 @@ F_POWER = 800e6      # power is stated at 800 MHz (the architecture, Budgets: po
 F_MARGIN = 1.1       # the divider divides right up to the VCO's maximum + 10%
 N_ALL = list(range(16, 33))
 PERIODS = 2          # whole fb periods judged in each case, after the first edge
-TEDGE = 60e-12       # ideal clock's 0-100% edges
-CFB = 10e-15         # fb load: the PFD flip-flop's clock pin, the logic's clock entry, wire
+TEDGE = 100e-12      # the clock source's 0-100% edges, into the clock driver
+CWIRE = 10e-15       # fb's wire to the PFD and the logic (estimate)
 CRING = 20e-15       # ring's out load, as in the vco bench
-RBIT = 1e3           # n[5:0] are driven through 1 k (logic outputs)
-STEPS = 15           # tmax: steps an input cycle (the divider cases)
+# trap at 1/15 of an input period: the step control adds its own points on every edge, and fb's
+# edges agree with 50 steps a cycle to 0.3 ps (tt, 2.5 GHz, N = 31; 1.2 ps at 1/25, 4.5 ps with no tmax)
+STEPS = 15
 RING_TRIES = 8
+
+# Drivers and loads as on the chip. The ring's tap buffer drives clk: clkbuf_8 has its last stage
+# (eight 0.42 um nfets) and about its pfet drive. The logic's outputs leave through buf_4, the
+# flow's port buffer. fb drives the clock pins of the PFD's flip-flop and of the logic's first one
+# (both dfrtp_1). Drivers and loads share a supply of their own, so the power figure is the divider's.
+KIT = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfrtp_1")
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
@@ -98,6 +64,7 @@ def setting(args):
     vdd, temp = DEV_CORNERS[corner]
     lines = [f".param vdd={vdd}", f".temp {temp}",
              f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {corner}']
+    lines.append(f'.include "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
     for cell in ("vco_cell", "vco_ring", "div23", "div"):
         path = ROOT / "cells" / f"{cell}.spice"
         if not path.exists():
@@ -160,7 +127,7 @@ def crossings(t, v, level, rising):
 
 
 def ring_max(head, vdd, folder):
-    """Band 7 at Vctrl = Vdd: the VCO's maximum, Hz, over rising edges 3 to 9."""
+    """Band 7 at Vctrl = Vdd: the VCO's maximum, Hz, over rising edges 3 to 9 (trap, 50 steps a cycle)."""
     guess = 0.4e-9
     for _ in range(RING_TRIES):
         tmax = guess / 50
@@ -200,15 +167,19 @@ def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
     """One deck, a tran for each case (f, N); case k writes div_case{k}.raw."""
     f0 = cases[0][0]
     level = {"H": f"{vdd:g}", "L": "0"}
-    lines = ["* div bench, step 2: the divider from its .ic state, a case for each (frequency, N)",
+    lines = ["* div bench, step 2: the divider from its start state, a case for each (frequency, N)",
              *head,
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             f"Vclk clk 0 pulse(0 {vdd:g} {0.25 / f0:g} {TEDGE:g} {TEDGE:g} "
-             f"{0.5 / f0 - TEDGE:g} {1 / f0:g})"]
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vdr vdr 0 {vdd}",
+             f"Vclk clks 0 pulse(0 {vdd:g} {0.25 / f0:g} {TEDGE:g} {TEDGE:g} "
+             f"{0.5 / f0 - TEDGE:g} {1 / f0:g})",
+             f"Xclk clks 0 0 vdr vdr clk {KIT[0]}"]
     for k in range(6):
-        lines += [f"Rn{k} n{k} n{k}s {RBIT:g}", f"Vn{k} n{k}s 0 0"]
+        lines += [f"Vn{k} n{k}s 0 0", f"Xn{k} n{k}s 0 0 vdr vdr n{k} {KIT[1]}"]
     lines += ["Xdut clk n0 n1 n2 n3 n4 n5 fb vdd vss div",
-              f"Cfb fb 0 {CFB:g}",
+              "* fb's loads: the PFD's flip-flop (D high) and the logic's first flip-flop",
+              f"Xpfd fb vdr vdr 0 0 vdr vdr qpfd {KIT[2]}",
+              f"Xlog fb 0 vdr 0 0 vdr vdr qlog {KIT[2]}",
+              f"Cwire fb 0 {CWIRE:g}",
               ".ic " + " ".join(f"v(xdut.{node})={level[value]}" for node, value in divider.div_ic(cell).items())
               + " " + " ".join(f"v({net})={level[value]}" for net, value in divider.DIV_PORT_STATE.items()),
               ".option method=trap",
@@ -218,8 +189,8 @@ def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
         tmax = 1 / (STEPS * f)
         lines.append(f"alter @vclk[pulse] = [ 0 {vdd:g} {0.25 / f:g} {TEDGE:g} {TEDGE:g} "
                      f"{0.5 / f - TEDGE:g} {1 / f:g} ]")
-        for b, level in enumerate(bits(n)):
-            lines.append(f"alter vn{b} dc = {vdd * level:g}")
+        for b, bit in enumerate(bits(n)):
+            lines.append(f"alter vn{b} dc = {vdd * bit:g}")
         lines += [f"tran {tmax:g} {tstop:g} 0 {tmax:g}",
                   f"write div_case{k}.raw v(clk) v(fb) i(vdd)",
                   "destroy all"]
@@ -250,8 +221,8 @@ def judge(names, d, f, n, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="div bench")
-    parser.add_argument("--corner", choices=sorted(DEV_CORNERS))
-    parser.add_argument("--ftest", type=float, help="MHz: test here, without the ring")
+    parser.add_argument("--corner", choices=sorted(DEV_CORNERS), help="outside signoff only")
+    parser.add_argument("--ftest", type=float, help="MHz: test here, without the ring (outside signoff only)")
     args = parser.parse_args()
     head, vdd, folder = setting(args)
     folder.mkdir(parents=True, exist_ok=True)
@@ -274,6 +245,7 @@ def main():
         if (f, n) == (F_POWER, 32):
             if not ok:
                 fail("the power case (800 MHz, N = 32) did not divide right")
+            # the divider's own supply (the clock's charge comes from its driver)
             t = d[:, 0]
             sel = (t >= fb_up[0]) & (t <= fb_up[PERIODS])
             i = -d[sel, names.index("i(vdd)")]
@@ -289,6 +261,8 @@ def main():
             start_wrong += 1
             lines.append(f"div: no first fb edge at {f / 1e6:.1f} MHz, N = {n}")
             continue
+        # start: the first fb edge follows the N-th clk edge, within one input period at 400 MHz;
+        # at the high frequency by the 400 MHz delay of the same N, to half an input period
         if f == F_LOW:
             delay_low[n] = delay
             good = 0 < delay < 1 / f
@@ -305,9 +279,12 @@ def main():
     if fvco:
         print(f"div_fvco_max_mhz = {fvco / 1e6:.2f}")
     print(f"div_ftest_mhz = {ftest / 1e6:.2f}")
+    # cases (of 34) with an fb period that is not N input periods, to a quarter period
     print(f"div_wrong_ratios = {wrong}")
+    # cases whose first cycle from the start state breaks the rule above
     print(f"div_start_wrong = {start_wrong}")
     print(f"fb_high_min_ns = {min(highs) * 1e9:.4f}")
+    # the largest clk-to-fb delay at 400 MHz
     if delay_low:
         print(f"fb_delay_max_ns = {max(delay_low.values()) * 1e9:.4f}")
     print(f"div_power_mw = {power * 1e3:.4f}")
