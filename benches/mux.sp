@@ -1,43 +1,39 @@
 mux bench: glitch-free switching of clkmux, through outbuf into 200 fF
-* The specification's glitch row: no output high or low phase shorter than 40% of the faster
-* clock's period (1.25 ns) on a switch to or from bypass, or on loss of reference.
-* clk_pll: ideal 800 MHz, 80 ps edges. clk_ref: ideal 25 MHz, 80 ps edges, its rising edges
-* 0.70 ns after a PLL rising edge; it can be stopped mid-phase (held high or low) and restarted
-* in phase (ren, rhold below).
-* The select changes (100 ps ramps, as from the logic's flops) step over the clocks' phases:
-*  A  PLL <-> gated, 16 rounds: sel_pll falls at 20 ns + 15.390625 ns k (k = 0..15), rises
-*     7.7 ns later. 15.390625 ns = 12.3125 PLL periods, so both edges visit the 16 sixteenths
-*     of the PLL period.
-*  B  PLL <-> bypass, 16 rounds: PLL to bypass at 280 ns + 215.390625 ns k, bypass to PLL
-*     125.7 ns later. 215.390625 ns = 172.3125 PLL periods (16 PLL phases) and
-*     5.385 reference periods (16 reference phases, 0.385 of a period apart).
-*  C  PLL to bypass once, then bypass <-> gated, 3 rounds 255.390625 ns apart (reference phases
-*     0, 0.385 and 0.77 of a period from the first), gated for 125.7 ns each time.
-*  D2 bypass selected, the reference stops high mid-phase for 125 ns, then low for 125 ns.
-*  D3 bypass selected, the reference stops high; 45 ns into the stop bypass to PLL is asked; the
-*     reference returns 167 ns after the stop and the mux then hands over.
-*  D1 PLL selected, 4 cases: the reference stops (high, low, high, low) and sel_pll falls 30 ns
-*     later at PLL phases 9/16 of a period apart (the logic's reference-loss response); the
-*     reference returns 80 to 86 ns after the stop, and sel_pll rises 25 ns later.
-* Each select setting is held until its handover has finished (the mux's use condition): at
-* least 7.7 ns between PLL and gated, at least 89 ns next to bypass.
-* benches/mux_post.py reads mux.raw and prints the figures: the shortest output phase in % of
-* the PLL period (a phase open at the end of the run does not count; the phase before the first
-* crossing is the reset state), the number of select changes, the delay and duty cycle of the
-* PLL clock through the mux and buffer, the mux's power at 800 MHz, and the select windows where
-* the output did not carry the selected clock.
 .param tp=1.25n tstop=5906n
 Vdd vdd 0 {vdd}
 * the mux alone on vdm, for its power
 Vdm vdm 0 {vdd}
 Vss vss 0 0
-Vpll clk_pll 0 PULSE(0 {vdd} 0.3n 80p 80p 545p {tp})
+
+* ---- drivers, on a supply of their own ----
+* clk_pll from clkbuf_8 (the size of the ring's tap buffer), clk_ref from a pad-like clock buffer,
+* the selects and rst_n from buf_4 (the logic's port buffer)
+Vdr vdr 0 {vdd}
+Vpll plls 0 PULSE(0 {vdd} 0.3n 80p 80p 545p {tp})
+Xpll plls 0 0 vdr vdr clk_pll sky130_fd_sc_hd__clkbuf_8
+* the reference: 25 MHz, its rising edges 0.70 ns after a PLL rising edge; refi while ren = 1,
+* held at rhold while ren = 0 (ren ramps 0.2 ns inside a flat phase), so it can stop mid-phase
+* and restart in phase
 Vrefi refi 0 PULSE(0 {vdd} 1n 80p 80p 19.92n 40n)
-* clk_ref = refi while ren = 1, rhold while ren = 0 (ren ramps 0.2 ns inside a flat phase)
-Bref clk_ref 0 V = v(refi)*v(ren) + v(rhold)*(1 - v(ren))
-Vrst rst_n 0 PWL(0 0 4n 0 4.1n {vdd})
-* select and reference-stop schedule (n = ns)
-Vselp sel_pll 0 PWL(0 {vdd}
+Bref refs 0 V = v(refi)*v(ren) + v(rhold)*(1 - v(ren))
+Xref refs 0 0 vdr vdr clk_ref sky130_fd_sc_hd__clkbuf_16
+Vrst rsts 0 PWL(0 0 4n 0 4.1n {vdd})
+Xrst rsts 0 0 vdr vdr rst_n sky130_fd_sc_hd__buf_4
+* The select changes (100 ps ramps) step over the clocks' phases. Each setting is held until its
+* handover has finished (the mux's use condition): 7.7 ns at least between PLL and gated, 89 ns
+* next to bypass.
+*  A  PLL <-> gated, 16 rounds 15.390625 ns (12.3125 PLL periods) apart, gated for 7.7 ns: both
+*     edges visit the 16 sixteenths of the PLL period
+*  B  PLL <-> bypass, 16 rounds 215.390625 ns apart (172.3125 PLL periods and 5.385 reference
+*     periods), bypass for 125.7 ns
+*  C  PLL to bypass, then bypass <-> gated, 3 rounds 255.390625 ns apart, gated for 125.7 ns
+*  D2 bypass, the reference stops high mid-phase for 125 ns, then low for 125 ns
+*  D3 bypass, the reference stops high; 45 ns later bypass to PLL is asked; the reference returns
+*     167 ns after the stop and the mux then hands over
+*  D1 PLL, 4 cases: the reference stops (high, low, high, low), sel_pll falls 30 ns later at PLL
+*     phases 9/16 of a period apart, the reference returns 80 to 86 ns after the stop, and
+*     sel_pll rises 25 ns later
+Vselp selps 0 PWL(0 {vdd}
 + 20n {vdd} 20.1n 0   $ A0 PLL to gated
 + 27.7n 0 27.8n {vdd}   $ A0 gated to PLL
 + 35.3906n {vdd} 35.4906n 0   $ A1 PLL to gated
@@ -112,7 +108,7 @@ Vselp sel_pll 0 PWL(0 {vdd}
 + 5720.2213n 0 5720.3213n {vdd}   $ D1.2 sel_pll rises (reference back)
 + 5782.2494n {vdd} 5782.3494n 0   $ D1.3 sel_pll falls (reference lost)
 + 5862.6119n 0 5862.7119n {vdd})   $ D1.3 sel_pll rises (reference back)
-Vselr sel_ref 0 PWL(0 0
+Vselr selrs 0 PWL(0 0
 + 280n 0 280.1n {vdd}   $ B0 PLL to bypass
 + 405.7n {vdd} 405.8n 0   $ B0 bypass to PLL
 + 495.3906n 0 495.4906n {vdd}   $ B1 PLL to bypass
@@ -168,18 +164,46 @@ Vrhold rhold 0 PWL(0 0
 + 5465.14n {vdd} 5465.24n 0
 + 5605.14n 0 5605.24n {vdd}
 + 5745.14n {vdd} 5745.24n 0)
+Xselp selps 0 0 vdr vdr sel_pll sky130_fd_sc_hd__buf_4
+Xselr selrs 0 0 vdr vdr sel_ref sky130_fd_sc_hd__buf_4
+
 Xdut clk_pll clk_ref sel_pll sel_ref rst_n mux_out vdm vss clkmux
-* the output buffer into the pin load; figures are taken at clk_out
+* the output buffer into the pin load; benches/mux_post.py takes the figures at clk_out
 Xob mux_out clk_out vdd vss outbuf
 Cpin clk_out 0 200f
-* trap, 100 ps largest step: over the first 700 ns the output's crossings agree within 5 ps with a
-* 25 ps step, but for the change A8, which meets the first PLL flop's sampling instant and is
-* taken one PLL period later with the larger step (either is a right outcome).
 * only what mux_post.py reads is kept (a fifth less run time than keeping every node)
 .save v(clk_out) v(clk_pll) v(clk_ref) v(sel_pll) v(sel_ref) i(vdm)
-.tran 2p {tstop} 0 100p
+.csparam tp={tp} tstop={tstop}
 .control
-run
+let vdv = @vdd[dc]
+let vh = vdv/2
+set vdv = "$&vdv"
+set tp = "$&tp"
+
+* ---- the PLL source's width, set twice so that clk_pll is high for half its period at the pin ----
+let width = tp/2 - 80p
+let pass = 0
+while pass < 2
+  set width = "$&width"
+  alter @vpll[pulse] = [ 0 $vdv 0.3n 80p 80p $width $tp ]
+  tran 2p 16n 0 25p
+  let pr = -1
+  let pf = -1
+  let pr2 = -1
+  meas tran pr when v(clk_pll)=$&vh rise=8
+  meas tran pf when v(clk_pll)=$&vh fall=1 from=$&pr
+  meas tran pr2 when v(clk_pll)=$&vh rise=9
+  let width = width + (pr2 - pr)/2 - (pf - pr)
+  destroy all
+  let pass = pass + 1
+end
+set width = "$&width"
+alter @vpll[pulse] = [ 0 $vdv 0.3n 80p 80p $width $tp ]
+
+* ---- the run ----
+* trap, 25 ps largest step: over the first 262 ns at ss the output's crossings agree within 5 ps
+* with a 10 ps step; 50 ps and 100 ps were 24 ps and 50 ps off on the kit drivers' sharp edges
+tran 2p $&tstop 0 25p
 write mux.raw v(clk_out) v(clk_pll) v(clk_ref) v(sel_pll) v(sel_ref) i(vdm)
 .endc
 .end

@@ -1,19 +1,5 @@
-"""Figures of the mux bench (benches/mux.sp), from the waveforms it wrote to mux.raw.
+"""Figures of the mux bench, from the waveforms that benches/mux.sp writes to mux.raw."""
 
-Prints, as `name = number` (signoff reads them as mux.NAME):
-  min_phase_pct  shortest high or low phase of clk_out over the run, in % of the PLL period
-                 (measured from clk_pll). A phase is the time between two crossings of vdd/2;
-                 the phase before the first crossing (reset) and the one still open at the end
-                 of the run are not whole phases and are not counted.
-  events         select changes made (edges of sel_pll and sel_ref within 1 ns are one change)
-  delay_ps       clk_pll rising to clk_out rising, at vdd/2, over the run's last 16 PLL periods
-  delay_fall_ps  the same for falling edges
-  duty_pct       clk_out high time over period, the same 16 periods
-  power_uw       the mux's supply power (source Vdm), the same 16 periods (800 MHz, PLL passed)
-  mode_errors    select windows in which clk_out did not carry the selected clock (or did not
-                 stay low when both selects are 0) once the handover had time to finish
-Exits non-zero, printing no figure, when the waveforms are missing or do not hold what is needed.
-"""
 import os
 import sys
 
@@ -93,7 +79,8 @@ def main():
     if len(out_t) < 40:
         fail("clk_out crosses vdd/2 only %d times" % len(out_t))
 
-    # shortest whole phase at the output
+    # shortest whole phase at the output: the phase before the first crossing (the reset state)
+    # and the one still open at the end of the run are not whole phases
     phases = np.diff(out_t)
     k = int(np.argmin(phases))
     min_phase = float(phases[k])
@@ -135,6 +122,8 @@ def main():
     delay_fall = float(np.mean(d_fall))
     highs = [f - r for r in o_rise for f in o_fall[o_fall > r][:1]]
     duty = float(np.mean(highs)) / tp
+    p_rise = pll_rise[(pll_rise > t0) & (pll_rise <= t1)]
+    duty_in = float(np.mean([f - r for r in p_rise for f in pll_fall[pll_fall > r][:1]])) / tp
     m = (t >= t0) & (t <= t1)
     ivdm = w["i(vdm)"]
     power = -float(trapezoid(ivdm[m], t[m])) / (t[m][-1] - t[m][0]) * vdd
@@ -190,12 +179,20 @@ def main():
                   file=sys.stderr)
         prev = new
 
+    # shortest high or low phase of clk_out over the run, in % of the PLL period
     print("min_phase_pct = %.2f" % (100 * min_phase / tp))
+    # select changes (edges of sel_pll and sel_ref within 1 ns are one change)
     print("events = %d" % len(changes))
+    # clk_pll to clk_out at vdd/2, rising and falling, over the last 16 PLL periods
     print("delay_ps = %.1f" % (delay_rise * 1e12))
     print("delay_fall_ps = %.1f" % (delay_fall * 1e12))
+    # clk_out's high time over its period, and the mux's own supply power, the same 16 periods
     print("duty_pct = %.2f" % (100 * duty))
+    # clk_pll's own high time at the mux's pin (the bench sets its source for 50%)
+    print("duty_in_pct = %.2f" % (100 * duty_in))
     print("power_uw = %.1f" % (power * 1e6))
+    # select windows whose output did not carry the selected clock (or stay low when gated)
+    # once the handover had time to finish
     print("mode_errors = %d" % errors)
 
 
