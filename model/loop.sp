@@ -1,21 +1,20 @@
-PACED-RING whole transistor loop at N = @N@ (written by model/run.py from model/loop.sp)
-* pll_core (cells/pll_core.spice) at the corner, every block its transistor cell. The logic is
-* replaced by its controls after CLOSE (the architecture, pll_ctrl, step 5): bias on, band @BAND@,
-* pump code @CODE@ and enabled, presets off, divider N = @N@, output mux on the PLL.
-* Start at the transistors' own lock point: vctrl and vc1 at @V_LOCK@ V (where the ring,
-* characterised alone at this corner, runs at N fref), the ring kicked, the divider in the state
-* that @DIV_STATE@. pfd_rst and rst_n are held for the first @T_HOLD@ s so that the PFD's and
-* the mux's flip-flops start cleared (an operating point may leave a kit flip-flop set), then
-* released. The reference's first rising edge is placed at @T_REF0@ s, on the first fb edge of
-* a run without reference.
+PACED-RING transistor loop at N = @N@, @RUN@ (written by model/run.py from model/loop.sp)
+* pll_core with every block its cell, after CLOSE: bias on, band @BAND@, pump code @CODE@ and
+* enabled, presets off, the output mux on the PLL. vc1 starts at @V_LOCK@ V and vctrl at @V_START@ V,
+* below it by the step that the ring's start couples onto vctrl. The ring is kicked and the
+* divider starts in the state that @DIV_STATE@. pfd_rst and rst_n are held for the first
+* @T_HOLD@ s, since an operating point may leave a kit flip-flop set.
+* The reference comes through a kit clock buffer, as from a pad, on its own supply so that
+* power_mw is pll_core's. Its source's first rising edge crosses mid-rail at @T_SRC0@ s.
 
 * ---- corner: models, temperature, vdd; the leaves, then the level above ----
 @HEADER@
-.include "@IDEAL@"
 
-* ---- supply, reference and the logic's controls ----
+* ---- supplies, reference and the logic's controls ----
 Vdd     vdd     0 {vdd}
-Xref    ref     0 ideal_ref t0=@T_REF0@ fref=@FREF@ fe=@FE@
+Vddref  vddref  0 {vdd}
+Vrefsrc ref_src 0 pulse(0 {vdd} @T_SRC_DELAY@ @T_EDGE@ @T_EDGE@ @T_HIGH@ @T_PERIOD@)
+Xrefbuf ref_src 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4
 Vbias   bias_en 0 {vdd}
 Vcpen   cp_en   0 {vdd}
 Vpfdrst pfd_rst 0 pwl(0 {vdd} @T_HOLD@ {vdd} @T_HOLD_END@ 0)

@@ -1,46 +1,5 @@
 #!/usr/bin/env python3
-"""PACED-RING model: the one entry of the model and of the `loop` bench.
-
-    python3 model/run.py                 the loop on its ideal blocks
-    python3 model/run.py --cell pfd ...  the same with these blocks as transistors (a trial)
-    python3 model/run.py --transistors   the whole transistor loop, pll_core (the `loop` bench)
-
-At the corner that signoff gives (or the developer's tt, 1.8 V, 27 C):
-  1. the ring's tuning curve. A transistor vco_ring is characterised alone (model/ring.sp):
-     every band at the 0.55 Vdd preset, then the band chosen at every tap, 0.30 to 0.80 Vdd
-     (whose ends are also the window-end recount). The ideal ring is its own formula.
-  2. the choice, as the logic will make it (model/trim.py): the band, the bracket pair 0.1 Vdd
-     apart, the pump code by the trim formula from the pair's counts, and the lock voltage
-     where the ring alone runs at N fref.
-  3. the loop from that lock point: a short run without reference finds the first fb edge, on
-     which the reference's first rising edge is then placed (DT_REF0 later in the trials);
-     SETTLE_S of settling and a window of WINDOW_PERIODS whole reference periods.
-     --transistors runs pll_core (model/loop.sp) with every block its transistor cell; the
-     other runs wire the blocks one by one (model/behavioural.sp), each ideal or transistors.
-It prints, as `name = number` lines on stdout, over the window:
-    freq_error_ppm   mean output frequency against N fref             (model/measure.py)
-    phase_error_ps   |mean fb - ref| over paired edges at the PFD's inputs
-    phase_offset_ps  the same with its sign, + when fb lags (trials only)
-    spur_dbc         reference sideband of clk_out from its edge times
-    duty_min_pct     shorter phase of clk_out in % of its period, worst period
-    power_mw         mean supply power of pll_core, the 200 fF load included (--transistors)
-and the choice and the cost: loop_band, loop_code, loop_dc (the trim counts' difference),
-loop_vlock_v and loop_run_s (wall time of the whole command). The transistor loop prints the
-figures after freq_error_ppm only when |freq_error_ppm| <= LOCK_PPM: out of lock they mean
-nothing. Progress and the choice go to stderr. An ngspice error, a missing or unparsed data
-line, too few edges, a failed measurement, or a corner where the logic would stop
-(out_of_range, trim_fail, no lock point in the band) exits non-zero and prints no figure.
-
-Trap at 50 steps a VCO cycle, default tolerances. On ideal blocks the spur figure is the
-numerical floor of that step (-77 dBc; -111 dBc at 5 ps steps and reltol 1e-5): an ideal
-matched pump leaves no ripple.
-
-Under signoff (a command bench) the decks include $SIGNOFF_HEADER (models, temperature, vdd)
-and $SIGNOFF_NETLIST (the listed cells as signoff simulates them), then cells/pll_core.spice,
-and work in $SIGNOFF_DIR. Outside it, the decks set vdd = 1.8 V and 27 C themselves, take the
-kit's models from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (tt) only when a block
-is transistors, and work in build/model/.
-"""
+"""The model's entry: the ideal loop, trials, the whole transistor loop, the model and loop benches."""
 
 import argparse
 import os
@@ -247,31 +206,32 @@ def instances(transistors, core=False):
 
 
 def loop_deck(folder, name, transistors, core, choice, t_ref0, t_stop, t_save, probe, data):
-    """One loop deck: pll_core (core) or the blocks one by one, started at the lock point."""
-    vdd = corner_vdd()
-    v_lock = choice["v_lock"]
-    dv = 0.0 if core else TRIAL_DV_START
-    if core:
-        _, ic = instances(set(BLOCKS), core=True)
-        blocks = ""
-    else:
-        blocks, ic = instances(transistors)
-    ic = {"vctrl": f"{v_lock + dv:.9g}", "vc1": f"{v_lock:.9g}"} | ic
-    div_state = DIV_STATE if (core or "div" in transistors) else IDEAL_DIV_STATE
+    """One loop deck: pll_core (core) or the blocks one by one, started at the lock point.
+
+    pll_core's deck (model/loop.sp) takes the reference through a kit buffer, so t_ref0 is its
+    source's edge there; the trials' ideal reference has its edge at t_ref0 itself.
+    """
     vectors = probe_vectors(core) if probe else WINDOW_VECTORS
+    if core:
+        import loopbench
+        return loopbench.ten_cycle_deck(folder, name, "whole run", choice, choice["v_lock"], t_ref0, t_stop,
+                                        vectors, data, t_save)
+    v_lock = choice["v_lock"]
+    blocks, ic = instances(transistors)
+    ic = {"vctrl": f"{v_lock + TRIAL_DV_START:.9g}", "vc1": f"{v_lock:.9g}"} | ic
+    div_state = DIV_STATE if "div" in transistors else IDEAL_DIV_STATE
     save = " ".join(v if v != "i(vdd)" else "vdd#branch" for v in vectors)
-    cells = set(BLOCKS) if core else transistors
     fields = {
         "N": N, "BAND": choice["band"], "CODE": choice["code"], "V_LOCK": f"{v_lock:.6g}",
-        "DV_START": f"{dv:g}", "DT_REF0": f"{(0.0 if core else TRIAL_DT_REF0):g}", "DIV_STATE": div_state,
+        "DV_START": f"{TRIAL_DV_START:g}", "DT_REF0": f"{TRIAL_DT_REF0:g}", "DIV_STATE": div_state,
         "T_HOLD": f"{T_HOLD:g}", "T_HOLD_END": f"{T_HOLD + T_EDGE:g}", "T_REF0": f"{t_ref0:.12g}",
-        "FREF": f"{FREF:g}", "FE": f"{N * FREF:g}", "HEADER": header(cells, core=core),
+        "FREF": f"{FREF:g}", "FE": f"{N * FREF:g}", "HEADER": header(transistors),
         "IDEAL": HERE / "ideal.spice", "CONTROLS": controls(choice["band"], choice["code"]),
         "BLOCKS": blocks, "IC": " ".join(f"v({node})={value}" for node, value in ic.items()),
         "TSTEP": f"{TMAX:.6g}", "TSTOP": f"{t_stop:.12g}", "TSAVE": f"{t_save:.12g}",
         "TMAX": f"{TMAX:.6g}", "DATA": data, "SAVE": save, "WRITE": " ".join(vectors),
     }
-    return fill("loop.sp" if core else "behavioural.sp", fields, folder / f"{name}.sp")
+    return fill("behavioural.sp", fields, folder / f"{name}.sp")
 
 
 def read(data, want=WINDOW_VECTORS, keys=("t", "ref", "fb", "out", "vctrl", "i")):
@@ -294,10 +254,10 @@ def read(data, want=WINDOW_VECTORS, keys=("t", "ref", "fb", "out", "vctrl", "i")
     return dict(zip(keys, rows.T))
 
 
-def first_fb_edge(folder, transistors, core, choice):
-    """The first rising fb edge after T_FB_MIN, in a run of T_PRE without any reference edge."""
+def first_fb_edge(folder, transistors, choice):
+    """The first rising fb edge after T_FB_MIN, in a trial's run of T_PRE without any reference edge."""
     data = folder / "pre.txt"
-    deck = loop_deck(folder, "pre", transistors, core, choice, 1.0, T_PRE, 0.0, False, data)
+    deck = loop_deck(folder, "pre", transistors, False, choice, 1.0, T_PRE, 0.0, False, data)
     simulate(deck, folder, data, "pre")
     w = read(data)
     edges = measure.crossings(w["t"], w["fb"], corner_vdd() / 2)
@@ -351,13 +311,27 @@ def figures(w, t_ref0, vdd, power=False):
 
 
 def run_loop(folder, transistors, core, choice, probe):
-    """The loop run: the first fb edge, then the reference placed on it, settling and the window."""
-    t_fb0 = first_fb_edge(folder, transistors, core, choice)
-    t_ref0 = t_fb0 + (0.0 if core else TRIAL_DT_REF0)
+    """The loop run: the first fb edge, then the reference placed on it, settling and the window.
+
+    pll_core starts at the ring's own lock voltage, and its pre-run also gives the reference
+    buffer's delay, so that the reference reaches the PFD on the first fb edge.
+    """
+    t_source = 0.0
+    if core:
+        import loopbench
+        k = choice["tap_lo"]
+        slope = (choice["f_taps"][choice["tap_hi"]] - choice["f_taps"][k]) / (2 * trim.TAP_STEP * corner_vdd())
+        choice["v_lock"], _ = loopbench.lock_search(folder, choice["band"], choice["v_lock"], slope, corner_vdd())
+        t_fb0, t_buffer = loopbench.pre_run(folder, choice, choice["v_lock"])
+        t_ref0 = t_fb0
+        t_source = t_buffer
+    else:
+        t_fb0 = first_fb_edge(folder, transistors, choice)
+        t_ref0 = t_fb0 + TRIAL_DT_REF0
     note(f"first fb edge at {t_fb0 * 1e9:.4f} ns; first reference edge at {t_ref0 * 1e9:.4f} ns")
     _, t_save, t_stop = window(t_ref0)
     data = folder / "loop.txt"
-    deck = loop_deck(folder, "loop", transistors, core, choice, t_ref0, t_stop,
+    deck = loop_deck(folder, "loop", transistors, core, choice, t_ref0 - t_source, t_stop,
                      0.0 if probe else t_save, probe, data)
     simulate(deck, folder, data, "loop")
     if probe:
@@ -369,7 +343,7 @@ def run_loop(folder, transistors, core, choice, probe):
 
 def main():
     start = time.monotonic()
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[1])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--transistors", action="store_true", help="the whole transistor loop (pll_core)")
     parser.add_argument("--cell", action="append", default=[], choices=sorted(BLOCKS),
                         help="run this block as its transistor cell (repeatable; a trial, not a bench)")
@@ -380,13 +354,19 @@ def main():
                              "the bench's 200 minutes less the rest)")
     parser.add_argument("--bench", choices=("model", "loop"),
                         help="the signoff bench of that name (the architecture, Model)")
+    parser.add_argument("--only", choices=("settle",),
+                        help="with --bench loop: the settling run alone (a development run, not the bench)")
     args = parser.parse_args()
     if args.bench == "model":
         import modelbench
         modelbench.main()
         return
+    if args.only and args.bench != "loop":
+        parser.error("--only belongs to --bench loop")
     if args.bench == "loop":
-        fail("the loop bench's three runs are not built yet")
+        import loopbench
+        loopbench.main(args.only)
+        return
     TIMEOUT_S["loop"] = args.timeout
     if args.transistors and args.cell:
         parser.error("--transistors already runs every block as transistors")

@@ -1,7 +1,4 @@
-"""model/run.py: its block table, its failures, and the behavioural loop's figures.
-
-The loop case runs ngspice once (about 35 s); the others take a second.
-"""
+"""model/run.py and model/loopbench.py: the block table, failures, the decks and the figures."""
 
 import os
 import pathlib
@@ -15,6 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import divider  # noqa: E402
+import loopbench  # noqa: E402
 import run  # noqa: E402
 import trim  # noqa: E402
 
@@ -88,6 +86,13 @@ def test_transistors_flag_takes_no_cell():
     # --transistors already runs every block as its cell: a --cell beside it is a usage error.
     done = run_model("--transistors", "--cell", "pfd")
     assert done.returncode != 0
+    assert not [line for line in done.stdout.splitlines() if FIGURE.match(line)]
+
+
+def test_only_belongs_to_the_loop_bench():
+    done = run_model("--only", "settle")
+    assert done.returncode != 0
+    assert "--only belongs to --bench loop" in done.stderr
     assert not [line for line in done.stdout.splitlines() if FIGURE.match(line)]
 
 
@@ -329,3 +334,177 @@ def test_core_ic_uses_core_port_names():
     assert ic["xcore.xdiv.x4.mn"] == f"{run.corner_vdd():.6g}"
     assert ic["xcore.xdiv.x4.md"] == "0"
     assert all(k.startswith("xcore.") or k in run.CORE_PORTS for k in ic)
+
+
+# ---- the loop bench: decks ----
+
+CHOICE = {"band": 7, "code": 13}
+
+
+def test_ten_cycle_deck(tmp_path):
+    # The reference's source crosses mid-rail at t_src0 (its 100 ps ramp starts 50 ps before),
+    # through the kit buffer on its own supply; vctrl starts below vc1 by the start kick.
+    deck = loopbench.ten_cycle_deck(tmp_path, "lock", "in lock", CHOICE, 0.9911676, 39.7e-9, 0.48e-6,
+                                    loopbench.TEN_VECTORS, tmp_path / "lock.txt", kick=350e-6)
+    text = deck.read_text()
+    assert "Vrefsrc ref_src 0 pulse(0 {vdd} 3.965e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
+    assert "Xrefbuf ref_src 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4" in text
+    assert "v(vctrl)=0.9908176 v(vc1)=0.9911676" in text
+    assert "tran 2.5e-11 4.8e-07 0 2.5e-11" in text
+    assert "vdd#branch" in text and "v(xcore.clk)" in text
+
+
+def test_kit_buffer_must_be_in_signoffs_netlist(tmp_path, monkeypatch):
+    # Under signoff the bench lists the reference buffer in `cell`; a netlist without it fails.
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd ref fb\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(SystemExit):
+        loopbench.kit_cells(["sky130_fd_sc_hd__clkbuf_4"])
+    netlist.write_text(".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n")
+    loopbench.kit_cells(["sky130_fd_sc_hd__clkbuf_4"])
+
+
+# ---- the loop bench: measurements on synthetic runs ----
+
+VDD = 1.8
+T_REF = 1 / run.FREF
+EDGE = 50e-12
+
+
+def square(edges, high, t_end):
+    """A 0/VDD wave of linear EDGE ramps whose rising edges cross mid-rail at `edges`, high for
+    `high` s; sampled at every ramp's ends and on a 200 ps grid."""
+    rise = np.asarray(edges)
+    fall = rise + high
+    corners = np.concatenate([rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2])
+    t = np.unique(np.concatenate([np.arange(0.0, t_end, 200e-12), corners[(corners > 0) & (corners < t_end)]]))
+    v = np.zeros_like(t)
+    for r, f in zip(rise, fall):
+        v += np.clip((t - r) / EDGE + 0.5, 0, 1) - np.clip((t - f) / EDGE + 0.5, 0, 1)
+    return t, VDD * v
+
+
+def on(t, wave):
+    return np.interp(t, *wave)
+
+
+def ten_cycle_waves(fb_shift=None, offset=-15e-12):
+    """A run in lock: ref from 39.7 ns, fb `offset` after it, clk at 32 fref, clk_out = clk."""
+    ref = 39.7e-9 + T_REF * np.arange(13)
+    fb = ref[:12] + offset
+    if fb_shift:
+        fb[fb_shift[0]] += fb_shift[1]
+    clk_edges = fb[0] - 0.4e-9 + np.arange(-31, 12 * 32) / (32 * run.FREF)
+    t = np.unique(np.concatenate([square(ref, T_REF / 2, 0.48e-6)[0], square(fb, 2.5e-9, 0.48e-6)[0],
+                                  square(clk_edges, 0.625e-9, 0.48e-6)[0]]))
+    clk = on(t, square(clk_edges, 0.625e-9, 0.48e-6))
+    return {"t": t, "ref": on(t, square(ref, T_REF / 2, 0.48e-6)), "fb": on(t, square(fb, 2.5e-9, 0.48e-6)),
+            "out": clk, "clk": clk, "vctrl": np.full_like(t, 0.99), "i": np.full_like(t, -2.8e-3)}
+
+
+def test_ten_cycle_figures_known():
+    e, got = loopbench.ten_cycle_measure(ten_cycle_waves(), VDD, -12e-12)
+    assert e == pytest.approx(np.full(11, -15e-12), abs=0.01e-12)
+    assert got["start_error_ps"] == pytest.approx(-3.0, abs=0.01)
+    assert got["offset_ps"] == pytest.approx(-15.0, abs=0.01)
+    assert got["count_errors"] == 0
+    assert abs(got["freq_error_ppm"]) < 1
+    assert got["duty_min_pct"] == pytest.approx(50.0, abs=0.1)
+    assert got["power_mw"] == pytest.approx(5.04, rel=1e-6)
+
+
+def test_ten_cycle_wrong_count_is_counted():
+    # fb's fifth edge one clk period early: the periods before and after it hold 31 and 33.
+    _, got = loopbench.ten_cycle_measure(ten_cycle_waves(fb_shift=(5, -1.25e-9)), VDD, -15e-12)
+    assert got["count_errors"] == 2
+
+
+def settle_waves(final=-15e-12, start=1e-9, tau=0.4e-6, ppm=3.0, beta=1e-3, wobble=0.0):
+    """A settling run: fb's offset decays from start + final to final (and alternates by wobble);
+    the module's excess phase phx ramps by ppm and carries a tone of beta rad (at the carrier) at fref."""
+    ref = 10.1e-9 + T_REF * np.arange(150)
+    fb = ref + final + start * np.exp(-(ref - ref[0]) / tau) + wobble * (-1.0) ** np.arange(150)
+    t_ref, v_ref = square(ref, T_REF / 2, 6e-6)
+    t_fb, v_fb = square(fb, 20e-9, 6e-6)
+    t = np.unique(np.concatenate([t_ref, t_fb]))
+    phx = ppm * 1e-6 * run.FREF * t + beta / (2 * np.pi * run.N) * np.sin(2 * np.pi * run.FREF * t + 0.3)
+    return {"t": t, "ref": on(t, (t_ref, v_ref)), "fb": on(t, (t_fb, v_fb)), "phx": phx,
+            "vctrl": np.full_like(t, 0.99)}
+
+
+def test_settle_figures_known():
+    got = loopbench.settle_measure(settle_waves(), VDD)
+    # what is left of the decay over the last 2 us: 1 ns exp(-4 us / 0.4 us) = 0.05 ps at most
+    assert got["settle_offset_ps"] == pytest.approx(-15.0, abs=0.05)
+    assert got["settle_phase_error_ps"] == pytest.approx(15.0, abs=0.05)
+    assert got["settle_freq_error_ppm"] == pytest.approx(3.0, abs=0.01)
+    assert got["settle_spur_dbc"] == pytest.approx(20 * np.log10(0.5e-3), abs=0.1)
+    # 1 ns exp(-t / 0.4 us) falls below 400 ps at 0.3665 us: the next reference edge, 0.4 us
+    assert got["settle_us"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_settle_not_settled_fails():
+    # fb still swings by 1 ns from cycle to cycle at the end of the run
+    with pytest.raises(SystemExit):
+        loopbench.settle_measure(settle_waves(wobble=0.5e-9), VDD)
+
+
+def test_row_figure_from_the_settling_run_when_halves_differ():
+    assert loopbench.stood_for("phase_error", 20.0, [19.5, 20.5], 15.0) == (20.0, 0)
+    assert loopbench.stood_for("phase_error", 20.0, [14.0, 26.0], 15.0) == (15.0, 1)
+    assert loopbench.stood_for("spur", -60.0, [-55.0, -66.0], -70.0) == (-70.0, 1)
+
+
+def test_start_step_known():
+    t = np.linspace(0, 16e-9, 40001)
+    clk = np.arange(0.5e-9, 16e-9, 1.25e-9)
+    v = 0.99 + 350e-6 * (1 / 17 + 16 / 17 * np.exp(-t / 40e-9)) + 200e-6 * np.sin(2 * np.pi * 800e6 * (t - 0.5e-9))
+    kick, tau = loopbench.start_step(t, v, clk, 0.99)
+    assert kick == pytest.approx(350e-6, abs=2e-6)
+    assert tau == pytest.approx(40e-9, rel=0.05)
+    with pytest.raises(ValueError):
+        loopbench.start_step(t, v, clk[:8], 0.99)
+
+
+def fitted_band():
+    import fit
+    f = np.array([2.4, 16.4, 75.9, 241.2, 513.5, 796.3, 1019.2, 1167.7, 1260.9, 1322.8, 1366.6]) * 1e6
+    return fit.fit_band(f, 1.8)
+
+
+def test_settle_deck(tmp_path):
+    # CLOSE's state: vctrl and vc1 on tap 5 (0.55 Vdd), the reference's source edge at 20 ns and
+    # the module's first fb edge at 30 ns, high before (fref (0 - tfirst) = -3/4).
+    deck = loopbench.settle_deck(tmp_path, "settle0", CHOICE, fitted_band(), 5, 500e-12, tmp_path / "s.txt")
+    text = deck.read_text()
+    assert ".ic v(vctrl)=0.990000 v(vc1)=0.990000" in text
+    assert "Vrefsrc ref_src 0 pulse(0 {vdd} 1.995e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
+    assert float(text.split("tfirst=")[1].split()[0]) == pytest.approx(30e-9, abs=1e-18)
+    assert ".option reltol=1e-4" in text and "tran 5e-10 6e-06 0 5e-10" in text
+    for name in loopbench.SETTLE_BLOCKS:
+        assert run.BLOCKS[name].instance in text
+    assert "xvco" not in text and "xdiv" not in text
+
+
+def test_model_deck_carries_the_block_figures(tmp_path, monkeypatch):
+    # The model's step case: reset pulse, UP and DN at the code, R, C1, C2 from the block runs,
+    # the divider's delay in the module's first edge, and the reference 1 ns early.
+    written = {}
+
+    def fake(deck, folder, data, kind, cost):
+        written["text"] = deck.read_text()
+        raise SystemExit(0)
+
+    monkeypatch.setattr(loopbench, "simulate", fake)
+    blocks = {"icp_up": 33e-6, "icp_dn": 32e-6, "t_reset": 340e-12, "t_div": 0.4e-9,
+              "r": 2500.0, "c1": 242e-12, "c2": 15.1e-12}
+    with pytest.raises(SystemExit):
+        loopbench.model_run(tmp_path, "m", "step", CHOICE, fitted_band(), blocks, -15e-12, loopbench.STEP)
+    text = written["text"]
+    assert "ideal_pfd td_rst=3.4e-10" in text
+    assert "ideal_cp iu=2.5e-06 kup=1.015384615 kdn=0.984615385" in text
+    assert "ideal_lpf r=2500 c1=2.42e-10 c2=1.51e-11" in text
+    # first fb edge at 30.4 ns; the reference 15 ps after it less the 1 ns step
+    assert "ideal_ref t0=2.9415e-08" in text
