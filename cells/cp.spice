@@ -88,28 +88,29 @@ XRN11 rn10 ny   vss sky130_fd_pr__res_high_po_1p41 l=64
 * ======================= A1: UP reference amplifier (drives pg) =======================
 * Amplifier tails from nbias (unit w = 2, l = 2: 2.55 / 2.61 / 2.65 uA at tt / ss / ff on the bias
 * bench; 1.8 uA at ss, -40 C, and 3.7 to 3.9 uA at ff, 125 C and at ss with low resistors).
-* NMOS pair at vmid (0.9 V): w/l = 2/1, Vgs about 0.7 V, tail node near 0.2 V. The PMOS load
+* NMOS pair at vmid (0.9 V): w/l = 4/2, Vgs about 0.7 V, tail node near 0.2 V. Its offset sets
+* Iref directly, so the pair has four times the first cut's 2/1 area, at the same ratio. The PMOS load
 * is the UP unit's own size, so the output rests near the pg that Mr needs (about Vdd - 1.1 V).
 * su6 on the non-inverting side: su6 low (too little current) lowers pg.
 XA1T a1t nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-XA1P a1d su6  a1t vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XA1M pg  vmid a1t vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XA1L a1d a1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-XA1O pg  a1d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+XA1P a1d su6  a1t vss sky130_fd_pr__nfet_01v8 w=4 l=2
+XA1M pg  vmid a1t vss sky130_fd_pr__nfet_01v8 w=4 l=2
+XA1L a1d a1d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4
+XA1O pg  a1d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4
 * Mr: 4 UP units at Vsd = Vdd/12
-XMR  rt  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4
+XMR  rt  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 mult=4
 * Miller capacitor across Mr (A1 and Mr form a two-stage amplifier; rt sees 165 k)
 XCA1 pg rt sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 
 * ======================= A3: DN reference amplifier (drives ng) =======================
 * Same amplifier as A1. sd6 on the non-inverting side: sd6 low (too much current) lowers ng.
 XA3T a3t nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-XA3P a3d sd6  a3t vss sky130_fd_pr__nfet_01v8 w=2 l=1
-XA3M ng  vmid a3t vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XA3P a3d sd6  a3t vss sky130_fd_pr__nfet_01v8 w=4 l=2
+XA3M ng  vmid a3t vss sky130_fd_pr__nfet_01v8 w=4 l=2
 XA3L a3d a3d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XA3O ng  a3d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 * Mnr: 4 DN units at Vds = Vdd/12
-XMNR ny  ng  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4
+XMNR ny  ng  vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 mult=4
 XCA3 ng ny sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 
 * ======================= UP DAC =======================
@@ -120,8 +121,10 @@ XCA3 ng ny sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 * transmission gate share the remaining 0.2 V (code 31: xu 1.568 V, zu 1.410 V).
 * mult = m on every array: the kit divides a device's mismatch by sqrt(l w mult), so with m alone
 * ngspice gives the m units one draw and a 16-unit bit the mismatch of a single unit.
-* unit: pfet w/l = 8/2: 2.5 uA near weak inversion, 95% of its saturated current at
-* Vsd = 0.15 V (tt), long L for matching; bit k = 2^k units on gate line guk.
+* unit: pfet w/l = 16/4, 2.5 uA near weak inversion. The first cut's 8/2 gave 95% of its
+* saturated current at Vsd = 0.15 V (tt); the same ratio at four times the area keeps the headroom
+* and halves the units' share of the UP-DN mismatch (failure note "cp: the pump's match under
+* mismatch came near its budget"). Bit k = 2^k units on gate line guk.
 * gate switch: transmission gate pg-guk when ck = 1, pull-up to vdd when ck = 0.
 XGU0N pg c0 gu0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGU0P pg c0b gu0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -138,21 +141,22 @@ XGU3H gu3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XGU4N pg c4 gu4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGU4P pg c4b gu4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGU4H gu4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMU0 xu gu0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=1
-XMU1 xu gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2
-XMU2 xu gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4
-XMU3 xu gu3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8 mult=8
-XMU4 xu gu4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=16 mult=16
+XMU0 xu gu0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1
+XMU1 xu gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 mult=2
+XMU2 xu gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 mult=4
+XMU3 xu gu3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8 mult=8
+XMU4 xu gu4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=16 mult=16
 
 * ======================= A2: UP cascode regulation (xu = rt) =======================
-* Inputs at 11/12 Vdd: NMOS pair w/l = 0.5/2 (Vgs about 0.9 V) puts the tail near 0.73 V (tt),
+* Inputs at 11/12 Vdd: NMOS pair w/l = 1/4 (the first cut's 0.5/2 at four times the area, as its
+* offset moves the units' Vsd against Mr's; Vgs about 0.9 V) puts the tail near 0.73 V (tt),
 * so the pair stays saturated down to an output near 0.9 V; lvt PMOS load (l = 2 for gain)
 * rests near Vdd - 0.67 V, close to where Mcu wants its gate (1.05 to 1.2 V at tt), so A2 works
 * near its own balance: xu sits within 3 mV of rt at code 31 over the window.
 * xu on the inverting side: xu high lowers gcu, Mcu takes more.
 XA2T a2t nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-XA2P a2d rt  a2t vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
-XA2M gcu xu  a2t vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
+XA2P a2d rt  a2t vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XA2M gcu xu  a2t vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XA2L a2d a2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 XA2O gcu a2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 * gcu's 0.5 pF makes A2's output the loop's dominant pole, below gm(Mcu)/C(xu) even at code 1
@@ -164,7 +168,8 @@ XCA2 gcu vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 XMCU zu gcu xu vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 m=4 mult=4
 
 * ======================= DN DAC =======================
-* unit: nfet w/l = 4/2, 2.5 uA, 93% of its saturated current at Vds = 0.15 V (tt).
+* unit: nfet w/l = 8/4, 2.5 uA (the first cut's 4/2, 93% of its saturated current at Vds = 0.15 V,
+* tt, at four times the area, as for the UP unit).
 XGD0N ng c0 hd0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGD0P ng c0b hd0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGD0L hd0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -180,22 +185,23 @@ XGD3L hd3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGD4N ng c4 hd4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGD4P ng c4b hd4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGD4L hd4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMD0 xd hd0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1
-XMD1 xd hd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
-XMD2 xd hd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4
-XMD3 xd hd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8
-XMD4 xd hd4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=16 mult=16
+XMD0 xd hd0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
+XMD1 xd hd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2
+XMD2 xd hd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 mult=4
+XMD3 xd hd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8
+XMD4 xd hd4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=16 mult=16
 
 * ======================= A4: DN cascode regulation (xd = ny) =======================
-* Inputs at Vdd/12: PMOS pair w/l = 2/1 (Vsg about 1.1 to 1.3 V) puts the tail at 1.22 V (ss),
+* Inputs at Vdd/12: PMOS pair w/l = 4/2 (the first cut's 2/1 at four times the area; Vsg about
+* 1.1 to 1.3 V) puts the tail at 1.22 V (ss),
 * 1.35 V (tt), 1.44 V (ff), leaving the tail 0.45 V or more; NMOS load (l = 2 for gain) rests
 * near 0.62 to 0.68 V, where the lvt Mcd wants its gate (0.58 to 0.79 V).
 * PMOS pair: raising the gate of A4M lowers the output, so xd goes there (xd low lowers gcd).
 XA4B pbi nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 XA4D pbi pbi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 XA4T a4t pbi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-XA4P a4d ny  a4t vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-XA4M gcd xd  a4t vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XA4P a4d ny  a4t vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+XA4M gcd xd  a4t vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 XA4L a4d a4d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 XA4O gcd a4d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 XCA4 gcd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
@@ -236,11 +242,11 @@ XBO  bo1 bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 * second stage: lvt PMOS common source w/l = 40/0.5 (sources up to 2.5 x code current)
 XBS  dmy bo1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5
 * sink: 3/2 copy of the DN DAC on its gate lines (2, 3, 6, 12, 24 units)
-XBK0 dmy hd0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
-XBK1 dmy hd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=3 mult=3
-XBK2 dmy hd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6 mult=6
-XBK3 dmy hd3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=12 mult=12
-XBK4 dmy hd4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=24 mult=24
+XBK0 dmy hd0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2
+XBK1 dmy hd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=3 mult=3
+XBK2 dmy hd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6
+XBK3 dmy hd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=12 mult=12
+XBK4 dmy hd4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=24 mult=24
 * Miller compensation with a nulling resistor (res_high_po_1p41, about 2.5 k)
 XCB  bo1 bz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 XRB  bz dmy vss sky130_fd_pr__res_high_po_1p41 l=10

@@ -1,0 +1,154 @@
+# Corners
+
+The blocks are judged in CI at three corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
+and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The corners pair slow
+with hot and fast with cold, so a block can meet every row there and still fail where the
+specification's ranges cross the other way. Before the corners count as closed, each block's
+shortest bench runs once, outside CI, at four crossings:
+
+| crossing | process | supply | temperature | R and C | how it is run |
+|---|---|---|---|---|---|
+| X1, slow and cold | ss | 1.71 V | -40 C | high | `signoff sim signoff/paced_ring.toml BENCH --corner ss --at temp=-40` |
+| X2, fast and hot at low supply | ff | 1.71 V | 125 C | low | `... --corner ff --at temp=125 --at vdd=1.71` |
+| X3, slow transistors, low passives | ss | 1.71 V | 125 C | low | `... --corner ss_rclow` |
+| X4, fast transistors, high passives | ff | 1.89 V | -40 C | high | `... --corner ff_rchigh` |
+
+X3 and X4 need corners that the locked limits do not have. They come from a scratch
+configuration (build/scratch/corners.toml, not committed) that includes signoff/paced_ring.toml
+and adds the two corners:
+
+```toml
+include = "signoff/paced_ring.toml"
+
+[[corner]]
+name = "ss_rclow"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_rchigh"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "high"
+cap = "high"
+```
+
+The runs use `signoff sim` with that configuration for all four crossings, on one core each.
+Rows that the configuration holds at tt alone (the power budgets) run there too, and are left out
+of the tables: they judge nothing at a crossing.
+
+## Results
+
+Final round: the benches as committed after their kit-cell drivers and next-stage loads landed
+(pfd and outbuf at commit 30ebee8, bias, lpf, vpreset, cp and vco at commit 969d5c1, div at
+commit 24ca53c, mux at dfa13c3), with the cells of this round (vpreset mended, mult on the
+multi-unit transistors), 2026-12-22. All figures are from the schematics. A row missed is in
+bold.
+
+| bench | row | budget | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|---|---|
+| pfd | pfd_reset (ps) | 250 to 400 | **626.5** | 301.3 | 392.3 | 278.2 |
+| pfd | pfd_linearity (ps) | <= 20 | 7.2 | 4.8 | 5.5 | 4.5 |
+| cp (first-cut sizes) | cp_flatness (%) | <= 5 | 0.251 | 0.391 | 0.543 | 0.027 |
+| cp (first-cut sizes) | cp_match (%) | <= 5 | 0.650 | 0.462 | 0.825 | 0.188 |
+| cp (first-cut sizes) | cp_leakage (nA) | <= 1 | 0.002 | 0.007 | 0.002 | 0.003 |
+| bias | bias_startup | starts | yes | yes | yes | yes |
+| lpf | lpf_ratio | 15.5 to 16.5 | 15.999 | 15.999 | 15.999 | 15.999 |
+| vpreset | vpreset_taps (% Vdd) | <= 0.5 | 0.219 | 0.244 | 0.273 | 0.180 |
+| vpreset | vpreset_settling (us) | <= 1.28 | 1.134 | 0.491 | 0.603 | 0.640 |
+| vpreset | vpreset_leakage (nA) | <= 0.2 | 0.038 | 0.167 | 0.040 | 0.042 |
+| outbuf | outbuf_duty, shorter phase (%) | >= 45 | 49.79 | 49.96 | 49.99 | 49.77 |
+| outbuf | outbuf_duty_high, longer phase (%) | <= 55 | 50.21 | 50.04 | 50.01 | 50.23 |
+| vco | range_high, vco_band7_reach (MHz) | >= 880 | 973.5 | 1524.2 | | |
+| vco | range_low, vco_band0_bottom (MHz) | <= 360 | 0.002 | 13.5 | | |
+| vco | band_overlap, vco_overlap (%) | >= 20 | 191.6 | 188.9 | | |
+| div | div_ratios, div_start (cases) | 0 | 0, 0 | 0, 0 | | |
+| div | div_fb_high (ns) | >= 1 | 3.32 | 2.21 | | |
+| mux | glitch_free (%) | >= 40 | 48.69 | 49.53 | | |
+| mux | clkmux_modes (windows) | 0 | 0 | 0 | | |
+| mux | clkmux_duty (%) | 45 to 55 | 51.06 | 49.66 | | |
+
+vco_ring, div, outbuf and clkmux hold no kit resistor or capacitor, and neither do their benches'
+drivers and loads except outbuf's, so X3 and X4 are the ss and ff corners for the ring, the
+divider and the mux and were not run for them. At X1 band 0 at 0.3 Vdd barely oscillates
+(2.3 kHz), which the bottom budget (a maximum) allows: the loop's lock points lie higher in the
+window at slow corners.
+
+The cp figures are of the pump before its units and amplifier pairs grew (see Mismatch). The
+crossings of the resized pump were started but had not finished when this round closed; its
+three corners pass (cp_match 0.22, 0.26, 0.15%). The first round (benches and cells of commit
+366d17c) missed only vpreset at X1 (4.84% of Vdd, 2.48 us) and pfd_reset at X1 (617.4 ps).
+
+## What failed and what was done
+
+Two blocks missed a row at a crossing on the first round (the benches and cells of commit
+366d17c, 2026-12-22; the same commands). Every other block met every row at all four crossings.
+
+**vpreset at X1.** Taps 5 and 6 (0.55 and 0.60 Vdd) never settled in the 2.5 us that the bench
+gives each code: the tap error read 4.84% of Vdd and the settling time 2.48 us, against 0.5% and
+1.28 us. At ss and -40 C the standard nfet and pfet of the tree pass almost nothing near mid-rail
+(2.6 and 0.2 uS/um at 0.55 Vdd). The p tree, its enable device and the n path of taps 4 and 5
+are now lvt, and the ladder's switch moved to the top, so that when the block is off no lvt device
+has the supply across it. The mended cell meets every vpreset row at the three corners and at all
+four crossings (tables above). Settling at X1 (1.13 us) and leakage at X2 (0.17 nA) are the
+closest to their budgets, so the configuration now holds both as rows of their own
+(vpreset_taps_crossings, vpreset_settling_crossings and vpreset_leakage_crossings, at 1.71 V,
+-40 and 125 C, at every corner). The failure note "vpreset: the middle taps did not settle at ss,
+-40 C" has the runs before and after.
+
+**pfd at X1.** The reset pulse is 617 ps (626 ps on the final bench, which loads the detector with
+the pump) against its 250 to 400 ps window. It is not mended. The pulse's starved stage is biased
+near threshold so that its current rises with temperature, which offsets the corners as they are
+paired; at slow and cold it doubles the spread instead. The deciding pair is X1 against ff: both
+at -40 C, so no temperature compensation can help, and the fixed gates of the pulse alone differ
+by 1.84x there, more than the window's 1.6x. Three recorded attempts (less starved, not starved,
+recentred) each moved another corner out of the window. A delay locked to the reference, trimmed
+by the logic, or fed a current that does not follow process and supply would hold it, and each
+needs a port that the pfd does not have. The failure note "pfd: the reset pulse leaves its window
+at the crossings of the ranges" has the attempts. X2, X3 and X4 are inside the window; off the
+named crossings, a scratch run of the cell also reads 433 ps at ff, 1.71 V, -40 C and 234 ps at
+ff, 1.89 V, 125 C.
+
+## Mismatch
+
+Two rows run under mismatch, with signoff's fixed seeds 1 to 10 at tt (`signoff sim
+signoff/paced_ring.toml cp` and `... pfd`, which run each row's samples): cp_match_mismatch holds
+every sample of the pump's UP-DN match to its 5% budget, and pfd_offset holds the detector's
+offset. Ten samples keep each bench's share of CI near ten core-minutes (a cp or pfd run takes one
+to two minutes on one core), and the worst of ten already shows how far a figure stands from its
+budget; a row whose worst sample came near its budget would need more.
+
+pfd_offset takes pfd_gain_error_ps, the largest |(up width - dn width) - offset| over the bench's
+seven offsets, which holds |up - dn| at zero offset. Its budget follows from the static phase
+error budget of 100 ps (the architecture, Budgets): in lock the loop cancels the net charge of
+each cycle, so a detector offset d and a pump mismatch m with a reset pulse t leave a phase error
+of about d + m t. With m at its 5% budget and t at its 400 ps maximum the pump takes 20 ps, the
+1 nA leakage budget over 40 uA for a 40 ns cycle takes 1 ps, and the detector is left 79 ps.
+
+| row | budget | worst sample | seed | samples | run |
+|---|---|---|---|---|---|
+| pfd_offset (ps) | <= 79 | 25.0 | 6 | 4.3 to 25.0 | pfd bench of commit 30ebee8, 2026-12-22 |
+| cp_match_mismatch (%) | <= 5 | 2.92 | 8 | 0.23 to 2.92 | 0.23 to 2.92UN |
+
+At seed 6 the up pulse is 22.5 ps wider than the dn pulse at zero offset (347.1 against
+324.6 ps).
+
+The first cp run under mismatch read 5.24% at seed 4 with an rms of 2.9%: each DAC bit, one kit
+instance with m units, took the mismatch of a single unit, because the kit divides mismatch by
+mult and not by m. With mult = m on every array (failure note "cp: the pump's unit arrays took
+the mismatch of a single unit") the same bench read 0.50 to 2.31%. The pump bench of commit
+5606eed (a second pump into the filter, kit drivers) then read 0.88 to 4.58% (seed 8), too
+close to the budget: the error was the same at every code, so it came from the reference and
+the amplifiers rather than the bits. The DAC units, the reference devices and the four amplifiers' input pairs now have four times
+the area at the same W/L (failure note "cp: the pump's match under mismatch came near its
+budget"), and the same seeds read 0.23 to 2.92%.
+
+The settling run with the worst pump sample's mismatch was not run: the loop's settling run
+had not landed when this round closed. By the estimate above, seed 8's 2.9% and a 345 ps reset
+pulse would leave about 10 ps of static phase error, and seed 6's detector offset about 23 ps.
+Note that a seed in another deck draws other values, because ngspice draws mismatch in netlist
+order: the settling deck at seed 8 would carry a different pump mismatch from the cp bench's.
