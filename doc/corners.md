@@ -79,8 +79,9 @@ divider and the mux and were not run for them. At X1 band 0 at 0.3 Vdd barely os
 window at slow corners.
 
 The cp figures are of the pump before its units and amplifier pairs grew (see Mismatch). The
-crossings of the resized pump were started but had not finished when this round closed; its
-three corners pass (cp_match 0.22, 0.26, 0.15%). The first round (benches and cells of commit
+resized pump passes its three corners (cp_match 0.22, 0.26, 0.15%) and reads cp_match 0.632% and
+cp_flatness 0.254% at X1, 0.423% and 0.358% at X2 (commit 8820025's cell on the cp bench of
+commit 5606eed, 2026-12-22); its X3 and X4 runs had not finished when this round closed. The first round (benches and cells of commit
 366d17c) missed only vpreset at X1 (4.84% of Vdd, 2.48 us) and pfd_reset at X1 (617.4 ps).
 
 ## What failed and what was done
@@ -152,3 +153,11 @@ had not landed when this round closed. By the estimate above, seed 8's 2.9% and 
 pulse would leave about 10 ps of static phase error, and seed 6's detector offset about 23 ps.
 Note that a seed in another deck draws other values, because ngspice draws mismatch in netlist
 order: the settling deck at seed 8 would carry a different pump mismatch from the cp bench's.
+
+## Fault
+
+The configuration's fault cp_dn_bit4_short (tests/faults/cp_dn_bit4_short.patch) gives the DN
+DAC's bit 4 fifteen units in place of sixteen. Applied to a copy with `patch -p1` and run on the
+cp bench, it reads cp_match 6.43, 6.57 and 6.39% at tt, ss and ff with the first-cut pump, and
+6.42% at tt with the resized one, against 0.33, 0.43 and 0.21% (and 0.22% at tt) without it
+(2026-12-22). signoff's own faults check was not run.
