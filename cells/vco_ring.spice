@@ -1,15 +1,30 @@
 * vco_ring: five-stage current-starved ring oscillator with band legs, bias mirror and tap buffer
 .subckt vco_ring vctrl b0 b1 b2 out vdd vss
 
-* Unit devices (MN1, MP1, the tap buffer and its dummies) are of the cell's balanced unit, Wn = 0.42 um,
-* Wp = 1.41 um, L = 0.155 um (sizing run 1, named in cells/vco_cell.sch), so that the mirror is 1:1 to a starving
-* unit and the buffer trips where the cell does (Vdd/2 at tt, 27 C). Junction areas are the kit symbol's formulas
-* for nf=1: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-* ---- 1:1 mirror: MN1 copies a starving NMOS unit's current on vctrl into the diode MP1, whose gate is vp ----
-* 2 units each: a few tenths of a mW at the top of the window, and a low enough impedance on vp to hold it
-* against the kick of the switching legs.
-XMN1 vp vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=2 m=2
-XMP1 vp vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.155 W=1.41 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=2 m=2
+* Unit devices (the mirror's NMOS segments, the tap buffer and its dummies) are of the cell's balanced unit,
+* Wn = 0.42 um, Wp = 1.41 um, L = 0.155 um (sizing run 1, named in cells/vco_cell.sch), so that the mirror keeps the
+* starving legs' threshold and the buffer trips where the cell does (Vdd/2 at tt, 27 C). Junction areas are the kit
+* symbol's formulas for nf=1: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+* ---- 1:1 mirror: MN1 copies the starving NMOS current on vctrl into the diode MP1, whose gate is vp ----
+* vp biases every PMOS leg of all five stages alike, so the mirror's noise is common to the whole ring; with
+* 2 units each it gave 51 ps of the jitter at tt (notes/failures/ring-mirror-noise.md). MN1's flicker sets it
+* and falls with MN1's gate area, so MN1 is 83 um2 of gate at the current of about 15 units (0.35 mA at
+* 800 MHz, tt). It is a stack of 8 unit segments, 160 wide: a single long device has a threshold about 0.1 V
+* lower than the short legs at the slow corner and does not track them over the corners; unit segments do.
+* The stack's current falls off faster than the legs' toward low vctrl, and MP1, 25 nm longer than a unit and so
+* weaker, gives that back: the legs get 0.94 to 1.23 of the 2-unit mirror's current from 0.5 to 0.8 Vdd at
+* every corner, and less at 0.3 Vdd, where their P side was the stronger. The stack adds 0.64 pF to vctrl.
+XMN1A vp vctrl vm1 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1B vm1 vctrl vm2 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1C vm2 vctrl vm3 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1D vm3 vctrl vm4 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1E vm4 vctrl vm5 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1F vm5 vctrl vm6 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1G vm6 vctrl vm7 vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+XMN1H vm7 vctrl vss vss sky130_fd_pr__nfet_01v8 L=0.155 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=160 m=160
+* 26 units at L + 25 nm: their count sets the mirror's current, and with it the thermal noise of both devices
+* and MP1's own flicker.
+XMP1 vp vp vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=1.41 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=26 m=26
 
 * ---- band-bit inverters: static logic, minimum devices (L = Lmin); they drive only the PMOS switch gates ----
 XB0N b0n b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' mult=1 m=1
@@ -32,7 +47,7 @@ X5 n4 n5 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
 * ---- wire loads (estimates until the ring is drawn; the sizing script reads CW1) ----
 * Basis: an extracted ring runs at 0.45 to 0.8 of its bare schematic (the tool facts, Ring oscillators). CW is set
 * so that this schematic runs at about 0.7 of its bare speed at the sizing point (ss, 1.71 V, 125 C, band 7,
-* vctrl = 0.8 Vdd: 948 MHz with CW against 1370 MHz without, on the sizing script's chain), lumped on the stage
+* vctrl = 0.8 Vdd: 948 MHz with CW against 1370 MHz without, on sizing run 1's chain), lumped on the stage
 * node for all the wiring of the stage (node straps, the legs' source nodes, the crossing to the next cell).
 * It is charged in the sizing (the dichotomy on L) and in the ring's power.
 CW1 n1 vss 75f

@@ -132,18 +132,35 @@ def size_cell(cell_text, wn, wp, l):
     return "\n".join(out)
 
 
-UNIT_DEVICES = re.compile(r"^(XMN1|XMP1|XD\d+[AB][NP]|XT[AB][NP])$", re.I)
+UNIT_DEVICES = re.compile(r"^(XMN1[A-Z]?|XD\d+[AB][NP]|XT[AB][NP])$", re.I)
+MIRROR = re.compile(r"^(XMN1[A-Z]?|XMP1)$", re.I)
+
+
+def mirror_offset(ring_text):
+    """How much longer the mirror's PMOS diode XMP1 is drawn than its NMOS segments XMN1*, um."""
+    lengths = {"n": set(), "p": set()}
+    for line in logical_lines(ring_text):
+        found = device(line)
+        if found and MIRROR.match(found[0]):
+            lengths[found[2]].add(parameter(found[3], "L"))
+    if len(lengths["n"]) != 1 or len(lengths["p"]) != 1:
+        raise SizingError(f"the mirror needs NMOS segments of one L and one PMOS XMP1, found {lengths}")
+    return lengths["p"].pop() - lengths["n"].pop()
 
 
 def size_ring(ring_text, wn, wp, l):
-    """The ring netlist with its unit devices (mirror, tap buffer, dummies) of the unit (wn, wp, l)."""
+    """The ring netlist with its unit devices (the mirror's NMOS segments, tap buffer, dummies) of the unit
+    (wn, wp, l), and the mirror's PMOS of width wp, kept longer than l by its drawn offset."""
     if not re.search(r"(?im)^\.subckt\s+vco_ring\s", ring_text):
         raise SizingError("the ring netlist has no .subckt vco_ring")
+    offset = mirror_offset(ring_text)
     out = []
     for line in logical_lines(ring_text):
         found = device(line)
         if found and UNIT_DEVICES.match(found[0]):
             line = with_size(line, wn if found[2] == "n" else wp, l)
+        elif found and found[0].upper() == "XMP1":
+            line = with_size(line, wp, round(l + offset, 4))
         out.append(line)
     return "\n".join(out)
 
@@ -173,9 +190,11 @@ def stage_load(ring_text):
 
 
 def mirror(ring_text):
-    lines = [line for line in logical_lines(ring_text) if re.match(r"(?i)^(XMN1|XMP1)\s", line)]
-    if len(lines) != 2:
-        raise SizingError("the ring has no mirror XMN1, XMP1")
+    """The mirror's devices (the NMOS segments XMN1* and the PMOS diode XMP1) as the chain's vp."""
+    lines = [line for line in logical_lines(ring_text) if (found := device(line)) and MIRROR.match(found[0])]
+    kinds = [device(line)[2] for line in lines]
+    if "n" not in kinds or kinds.count("p") != 1:
+        raise SizingError("the ring has no mirror: NMOS segments XMN1* and a PMOS diode XMP1")
     return lines
 
 

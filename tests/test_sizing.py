@@ -111,3 +111,23 @@ def test_cell_sizes_are_substituted():
     assert (unit["wn"], unit["wp"], unit["l"]) == (0.42, 2.5, 0.2)
     switches = [line for line in size_ring.logical_lines(sized) if (d := size_ring.device(line)) and d[1][1].startswith("b")]
     assert switches and all("L=0.15" in line for line in switches)
+
+
+def test_mirror_follows_the_unit():
+    """The ring's mirror in the chain: its NMOS segments take the unit's sizes, its PMOS diode the unit's Wp at
+    the unit's L plus the drawn offset; a ring without the diode stops the sizing."""
+    text = size_ring.read_netlist(size_ring.RING)
+    offset = size_ring.mirror_offset(text)
+    assert 0 <= offset < 0.1
+    lines = size_ring.mirror(size_ring.size_ring(text, 0.42, 2.5, 0.2))
+    found = [size_ring.device(line) for line in lines]
+    segments = [d for d in found if d[2] == "n"]
+    diode = [d for d in found if d[2] == "p"]
+    assert len(segments) >= 2 and len(diode) == 1
+    assert all(size_ring.parameter(d[3], "W") == 0.42 and size_ring.parameter(d[3], "L") == 0.2 for d in segments)
+    assert size_ring.parameter(diode[0][3], "W") == 2.5
+    assert size_ring.parameter(diode[0][3], "L") == pytest.approx(0.2 + offset, abs=1e-6)
+    assert diode[0][1][:3] == ["vp", "vp", "vdd"]
+    no_diode = "\n".join(line for line in text.split("\n") if not line.startswith("XMP1"))
+    with pytest.raises(size_ring.SizingError, match="mirror"):
+        size_ring.mirror(no_diode)
