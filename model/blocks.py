@@ -10,7 +10,9 @@ import trim
 # ---- pump ----
 BITS = (1, 2, 4, 8, 16)   # one code a bit: Icp(code) is the sum of its bits' currents
 CODES = range(1, 32)      # every code the DAC takes
-HOLD = 1.6e-6             # one static state a level: settled to 2e-5 by 1.4 us
+# One static state a level. A code step swings the reference's gate line pg through the DAC
+# units' gate charge, and its amplifier needs about 1.6 us to recover (notes/failures/model-pump-code-step.md).
+HOLD = 4e-6
 WINDOW = 200e-9           # each level read as its mean over this, at the end of its hold
 EDGE = 20e-9              # control steps between levels
 PUMP_TMAX = 20e-9
