@@ -1,6 +1,6 @@
 PACED-RING transistor loop at N = @N@, @RUN@ (written by model/run.py from model/loop.sp)
-* pll_core with every block its cell, after CLOSE: bias on, band @BAND@, pump code @CODE@ and
-* enabled, presets off, the output mux on the PLL. vc1 starts at @V_LOCK@ V and vctrl at @V_START@ V,
+* pll_core with every block its cell, after CLOSE: bias on, band @BAND@, pump code @CODE@,
+* pump @PUMP@, presets off, the output mux on the PLL. vc1 starts at @V_LOCK@ V and vctrl at @V_START@ V,
 * below it by the step that the ring's start couples onto vctrl. The ring is kicked and the
 * divider starts in the state that @DIV_STATE@. pfd_rst and rst_n are held for the first
 * @T_HOLD@ s, since an operating point may leave a kit flip-flop set.
@@ -16,7 +16,7 @@ Vddref  vddref  0 {vdd}
 Vrefsrc ref_src 0 pulse(0 {vdd} @T_SRC_DELAY@ @T_EDGE@ @T_EDGE@ @T_HIGH@ @T_PERIOD@)
 Xrefbuf ref_src 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4
 Vbias   bias_en 0 {vdd}
-Vcpen   cp_en   0 {vdd}
+Vcpen   cp_en   0 @CP_EN@
 Vpfdrst pfd_rst 0 pwl(0 {vdd} @T_HOLD@ {vdd} @T_HOLD_END@ 0)
 Vvpen   vp_en   0 0
 Vselp   sel_pll 0 {vdd}
@@ -36,11 +36,9 @@ Cload clk_out 0 200f
 * The default solver: KLU took 18 Newton iterations a time point on the whole loop against 5
 * for this one (2.3 times the run time over 20 ns at tt), though it is faster on single cells.
 .option method=trap
-* bypass: a device whose terminal voltages moved less than the tolerances since its last
-* evaluation keeps its last currents and conductances. The bias, vpreset and most of the pump
-* hold still in lock; measured on 10 ns of this deck at tt, it cut the run time by a third
-* (notes/failures/loop-run-time.md).
-.option bypass=1
+* No device bypass: with bypass=1 the ring's gates drew a false 92 nA from vctrl, a static phase
+* error of its own (notes/failures/loop-bypass-charge.md).
+.option bypass=0
 
 .control
 set wr_singlescale

@@ -121,7 +121,8 @@ def ring_frequency(folder, band, vctrl, vdd, name):
 def lock_search(folder, band, v_start, slope, vdd):
     """vctrl where vco_ring alone runs at N fref within LOCK_PPM: a secant search from v_start.
 
-    slope (Hz/V) is the curve's between the taps, for the first step. Returns (v, error_ppm).
+    slope (Hz/V) is the curve's between the taps, for the first step. Returns (v, error_ppm, the
+    last slope it stepped with).
     """
     target = N * FREF
     points = []
@@ -132,7 +133,7 @@ def lock_search(folder, band, v_start, slope, vdd):
         note(f"lock search {i}: {v:.7f} V, {f / 1e6:.6f} MHz, {error:+.2f} ppm")
         points.append((v, f))
         if abs(error) <= LOCK_PPM:
-            return v, error
+            return v, error, slope
         # a secant over less than SECANT_MIN is mostly the measurement's noise
         if len(points) >= 2:
             (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -150,15 +151,16 @@ TEN_VECTORS = ["v(ref)", "v(fb)", "v(clk_out)", "v(xcore.clk)", "v(vctrl)", "i(v
 TEN_KEYS = ("t", "ref", "fb", "out", "clk", "vctrl", "i")
 PRE_VECTORS = ["v(ref)", "v(fb)"]
 KICK_VECTORS = ["v(vctrl)", "v(xcore.clk)"]
-KICK_STOP = 16e-9                # the start kick's run
+KICK_STOP = 16e-9                # the start kick is fitted over this
 KICK_PERIODS = 2                 # clk periods a mean
 
 
-def ten_cycle_deck(folder, name, label, choice, v_lock, t_src0, t_stop, vectors, data, t_save=0.0, kick=0.0):
+def ten_cycle_deck(folder, name, label, choice, v_lock, t_src0, t_stop, vectors, data, t_save=0.0, kick=0.0,
+                   pump=True):
     """The pll_core deck of the ten-cycle runs, their pre-runs and the whole run (model/loop.sp).
 
     vctrl starts at v_lock less the ring's start kick, so that its mean sits at v_lock, as vc1,
-    once the ring runs.
+    once the ring runs. pump=False holds cp_en low: both sources steered to the dummy node.
     """
     kit_cells([REF_BUFFER])
     vdd = spice.corner_vdd()
@@ -167,6 +169,7 @@ def ten_cycle_deck(folder, name, label, choice, v_lock, t_src0, t_stop, vectors,
     period = 1.0 / FREF
     fields = {
         "N": N, "RUN": label, "BAND": choice["band"], "CODE": choice["code"], "V_LOCK": f"{v_lock:.6f}",
+        "PUMP": "enabled" if pump else "tri-stated (cp_en = 0)", "CP_EN": "{vdd}" if pump else "0",
         "V_START": f"{v_lock - kick:.6f}",
         "DIV_STATE": run.DIV_STATE, "T_HOLD": f"{run.T_HOLD:g}", "T_HOLD_END": f"{run.T_HOLD + run.T_EDGE:g}",
         "T_SRC0": f"{t_src0:.12g}", "T_SRC_DELAY": f"{t_src0 - T_EDGE / 2:.12g}", "T_EDGE": f"{T_EDGE:g}",
@@ -208,19 +211,38 @@ def start_step(t, v, clk, v_start):
     return best[1] - v_start, best[2]
 
 
-def start_kick(folder, choice, v_lock):
-    """The step of vctrl's mean as the ring starts in the loop deck, V (notes/failures/loop-start-kick.md)."""
-    data = folder / "kick.txt"
-    deck = ten_cycle_deck(folder, "kick", "start kick", choice, v_lock, 1.0, KICK_STOP, KICK_VECTORS, data)
+def start_run(folder, choice, v_ring, slope):
+    """The loop deck without reference from v_ring: the start kick, and the ring's lock voltage in
+    that deck (notes/failures/loop-start-kick.md, loop-ring-load.md).
+
+    The kick is fitted on vctrl's means over the first KICK_STOP. Over the ten-cycle runs' window
+    (LOCK_START on, LOCK_SPAN long) the ring's frequency f and vctrl's mean v give the lock
+    voltage v - (f - N fref) / slope, slope (Hz/V) being the ring alone's there. Returns
+    (kick V, lock voltage V, the ring's error in this deck at v in ppm).
+    """
+    data = folder / "start.txt"
+    # The pump is held off: without a reference every fb edge would pump vctrl down.
+    deck = ten_cycle_deck(folder, "start", "start run", choice, v_ring, 1.0, LOCK_START + LOCK_SPAN,
+                          KICK_VECTORS, data, pump=False)
     simulate(deck, folder, data, "pre", "pre_run")
     w = spice.read_table(data, KICK_VECTORS, ("t", "vctrl", "clk"))
     clk = measure.crossings(w["t"], w["clk"], spice.corner_vdd() / 2)
     try:
-        kick, tau = start_step(w["t"], w["vctrl"], clk, v_lock)
+        kick, tau = start_step(w["t"], w["vctrl"], clk[clk < KICK_STOP], v_ring)
     except ValueError as error:
-        fail(f"the start kick's run: {error}; see {deck.with_suffix('.log')}")
-    note(f"start kick: vctrl's mean steps by {kick * 1e6:+.1f} uV as the ring starts (tau {tau * 1e9:.0f} ns)")
-    return kick
+        fail(f"the start run: {error}; see {deck.with_suffix('.log')}")
+    edges = clk[clk >= LOCK_START]
+    if edges.size < 0.8 * LOCK_SPAN * N * FREF:
+        fail(f"the start run shows {edges.size} clk edges after {LOCK_START * 1e9:g} ns; see {deck.with_suffix('.log')}")
+    f = 1.0 / np.polyfit(np.arange(edges.size), edges, 1)[0]
+    inside = (w["t"] > edges[0]) & (w["t"] < edges[-1])
+    span = np.r_[edges[0], w["t"][inside], edges[-1]]
+    v_mean = np.trapezoid(np.interp(span, w["t"], w["vctrl"]), span) / (span[-1] - span[0])
+    error = (f / (N * FREF) - 1) * 1e6
+    v_loop = v_mean - (f - N * FREF) / slope
+    note(f"start run: vctrl's mean steps by {kick * 1e6:+.1f} uV as the ring starts (tau {tau * 1e9:.0f} ns); "
+         f"the ring runs {error:+.1f} ppm at a mean of {v_mean:.6f} V, so the loop's lock voltage is {v_loop:.6f} V")
+    return kick, v_loop, error
 
 
 def pre_run(folder, choice, v_lock, kick=0.0):
@@ -469,15 +491,16 @@ def model_cases(folder, choice, band_fit, blocks, target):
 # ---- the bench ----
 
 def lock_and_pre_run(folder, choice, vdd):
-    """The ring's own lock voltage, then the pre-run of the ten-cycle deck at it."""
+    """The ring's own lock voltage alone and in the loop deck, then the pre-run of the ten-cycle deck."""
     k = choice["tap_lo"]
     slope = (choice["f_taps"][choice["tap_hi"]] - choice["f_taps"][k]) / (2 * trim.TAP_STEP * vdd)
-    v_lock, error = lock_search(folder, choice["band"], choice["v_lock"], slope, vdd)
-    kick = start_kick(folder, choice, v_lock)
+    v_ring, error, slope = lock_search(folder, choice["band"], choice["v_lock"], slope, vdd)
+    kick, v_lock, loop_error = start_run(folder, choice, v_ring, slope)
     t_fb0, t_buffer = pre_run(folder, choice, v_lock, kick)
-    note(f"ring's own lock voltage {v_lock:.6f} V ({error:+.2f} ppm); pre-run: first fb edge at "
-         f"{t_fb0 * 1e9:.4f} ns, reference buffer delay {t_buffer * 1e12:.1f} ps")
-    return v_lock, error, kick, t_fb0, t_buffer
+    note(f"ring's own lock voltage {v_ring:.6f} V alone ({error:+.2f} ppm), {v_lock:.6f} V in the loop deck; "
+         f"pre-run: first fb edge at {t_fb0 * 1e9:.4f} ns, reference buffer delay {t_buffer * 1e12:.1f} ps")
+    return {"v_ring": v_ring, "ring_error": error, "v_lock": v_lock, "loop_error": loop_error, "kick": kick,
+            "t_fb0": t_fb0, "t_buffer": t_buffer}
 
 
 def ten_cycle_run(folder, name, label, choice, v_lock, kick, t_src0, target):
@@ -548,10 +571,12 @@ def main(only=None):
         block_job = pool.submit(timed, "blocks_run", characterise, block_folder, vdd, choice["code"],
                                 choice["v_lock"])
         settle = settle_job.result()
-        v_lock, ring_error, kick, t_fb0, t_buffer = lock_job.result()
+        begun = lock_job.result()
         block_figures = block_job.result()
     target = settle["settle_offset_ps"] * 1e-12
-    figures |= {"loop_vlock_v": v_lock, "ring_lock_ppm": ring_error, "start_kick_uv": kick * 1e6} | settle
+    v_lock, kick, t_fb0, t_buffer = begun["v_lock"], begun["kick"], begun["t_fb0"], begun["t_buffer"]
+    figures |= {"ring_vlock_v": begun["v_ring"], "ring_lock_ppm": begun["ring_error"], "loop_vlock_v": v_lock,
+                "loop_ring_ppm": begun["loop_error"], "start_kick_uv": kick * 1e6} | settle
 
     # 2, 3. the ten-cycle runs side by side, and the model's two cases beside them
     t_src0 = t_fb0 - target - t_buffer

@@ -321,7 +321,7 @@ def run_loop(folder, transistors, core, choice, probe):
         import loopbench
         k = choice["tap_lo"]
         slope = (choice["f_taps"][choice["tap_hi"]] - choice["f_taps"][k]) / (2 * trim.TAP_STEP * corner_vdd())
-        choice["v_lock"], _ = loopbench.lock_search(folder, choice["band"], choice["v_lock"], slope, corner_vdd())
+        choice["v_lock"], _, _ = loopbench.lock_search(folder, choice["band"], choice["v_lock"], slope, corner_vdd())
         t_fb0, t_buffer = loopbench.pre_run(folder, choice, choice["v_lock"])
         t_ref0 = t_fb0
         t_source = t_buffer

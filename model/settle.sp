@@ -26,7 +26,8 @@ Vvpen   vp_en   0 0
 * ---- start ----
 .ic v(vctrl)=@V_TAP@ v(vc1)=@V_TAP@
 .option method=trap
-.option bypass=1
+* no device bypass (notes/failures/loop-bypass-charge.md)
+.option bypass=0
 * reltol=1e-4: the module's excess phase phx grows to several cycles while the loop pulls in, and
 * its tolerance with it (reltol of phx); the pump's pulses also need the tighter truncation
 * error. At the default the static offset moved by tens of ps with the step limit, and at ff the
