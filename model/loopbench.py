@@ -366,7 +366,7 @@ def settle_measure(w, vdd):
     try:
         e = measure.edge_offsets_s(ref, fb, fb.size, within=0.45)
     except ValueError as error:
-        fail(f"the settling run's edges do not pair: {error}")
+        raise ValueError(f"the settling run's edges do not pair: {error}") from error
     paired = fb - e
     window = ref[-(SETTLE_WINDOW + 1):]
     last = (paired >= window[0] - 1e-12) & (paired <= window[-1] + 1e-12)
@@ -401,7 +401,12 @@ def settle_once(folder, choice, band_fit, tap, tmax, index):
         simulate(deck, folder, data, "settle", "settle_run")
     finally:
         FIRST_SETTLE_DONE.set()
-    result = settle_measure(spice.read_table(data, SETTLE_VECTORS, SETTLE_KEYS), spice.corner_vdd())
+    try:
+        result = settle_measure(spice.read_table(data, SETTLE_VECTORS, SETTLE_KEYS), spice.corner_vdd())
+    except ValueError as error:
+        # a step limit too coarse for the pull-in (ff: a cycle slipped at 500 ps): halve on
+        note(f"settling run at {tmax * 1e12:g} ps: {error}; the step is halved")
+        return None
     note(f"settling run at {tmax * 1e12:g} ps: offset {result['settle_offset_ps']:.3f} ps, "
          f"{result['settle_freq_error_ppm']:.3f} ppm, {result['settle_spur_dbc']:.1f} dBc, "
          f"settled at {result['settle_us']:.3f} us")
@@ -411,19 +416,23 @@ def settle_once(folder, choice, band_fit, tap, tmax, index):
 def settling(folder, choice, band_fit, tap):
     """The settling run, its step limit halved until the static offset moves by less than SETTLE_MOVE.
 
-    The first two step limits run side by side; each further halving after the last.
+    The first two step limits run side by side; each further halving after the last. A run whose
+    edges do not pair (None) counts as moved.
     """
     with ThreadPoolExecutor(max_workers=2) as pool:
         before, now = pool.map(lambda i: settle_once(folder, choice, band_fit, tap, SETTLE_TMAX0 / 2 ** i, i), (0, 1))
     tmax = SETTLE_TMAX0 / 2
     for i in range(2, SETTLE_HALVINGS + 2):
-        moved = abs(now["settle_offset_ps"] - before["settle_offset_ps"]) * 1e-12
+        moved = (abs(now["settle_offset_ps"] - before["settle_offset_ps"]) * 1e-12
+                 if before is not None and now is not None else float("inf"))
         if moved < SETTLE_MOVE:
             return now | {"settle_tmax_ps": tmax * 1e12, "settle_moved_ps": moved * 1e12}
         if i == SETTLE_HALVINGS + 1:
             break
         tmax /= 2
         before, now = now, settle_once(folder, choice, band_fit, tap, tmax, i)
+    if moved == float("inf"):
+        fail(f"the settling run's edges did not pair down to a {tmax * 1e12:g} ps step limit")
     fail(f"the settling run's offset still moved {moved * 1e12:.2f} ps at a {tmax * 1e12:g} ps step limit")
 
 

@@ -451,6 +451,23 @@ def test_settle_not_settled_fails():
         loopbench.settle_measure(settle_waves(wobble=0.5e-9), VDD)
 
 
+def test_settling_halves_past_a_step_whose_edges_do_not_pair(monkeypatch):
+    # 500 ps: no pairing (None); 250 and 125 ps agree within 2 ps: the 125 ps run stands
+    offsets = {500: None, 250: -21.9, 125: -21.0, 62.5: -20.9}
+    def once(folder, choice, band_fit, tap, tmax, index):
+        x = offsets[round(tmax * 1e12, 1)]
+        return None if x is None else {"settle_offset_ps": x}
+    monkeypatch.setattr(loopbench, "settle_once", once)
+    got = loopbench.settling(None, None, None, None)
+    assert got["settle_offset_ps"] == -21.0 and got["settle_tmax_ps"] == pytest.approx(125)
+
+
+def test_settling_fails_when_no_step_pairs(monkeypatch):
+    monkeypatch.setattr(loopbench, "settle_once", lambda *args: None)
+    with pytest.raises(SystemExit):
+        loopbench.settling(None, None, None, None)
+
+
 def test_row_figure_from_the_settling_run_when_halves_differ():
     assert loopbench.stood_for("phase_error", 20.0, [19.5, 20.5], 15.0) == (20.0, 0)
     assert loopbench.stood_for("phase_error", 20.0, [14.0, 26.0], 15.0) == (15.0, 1)
