@@ -23,84 +23,84 @@ specification or the lock, and *minor* where it costs margin or run time.
      - serious
      - 11 preset taps from 0.30 to 0.80 Vdd, and a saturated search counts again at the window end
        before it flags
-     - STATUS-DR1
+     - model/trim.py makes the band choice with the 11 taps and the window-end recount (out_of_range), tested in tests/test_run.py and tests/test_modelbench.py; the model bench's sweep refuses no (N, band) pair at any corner. The logic's own recount comes with pll_ctrl: open (signoff/pending, pll_ctrl)
    * - DR-2
      - the gain trim on a mid-window secant gives fc 0.65 MHz at tt near 0.3 Vdd
      - serious
      - trim on the tap pair 0.1 Vdd apart that brackets the lock point
-     - STATUS-DR2
+     - model/trim.py's bracket_pair; the model bench sweeps every N and band after that trim at every corner (rows bandwidth_low, bandwidth_high, phase_margin): met at tt and ff, bandwidth_low missed at ss (signoff/pending)
    * - DR-3
      - in lock, ref sampled by fb flops reads one level every cycle, and ref_lost fires about 160 ns
        after lock
      - serious
      - a reference-domain Gray heartbeat sampled by two fb flops, with a longer limit in the search
-     - STATUS-DR3
+     - the logic's: open until pll_ctrl and its logic bench are built (signoff/pending, pll_ctrl)
    * - DR-4
      - a reference that stops mid-lock leaves STATUS and the lock pin reading locked, and its
        return reuses a half-finished search
      - serious
      - ref_lost into the pclk domain, the lock pin resolved in the fb domain, open windows dropped
        on return, ACQUIRE times out to BAND
-     - STATUS-DR4
+     - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_stops_mid_lock)
    * - DR-5
      - ff, 1.89 V, 0.3 Vdd: band 0 runs 1.5 to 2 times faster at 125 C than at -40 C, so a bottom
        budget set cold fails range_low hot
      - serious
      - band 0's bottom budget (360 MHz) set at ff and tt, 125 C
-     - STATUS-DR5
+     - row vco_band0_bottom at -40 and 125 C at every corner, in CI: met
    * - DR-6
      - R = 10 k at 125 C gives 8.5 ps from the filter resistor alone
      - serious
      - R about 2.5 k, C1 about 240 pF, C2 = C1/16, Icp about 40 uA
-     - STATUS-DR6
+     - the filter (lpf, R 2.5 k at tt); row jitter from the model bench's budget, in CI: met at every corner
    * - DR-7
      - a minimum-width ring draws 0.3 mW and gives about 10 ps on its own
      - serious
      - m parallel units of the balanced cell (3 to 5 mW), L of twice the minimum where range allows
-     - STATUS-DR7
+     - vco_ring with the balanced cell's m units; rows vco_ring_power (tt) and jitter, in CI: met
    * - DR-8
      - an 8 us transistor run with a 6 us step window reads 500 ppm from the acquisition tail, and
        takes 100 to 110 minutes on 2 cores
      - serious
      - start at the transistors' own lock voltage with the divider set by .ic, settle, then
        measure over whole reference periods
-     - STATUS-DR8
+     - the loop bench starts pll_core at its own lock voltage in the loop deck, the divider by .ic (rows locked, start_offset), in CI at every corner
    * - DR-9
      - a lock flag that rises while the output is still gated reads as locked
      - minor
      - lock time is the latest of the flag, the output enable and phase settling within 400 ps
-     - STATUS-DR9
+     - the logic's: lock time comes with the logic bench (signoff/pending, lock_time)
    * - DR-10
      - a ten-cycle run started 40 ps off in phase reads 115 ppm and fails `locked` on a correct loop
      - serious
      - the reference placed from the first fb edge of a pre-run of the same deck plus the settling
        run's static offset, within 10 ps
-     - STATUS-DR10
+     - the loop bench's pre-run places the reference; row start_offset (<= 10 ps) at every corner, in CI
    * - DR-11
      - absolute step figures pass a dead pump (correction_sign +1) and fail an exact model with
        another static offset (27%)
      - serious
      - step responses differenced against the run without the step, for the transistors and the
        model alike
-     - STATUS-DR11
+     - measure.step_response and step_figures, tested in tests/test_step.py (a dead pump gives correction_sign -1 and a residual of 100%; an exact model with another offset gives step_error_pct 0); rows correction_sign, model_agreement and step_residual at every corner, in CI
    * - DR-12
      - at ff the ten-cycle runs and a 10 us settling run at 25 ps steps take 46 to 56 core-minutes
      - minor
      - a 6 us settling run whose step is found by halving, beside the lock-voltage search
-     - STATUS-DR12
+     - the settling run (6 us, its step halved from 500 ps until the offset moves by less than 2 ps) runs beside the lock-voltage search; the loop bench's cost is printed at every corner and stated in the README
    * - DR-13
      - ss, code 30: a reference that returns for four edges and stops again lets the pump sink
        37 mV a round until vctrl leaves the window
      - serious
      - lock_clear a toggle for each loss, the pump held off until the reference domain sees
        ref_lost low
-     - STATUS-DR13
+     - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_returns_gated)
    * - DR-14
      - a 0.44 us run leaves 0.2 ns after the eleventh fb edge, and a lagging reference's last pump
        pulse is cut off
      - minor
      - ten-cycle runs last 0.48 us, with no expected failure of their measures
-     - STATUS-DR14
+     - the ten-cycle runs last 0.48 us (model/loopbench.py), with no expected failure of their measures, in CI
    * - Second review, case 1
      - a reference returning after a long outage lets the fb domain clear ref_lost before the
        reference domain clears lock and sel_pll, passing a clock far above 800 MHz with the lock
@@ -108,4 +108,4 @@ specification or the lock, and *minor* where it costs margin or run time.
      - serious
      - the fb domain holds ref_lost until the reference domain acknowledges that lock and sel_pll
        are cleared (crossing f)
-     - STATUS-CASE1
+     - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_returns_gated)

@@ -133,7 +133,7 @@ of about d + m t. With m at its 5% budget and t at its 400 ps maximum the pump t
 | row | budget | worst sample | seed | samples | run |
 |---|---|---|---|---|---|
 | pfd_offset (ps) | <= 79 | 25.0 | 6 | 4.3 to 25.0 | pfd bench of commit 30ebee8, 2026-12-22 |
-| cp_match_mismatch (%) | <= 5 | 2.92 | 8 | 0.23 to 2.92 | 0.23 to 2.92UN |
+| cp_match_mismatch (%) | <= 5 | 2.92 | 8 | 0.23 to 2.92 | cp bench of commit 8820025, 2026-12-22 |
 
 At seed 6 the up pulse is 22.5 ps wider than the dn pulse at zero offset (347.1 against
 324.6 ps).
@@ -148,11 +148,18 @@ the amplifiers rather than the bits. The DAC units, the reference devices and th
 the area at the same W/L (failure note "cp: the pump's match under mismatch came near its
 budget"), and the same seeds read 0.23 to 2.92%.
 
-The settling run with the worst pump sample's mismatch was not run: the loop's settling run
-had not landed when this round closed. By the estimate above, seed 8's 2.9% and a 345 ps reset
-pulse would leave about 10 ps of static phase error, and seed 6's detector offset about 23 ps.
-Note that a seed in another deck draws other values, because ngspice draws mismatch in netlist
-order: the settling deck at seed 8 would carry a different pump mismatch from the cp bench's.
+The settling run under mismatch ran once, outside CI, at tt with the same ten seeds: the loop
+bench's settling run alone (`python3 model/run.py --bench loop --only settle`: transistor pfd,
+cp, bias, lpf and vpreset around the fitted oscillator and divider, 6 us) as a bench of a scratch
+configuration (build/scratch/settle_mc.toml, not committed) that includes signoff/paced_ring.toml
+and gives the figure settle_phase_error_ps ten samples (`signoff sim build/scratch/settle_mc.toml
+settle --corner tt -j 3`, commit 6b0b311, 2026-12-22). The static phase error read 0.28 to 48.4 ps
+(worst at seed 4, fb 48.4 ps ahead of ref), against 19.8 ps without mismatch and the
+specification's 300 ps; the mean frequency error stayed within -1.31 to +0.23 ppm. Each sample
+draws its own mismatch for every device of the deck (ngspice draws in netlist order), so seed 4
+there is not seed 4 of the cp or pfd bench: the run shows the spread of the whole settling deck,
+whose worst sample carries the worst combined pump and detector offset of the ten. The ring's
+mismatch moved the logic's choice too (band 6 in some samples, 7 in others; code 12).
 
 ## Fault
 

@@ -1,71 +1,79 @@
-# model: the loop, from ideal blocks to the whole transistor loop
+# model: the behavioural loop, the model bench and the loop bench
 
-One entry, `python3 model/run.py`, the command of the `loop` bench with `--transistors`
-(the architecture, Model). What each file is:
+Two benches of signoff/paced_ring.toml run from here, each as `python3 model/run.py --bench NAME`
+under `signoff sim` or `signoff run` (the corner's models, supply and temperature come from
+$SIGNOFF_HEADER, the blocks' netlists from $SIGNOFF_NETLIST). Outside signoff the same commands
+run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compiled by `make model`
+(OpenVAF) into build/model/vco_div.osdi.
 
 | file | what it is |
 |---|---|
-| run.py | the entry: the ring's tuning curve, the choice, the loop run and its figures |
-| trim.py | the logic's choice as plain functions: band, bracket pair, pump code (trim constant G, with its derivation), lock voltage |
-| measure.py | the measurements on waveforms and edge times (frequency error, phase error, spur, duty, jitter, power) |
-| ring.sp | template: vco_ring alone, one short transient a tuning point |
-| behavioural.sp | template: the loop wired block by block, each ideal or its transistor cell (the trials) |
-| loop.sp | template: pll_core, every block its cell (the `loop` bench) |
-| ideal.spice | the ideal blocks, with the architecture's ports |
+| run.py | the entry: the ring's tuning curve, the logic's choice, the whole-loop run (`--transistors`, `make loop-long`), and `--bench model` / `--bench loop` |
+| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 31) with G = 510 and its derivation, lock voltage |
+| vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
+| fit.py | the module's curve for one band: a monotone spline through the ring's eleven taps, fitted at the corner |
+| ring.py, ring.sp | vco_ring alone at each band and tap, whole periods a point |
+| blocks.py, blocks_*.sp | the block runs at the corner for the model: Icp(code) of each bit, UP and DN, at the lock voltage; R, C1 and C2 from the filter's impedance; the PFD's reset pulse; the divider's delay |
+| smallsignal.py | G(s) = Icp Z(s) Kvco / (s N): crossover and phase margin, over every N and band after trim |
+| jitter.py | the jitter budget at 800 MHz: the ring's impulse sensitivity from charge kicks and .noise at the cycle's bias points, the mirror, the filter resistor, the pump, the divider and the PFD, each through its closed-loop transfer, 10 kHz to 12.5 MHz |
+| modelbench.py | the `model` bench |
+| loopbench.py, settle.sp, lockring.sp, loop.sp, step.sp | the `loop` bench's runs: the settling run, the ring's lock point, the ten-cycle transistor runs of pll_core, the model's two step cases |
+| measure.py | the measurements on waveforms and edge times: frequency and phase error, spur, duty, jitter, power, the step figures |
+| spice.py, divider.py | deck filling, running and reading; the divider's start state read from cells/div.spice |
+| behavioural.sp, ideal.spice | the loop wired block by block, each ideal or its transistor cell (the first landing's swap trials) |
 
-## How the transistor loop starts at lock
+## The model bench (`--bench model`)
 
-1. vco_ring alone at the corner: every band at the 0.55 Vdd preset, then the band chosen at
-   every tap, 0.30 to 0.80 Vdd (6 whole periods a point, trap, 50 steps a period).
-2. The choice, as the logic will make it (the architecture, pll_ctrl, steps 2 to 4): the band
-   nearest N fref at the preset (with the window-end recount), the tap pair 0.1 Vdd apart around
-   the tap nearest the lock point, the counts C = floor(64 f / (N fref)) there, and
-   code = clamp(round(G / dC), 4, 31) with G = 510 (model/trim.py). The lock voltage is where the
-   curve, linear between taps, crosses N fref.
-3. vctrl and vc1 start there by .ic, the ring is kicked (its first stage's output held low in the
-   operating point), the divider starts in the state that cells/div.spice documents, and
-   pfd_rst and rst_n are held for the first 2 ns. A 60 ns run without reference finds the first
-   fb edge; the reference's first rising edge is placed on it.
-4. 3 us of settling, then a window of 50 whole reference periods (2 us): trap, 25 ps steps at
-   most (50 a VCO cycle).
+1. vco_ring alone at every band and tap (0.30 to 0.80 Vdd); each band's curve fitted (fit.py).
+2. The block runs at the corner (blocks.py): the pump's current of every bit, UP and DN, at the
+   800 MHz lock voltage, each code held 4 us; the filter's R, C1, C2; the PFD's reset pulse; the
+   divider's delay.
+3. For every N = 16 to 32 and every band whose range holds N fref: the logic's bracket pair, its
+   counts over 64 reference cycles, the code by trim.py, the lock voltage, Kvco as the fitted
+   curve's slope there, then crossover and phase margin of G(s). Printed: bw_min_mhz,
+   bw_max_mhz, pm_min_deg with the (N, band) that sets each, gain_spread_before and _after
+   (the spread of Icp Kvco / N with code 16 and with the trimmed code), trim_fail_pairs.
+4. The jitter budget at 800 MHz (jitter.py), each source printed, and jitter_ps. The reference
+   is taken as ideal: its own phase noise is not in the budget.
 
-## The swap: from ideal blocks to transistors, at tt (1.8 V, 27 C)
+lock_us is not printed: it needs the logic, which comes next.
 
-Each line adds blocks as their transistor cells to the line above. The trials (`--cell`) start
-5 mV above the lock voltage on C2 and with the reference 100 ps after the first fb edge (an
-acquisition test); the last line (`--transistors`) starts on the lock point itself. Run time is
-the wall time of the whole command, one core, on a shared 8-core machine.
+## The loop bench (`--bench loop`)
 
-Run on 2026-12-21 and 22 with this commit's cells, the trials four at a time in scratch
-folders, each `python3 model/run.py --cell ...` with the cells of its line (outside signoff: the
-kit's tt models, the decks' own 1.8 V and 27 C).
+The specification's two runs in place of one whole transistor run (the architecture, Model):
 
-| blocks as transistors | freq_error_ppm | phase_offset_ps | spur_dbc | duty_min_pct | run time, s |
-|---|---|---|---|---|---|
-| none (every block ideal) | 0.0907 | -0.063 | -75.4 | 49.99 | 34 |
-| lpf | -0.0079 | -0.063 | -77.9 | 49.99 | 67 |
-| + pfd | -0.0296 | -0.449 | -114.9 | 49.99 | 404 |
-| + cp, bias | 0.0453 | -8.34 | -89.1 | 49.99 | 1 184 |
-| + vpreset | -1.12 | -12.98 | -91.8 | 49.99 | 1 880 |
-| + outbuf | -2.53 | -11.11 | -64.5 | 49.46 | 2 275 |
-| + clkmux | -0.888 | -9.90 | -68.3 | 49.23 | 3 452 |
-| every block, pll_core (`--transistors`) | 1.48 | +4.29 | -78.7 | 49.23 | 10 535 |
+0. The logic's choice at N = 32 on vco_ring alone (as run.py), and the chosen band fitted.
+1. The settling run (settle.sp): transistor pfd, cp, bias, lpf and vpreset around the fitted
+   oscillator and divider, 6 us, started as CLOSE leaves the loop. Its step limit is halved from
+   500 ps until the static offset moves by less than 2 ps. It prints settle_freq_error_ppm,
+   settle_phase_error_ps, settle_spur_dbc (from the module's excess phase), settle_us and the
+   static offset at the PFD, settle_offset_ps.
+   Beside it: the ring's own lock voltage (a secant search on vco_ring alone, lockring.sp), then
+   the start run: pll_core with the pump tri-stated and no reference, from that voltage, which
+   gives the ring's start kick on vctrl and the ring's frequency in the loop deck, hence the lock
+   voltage in that deck; then a pre-run of pll_core that finds the first fb edge. And the block
+   runs for the model's step cases.
+2. Two ten-cycle runs of pll_core, every block its transistor cell, side by side, 0.48 us each,
+   the reference through a kit clock buffer placed so that the first fb edge meets it with the
+   settling run's static offset: one in lock, one with the reference 1 ns early. From the run in
+   lock: freq_error_ppm, count_errors, duty_min_pct, power_mw, start_offset_ps, and
+   phase_error_ps and spur_dbc (the settling run's figure stands for either when the ten-cycle
+   run's two half-windows differ by more than 10%, flagged by *_from_settle = 1).
+3. The step comparison: the per-cycle offsets of the step run less those of the run in lock, for
+   the transistors and for the model (step.sp, the same two cases on the module), give
+   correction_sign, step_error_pct (model_agreement) and step_residual_pct.
 
-The last line is the first whole run (`python3 model/run.py --transistors`, 2026-12-21, before
-`.option bypass=1` and the leaner vpreset); the loop bench's own runs at every corner are in the
-README's table of results. The ring and the divider were not swapped one at a time: each line
-with the transistor ring costs about as much as the whole loop, so the last line swaps both.
-The ideal lines' spur is the numerical floor of the 25 ps step (an ideal matched pump leaves no
-ripple); why the line with the transistor PFD shows a lower floor was not examined.
-From the pump on, the transistor pump's mismatch and the PFD's skew leave fb a few ps ahead of
-ref (phase_offset_ps < 0); in the whole loop fb lags by 4.3 ps.
+Each run's wall time (*_s), the bench's (loop_run_s) and its core time (loop_core_min) are printed.
+The failure notes loop-start-kick.md, loop-ring-load.md and loop-bypass-charge.md tell why the
+start is made this way.
 
-## Cost of the transistor loop
+## The whole transistor loop (`make loop-long`)
 
-The first whole run at tt took 10 535 s on one core, against the bench's budget of 25
-core-minutes (notes/failures/loop-run-time.md): about 205 000 time points at the 25 ps cap, about
-5 Newton iterations a point, every device evaluated at each. Measured on 10 ns of the whole deck,
-one block transistors at a time: the PFD, the ring, the mux, the pump and the divider each cost
-0.3 to 0.4 ms an iteration, the first vpreset 1.1 ms. `.option bypass=1` (model/loop.sp) and the
-leaner vpreset bring the whole run to the times in the README's table of results; the miss
-stands in signoff/pending (loop_bench_time).
+`python3 model/run.py --transistors`: pll_core at the corner from its lock point, 3 us of
+settling and 50 whole reference periods, 100 to 150 minutes a corner on one core. It runs by
+`make loop-long` (longruns/paced_ring_long.toml), out of CI, and appends what it ran and what it
+gave to longruns/record.md.
+
+The first landing's swap trials (each block swapped from ideal to its transistor cell in turn,
+tt, 2026-12-21 and 22, `python3 model/run.py --cell ...`) all locked; their table is in that
+landing's commit history (commit f03ac72, model/README.md).
