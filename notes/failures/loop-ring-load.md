@@ -13,8 +13,9 @@ moves by +-30 ppm with the divider's events (+-10 ppm over 96). The step limit m
 the ring alone read -1560 ppm at 12.5 ps against -7.6 ppm at the loop's 25 ps, so every lock
 run uses 25 ps.
 
-**Fix.** None yet. A secant on the loaded ring costs about 3.5 minutes a point at tt (200 ns of
-edges for the divider's wobble), which the loop bench's 45 core-minutes at ff cannot hold beside
-the ten-cycle runs. The search stays on vco_ring alone into 20 fF, read from 40 ns (where the
-ten-cycle runs read it) over 200 ns, and the ten-cycle runs start about 200 ppm slow at tt: their
-freq_error_ppm carries that start (-45.6 ppm at tt).
+**Fix.** The loop bench no longer takes the ring alone's voltage as the lock voltage. After the
+secant search on the ring alone, a start run of pll_core's own deck (pump tri-stated, no
+reference, 240 ns) reads the ring's frequency and vctrl's mean from 40 ns on; with the ring
+alone's slope they give the lock voltage in the loop deck, and the ten-cycle runs start there
+(tt, 2026-12-22: 0.985636 V alone, 0.985718 V in the deck, where the ring had run -124.8 ppm;
+the run in lock then read 3.8 ppm).

@@ -32,3 +32,7 @@ The two runs differ in both changes, so which one moved the figures was not sepa
 vpreset is off in lock (en = 0, leakage 0.03 nA), which points at bypass. Both stay far inside
 their rows (-32 dBc, 300 ps), but below about -60 dBc and 10 ps these runs do not resolve the
 figures: a run without bypass at a tighter reltol is the check still owed.
+
+**Later.** The bypass is gone from every loop deck: it drew a false current from vctrl
+(notes/failures/loop-bypass-charge.md). The loop bench's three runs replaced the whole run in
+CI; the whole run stays as `make loop-long`.

@@ -14,3 +14,5 @@ step, so its lock voltage was right and the loop's start was not.
 A + B exp(-t / tau), the step being its value at 0 less the start), and the pre-run and the
 ten-cycle runs start vctrl that much lower, with vc1 at the lock voltage, so that vctrl's mean
 sits at the lock voltage once the ring runs.
+The kick is now fitted in the start run (notes/failures/loop-ring-load.md), which holds the pump
+tri-stated: without a reference every fb edge would pump vctrl down once the first fb edge came.
