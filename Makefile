@@ -1,15 +1,16 @@
 # PACED-RING: the main job and the tests.
-#   make            netlists, ring sizing report, and the whole sign-off with the transistor loop (the main job)
-#   make test       unit tests and `signoff run signoff/paced_ring.toml` (what .ci/run calls)
-#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; about 2.5
-#                   hours on 3 cores; appends what it ran and what it gave to longruns/record.md
+#   make            netlists, the model's module, and the ring's sizing run beside the whole sign-off (the main job)
+#   make test       netlists and the module built from source, unit tests, and `signoff run` on each configuration in signoff/ (what .ci/run calls)
+#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 100 to 150
+#                   minutes a corner on one core; appends what it ran and what it gave to longruns/record.md
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIG := signoff/paced_ring.toml
 
 .PHONY: all netlists model size unit test signoff loop-long clean
 
-all: netlists model size signoff
+# The sizing run (one ngspice at a time, about 11 minutes) goes beside the sign-off.
+all: netlists model
+	$(MAKE) -j2 size signoff
 
 # ---- netlists generated from schematics (vco_cell) ----
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -38,8 +39,10 @@ size: cells/vco_cell.spice
 unit: model
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ (the locked limits files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # ---- the whole transistor loop, out of CI ----
 LONG := longruns/paced_ring_long.toml
@@ -51,7 +54,7 @@ loop-long:
 	  echo '```'; } >> longruns/record.md; \
 	tail -n 30 build/loop-long/sim.log; exit $$status
 
-test: model unit signoff
+test: netlists model unit signoff
 
 clean:
 	rm -rf build
