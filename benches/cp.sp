@@ -35,6 +35,7 @@ Vc1 c1s 0 0
 Vc2 c2s 0 0
 Vc3 c3s 0 0
 Vc4 c4s 0 0
+Vc5 c5s 0 0
 Xbe bens 0 0 vdr vdr ben sky130_fd_sc_hd__buf_4
 Xen ens 0 0 vdr vdr en sky130_fd_sc_hd__buf_4
 Xc0 c0s 0 0 vdr vdr c0 sky130_fd_sc_hd__buf_4
@@ -42,6 +43,7 @@ Xc1 c1s 0 0 vdr vdr c1 sky130_fd_sc_hd__buf_4
 Xc2 c2s 0 0 vdr vdr c2 sky130_fd_sc_hd__buf_4
 Xc3 c3s 0 0 vdr vdr c3 sky130_fd_sc_hd__buf_4
 Xc4 c4s 0 0 vdr vdr c4 sky130_fd_sc_hd__buf_4
+Xc5 c5s 0 0 vdr vdr c5 sky130_fd_sc_hd__buf_4
 Xup  upb  0 0 vdr vdr up  sky130_fd_sc_hd__inv_2
 Xupn upnb 0 0 vdr vdr upn sky130_fd_sc_hd__inv_2
 Xdn  dnb  0 0 vdr vdr dn  sky130_fd_sc_hd__inv_2
@@ -49,7 +51,7 @@ Xdnn dnnb 0 0 vdr vdr dnn sky130_fd_sc_hd__inv_2
 
 * ---- the pump for the static states: vctrl held, so its current is Vvc's ----
 Xb ben nbias vdd 0 bias
-Xdut up upn dn dnn en c0 c1 c2 c3 c4 nbias vcs vdd 0 cp
+Xdut up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vcs vdd 0 cp
 
 * ---- the pump for the pulses: into the filter, on a supply of its own ----
 * Its drivers idle (up = dn = 0) in the static states. The filter's return, fg, carries the
@@ -64,7 +66,7 @@ Xupnp upnbp 0 0 vdr vdr upnp sky130_fd_sc_hd__inv_2
 Xdnp  dnbp  0 0 vdr vdr dnp  sky130_fd_sc_hd__inv_2
 Xdnnp dnnbp 0 0 vdr vdr dnnp sky130_fd_sc_hd__inv_2
 Xbp ben nbiasp vdp 0 bias
-Xcpp upp upnp dnp dnnp en c0 c1 c2 c3 c4 nbiasp vctrlp vdp 0 cp
+Xcpp upp upnp dnp dnnp en c0 c1 c2 c3 c4 c5 nbiasp vctrlp vdp 0 cp
 Xlpf vctrlp vc1p fg lpf
 Vfg fg 0 0
 .ic v(vctrlp)={0.55*vdd} v(vc1p)={0.55*vdd}
@@ -80,13 +82,16 @@ set mtmax = 0
 set lkmax = 0
 * Gear: trapezoidal rings for hundreds of pA on vctrl's capacitance after each step
 option method=gear
-foreach code 4 31 16
+* code 63 is the DAC's top (the trim's code at ss near the window's top); code 16 comes last,
+* as the pulse run below keeps its state
+foreach code 4 31 63 16
   if $code = 4
     alter vc0 dc = 0
     alter vc1 dc = 0
     alter vc2 dc = $vdv
     alter vc3 dc = 0
     alter vc4 dc = 0
+    alter vc5 dc = 0
   end
   if $code = 31
     alter vc0 dc = $vdv
@@ -94,6 +99,15 @@ foreach code 4 31 16
     alter vc2 dc = $vdv
     alter vc3 dc = $vdv
     alter vc4 dc = $vdv
+    alter vc5 dc = 0
+  end
+  if $code = 63
+    alter vc0 dc = $vdv
+    alter vc1 dc = $vdv
+    alter vc2 dc = $vdv
+    alter vc3 dc = $vdv
+    alter vc4 dc = $vdv
+    alter vc5 dc = $vdv
   end
   if $code = 16
     alter vc0 dc = 0
@@ -101,6 +115,7 @@ foreach code 4 31 16
     alter vc2 dc = 0
     alter vc3 dc = 0
     alter vc4 dc = $vdv
+    alter vc5 dc = 0
   end
   * states: 1 up, 2 dn, 3 off, 4 idle
   foreach st 1 2 3 4
@@ -187,11 +202,11 @@ end
 
 * Iup at 0.55 Vdd, code 16
 let cp_icp16_ua = $icp16
-* largest |I(v)/I(0.55 Vdd) - 1| of Iup and Idn over the window, codes 4, 16, 31
+* largest |I(v)/I(0.55 Vdd) - 1| of Iup and Idn over the window, codes 4, 16, 31, 63
 let cp_flat_pct = $flmax * 100
-* largest |Iup - Idn| over their mean over the window, codes 16 and 31
+* largest |Iup - Idn| over their mean over the window, codes 16, 31 and 63
 let cp_match_pct = $mtmax * 100
-* largest |current into vctrl| off (en = 0) and idle (up = dn = 0), codes 4, 16, 31
+* largest |current into vctrl| off (en = 0) and idle (up = dn = 0), codes 4, 16, 31, 63
 let cp_leak_na = $lkmax * 1e9
 * bias and pump at code 16, 0.55 Vdd: the largest of the up, dn and idle states
 let cp_power_mw = $pmax * 1e3

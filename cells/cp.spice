@@ -1,5 +1,5 @@
 * cp: current-steering charge pump with a binary current DAC and a ratiometric unit current
-.subckt cp up upn dn dnn en c0 c1 c2 c3 c4 nbias vctrl vdd vss
+.subckt cp up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vctrl vdd vss
 
 * ======================= logic: enable gating and code inverters =======================
 * enb = not en
@@ -36,6 +36,8 @@ XLC3P c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XLC3N c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XLC4P c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XLC4N c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XLC5P c5b c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XLC5N c5b c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * ======================= reference: divider, Rref strings =======================
 * The unit current is Iu = Vdd/(48 Ru), a fraction of Vdd over a resistor of the filter's kind
@@ -118,7 +120,8 @@ XCA3 ng ny sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=2
 * drain into xu, which A2 holds at rt through the cascode Mcu, so every unit sees the gate and the
 * Vsd of Mr: the pump current is Iref * code / 4 whatever vctrl does, while Mcu keeps some Vds.
 * Headroom at ss, 1.71 V, vctrl = 0.8 Vdd = 1.368 V: the UP units have 0.143 V, and Mcu and the
-* transmission gate share the remaining 0.2 V (code 31: xu 1.568 V, zu 1.410 V).
+* transmission gate share the remaining 0.2 V (code 31: xu 1.568 V, zu 1.410 V; code 63, 124 uA:
+* xu 1.5685 V, 1.8 mV above rt, so the units keep 0.142 V; zu 1.452 V).
 * mult = m on every array: the kit divides a device's mismatch by sqrt(l w mult), so with m alone
 * ngspice gives the m units one draw and a 16-unit bit the mismatch of a single unit.
 * unit: pfet w/l = 16/4, 2.5 uA near weak inversion. The first cut's 8/2 gave 95% of its
@@ -141,11 +144,17 @@ XGU3H gu3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XGU4N pg c4 gu4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGU4P pg c4b gu4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGU4H gu4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* bit 5 (codes 32..63, the gain trim's reach at ss): the same switch; its gate line is static
+XGU5N pg c5 gu5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XGU5P pg c5b gu5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XGU5H gu5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMU0 xu gu0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=1
 XMU1 xu gu1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 mult=2
 XMU2 xu gu2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=4 mult=4
 XMU3 xu gu3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=8 mult=8
 XMU4 xu gu4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=16 mult=16
+* bit 5: 32 units of the same size, mult = m (one mismatch draw a unit)
+XMU5 xu gu5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 m=32 mult=32
 
 * ======================= A2: UP cascode regulation (xu = rt) =======================
 * Inputs at 11/12 Vdd: NMOS pair w/l = 1/4 (the first cut's 0.5/2 at four times the area, as its
@@ -160,12 +169,19 @@ XA2M gcu xu  a2t vss sky130_fd_pr__nfet_01v8 w=1 l=4
 XA2L a2d a2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 XA2O gcu a2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 * gcu's 0.5 pF makes A2's output the loop's dominant pole, below gm(Mcu)/C(xu) even at code 1
-* (pulse runs at codes 1, 16, 31 settle without ringing at tt, ss, ff)
+* (pulse runs at codes 1, 16, 31 settle without ringing at tt, ss, ff; with bit 5's units on xu
+* and Mcu at 8 units, a 2 uA, 20 ns kick into xu at ss, 0.8 Vdd, settles without ringing at
+* codes 4 and 63)
 XCA2 gcu vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
-* Mcu: lvt cascode, 4 x w/l = 16/0.5: wide, so Vsg stays 0.45 to 0.65 V up to code 31 with
-*      only 0.16 V of Vds (ss, 0.8 Vdd), keeping gcu inside A2's range (a 16/0.5 device needed
-*      gcu near 0.9 V, and A2's pair left saturation: notes/failures/cp-up-regulation.md)
-XMCU zu gcu xu vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 m=4 mult=4
+* Mcu: lvt cascode, 8 x w/l = 16/0.5: wide, so that gcu stays inside A2's range with little Vds.
+*      4 units held Vsg at 0.45 to 0.65 V up to code 31 with 0.16 V of Vds (ss, 0.8 Vdd), where a
+*      single 16/0.5 device needed gcu near 0.9 V and A2's pair left saturation
+*      (notes/failures/cp-up-regulation.md). Code 63 (124 uA at ss, 157 uA at tt, 197 uA at
+*      ff) needs 8: at ss, 0.8 Vdd they have 0.117 V of Vds (near triode), Vsg 0.54 V and gcu
+*      1.03 V. With 4, gcu fell to 0.93 V, where A2's pair leaves saturation: xu rose 7.6 mV
+*      above rt, Iup fell 0.9% at the top of the window, and cp_match read 1.27% at ss (5.3%
+*      under mismatch, sample 7: notes/failures/cp-code63-cascode.md).
+XMCU zu gcu xu vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 m=8 mult=8
 
 * ======================= DN DAC =======================
 * unit: nfet w/l = 8/4, 2.5 uA (the first cut's 4/2, 93% of its saturated current at Vds = 0.15 V,
@@ -185,11 +201,16 @@ XGD3L hd3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGD4N ng c4 hd4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XGD4P ng c4b hd4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XGD4L hd4 c4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XGD5N ng c5 hd5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XGD5P ng c5b hd5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XGD5L hd5 c5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMD0 xd hd0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=1
 XMD1 xd hd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2
 XMD2 xd hd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 mult=4
 XMD3 xd hd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8
 XMD4 xd hd4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=16 mult=16
+* bit 5: 32 units, as on the UP side
+XMD5 xd hd5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=32 mult=32
 
 * ======================= A4: DN cascode regulation (xd = ny) =======================
 * Inputs at Vdd/12: PMOS pair w/l = 4/2 (the first cut's 2/1 at four times the area; Vsg about
@@ -214,8 +235,9 @@ XMCD zd gcd xd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=2 mult=2
 * (otherwise), DN the same from zd. Buffer B holds dmy at vctrl, so zu and zd do not move when the
 * pump switches; en = 0 steers both to dmy (tri-state).
 * transmission gates (the PMOS passes near 0.8 Vdd, the NMOS near 0.3 Vdd): w = 3 / 8,
-* l = 0.15: 42 mV across at 0.8 Vdd, ss, code 31 (61 uA). Mid-window both devices are weak
-* (up to 0.17 V across at tt, code 31), where the headroom is large.
+* l = 0.15: 42 mV across at 0.8 Vdd, ss, code 31 (61 uA), 84 mV at code 63 (124 uA), leaving
+* Mcu its 0.117 V; on the DN side 89 mV at 0.3 Vdd, ss, code 63, where Mcd keeps 0.29 V. Mid-window
+* both devices are weak (up to 0.17 V across at tt, code 31), where the headroom is large.
 * UP: zu to vctrl when up_i, to dmy when not
 XSU1N zu up_i  vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 XSU1P zu upn_i vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
@@ -239,14 +261,20 @@ XBP  bd  dmy   bt  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XBM  bo1 vctrl bt  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 XBL  bd  bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XBO  bo1 bd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-* second stage: lvt PMOS common source w/l = 40/0.5 (sources up to 2.5 x code current)
+* second stage: lvt PMOS common source w/l = 40/0.5 (sources up to 2.5 x code current). At code
+* 63, 0.8 Vdd, up on, it sources 335 uA at ss (527 uA at ff) with Vsg 0.81 V; bo1 then sits only
+* 0.11 V above the tail bt and dmy 10 mV below vctrl at ss (8 mV tt, 7 mV ff; 3 mV at code 31).
+* The static current into vctrl does not see it (leakage 0.005 nA at ss); a switching edge moves
+* zu by that much.
 XBS  dmy bo1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5
-* sink: 3/2 copy of the DN DAC on its gate lines (2, 3, 6, 12, 24 units)
+* sink: 3/2 copy of the DN DAC on its gate lines (2, 3, 6, 12, 24, 48 units)
 XBK0 dmy hd0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2
 XBK1 dmy hd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=3 mult=3
 XBK2 dmy hd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=6 mult=6
 XBK3 dmy hd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=12 mult=12
 XBK4 dmy hd4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=24 mult=24
+* bit 5: 3/2 of 32 units on hd5
+XBK5 dmy hd5 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=48 mult=48
 * Miller compensation with a nulling resistor (res_high_po_1p41, about 2.5 k)
 XCB  bo1 bz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 XRB  bz dmy vss sky130_fd_pr__res_high_po_1p41 l=10

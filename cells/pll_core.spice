@@ -1,9 +1,9 @@
 * pll_core: the analog top, wiring the leaf blocks; decks include $SIGNOFF_NETLIST, then this file
-.subckt pll_core ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4
+.subckt pll_core ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4 code5
 + cp_en pfd_rst n0 n1 n2 n3 n4 n5 vp_en vp_t0 vp_t1 vp_t2 vp_t3 sel_pll sel_ref rst_n vdd vss
 xbias bias_en nbias vdd vss bias
 xpfd ref fb pfd_rst up upn dn dnn vdd vss pfd
-xcp up upn dn dnn cp_en code0 code1 code2 code3 code4 nbias vctrl vdd vss cp
+xcp up upn dn dnn cp_en code0 code1 code2 code3 code4 code5 nbias vctrl vdd vss cp
 xlpf vctrl vc1 vss lpf
 xvp vctrl vc1 vp_en vp_t0 vp_t1 vp_t2 vp_t3 vdd vss vpreset
 xvco vctrl band0 band1 band2 clk vdd vss vco_ring

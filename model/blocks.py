@@ -8,8 +8,8 @@ import spice
 import trim
 
 # ---- pump ----
-BITS = (1, 2, 4, 8, 16)   # one code a bit: Icp(code) is the sum of its bits' currents
-CODES = range(1, 32)      # every code the DAC takes
+BITS = (1, 2, 4, 8, 16, 32)   # one code a bit: Icp(code) is the sum of its bits' currents
+CODES = range(1, 64)      # every code the DAC takes
 # One static state a level. A code step swings the reference's gate line pg through the DAC
 # units' gate charge, and its amplifier needs about 1.6 us to recover (notes/failures/model-pump-code-step.md).
 HOLD = 4e-6
@@ -38,7 +38,7 @@ TIMEOUT_S = 900
 VALUE = re.compile(r"^block_value (\w+) (\S+)\s*$", re.M)
 
 
-def bits(value, width=5):
+def bits(value, width=6):
     return [(value >> i) & 1 for i in range(width)]
 
 
@@ -83,7 +83,7 @@ def pump_job(folder, vdd, code, v_lock):
     dns = [1 - u for u in ups]
     sources = [f"Vup up 0 {pwl(ups, vdd)}", f"Vupn upn 0 {pwl([1 - u for u in ups], vdd)}",
                f"Vdn dn 0 {pwl(dns, vdd)}", f"Vdnn dnn 0 {pwl([1 - d for d in dns], vdd)}"]
-    for k in range(5):
+    for k in range(len(BITS)):
         sources.append(f"Vc{k} c{k} 0 {pwl([bits(c)[k] for _, c in levels], vdd)}")
     measures = []
     for i in range(len(levels)):
@@ -272,7 +272,7 @@ def characterise(folder, vdd, code, v_lock, workers=2):
         icp_up, icp_dn   A, UP and DN at code and v_lock (read at code itself)
         icp_mismatch     (icp_up - icp_dn) / their mean
         icp              function code -> A, the mean of UP and DN, summed over the code's bits
-        icp_up_table, icp_dn_table   {code: A} for every code 1..31, summed over its bits
+        icp_up_table, icp_dn_table   {code: A} for every code 1..63, summed over its bits
         icp_superposition  Icp(code) from the bits over its direct reading, less 1
         r, c1, c2        ohm, F (the filter cell at the corner)
         lpf_fit_low      the three's miss of the admittance at F_LOW, a share
@@ -281,7 +281,7 @@ def characterise(folder, vdd, code, v_lock, workers=2):
         t_div            s, the divider's clk-to-fb delay at N = 32, 800 MHz
     """
     if code not in CODES:
-        raise ValueError(f"code {code} is not one of 1 .. 31")
+        raise ValueError(f"code {code} is not one of 1 .. 63")
     if not 0 < v_lock < vdd:
         raise ValueError(f"v_lock {v_lock:g} V is outside 0 .. {vdd:g} V")
     pump_deck, levels = pump_job(folder, vdd, code, v_lock)
@@ -301,7 +301,7 @@ def characterise(folder, vdd, code, v_lock, workers=2):
 
     def icp(k):
         if k not in mean_table:
-            raise ValueError(f"code {k} is not one of 1 .. 31")
+            raise ValueError(f"code {k} is not one of 1 .. 63")
         return mean_table[k]
 
     r, c1, c2, fit = lpf_result(lpf_text, lpf_deck)

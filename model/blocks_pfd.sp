@@ -24,7 +24,7 @@ Ven en 0 {vdd}
 Vvc vcs 0 @V_LOCK@
 @CODE_SOURCES@
 Xb ben nbias vdd 0 bias
-Xcp up upn dn dnn en c0 c1 c2 c3 c4 nbias vcs vdd 0 cp
+Xcp up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vcs vdd 0 cp
 
 .options reltol=1e-4 trtol=1
 .option method=trap

@@ -15,7 +15,7 @@ Ven en 0 {vdd}
 Vvc vcs 0 @V_LOCK@
 @SOURCES@
 Xb ben nbias vdd 0 bias
-Xdut up upn dn dnn en c0 c1 c2 c3 c4 nbias vcs vdd 0 cp
+Xdut up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vcs vdd 0 cp
 .option method=gear
 .save i(vvc)
 

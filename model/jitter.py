@@ -513,8 +513,8 @@ def ring_budget(folder, band, v_lock, vdd, f0):
 def pump_noise(folder, code, v_lock, vdd):
     """cp at its code with up and dn both on into vctrl held at the lock point: its noise current
     into vctrl (white, flicker), and the up and dn currents alone."""
-    c = bits(code, 5)
-    sources = "\n".join(f"Vc{i} c{i} 0 {c[i] * vdd:g}" for i in range(5))
+    c = bits(code, 6)
+    sources = "\n".join(f"Vc{i} c{i} 0 {c[i] * vdd:g}" for i in range(6))
     text = f"""PACED-RING jitter: cp at its code, both sources into vctrl held at the lock point
 {spice.header({"cp", "bias"})}
 Vdd vdd 0 {vdd:g}
@@ -525,7 +525,7 @@ Vdn dn 0 {vdd:g}
 Vdnn dnn 0 0
 {sources}
 Xbias en nbias vdd 0 bias
-Xcp up upn dn dnn en c0 c1 c2 c3 c4 nbias vctrl vdd 0 cp
+Xcp up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vctrl vdd 0 cp
 Vh vctrl 0 dc {v_lock:.6g}
 Hs s 0 Vh 1
 Vin in 0 dc 0 ac 1
@@ -599,8 +599,8 @@ def edge_deck(v_lock, code, n, vdd, f0, timing):
     """divider at f0 from its start state, PFD on fb and a reference that follows it, pump gating
     and bias: the circuit of the edge run (timing) or of its bias points (DC sources only)."""
     period = 1.0 / f0
-    c, nb = bits(code, 5), bits(n, 6)
-    statics = [f"Vn{i} n{i} 0 {nb[i] * vdd:g}" for i in range(6)] + [f"Vc{i} c{i} 0 {c[i] * vdd:g}" for i in range(5)]
+    c, nb = bits(code, 6), bits(n, 6)
+    statics = [f"Vn{i} n{i} 0 {nb[i] * vdd:g}" for i in range(6)] + [f"Vc{i} c{i} 0 {c[i] * vdd:g}" for i in range(6)]
     if timing:
         clock = (f"Vclk clki 0 pulse(0 {vdd:g} {period / 4 - TEDGE / 2:.6g} {TEDGE:g} {TEDGE:g} "
                  f"{period / 2 - TEDGE:.6g} {period:.6g})")
@@ -623,7 +623,7 @@ Xr2 refb 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 Xdiv clk n0 n1 n2 n3 n4 n5 fb vdd 0 div
 Xpfd ref fb rst up upn dn dnn vdd 0 pfd
 Xbias en nbias vdd 0 bias
-Xcp up upn dn dnn en c0 c1 c2 c3 c4 nbias vctrl vdd 0 cp
+Xcp up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vctrl vdd 0 cp
 Vctl vctrl 0 dc {v_lock:.6g}
 """
     if timing:
@@ -833,7 +833,7 @@ def budget(folder, band, v_lock, kvco, code, icp, r, c1, c2, n, t_reset, fref=FR
         band     the band that the logic chooses for n fref (0..7)
         v_lock   V, vctrl where vco_ring alone runs at n fref in that band
         kvco     Hz/V, the ring's local slope at v_lock
-        code     the pump code from the trim (1..31)
+        code     the pump code from the trim (1..63)
         icp      A, the pump current at that code and v_lock (mean of up and dn)
         r, c1, c2  ohm, F, the filter as the lpf cell gives them at this corner
         n        divide ratio (32 at 800 MHz)

@@ -25,7 +25,7 @@ Vrstn   rst_n   0 pwl(0 0 @T_HOLD@ 0 @T_HOLD_END@ {vdd})
 @CONTROLS@
 
 * ---- the loop ----
-Xcore ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4
+Xcore ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4 code5
 + cp_en pfd_rst n0 n1 n2 n3 n4 n5 vp_en vp_t0 vp_t1 vp_t2 vp_t3 sel_pll sel_ref rst_n vdd 0 pll_core
 
 * ---- loads ----

@@ -68,8 +68,8 @@ BLOCKS = {
     "bias": Block("en nbias vdd vss", "xbias bias_en nbias vdd 0", "ideal_bias", "bias"),
     "pfd": Block("ref fb rst up upn dn dnn vdd vss", "xpfd ref fb pfd_rst up upn dn dnn vdd 0",
                  "ideal_pfd", "pfd", f"td_rst={TD_RST:g}"),
-    "cp": Block("up upn dn dnn en c0 c1 c2 c3 c4 nbias vctrl vdd vss",
-                "xcp up upn dn dnn cp_en code0 code1 code2 code3 code4 nbias vctrl vdd 0",
+    "cp": Block("up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vctrl vdd vss",
+                "xcp up upn dn dnn cp_en code0 code1 code2 code3 code4 code5 nbias vctrl vdd 0",
                 "ideal_cp", "cp", f"iu={IU:g}"),
     "lpf": Block("vctrl vc1 vss", "xlpf vctrl vc1 0", "ideal_lpf", "lpf",
                  f"r={R:g} c1={C1:g} c2={C2:g}"),
@@ -107,7 +107,7 @@ def bits(value, width):
 
 def controls(band, code):
     lines = []
-    for name, value, width in (("band", band, 3), ("code", code, 5), ("n", N, 6), ("vp_t", 0, 4)):
+    for name, value, width in (("band", band, 3), ("code", code, 6), ("n", N, 6), ("vp_t", 0, 4)):
         for i, bit in enumerate(bits(value, width)):
             lines.append(f"V{name}{i} {name}{i} 0 {{{bit}*vdd}}")
     return "\n".join(lines)
@@ -173,7 +173,7 @@ def operating_point(transistor_ring, folder, vdd):
 # ---- 2. the loop ----
 
 # pll_core's ports: its nets that the deck sees by their own names (cells/pll_core.spice)
-CORE_PORTS = set("""ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4
+CORE_PORTS = set("""ref clk_out fb vctrl vc1 bias_en band0 band1 band2 code0 code1 code2 code3 code4 code5
 cp_en pfd_rst n0 n1 n2 n3 n4 n5 vp_en vp_t0 vp_t1 vp_t2 vp_t3 sel_pll sel_ref rst_n vdd vss""".split())
 
 

@@ -18,7 +18,7 @@ Vpfdrst pfd_rst 0 pwl(0 {vdd} @T_HOLD@ {vdd} @T_HOLD_END@ 0)
 
 * ---- the loop ----
 Xpfd ref fb pfd_rst up upn dn dnn vdd 0 ideal_pfd td_rst=@T_RESET@
-Xcp  up upn dn dnn cp_en code0 code1 code2 code3 code4 nbias vctrl vdd 0 ideal_cp iu=@IU@ kup=@KUP@ kdn=@KDN@
+Xcp  up upn dn dnn cp_en code0 code1 code2 code3 code4 code5 nbias vctrl vdd 0 ideal_cp iu=@IU@ kup=@KUP@ kdn=@KDN@
 Xlpf vctrl vc1 0 ideal_lpf r=@R@ c1=@C1@ c2=@C2@
 Vnbias  nbias   0 0
 @VCO@

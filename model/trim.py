@@ -25,7 +25,7 @@ MG = 64                # trim count window, reference cycles
 # So at Kvco = 2.5 GHz/V and N = 32, dC = 36 and code 14.
 G = 510
 
-CODE_MIN, CODE_MAX = 4, 31
+CODE_MIN, CODE_MAX = 4, 63
 DC_FLOOR = 4           # dC below this is a dead or stuck ring: trim_fail (code 127 and up)
 BANDS = 8
 
@@ -114,7 +114,7 @@ def bracket_pair(f_taps, target):
 
 
 def trim_code(c_lo, c_hi):
-    """Pump code from the two bracket counts over MG: clamp(round(G / dC), 4, 31).
+    """Pump code from the two bracket counts over MG: clamp(round(G / dC), 4, 63).
 
     round is half up (the logic's). dC below DC_FLOOR raises ValueError (trim_fail).
     """

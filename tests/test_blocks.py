@@ -85,13 +85,13 @@ def pump_text(levels, up_unit=2.5e-6, dn_unit=2.4e-6, moving=0.0):
 
 def test_pump_table_and_signs():
     levels = blocks.pump_levels(13)
-    assert levels[:6] == [("up", 1), ("up", 2), ("up", 4), ("up", 8), ("up", 16), ("up", 13)]
+    assert levels[:7] == [("up", 1), ("up", 2), ("up", 4), ("up", 8), ("up", 16), ("up", 32), ("up", 13)]
     current, table = blocks.pump_result(pump_text(levels), pathlib.Path("pump.sp"), levels, 13)
     assert current[("up", 13)] == pytest.approx(13 * 2.5e-6)
     assert current[("dn", 13)] == pytest.approx(13 * 2.4e-6)
-    assert table["up"][31] == pytest.approx(31 * 2.5e-6)
+    assert table["up"][63] == pytest.approx(63 * 2.5e-6)
     assert table["dn"][5] == pytest.approx(5 * 2.4e-6)
-    assert sorted(table["up"]) == list(range(1, 32))
+    assert sorted(table["up"]) == list(range(1, 64))
 
 
 def test_pump_code_on_a_bit_not_repeated():

@@ -249,11 +249,27 @@ def test_trim_code():
     assert trim.trim_code(41, 81) == 13       # 510 / 40 = 12.75
     assert trim.trim_code(0, 60) == 9         # 8.5 rounds half up (not to even)
     assert trim.trim_code(0, 17) == 30        # 30.0
-    assert trim.trim_code(0, 16) == 31        # 31.9: clamped
+    assert trim.trim_code(0, 16) == 32        # 31.9: bit 5 on
+    assert trim.trim_code(0, 9) == 57         # 56.7: ss near the window's top (N = 32, band 2)
     assert trim.trim_code(0, 200) == 4        # 2.55: clamped
-    assert trim.trim_code(10, 10 + trim.DC_FLOOR) == 31   # the floor itself still trims
+    assert trim.trim_code(10, 10 + trim.DC_FLOOR) == 63   # the floor itself still trims
     with pytest.raises(ValueError, match="trim_fail"):
         trim.trim_code(50, 50 + trim.DC_FLOOR - 1)
+
+
+def test_trim_code_clamps_at_the_top_code():
+    # A dC whose G / dC rounds above 63 takes 63, the six-bit DAC's top code.
+    assert trim.CODE_MAX == 63
+    assert trim.trim_code(0, 8) == 63         # 63.75 rounds to 64: clamped
+    assert trim.trim_code(0, 5) == 63         # 102: clamped
+    assert trim.trim_code(20, 28) == trim.trim_code(0, 8)
+
+
+def test_controls_carry_six_code_bits():
+    lines = run.controls(2, 57).splitlines()
+    code = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcode")}
+    assert code == {"code0": "{1*vdd}", "code1": "{0*vdd}", "code2": "{0*vdd}", "code3": "{1*vdd}",
+                    "code4": "{1*vdd}", "code5": "{1*vdd}"}
 
 
 def test_trim_constant_is_its_derivation():

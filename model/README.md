@@ -20,7 +20,7 @@ One entry, `python3 model/run.py`, the command of the `loop` bench with `--trans
 2. The choice, as the logic will make it (the architecture, pll_ctrl, steps 2 to 4): the band
    nearest N fref at the preset (with the window-end recount), the tap pair 0.1 Vdd apart around
    the tap nearest the lock point, the counts C = floor(64 f / (N fref)) there, and
-   code = clamp(round(G / dC), 4, 31) with G = 510 (model/trim.py). The lock voltage is where the
+   code = clamp(round(G / dC), 4, 63) with G = 510 (model/trim.py). The lock voltage is where the
    curve, linear between taps, crosses N fref.
 3. vctrl and vc1 start there by .ic, the ring is kicked (its first stage's output held low in the
    operating point), the divider starts in the state that cells/div.spice documents, and
