@@ -11,8 +11,9 @@ import trim
 BITS = (1, 2, 4, 8, 16, 32)   # one code a bit: Icp(code) is the sum of its bits' currents
 CODES = range(1, 64)      # every code the DAC takes
 # One static state a level. A code step swings the reference's gate line pg through the DAC
-# units' gate charge, and its amplifier needs about 1.6 us to recover (notes/failures/model-pump-code-step.md).
-HOLD = 4e-6
+# units' gate charge, and its amplifier needs about 1.6 us to recover (notes/failures/model-pump-code-step.md);
+# bit 5's 32 units take 6.2 us at ss (notes/failures/model-pump-bit5-hold.md).
+HOLD = 10e-6
 WINDOW = 200e-9           # each level read as its mean over this, at the end of its hold
 EDGE = 20e-9              # control steps between levels
 PUMP_TMAX = 20e-9

@@ -720,7 +720,7 @@ def edge_noise(folder, v_lock, code, n, vdd, f0, fref):
     nodes, found = edge_crossings(raw, vdd)
     t = raw["time"]
     fixed = {"vdd", "en", "clki", "rst", "vctrl", "0"} | {f"n{i}" for i in range(6)}
-    fixed |= {f"c{i}" for i in range(5)}
+    fixed |= {f"c{i}" for i in range(6)}
     held = [node for node in nodes if node not in fixed]
     index = {node: i for i, node in enumerate(held)}
     lines = []
