@@ -84,6 +84,13 @@ cp_flatness 0.254% at X1, 0.423% and 0.358% at X2 (commit 8820025's cell on the 
 commit 5606eed, 2026-12-22); its X3 and X4 runs had not finished when this round closed. The first round (benches and cells of commit
 366d17c) missed only vpreset at X1 (4.84% of Vdd, 2.48 us) and pfd_reset at X1 (617.4 ps).
 
+The pump's DAC is now six bits (codes 1 to 63, bit 5 of 32 units, Mcu at 8 units), and the cp
+bench reads codes 4, 16, 31 and 63. Run at the four crossings with the commands above and
+`--samples 0` (cell of commit ba2e930, 2026-12-22), it reads cp_flatness 0.476, 0.452, 0.875 and
+0.027%, cp_match 0.952, 0.508, 0.768 and 0.157%, and cp_leakage 0.003, 0.049, 0.003 and 0.002 nA
+at X1, X2, X3 and X4. The fault patch, rebased on this cell and applied to a copy, reads cp_match
+6.48% at tt (`--samples 0`).
+
 ## What failed and what was done
 
 Two blocks missed a row at a crossing on the first round (the benches and cells of commit

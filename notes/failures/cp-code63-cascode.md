@@ -18,4 +18,6 @@ at 0.55 Vdd). Operating points (up and dn at 0.3, 0.55, 0.8 Vdd) then give at co
 0.21 / 0.10 / 0.05% and match 0.30 / 0.23 / 0.16% at ss / tt / ff; codes 16 and 31 stay at
 0.04 to 0.16% match. Code 4's xu sits 4.0 mV below rt at ss, 0.8 Vdd (2.8 mV with 4 units), a
 constant offset that does not enter its flatness. A 2 uA, 20 ns kick into xu at codes 4 and 63
-(ss, 0.8 Vdd) settles without ringing.
+(ss, 0.8 Vdd) settles without ringing. The cp bench (codes 4, 16, 31, 63) then read cp_flatness
+0.098 / 0.149 / 0.054% and cp_match 0.245 / 0.262 / 0.171% at tt / ss / ff, and cp_match under
+mismatch 0.21 to 2.82% (tt), 0.34 to 4.37% (ss, sample 7) and 0.48 to 1.99% (ff).
