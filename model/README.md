@@ -9,7 +9,7 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
 | file | what it is |
 |---|---|
 | run.py | the entry: the ring's tuning curve, the logic's choice, the whole-loop run (`--transistors`, `make loop-long`), and `--bench model` / `--bench loop` |
-| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 31) with G = 510 and its derivation, lock voltage |
+| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 510 and its derivation, lock voltage |
 | vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
 | fit.py | the module's curve for one band: a monotone spline through the ring's eleven taps, fitted at the corner |
 | ring.py, ring.sp | vco_ring alone at each band and tap, whole periods a point |
@@ -26,7 +26,7 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
 
 1. vco_ring alone at every band and tap (0.30 to 0.80 Vdd); each band's curve fitted (fit.py).
 2. The block runs at the corner (blocks.py): the pump's current of every bit, UP and DN, at the
-   800 MHz lock voltage, each code held 4 us; the filter's R, C1, C2; the PFD's reset pulse; the
+   800 MHz lock voltage, each code held 10 us (bit 5 settles in 6.2 us at ss); the filter's R, C1, C2; the PFD's reset pulse; the
    divider's delay.
 3. For every N = 16 to 32 and every band whose range holds N fref: the logic's bracket pair, its
    counts over 64 reference cycles, the code by trim.py, the lock voltage, Kvco as the fitted
