@@ -28,7 +28,7 @@ specification or the lock, and *minor* where it costs margin or run time.
      - the gain trim on a mid-window secant gives fc 0.65 MHz at tt near 0.3 Vdd
      - serious
      - trim on the tap pair 0.1 Vdd apart that brackets the lock point
-     - model/trim.py's bracket_pair; the model bench sweeps every N and band after that trim at every corner (rows bandwidth_low, bandwidth_high, phase_margin): met at tt and ff, bandwidth_low missed at ss (signoff/pending)
+     - model/trim.py's bracket_pair; the model bench sweeps every N and band after that trim at every corner (rows bandwidth_low, bandwidth_high, phase_margin), in CI: met at every corner with the six-bit pump
    * - DR-3
      - in lock, ref sampled by fb flops reads one level every cycle, and ref_lost fires about 160 ns
        after lock
@@ -109,3 +109,25 @@ specification or the lock, and *minor* where it costs margin or run time.
      - the fb domain holds ref_lost until the reference domain acknowledges that lock and sel_pll
        are cleared (crossing f)
      - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_returns_gated)
+   * - Pump code range (found by the model bench)
+     - ss, N = 32, band 2: the lock point sits near the top of the vctrl window, Kvco 460 MHz/V,
+       dC = 9 wants code 57; a five-bit DAC stops at 31 and the loop crosses over at 0.43 MHz
+       against the specification's 0.7
+     - serious
+     - the DAC widened to six bits (code 1..63), the unit current and G unchanged, the cascode
+       doubled for code 63; the logic's clamp becomes 4..63
+     - the model bench's bandwidth rows at every corner, in CI (model bench with the six-bit
+       pump, 2026-12-22: bw_min 0.932, 0.733, 0.994 MHz at tt, ss, ff); the logic's side open
+       (signoff/pending, pump_code_six_bits)
+   * - Pump code step (found by the model bench)
+     - a code write swings the reference's gate line; the pump current takes up to 6.2 us to
+       settle (bit 5, ss)
+     - minor
+     - the logic waits after it writes the code before it closes the loop
+     - open (signoff/pending, pump_code_settling)
+   * - Reference loss at high codes (review of the six-bit proposal)
+     - ss, code 50 and more: the pump's charge over the two fb samples that detect a lost
+       reference moves vctrl about 38 mV, over the 30 mV budget
+     - minor
+     - none yet: the logic's reference-loss detection comes next
+     - open (signoff/pending, reference_loss_drift_high_code)
