@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,6 +27,7 @@ CRING = 20e-15       # ring's out load, as in the vco bench
 # edges agree with 50 steps a cycle to 0.3 ps (tt, 2.5 GHz, N = 31; 1.2 ps at 1/25, 4.5 ps with no tmax)
 STEPS = 15
 RING_TRIES = 8
+DECKS = 3            # the cases split over this many decks, run side by side (one thread each)
 
 # Drivers and loads as on the chip. The ring's tap buffer drives clk: clkbuf_8 has its last stage
 # (eight 0.42 um nfets) and about its pfet drive. The logic's outputs leave through buf_4, the
@@ -164,8 +166,8 @@ def bits(n):
 
 
 def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
-    """One deck, a tran for each case (f, N); case k writes div_case{k}.raw."""
-    f0 = cases[0][0]
+    """One deck, a tran for each case (k, f, N); case k writes div_case{k}.raw."""
+    f0 = cases[0][1]
     level = {"H": f"{vdd:g}", "L": "0"}
     lines = ["* div bench, step 2: the divider from its start state, a case for each (frequency, N)",
              *head,
@@ -184,7 +186,7 @@ def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
               + " " + " ".join(f"v({net})={level[value]}" for net, value in divider.DIV_PORT_STATE.items()),
               ".option method=trap",
               ".control"]
-    for k, (f, n) in enumerate(cases):
+    for k, f, n in cases:
         tstop = (0.25 + n * (PERIODS + 1)) / f + 1.5e-9
         tmax = 1 / (STEPS * f)
         lines.append(f"alter @vclk[pulse] = [ 0 {vdd:g} {0.25 / f:g} {TEDGE:g} {TEDGE:g} "
@@ -232,10 +234,16 @@ def main():
         fvco = ring_max(head, vdd, folder)
         ftest = F_MARGIN * fvco
     cases = [(F_LOW, n) for n in N_ALL] + [(ftest, n) for n in N_ALL] + [(F_POWER, 32)]
-    deck = folder / "div_cases.sp"
-    deck.write_text(divider_deck(head, vdd, cases))
     raws = [f"div_case{k}.raw" for k in range(len(cases))]
-    simulate(deck, folder, raws)
+    jobs = []
+    for g in range(DECKS):
+        mine = [(k, f, n) for k, (f, n) in enumerate(cases) if k % DECKS == g]
+        deck = folder / f"div_cases{g}.sp"
+        deck.write_text(divider_deck(head, vdd, mine))
+        jobs.append((deck, [raws[k] for k, _, _ in mine]))
+    with ThreadPoolExecutor(max_workers=DECKS) as pool:
+        for done in [pool.submit(simulate, deck, folder, datas) for deck, datas in jobs]:
+            done.result()
 
     wrong, start_wrong, highs, delay_low, lines = 0, 0, [], {}, []
     power = None

@@ -320,7 +320,7 @@ def test_div_start_state_is_the_div_bench_state(tmp_path):
     spec.loader.exec_module(bench)
 
     def start(cell):
-        deck = bench.divider_deck([], 1.8, [(400e6, 16)], cell)
+        deck = bench.divider_deck([], 1.8, [(0, 400e6, 16)], cell)
         line = next(line for line in deck.splitlines() if line.startswith(".ic "))
         return dict(word.split("=") for word in line.split()[1:])
 
