@@ -36,7 +36,7 @@ Xdut ref fb rst up upn dn dnn vdd vss pfd
 * ---- load: the pump at code 16 with its bias and the filter, on a supply of their own ----
 Vdl vdl 0 {vdd}
 Xbias vdl nbias vdl 0 bias
-Xcp up upn dn dnn vdl 0 0 0 0 vdl nbias vctrl vdl 0 cp
+Xcp up upn dn dnn vdl 0 0 0 0 vdl 0 nbias vctrl vdl 0 cp
 Xlpf vctrl vc1 0 lpf
 .ic v(vctrl)={0.55*vdd} v(vc1)={0.55*vdd}
 
