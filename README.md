@@ -4,27 +4,28 @@ PACED-RING is an integer-N charge-pump PLL clock generator IP for a system on ch
 level on SKY130: 400 to 800 MHz in 25 MHz steps from a 25 MHz reference (N = 16 to 32), 1.71 to
 1.89 V, -40 to 125 C. A five-stage current-starved ring with eight bands, a tri-state PFD, a
 current-steering pump with a binary DAC, a passive filter, a TSPC divider chain, a constant-gm
-bias, an output buffer and a glitch-free bypass mux. The SystemVerilog logic (start-up, band
-search, gain trim, lock, reference loss, registers) and the behavioural model that runs it come
-next; until then the loop bench makes the logic's choice of band and pump code in Python
-(model/trim.py) and starts the transistor loop at its lock point.
+bias, an output buffer and a glitch-free bypass mux; a behavioural model (a Verilog-A oscillator
+and divider fitted per band and corner) that carries the loop's bandwidth, margin, jitter budget
+and settling. The SystemVerilog logic (start-up, band search, gain trim, lock, reference loss,
+registers) comes next; until then the benches make the logic's choice of band and pump code in
+Python (model/trim.py), as the logic will.
 
-State: first cut. Every analog block is transistors (schematics, with estimated wire loads in the
-ring), and the whole transistor loop locks at 800 MHz at every corner (table below). Nothing is
-drawn yet; the logic, the model, the jitter budget and the layout are open items
-(signoff/pending). The sign-off verdict is SIGNOFF OPEN, not PASS. The transistor loop's bench
-takes 100 to 150 minutes a corner, more than the 120 minutes that CI may take for everything, so
-it runs in `make loop` and not in CI; its rows stand open in signoff/pending until it fits.
+State: first cut, schematics only. Every analog block is transistors, with estimated wire loads
+in the ring. The loop is judged in CI at tt, ss and ff by the specification's two runs in place
+of one whole transistor run: a settling run with the fitted oscillator and divider around the
+transistor pump, detector and filter, and ten-cycle runs of the whole transistor loop started in
+lock. The sign-off verdict is SIGNOFF OPEN, not PASS: the logic, its flow, the drawn ring and the
+datasheet are not built (signoff/pending).
 
 ## Block diagram
 
 ```
  ref ──┬──────────────────────────────────────────────────────────┐ (bypass)
        ▼                                                          ▼
-     ┌─────┐ up/dn ┌──────┐ vctrl ┌─────────┐  clk  ┌────────┐  ┌────────┐  ┌────────┐
+     ┌─────┐ up/dn ┌──────┐ vctrl ┌─────────┐  clk  ┌────────┐  ┌────────┐
  fb ►│ pfd ├──────►│  cp  ├───┬──►│vco_ring ├──┬───►│ clkmux ├─►│ outbuf ├─► clk_out (200 fF)
   ▲  └─────┘       └──┬───┘   │   └─────────┘  │    └────────┘  └────────┘
-  │      code[4:0],en │     ┌─┴──┐ vc1 ┌───────┐│ band[2:0]
+  │      code[5:0],en │     ┌─┴──┐ vc1 ┌───────┐│ band[2:0]
   │   nbias ┌────┐    │     │lpf ├─────┤vpreset││
   │  ◄──────┤bias│    │     └────┘     └───────┘│
   │         └────┘    │                         │
@@ -33,128 +34,187 @@ it runs in `make loop` and not in CI; its rows stand open in signoff/pending unt
                   lock, loss of lock, reference loss, APB registers, straps, mux select)
 ```
 
-| block | file | what it is |
-|---|---|---|
-| vco_cell | cells/vco_cell.sch (netlist cells/vco_cell.spice, made by `make netlists`) | current-starved inverter, band legs K = 1 + 2b/7; m = 42 units of the balanced cell |
-| vco_ring | cells/vco_ring.spice | 5 cells, 1:1 mirror for vp, band-bit inverters, dummy loads, tap buffer; 75 fF estimated wire load a node |
-| div23, div | cells/div23.spice, cells/div.spice | TSPC 2/3 cell; five of them with extended-range logic, N = 16..32 |
-| pfd | cells/pfd.spice | tri-state PFD of kit flip-flops with a delay in its reset |
-| cp | cells/cp.spice | ratiometric unit current, binary DAC (code 1..31), steering to vctrl or a buffered dummy, `en` |
-| lpf | cells/lpf.spice | R 2.5 k (res_high_po), C1 242 pF, C2 15.1 pF (cap_mim_m3_1) |
-| vpreset | cells/vpreset.spice | 11-tap res_high_po ladder, 0.30 to 0.80 Vdd, onto vctrl and vc1 |
-| bias | cells/bias.spice | constant-gm bias with start-up |
-| outbuf | cells/outbuf.spice | tapered inverter chain into 200 fF |
-| clkmux | cells/clkmux.spice | glitch-free mux, transistor resynchronising flip-flops |
-| pll_core | cells/pll_core.spice | the analog top that wires the blocks |
+## Blocks and ports
+
+One block a file in cells/, sizes explained beside the devices. Supplies are vdd and vss.
+
+| block | file | ports | what it is |
+|---|---|---|---|
+| vco_cell | cells/vco_cell.sch (netlist cells/vco_cell.spice, by `make netlists`) | in out vctrl vp b0 b1 b2 b0n b1n b2n | current-starved inverter; band legs K = 1 + 2b/7 |
+| vco_ring | cells/vco_ring.spice | vctrl b0 b1 b2 out | five cells of 42 balanced units, 1:1 mirror for vp, band-bit inverters, tap buffer; 75 fF estimated wire load a node |
+| div23 | cells/div23.spice | clk modin p modout out | TSPC 2/3 cell |
+| div | cells/div.spice | clk n0..n5 fb | five div23 with extended-range logic, N = 16..32; start state by .ic, documented in the file |
+| pfd | cells/pfd.spice | ref fb rst up upn dn dnn | tri-state PFD of kit flip-flops with a delay in its reset |
+| cp | cells/cp.spice | up upn dn dnn en c0..c5 nbias vctrl | ratiometric unit current, six-bit binary DAC (code 1..63), steering to vctrl or a dummy node held by a unity-gain buffer; en = 0 tri-states |
+| lpf | cells/lpf.spice | vctrl vc1 | R 2.5 k (res_high_po), C1 242 pF, C2 15.1 pF (cap_mim_m3_1), at tt |
+| vpreset | cells/vpreset.spice | vctrl vc1 en t0..t3 | 11-tap res_high_po ladder, 0.30 to 0.80 Vdd, onto vctrl and vc1 |
+| bias | cells/bias.spice | en nbias | constant-gm bias with start-up |
+| outbuf | cells/outbuf.spice | in out | tapered inverter chain into 200 fF |
+| clkmux | cells/clkmux.spice | clk_pll clk_ref sel_pll sel_ref rst_n out | glitch-free mux, transistor resynchronising flip-flops |
+| pll_core | cells/pll_core.spice | ref clk_out fb vctrl vc1 bias_en band0..2 code0..5 cp_en pfd_rst n0..n5 vp_en vp_t0..3 sel_pll sel_ref rst_n | the analog top that wires the blocks; included by the loop decks |
+
+The pump's DAC has six bits, where the architecture's port list has five (c0..c4, code 1..31):
+at ss the trim needs codes up to 57 where the ring's gain is lowest, near the top of the vctrl
+window (the design review's table, pump code range). The logic's clamp becomes 4..63 with the
+same trim constant G = 510.
 
 ## Results
 
-The block and range figures below are from the CI run of commit a54bf4a (`make test` on a clean
-clone, 2026-12-22: `signoff run signoff/paced_ring.toml`, on the schematics, no layout); the loop
-figures are from the loop bench's own runs, named below the table.
-Corners: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C. The range rows also run at -40 and
-125 C at every corner.
+All figures are from schematics (no layout yet), at the specification's corners: tt 1.8 V 27 C;
+ss 1.71 V 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-Specification rows (limits as locked; the worst value over the corners, and where):
+The block, model and loop figures are from one whole `signoff run signoff/paced_ring.toml` on a
+clean clone of commit cd7de7a (2026-12-22, 8 cores), the "full run" below; the pfd bench, which
+that commit could not run (its pump load lacked the sixth code pin, mended in the next commit), is
+from `signoff sim signoff/paced_ring.toml pfd` on the mended commit the same day.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| range_low: band 0 at 0.3 Vdd | <= 400 MHz | 6.30 (125 C) | 0.94 (125 C) | 28.5 (125 C) | met on the schematic |
-| range_high: band 7 at 0.8 Vdd | >= 800 MHz | 1336.6 (125 C) | 946.3 (125 C) | 1757.4 (125 C) | met on the schematic |
-| band_overlap, least of seven | >= 10 % | 191.2 (125 C) | 191.6 (-40 C) | 182.1 (125 C) | met on the schematic |
-| locked: mean frequency error at 800 MHz | <= 100 ppm | 1.98 | -7.69 | -2.29 | met; open in CI (not run there) |
-| static_phase_error | <= 300 ps | 10.6 | 10.6 | 38.2 | met; open in CI |
-| spur at 800 MHz | <= -32 dBc | -65.9 | -73.7 | -60.0 | met, and the -35 dBc stretch; open in CI |
-| duty_cycle in lock | >= 40 % | 49.25 | 49.58 | 48.7 | met; open in CI |
-| power at 800 MHz | <= 28 mW (tt) | 5.08 | | | met; open in CI |
-| glitch_free (mux bench) | >= 40 % | 49.29 | 48.93 | 48.37 | met on the schematic |
-| lock_time, bandwidth_low, bandwidth_high, phase_margin, jitter | | | | | not built yet (the model) |
-| model_agreement | <= 20 % | | | | not built yet (step_error_pct comes with the model) |
-| logic_bench, flow_setup, flow_hold, flow_drc, flow_lvs | | | | | not built yet (the logic) |
+### Specification rows
 
-The loop figures are the loop bench's (`signoff sim signoff/paced_ring.toml loop --corner C`,
-2026-12-22, when the bench stood in that file; it is now in signoff/paced_ring_loop.toml,
-unchanged but for its time-out): pll_core with every block its transistor cell, started at the transistors' own lock
-point (tt: band 7, code 13, 0.992 V; ss: band 7, code 30, 1.143 V; ff: band 0, code 12, 1.057 V), 3 us settling,
-then 50 whole reference periods. At ff the script's 8400 s time-out was held off by pausing it
-until ngspice finished (8964 s), and the ff figures were computed from that run's data with the
-script's own figures(); the bench itself reported the time-out, and its time-out is now 10800 s.
-The spur and phase figures moved with `.option bypass=1` (tt: -78.7 dBc and 4.3 ps in the first
-whole run without it): below about -60 dBc and 10 ps these runs do not resolve them
-(notes/failures/loop-run-time.md). These runs started the divider from an older copy of its start
-state (its first cycle 25 clock periods, not 32); the script now reads the table from
-cells/div.spice, and the loop bench has not been rerun since (pending: div_start_state_in_loop).
+Worst value at each corner (the range rows over -40 and 125 C at that corner).
 
-The project's own rows (each block's budget, the architecture's budget table):
+| row | limit | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| range_low: band 0 at 0.3 Vdd, MHz | <= 400 | 5.08 | 0.60 | 25.2 | vco bench | met |
+| range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1357.7 | 959.3 | 1778.7 | vco bench | met |
+| band_overlap, least of seven, % | >= 10 | 191.7 | 191.6 | 183.6 | vco bench | met |
+| bandwidth_low, MHz | >= 0.7 | 0.932 | 0.733 | 0.994 | model bench, small-signal loop after trim, every N and band | met |
+| bandwidth_high, MHz | <= 1.8 | 1.177 | 1.177 | 1.388 | model bench | met |
+| phase_margin, deg | >= 55 | 62.5 | 61.1 | 61.0 | model bench | met |
+| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 6.33 | 4.31 | 6.41 | model bench, jitter budget | met, and the stretch |
+| locked, locked_typical: mean frequency error, ppm | <= 100 | -1.34 | 3.57 | 6.91 | loop bench, ten-cycle transistor run in lock | met |
+| cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
+| correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
+| duty_cycle, % | >= 40 | 49.45 | 49.61 | 48.48 | loop bench, ten-cycle run in lock | met |
+| spur at 800 MHz, dBc | <= -32 (stretch -35) | -68.2 | -73.9 | -70.6 | loop bench, ten-cycle run in lock | met, and the stretch |
+| static_phase_error, ps | <= 300 | 15.6 (settling run) | 10.0 | 20.4 | loop bench, ten-cycle run in lock, or the settling run where marked | met |
+| power at 800 MHz, mW | <= 28 (tt) | 5.58 | | | loop bench, ten-cycle run in lock | met |
+| model_agreement: step_error_pct | <= 20 | 1.90 | 3.14 | 2.95 | loop bench, step comparison | met |
+| glitch_free (mux bench), % | >= 40 | 49.64 | 48.98 | 48.63 | mux bench | met |
+| lock_time | <= 40 us | | | | logic bench | not built (the logic) |
+| logic_bench, flow_setup, flow_hold, flow_drc, flow_lvs | | | | | | not built (the logic) |
+
+At tt the ten-cycle run's phase error still moved between its half-windows, so the row takes the
+settling run's figure (the rule of the architecture, Model). The ten-cycle runs' own phase errors
+were 13.5, 10.0 and 20.4 ps; the settling runs' 15.6, 8.2 and 16.9 ps, with spurs of -84.4,
+-79.4 and -82.7 dBc and settling within 400 ps of the final offset in 1.48, 1.48 and 0.72 us.
+
+The loop bench's own rows and figures (the project's):
+
+| figure | budget | tt | ss | ff |
+|---|---|---|---|---|
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 0.65 | 0.95 | 0.60 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 16.2 | 11.4 | 18.4 |
+| band and code of the logic's choice at 800 MHz | | 7, 12 | 7, 30 | 0, 11 |
+| lock voltage in the loop deck, V | | 0.9857 | 1.1354 | 1.0518 |
+
+The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
+trim 3.44, 6.83 and 2.26 at tt, ss and ff; after trim 1.26, 1.61 and 1.40. The jitter budget at
+800 MHz by source, ps rms at tt / ss / ff: ring 4.33 / 3.63 / 5.15, filter resistor 4.54 / 2.21 /
+3.74, pump 0.84 / 0.64 / 0.67, divider and PFD 0.21 / 0.32 / 0.19. The reference is taken as
+ideal: its own phase noise is not in the budget.
+
+### The project's own rows (each block's budget, from the architecture's budget table)
 
 | row | budget | tt | ss | ff |
 |---|---|---|---|---|
-| vco_band7_reach (band 7, 0.8 Vdd, worst of -40/125 C) | >= 880 MHz | 1336.6 | 946.3 | 1757.4 |
-| vco_band0_bottom (band 0, 0.3 Vdd, worst of -40/125 C) | <= 360 MHz | 6.30 | 0.94 | 28.5 |
-| vco_overlap | >= 20 % | 191.2 | 191.6 | 182.1 |
-| vco_ring_power at 800 MHz | 3 to 5 mW | 3.79 | | |
+| vco_band7_reach (band 7, 0.8 Vdd, worst of -40 and 125 C), MHz | >= 880 | 1357.7 | 959.3 | 1778.7 |
+| vco_band0_bottom (band 0, 0.3 Vdd, worst of -40 and 125 C), MHz | <= 360 | 5.08 | 0.60 | 25.2 |
+| vco_overlap, % | >= 20 | 191.7 | 191.6 | 183.6 |
+| vco_ring_power at 800 MHz, mW | 3 to 5 (tt) | 4.32 | | |
 | div_ratios, div_start: wrong cases | 0 | 0, 0 | 0, 0 | 0, 0 |
-| div_fb_high | >= 1 ns | 2.45 | 3.47 | 1.82 |
-| div_power | <= 1.5 mW | 0.128 | | |
-| pfd_reset | 250 to 400 ps | 339.9 | 386.4 | 273.7 |
-| pfd_linearity | <= 20 ps | 4.01 | 5.82 | 3.59 |
-| cp_flatness, cp_match | <= 5 %, <= 5 % | 0.11, 0.33 | 0.23, 0.43 | 0.05, 0.21 |
-| cp_leakage | <= 1 nA | 0.0023 | 0.0033 | 0.0023 |
-| cp_power (pump and bias) | <= 0.5 mW | 0.358 | | |
+| div_fb_high, ns | >= 1 | 2.44 | 3.43 | 1.81 |
+| div_power, mW | <= 1.5 (tt) | 0.128 | | |
+| pfd_reset, ps | 250 to 400 | 344.6 | 392.1 | 278.2 |
+| pfd_linearity, ps | <= 20 | 5.0 | 5.4 | 4.4 |
+| pfd_offset, ten mismatch samples at tt, ps | <= 79 | 4.7 to 25.0 | | |
+| cp_flatness, cp_match (codes 4, 16, 31, 63), % | <= 5, <= 5 | 0.098, 0.245 | 0.149, 0.262 | 0.054, 0.171 |
+| cp_match_mismatch, ten samples at tt, % | <= 5 | 0.21 to 2.82 | | |
+| cp_leakage, nA | <= 1 | 0.0024 | 0.0047 | 0.0024 |
+| cp_power (pump and bias at code 16), mW | <= 0.5 (tt) | 0.355 | | |
 | bias_startup | starts | yes | yes | yes |
 | lpf_ratio C1/C2 | 15.5 to 16.5 | 16.00 | 16.00 | 16.00 |
-| vpreset_taps, vpreset_settling | <= 0.5 % Vdd, <= 1.28 us | 0.136, 0.794 | 0.168, 0.882 | 0.090, 0.627 |
-| vpreset_leakage | <= 0.2 nA | 0.029 | 0.027 | 0.032 |
-| outbuf_duty (shorter, longer phase) | 45 to 55 % | 49.69, 50.31 | 49.99, 50.01 | 49.12, 50.88 |
-| outbuf_power into 200 fF | <= 2 mW | 0.797 | | |
-| clkmux_modes, clkmux_duty | 0, 45 to 55 % | 0, 50.1 | 0, 49.5 | 0, 51.3 |
-| clkmux_power | <= 500 uW | 68.9 | | |
+| vpreset_taps, % of Vdd | <= 0.5 | 0.210 | 0.207 | 0.237 |
+| vpreset_settling, us | <= 1.28 | 0.624 | 0.875 | 0.424 |
+| vpreset_leakage, nA | <= 0.2 | 0.040 | 0.040 | 0.042 |
+| vpreset rows at 1.71 V, -40 and 125 C (worst): taps %, settling us, leakage nA | as above | 0.228, 0.719, 0.056 | 0.219, 1.134, 0.040 | 0.275, 0.505, 0.167 |
+| outbuf_duty, shorter and longer phase, % | 45 to 55 | 49.99, 50.01 | 49.99, 50.01 | 49.77, 50.23 |
+| outbuf_power into 200 fF, mW | <= 2 (tt) | 0.799 | | |
+| clkmux_modes, clkmux_duty | 0, 45 to 55 % | 0, 50.15 | 0, 49.14 | 0, 50.86 |
+| clkmux_power, uW | <= 500 (tt) | 70 | | |
+| model_trim_fail: pairs without a trim | 0 | 0 | 0 | 0 |
 
-Open budgets (signoff/pending): the PFD's reset pulse away from the three corners (617.4 ps at
-ss -40 C, 234.2 ps at ff 125 C); the loop bench's and CI's run time.
+Faults (signoff's faults check in the full run): cp_dn_bit4_short (the DN DAC's bit 4 one unit
+short) is caught by cp_match (6.43 to 6.61% at the three corners), and lpf_half_resistor (the
+filter resistor at half its length) by phase_margin (44.3 to 49.6 deg).
 
-### Run time
+Open, beyond the rows not built: the PFD's reset pulse away from the three corners (626.5 ps at
+ss, 1.71 V, -40 C; doc/corners.md) and the items of the logic (signoff/pending).
 
-The loop bench, one core a corner with other runs on the machine (2026-12-22): tt 6195 s of wall
-time (100 core-minutes of ngspice and Python), ss 5800 s, ff about 9100 s (8964 s of ngspice),
-against the architecture's 25 core-minutes a corner (pending: loop_bench_time). With the loop
-bench, .ci/run would take as long as the ff run, about 2.5 hours on 8 cores, over CI's 120 minutes;
-without it, the whole .ci/run took 615 s (10.3 minutes) on 8 cores, on a clean clone of commit
-a54bf4a beside the shared folder, with an empty HOME (2026-12-22), and ended SIGNOFF OPEN. On 2
-cores it was not timed.
+## Run time
 
+Measured on this machine (8 cores), 2026-12-22. A bench's core time is the user and system time of
+its processes; with every core busy the same run reads about 40% more core time than alone (the
+loop bench below), so the full run's core time is an upper figure.
+
+| run | wall time | core time |
+|---|---|---|
+| loop bench alone, tt / ss / ff (`signoff sim ... loop --corner C`, commits 6b0b311 to 51527e3, other runs on the machine) | 554 / 609 / 809 s | 17.8 / 16.6 / 28.4 min |
+| its runs at tt / ss / ff, alone: settling runs (two or three step limits, two at once) | 214 / 452 / 416 s | |
+| the ring's lock search, start run and pre-run (one thread) | 345 / 259 / 440 s | |
+| the two ten-cycle transistor runs, side by side | 341 / 262 / 438 s | |
+| the block runs for the model's step cases | 134 / 250 / 154 s | |
+| loop bench in the full run, tt / ss / ff | 1140 / 1050 / 1599 s | 25.4 / 23.4 / 35.6 min |
+| model bench in the full run, tt / ss / ff | 419 / 374 / 480 s | 6.3 / 5.5 / 7.3 min |
+| mux bench in the full run, each corner | 1088 to 1132 s | |
+| div bench in the full run (three decks side by side), each corner | 280 to 393 s | |
+| pfd bench, each of its 13 runs (three corners, ten samples), seven at once | 53 to 69 s | |
+| the full run: `signoff run signoff/paced_ring.toml`, clean clone of cd7de7a, without the pfd bench's 13 runs | 1984 s (33.1 min) | 238 min |
+
+The pfd bench's runs add about 13 core-minutes, so the whole sign-off takes about 250
+core-minutes. On 2 cores that is about 125 minutes from the measured core time, over the architecture's budget
+of 110 (Budgets: CI); with the 40% contention seen on the loop bench taken off, about 90 minutes.
+The larger figure stands until a run on 2 cores measures it (signoff/pending, ci_time_two_cores).
+
+CI (.ci/run on a clean clone beside the shared folder, with an empty HOME, 8 cores) is measured
+at the end of this work; its time goes here with the commit it ran.
 
 ## Commands
 
-    make            # the main job: netlists from the schematics, the ring's sizing run, and the whole
-                    # sign-off with the transistor loop (make loop: signoff/paced_ring_loop.toml, about 2.5 hours)
-    make test       # the tests: unit tests (pytest) and `signoff run signoff/paced_ring.toml`; .ci/run calls this
+    make            # the main job: netlists from the schematics, the model's module (OpenVAF),
+                    # and the ring's sizing run beside the whole sign-off
+    make test       # the tests: netlists and module from source, unit tests (pytest), and
+                    # `signoff run` on each configuration in signoff/; .ci/run calls this
 
-Other targets: `make size` (the balanced-cell sizing script, sizing/README.md), `make netlists`,
-`make unit`. The loop on its own: `python3 model/run.py` (ideal blocks, seconds),
-`python3 model/run.py --transistors` (the whole transistor loop at tt, 1.8 V, 27 C; see
-model/README.md).
+Other targets: `make size` (the balanced-cell sizing run, sizing/README.md), `make netlists`,
+`make model`, `make unit`, and `make loop-long`: the whole transistor loop at every corner
+(`python3 model/run.py --transistors`, 100 to 150 minutes a corner on one core), out of CI,
+which appends what it ran and what it gave, failures too, to longruns/record.md. One bench at
+one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`.
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
   only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list, signoff/pending, which .ci/run prints first.
-- ngspice (45), xschem, and the SKY130 kit under `$PDK_ROOT` (sky130A).
+- ngspice (45), xschem, OpenVAF (compiles model/vco_div.va), and the SKY130 kit under
+  `$PDK_ROOT` (sky130A). .ci/run checks each and stops with a clear message if one is missing.
 - Python 3 with numpy and pytest (.ci/run installs these with pip), make and rsync (.ci/run
   installs them with apt when they are missing).
 
-The locked limits are signoff/paced_ring.limits.toml, an equal copy of the shared lock; it is
-never edited. The project's own rows (each block's budget from the architecture's budget table)
-are in signoff/paced_ring.toml.
+The locked limits are signoff/paced_ring.limits.toml and signoff/vco_ring.limits.toml, equal
+copies of the shared lock, never edited; the second is for the drawn ring, not built yet. The
+project's own rows (each block's budget from the architecture's budget table, and the loop
+bench's start_offset and step_residual) are in signoff/paced_ring.toml.
 
 ## Where things are
 
-- cells/: one block a file; sizes explained beside the devices.
+- cells/: one block a file.
 - benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts).
+- model/: the model bench and the loop bench, the Verilog-A module, the logic's choice, the
+  measurements (model/README.md).
 - sizing/: the balanced-cell sizing script and its last report.
-- model/: the loop, ideal and transistor; the choice of band and code; the measurements.
-- tests/: unit tests of the sizing script, the measurements and the loop script.
+- tests/: unit tests; tests/faults/ the two planted faults (patches applied to a copy).
+- longruns/: `make loop-long`'s configuration and record.
+- doc/design_review.rst: the design review's findings, what covers each, and its status.
+- doc/corners.md: each block's shortest bench at the crossings of the ranges, and the mismatch runs.
 - notes/failures/: each design failure: symptom, cause, fix.
-- docs/review.md: the design review's findings DR-1 to DR-9, what covers each, its status.
-- doc/design_review.rst: the cases of the second review of the plan.
