@@ -63,10 +63,9 @@ same trim constant G = 510.
 All figures are from schematics (no layout yet), at the specification's corners: tt 1.8 V 27 C;
 ss 1.71 V 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The block, model and loop figures are from one whole `signoff run signoff/paced_ring.toml` on a
-clean clone of commit cd7de7a (2026-12-22, 8 cores), the "full run" below; the pfd bench, which
-that commit could not run (its pump load lacked the sixth code pin, mended in the next commit), is
-from `signoff sim signoff/paced_ring.toml pfd` on the mended commit the same day.
+The block, model and loop figures are from CI's `signoff run signoff/paced_ring.toml` on a clean
+clone of commit 09dd572 (2026-12-22, 8 cores), "CI" below. An earlier whole run on commit cd7de7a
+gave the same figures for every bench that it ran.
 
 ### Specification rows
 
@@ -143,7 +142,7 @@ ideal: its own phase noise is not in the budget.
 | clkmux_power, uW | <= 500 (tt) | 70 | | |
 | model_trim_fail: pairs without a trim | 0 | 0 | 0 | 0 |
 
-Faults (signoff's faults check in the full run): cp_dn_bit4_short (the DN DAC's bit 4 one unit
+Faults (signoff's faults check in CI): cp_dn_bit4_short (the DN DAC's bit 4 one unit
 short) is caught by cp_match (6.43 to 6.61% at the three corners), and lpf_half_resistor (the
 filter resistor at half its length) by phase_margin (44.3 to 49.6 deg).
 
@@ -152,31 +151,32 @@ ss, 1.71 V, -40 C; doc/corners.md) and the items of the logic (signoff/pending).
 
 ## Run time
 
-Measured on this machine (8 cores), 2026-12-22. A bench's core time is the user and system time of
-its processes; with every core busy the same run reads about 40% more core time than alone (the
-loop bench below), so the full run's core time is an upper figure.
+Measured on this machine (8 cores), 2026-12-22. A bench's core time is the user and system time
+of its processes. With every core busy the same run reads about 40% more core time than alone
+(the loop bench below), so core time taken from a full run is an upper figure.
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of 09dd572 beside the shared folder, empty HOME, 8 cores | 1783 s (29.7 min) | 217 min |
+| its sign-off's spec check (every bench at every corner, mismatch samples included) | 1475 s | |
+| its faults check (the cp bench and the model bench again at each corner, patched) | 244 s | |
+| loop bench in CI, tt / ss / ff | 934 / 923 / 1337 s | |
+| model bench in CI, tt / ss / ff | 360 / 307 / 404 s | |
+| mux bench in CI, tt / ss / ff | 959 / 952 / 976 s | |
+| div bench in CI (three decks side by side), tt / ss / ff | 243 / 231 / 365 s | |
+| cp bench in CI, each of its 13 runs (three corners, ten samples) | 142 to 169 s | |
+| pfd bench in CI, each of its 13 runs | 52 to 95 s | |
+| vco bench in CI, each of its 7 runs | 71 to 149 s | |
 | loop bench alone, tt / ss / ff (`signoff sim ... loop --corner C`, commits 6b0b311 to 51527e3, other runs on the machine) | 554 / 609 / 809 s | 17.8 / 16.6 / 28.4 min |
 | its runs at tt / ss / ff, alone: settling runs (two or three step limits, two at once) | 214 / 452 / 416 s | |
 | the ring's lock search, start run and pre-run (one thread) | 345 / 259 / 440 s | |
 | the two ten-cycle transistor runs, side by side | 341 / 262 / 438 s | |
 | the block runs for the model's step cases | 134 / 250 / 154 s | |
-| loop bench in the full run, tt / ss / ff | 1140 / 1050 / 1599 s | 25.4 / 23.4 / 35.6 min |
-| model bench in the full run, tt / ss / ff | 419 / 374 / 480 s | 6.3 / 5.5 / 7.3 min |
-| mux bench in the full run, each corner | 1088 to 1132 s | |
-| div bench in the full run (three decks side by side), each corner | 280 to 393 s | |
-| pfd bench, each of its 13 runs (three corners, ten samples), seven at once | 53 to 69 s | |
-| the full run: `signoff run signoff/paced_ring.toml`, clean clone of cd7de7a, without the pfd bench's 13 runs | 1984 s (33.1 min) | 238 min |
+| loop bench in the full run on cd7de7a, tt / ss / ff | 1140 / 1050 / 1599 s | 25.4 / 23.4 / 35.6 min |
 
-The pfd bench's runs add about 13 core-minutes, so the whole sign-off takes about 250
-core-minutes. On 2 cores that is about 125 minutes from the measured core time, over the architecture's budget
-of 110 (Budgets: CI); with the 40% contention seen on the loop bench taken off, about 90 minutes.
-The larger figure stands until a run on 2 cores measures it (signoff/pending, ci_time_two_cores).
-
-CI (.ci/run on a clean clone beside the shared folder, with an empty HOME, 8 cores) is measured
-at the end of this work; its time goes here with the commit it ran.
+CI's core time is the second line of `times` at the end of .ci/run (215.6 min user, 1.4 min
+system). On 2 cores that is about 109 minutes, within the architecture's CI budget of 110 (Budgets:
+CI), with little to spare.
 
 ## Commands
 
