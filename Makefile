@@ -1,7 +1,7 @@
 # PACED-RING: the main job and the tests.
 #   make            netlists, the model's module, and the ring's sizing run beside the whole sign-off (the main job)
 #   make test       netlists and the module built from source, unit tests, and `signoff run` on each configuration in signoff/ (what .ci/run calls)
-#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 100 to 150
+#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 37 to 67
 #                   minutes a corner on one core; appends what it ran and what it gave to longruns/record.md
 PYTHON ?= python3
 SIGNOFF ?= signoff

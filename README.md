@@ -97,6 +97,22 @@ settling run's figure (the rule of the architecture, Model). The ten-cycle runs'
 were 13.5, 10.0 and 20.4 ps; the settling runs' 15.6, 8.2 and 16.9 ps, with spurs of -84.4,
 -79.4 and -82.7 dBc and settling within 400 ps of the final offset in 1.48, 1.48 and 0.72 us.
 
+The whole transistor loop, out of CI (`make loop-long` on commit 46849a8, longruns/record.md):
+pll_core with every block its cell, from its own lock point, 3 us of settling and 50 whole
+reference periods, one ngspice run a corner.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| mean frequency error, ppm | <= 100 | 0.16 | 0.11 | 0.24 |
+| static phase error, ps | <= 300 | 6.0 | 9.0 | 1.0 |
+| spur at 800 MHz, dBc | <= -32 | -75.7 | -73.0 | -61.3 |
+| duty cycle, shorter phase, % | >= 40 | 49.36 | 49.61 | 48.54 |
+| power at 800 MHz, mW | <= 28 (tt) | 5.58 | 5.58 | 6.77 |
+
+Its phase errors sit below the loop bench's at tt and ff (6.0 and 1.0 ps against 15.6 and 20.4)
+and its spur at ff above it (-61.3 against -70.6 dBc). Every figure of both stays far inside its
+limit.
+
 The loop bench's own rows and figures (the project's):
 
 | figure | budget | tt | ss | ff |
@@ -173,10 +189,16 @@ of its processes. With every core busy the same run reads about 40% more core ti
 | the two ten-cycle transistor runs, side by side | 341 / 262 / 438 s | |
 | the block runs for the model's step cases | 134 / 250 / 154 s | |
 | loop bench in the full run on cd7de7a, tt / ss / ff | 1140 / 1050 / 1599 s | 25.4 / 23.4 / 35.6 min |
+| CI held to 2 cores (`taskset -c 0,1 .ci/run`, clean clone of 09dd572) | 5916 s (98.6 min) | 194.5 min |
+| its spec check | 5235 s | |
+| `make loop-long` on 46849a8, tt / ss / ff (one core each, three cores beside the 2-core CI) | 2438 / 2216 / 4010 s | |
 
 CI's core time is the second line of `times` at the end of .ci/run (215.6 min user, 1.4 min
-system). On 2 cores that is about 109 minutes, within the architecture's CI budget of 110 (Budgets:
-CI), with little to spare.
+system), about 109 minutes on 2 cores by that measure. The same .ci/run, held to two cores
+(`taskset -c 0,1`, a clean clone of 09dd572, empty HOME), took 5916 s (98.6 min) and 194.5
+core-minutes, within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with
+every figure the same as on 8 cores. The
+`make loop-long` run below was running on three other cores for 80 minutes of it.
 
 ## Commands
 
@@ -187,7 +209,7 @@ CI), with little to spare.
 
 Other targets: `make size` (the balanced-cell sizing run, sizing/README.md), `make netlists`,
 `make model`, `make unit`, and `make loop-long`: the whole transistor loop at every corner
-(`python3 model/run.py --transistors`, 100 to 150 minutes a corner on one core), out of CI,
+(`python3 model/run.py --transistors`, 37 to 67 minutes a corner on one core), out of CI,
 which appends what it ran and what it gave, failures too, to longruns/record.md. One bench at
 one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`.
 

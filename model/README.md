@@ -70,7 +70,8 @@ start is made this way.
 ## The whole transistor loop (`make loop-long`)
 
 `python3 model/run.py --transistors`: pll_core at the corner from its lock point, 3 us of
-settling and 50 whole reference periods, 100 to 150 minutes a corner on one core. It runs by
+settling and 50 whole reference periods, 37 to 67 minutes a corner on one core (the run on
+commit 46849a8 in longruns/record.md). It runs by
 `make loop-long` (longruns/paced_ring_long.toml), out of CI, and appends what it ran and what it
 gave to longruns/record.md.
 
