@@ -197,8 +197,8 @@ CI's core time is the second line of `times` at the end of .ci/run (215.6 min us
 system), about 109 minutes on 2 cores by that measure. The same .ci/run, held to two cores
 (`taskset -c 0,1`, a clean clone of 09dd572, empty HOME), took 5916 s (98.6 min) and 194.5
 core-minutes, within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with
-every figure the same as on 8 cores. The
-`make loop-long` run below was running on three other cores for 80 minutes of it.
+every figure the same as on 8 cores. The `make loop-long` run in the table ran on three other
+cores for 80 minutes of it.
 
 ## Commands
 
