@@ -81,7 +81,12 @@ def simulate(deck, folder, datas):
     """Run ngspice on deck; fail on an error line, a non-zero exit or a missing data file."""
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        # Written once per folder: the case decks run side by side, and rewriting the file could
+        # leave one ngspice reading it empty.
+        init = folder / ".spiceinit"
+        text = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+        if not init.exists() or init.read_text() != text:
+            init.write_text(text)
         env["SPICE_USERINIT_DIR"] = str(folder)
     for d in datas:
         (folder / d).unlink(missing_ok=True)
