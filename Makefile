@@ -1,12 +1,13 @@
 # PACED-RING: the main job and the tests.
 #   make            netlists, the model's module, and the ring's sizing run beside the whole sign-off (the main job)
-#   make test       netlists and the module built from source, unit tests, and `signoff run` on each configuration in signoff/ (what .ci/run calls)
+#   make test       netlists and the modules built from source, the logic's lint and reset test, unit tests, and
+#                   `signoff run` on each configuration in signoff/ (what .ci/run calls)
 #   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 37 to 67
 #                   minutes a corner on one core; appends what it ran and what it gave to longruns/record.md
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all netlists model size unit test signoff loop-long clean
+.PHONY: all netlists model rtl size unit test signoff loop-long clean
 
 # The sizing run (one ngspice at a time, about 11 minutes) goes beside the sign-off.
 all: netlists model
@@ -24,13 +25,13 @@ cells/vco_cell.spice: cells/vco_cell.sch
 	  grep -v '^\*\* sch_path:' build/netlists/vco_cell.spice | grep -v '^\.end$$'; } > $@
 	grep -q '^\.subckt vco_cell in out vctrl vp b0 b1 b2 b0n b1n b2n vdd vss$$' $@
 
-# ---- the model's oscillator and divider (model/vco_div.va), compiled for ngspice ----
+# ---- the model's oscillator and divider (model/vco_div.va: one band; model/vco_bands.va: eight), compiled for ngspice ----
 OPENVAF ?= openvaf
-model: build/model/vco_div.osdi
+model: build/model/vco_div.osdi build/model/vco_bands.osdi
 
-build/model/vco_div.osdi: model/vco_div.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
-	$(OPENVAF) model/vco_div.va -o $@
+	$(OPENVAF) $< -o $@
 
 # ---- the balanced-cell sizing run of the ring ----
 size: cells/vco_cell.spice
@@ -38,6 +39,16 @@ size: cells/vco_cell.spice
 
 unit: model
 	$(PYTHON) -m pytest -q tests
+
+# ---- the logic: Verilator lint, Yosys (read_slang) elaboration, Icarus reset test ----
+RTL := $(shell cat rtl/pll_ctrl.f)
+rtl: $(RTL) tests/rtl/reset_tb.sv
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; check -assert'
+	iverilog -g2012 -o build/rtl/reset_tb.vvp -s reset_tb $(RTL) tests/rtl/reset_tb.sv
+	vvp -n build/rtl/reset_tb.vvp | tee build/rtl/reset_tb.log
+	grep -q '^RESET TEST PASS' build/rtl/reset_tb.log
 
 # every configuration in signoff/ (the locked limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -54,7 +65,7 @@ loop-long:
 	  echo '```'; } >> longruns/record.md; \
 	tail -n 30 build/loop-long/sim.log; exit $$status
 
-test: netlists model unit signoff
+test: netlists model rtl unit signoff
 
 clean:
 	rm -rf build

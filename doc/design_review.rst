@@ -23,7 +23,11 @@ specification or the lock, and *minor* where it costs margin or run time.
      - serious
      - 11 preset taps from 0.30 to 0.80 Vdd, and a saturated search counts again at the window end
        before it flags
-     - model/trim.py makes the band choice with the 11 taps and the window-end recount (out_of_range), tested in tests/test_run.py and tests/test_modelbench.py; the model bench's sweep refuses no (N, band) pair at any corner. The logic's own recount comes with pll_ctrl: open (signoff/pending, pll_ctrl)
+     - pll_ctrl's band search counts again at the window's end (rtl/pll_seq.sv). Logic bench,
+       cases lock_ss_125c_n32 and lock_ff_-40c_n16 (band 7 counting low at ss, band 0 counting
+       high at ff, both recounted and locked), and every lock_* case; the model bench's cold
+       starts at N = 16, 24, 32 and a band edge at every corner (row lock_time). model/trim.py
+       makes the same choice for the model's sweep, which refuses no (N, band) pair at any corner
    * - DR-2
      - the gain trim on a mid-window secant gives fc 0.65 MHz at tt near 0.3 Vdd
      - serious
@@ -34,14 +38,20 @@ specification or the lock, and *minor* where it costs margin or run time.
        after lock
      - serious
      - a reference-domain Gray heartbeat sampled by two fb flops, with a longer limit in the search
-     - the logic's: open until pll_ctrl and its logic bench are built (signoff/pending, pll_ctrl)
+     - crossing (b) of rtl/README.md. Logic bench, case offset_sweep_through_zero (the logic's
+       reference moved -1 to +1 ns through 0 against the PFD's, 50 cycles at each of nine
+       offsets, in lock: no ref_lost); the reference_stops_* cases see a stopped reference
+       flagged
    * - DR-4
      - a reference that stops mid-lock leaves STATUS and the lock pin reading locked, and its
        return reuses a half-finished search
      - serious
      - ref_lost into the pclk domain, the lock pin resolved in the fb domain, open windows dropped
        on return, ACQUIRE times out to BAND
-     - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_stops_mid_lock)
+     - logic bench, cases reference_stops_in_lock, reference_stops_in_band and
+       reference_stops_in_trim: pump tri-stated, PFD reset, output gated and lock pin low within
+       0.3 us, band and code held, STATUS read over APB in the gap (lock 0, ref_lost 1), then the
+       search again (before CLOSE) or ACQUIRE (after) and lock
    * - DR-5
      - ff, 1.89 V, 0.3 Vdd: band 0 runs 1.5 to 2 times faster at 125 C than at -40 C, so a bottom
        budget set cold fails range_low hot
@@ -69,7 +79,10 @@ specification or the lock, and *minor* where it costs margin or run time.
      - a lock flag that rises while the output is still gated reads as locked
      - minor
      - lock time is the latest of the flag, the output enable and phase settling within 400 ps
-     - the logic's: lock time comes with the logic bench (signoff/pending, lock_time)
+     - model/cosim.py's lock_time, tested in tests/test_cosim.py (each of the three parts the
+       latest in turn); the model bench's lock_us from cold starts at every corner (row
+       lock_time); the logic bench's lock_* cases check that sel_pll is never high without lock
+       and follows it, and that LOCKTIME reads the cycles to lock
    * - DR-10
      - a ten-cycle run started 40 ps off in phase reads 115 ppm and fails `locked` on a correct loop
      - serious
@@ -94,7 +107,10 @@ specification or the lock, and *minor* where it costs margin or run time.
      - serious
      - lock_clear a toggle for each loss, the pump held off until the reference domain sees
        ref_lost low
-     - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_returns_gated)
+     - logic bench, case reference_returns_for_four_edges: back for four edges, then for twelve
+       (the pump on again), each time stopped again; the pump stays off through the second gap
+       and vctrl holds. The [[fault]] logic_clear_level (ref_lost cleared on the acknowledge's
+       level) must fail that case
    * - DR-14
      - a 0.44 us run leaves 0.2 ns after the eleventh fb edge, and a lagging reference's last pump
        pulse is cut off
@@ -108,7 +124,9 @@ specification or the lock, and *minor* where it costs margin or run time.
      - serious
      - the fb domain holds ref_lost until the reference domain acknowledges that lock and sel_pll
        are cleared (crossing f)
-     - the logic's: open (signoff/pending, pll_ctrl and logic_case_reference_returns_gated)
+     - logic bench, case reference_returns_after_long_outage: 8 us without reference with a
+       2 uA droop on vctrl, which moves the ring by about a third; output gated and lock pin low
+       from the loss until the relock
    * - Pump code range (found by the model bench)
      - ss, N = 32, band 2: the lock point sits near the top of the vctrl window, Kvco 460 MHz/V,
        dC = 9 wants code 57; a five-bit DAC stops at 31 and the loop crosses over at 0.43 MHz
@@ -117,17 +135,23 @@ specification or the lock, and *minor* where it costs margin or run time.
      - the DAC widened to six bits (code 1..63), the unit current and G unchanged, the cascode
        doubled for code 63; the logic's clamp becomes 4..63
      - the model bench's bandwidth rows at every corner, in CI (model bench with the six-bit
-       pump, 2026-12-22: bw_min 0.932, 0.733, 0.994 MHz at tt, ss, ff); the logic's side open
-       (signoff/pending, pump_code_six_bits)
+       pump, 2026-12-22: bw_min 0.932, 0.733, 0.994 MHz at tt, ss, ff); pll_ctrl's cp_code is six
+       bits with the clamp 4..63, and model/trim.py reads G and the clamp from the logic's
+       package
    * - Pump code step (found by the model bench)
      - a code write swings the reference's gate line; the pump current takes up to 6.2 us to
        settle (bit 5, ss)
      - minor
      - the logic waits after it writes the code before it closes the loop
-     - open (signoff/pending, pump_code_settling)
+     - pll_ctrl's CLOSE lasts 160 reference cycles (6.4 us) after the code is written; the
+       logic bench's and the model bench's lock times include it
    * - Reference loss at high codes (review of the six-bit proposal)
      - ss, code 50 and more: the pump's charge over the two fb samples that detect a lost
        reference moves vctrl about 38 mV, over the 30 mV budget
      - minor
-     - none yet: the logic's reference-loss detection comes next
-     - open (signoff/pending, reference_loss_drift_high_code)
+     - none yet
+     - measured by the logic bench: 18.4 mV at tt (code 12, case reference_stops_in_lock) and
+       51.6 mV on the ss 125 C curves at code 30 with tt's unit current (case
+       reference_stops_in_lock_ss_125c). Detection takes about four fb cycles (two synchronising
+       flops, then two unchanged samples), not the two the budget assumed: open
+       (signoff/pending, reference_loss_drift)

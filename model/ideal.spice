@@ -81,15 +81,17 @@ Bdnn dnn 0 V = {vdd}-v(d)
 .ends ideal_pfd
 
 * ---------------------------------------------------------------------------------------------
-* cp: ideal pump. Icp = iu * code, code = c[5:0]; up sources kup * Icp * up/Vdd from vdd into
+* cp: ideal pump. Icp = iu * (w0 c0 + w1 c1 + ... + w5 c5), code = c[5:0], the weights binary
+* unless a bit's measured current is given; up sources kup * Icp * up/Vdd from vdd into
 * vctrl, dn sinks kdn * Icp * dn/Vdd from vctrl to vss (each clipped to 0..1); en = 0 turns both
 * off (tri-state). Linear in the input, so a pulse's charge is Icp times its area over Vdd: smooth
 * edges, which the integrator resolves, and no dead zone. kup and kdn carry a measured UP/DN
 * mismatch (1 and 1: matched). No output conductance, no leakage. nbias is unused.
 .subckt ideal_cp up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vctrl vdd vss params: iu=2.5u kup=1 kdn=1
-Bicp icp 0 V = {iu*1e6}*ideal_s(v(en),0.5)*(ideal_s(v(c0),0.5) + 2*ideal_s(v(c1),0.5)
-+ + 4*ideal_s(v(c2),0.5) + 8*ideal_s(v(c3),0.5) + 16*ideal_s(v(c4),0.5)
-+ + 32*ideal_s(v(c5),0.5))
++ w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
+Bicp icp 0 V = {iu*1e6}*ideal_s(v(en),0.5)*({w0}*ideal_s(v(c0),0.5) + {w1}*ideal_s(v(c1),0.5)
++ + {w2}*ideal_s(v(c2),0.5) + {w3}*ideal_s(v(c3),0.5) + {w4}*ideal_s(v(c4),0.5)
++ + {w5}*ideal_s(v(c5),0.5))
 Bsu  su  0 V = min(1,max(0,v(up)/{vdd}))
 Bsd  sd  0 V = min(1,max(0,v(dn)/{vdd}))
 * icp is in uA

@@ -84,6 +84,57 @@ def jitter_figures(folder, op, block, kvco):
     return jitter.figures(result)
 
 
+LOCK_NS = (16, 24, 32)   # and the N nearest a band edge
+LOCK_STOP = 50e-6        # each cold start's run
+LOCK_WORKERS = 4
+
+
+def lock_figures(folder, curves, vdd, block):
+    """lock_us: cold starts of the model's loop with pll_ctrl through d_cosim (model/cosim.py), on
+    the bands fitted here and the block runs' figures, at N = 16, 24, 32 and the N nearest a band
+    edge of the search. A run that does not lock prints lock_us as failed."""
+    import cosim
+    import fit
+    bands = tuple(fit.fit_band(curves[band], vdd) for band in range(trim.BANDS))
+    unit = 1e-6
+    weights = tuple(block["icp"](1 << k) / unit for k in range(6))
+    mean = (block["icp_up"] + block["icp_dn"]) / 2
+    loop = cosim.Loop(vdd=vdd, bands=bands, iu=unit, weights=weights, kup=block["icp_up"] / mean,
+                      kdn=block["icp_dn"] / mean, r=block["r"], c1=block["c1"], c2=block["c2"],
+                      t_reset=block["t_reset"])
+    edge = trim.band_edge_n([curves[band][trim.PRESET] for band in range(trim.BANDS)],
+                            [n for n in range(16, 33) if n not in LOCK_NS])
+    ns = [*LOCK_NS, *([edge] if edge else [])]
+    if edge is None:
+        note("no N between 16 and 32 lies at a band edge of the search at this corner")
+
+    def cold(n):
+        try:
+            result = cosim.run(folder / "lock" / f"n{n}", f"cold_n{n}", loop, "cold", n, LOCK_STOP)
+        except cosim.CosimError as error:
+            fail(f"cold start at N = {n}: {error}")
+        return n, cosim.lock_time(result, vdd, LOCK_STOP), result
+
+    with ThreadPoolExecutor(max_workers=LOCK_WORKERS) as pool:
+        runs = list(pool.map(cold, ns))
+    figures, worst = {}, 0.0
+    for n, lock, result in runs:
+        parts = ", ".join(f"{key} {value * 1e6:.2f} us" if value is not None else f"{key} none"
+                          for key, value in (("flag", lock["flag_s"]), ("output", lock["enable_s"]),
+                                             ("phase settled", lock["settle_s"])))
+        checks = [name for name, passed in result.checks if not passed]
+        note(f"cold start at N = {n}{' (band edge)' if n == edge else ''}: {parts}; "
+             f"testbench checks failed: {checks or 'none'}; {result.seconds:.0f} s")
+        if lock["lock_s"] is None:
+            worst = None
+        elif worst is not None:
+            worst = max(worst, lock["lock_s"])
+        if lock["lock_s"] is not None:
+            figures[f"lock_us_n{n}"] = lock["lock_s"] * 1e6
+    figures["lock_edge_n"] = edge or 0
+    return figures, worst
+
+
 def cost():
     """CPU seconds of this process and its finished children (the ngspice runs)."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -139,6 +190,7 @@ def main():
         note(f"trim_fail at N = {f['n']}, band {f['band']}: dC = {f['dc']} (no loop; counted in trim_fail_pairs)")
 
     jitter = jitter_figures(folder, op, block, kvco)
+    lock, lock_worst = lock_figures(folder, curves, vdd, block)
 
     low, high, margin = loop["bw_min"], loop["bw_max"], loop["pm_min"]
     before, before_high, before_low = loop["spread_before"]
@@ -157,6 +209,10 @@ def main():
         "icp_mismatch_pct": 100 * block["icp_mismatch"],
         "lpf_r_kohm": block["r"] / 1e3, "lpf_c1_pf": block["c1"] * 1e12, "lpf_c2_pf": block["c2"] * 1e12,
         "pfd_reset_ps": block["t_reset"] * 1e12, "div_delay_ps": block["t_div"] * 1e12,
-    } | jitter
+    } | jitter | lock
+    if lock_worst is not None:
+        figures["lock_us"] = lock_worst * 1e6
     figures |= {"model_wall_s": time.monotonic() - start, "model_cpu_s": cost()}
     print(spice.figure_lines(figures))
+    if lock_worst is None:
+        print("lock_us = failed")

@@ -1,16 +1,36 @@
 """The logic's band choice, tap pair, gain trim and lock point, as plain functions."""
 
 import math
+import pathlib
+import re
 
 import numpy as np
 
-# The logic's constants (the architecture, pll_ctrl, steps 2 to 5); the loop bench takes its band,
-# pump code and start voltage from these functions.
+# The logic's constants come from its own package (rtl/pll_ctrl_pkg.sv), so that the model and
+# pll_ctrl cannot drift apart: G, the code's clamp and floor, the count windows, the taps.
+PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl_pkg.sv"
+
+
+def _package_constants(path=PACKAGE):
+    """{NAME: value} of the package's `localparam int NAME = VALUE;` lines."""
+    text = pathlib.Path(path).read_text()
+    return {m.group(1): int(m.group(2)) for m in re.finditer(r"localparam int (\w+) = (-?\d+);", text)}
+
+
+def _constant(constants, name):
+    if name not in constants:
+        raise ImportError(f"{PACKAGE} holds no localparam int {name}")
+    return constants[name]
+
+
+_RTL = _package_constants()
+
 FREF = 25e6            # reference, Hz
-TAP0, TAP_STEP, TAPS = 0.30, 0.05, 11   # preset taps, fractions of Vdd
-PRESET = 5             # the band search's tap: 0.55 Vdd
-MB = 16                # band and locate count window, reference cycles
-MG = 64                # trim count window, reference cycles
+TAP0, TAP_STEP = 0.30, 0.05             # preset taps, fractions of Vdd
+TAPS = _constant(_RTL, "TAPS")
+PRESET = _constant(_RTL, "PRESET_TAP")  # the band search's tap: 0.55 Vdd
+MB = _constant(_RTL, "MB")             # band and locate count window, reference cycles
+MG = _constant(_RTL, "MG")             # trim count window, reference cycles
 
 # The trim constant. With fc = Icp R Kvco / (2 pi N), Icp = code Iu and the counts'
 # dC = MG Kvco (0.1 Vdd) / (N fref), code = G / dC holds fc at its nominal value when
@@ -23,11 +43,12 @@ MG = 64                # trim count window, reference cycles
 #     R  = 2.5004 k (the filter's res_high_po_1p41, l = 9.65 um),
 #     G  = 2 pi 1.1e6 * 64 * 0.18 / (25e6 * 2.4954e-6 * 2500.4) = 510.4, taken as the integer 510.
 # So at Kvco = 2.5 GHz/V and N = 32, dC = 36 and code 14.
-G = 510
+G = _constant(_RTL, "G")
 
-CODE_MIN, CODE_MAX = 4, 63
-DC_FLOOR = 4           # dC below this is a dead or stuck ring: trim_fail (code 127 and up)
-BANDS = 8
+CODE_MIN, CODE_MAX = _constant(_RTL, "CODE_MIN"), _constant(_RTL, "CODE_MAX")
+CODE_FAIL = _constant(_RTL, "CODE_FAIL")
+DC_FLOOR = _constant(_RTL, "DC_FLOOR")  # dC below this is a dead or stuck ring: trim_fail, code CODE_FAIL
+BANDS = _constant(_RTL, "BANDS")
 
 
 def tap_fraction(k):
@@ -133,3 +154,25 @@ def locate_and_trim(f_taps, n, vdd, fref=FREF):
     c_lo, c_hi = count(f_taps[lo], n, MG, fref), count(f_taps[hi], n, MG, fref)
     return {"tap_lo": lo, "tap_hi": hi, "c_lo": c_lo, "c_hi": c_hi,
             "code": trim_code(c_lo, c_hi), "v_lock": lock_voltage(f_taps, target, vdd)}
+
+
+def band_edge_n(f_preset, ns, fref=FREF):
+    """Of the divide ratios ns, the one whose target lies nearest a band edge of the search: where
+    the two bands around it count equally far from MB at the PRESET tap, so that the choice
+    between them is closest. f_preset[b] is band b's frequency there. Ratios whose target lies
+    beyond every band have no edge and are skipped; None if none is left.
+    """
+    f_preset = [float(x) for x in f_preset]
+    if len(f_preset) != BANDS or np.any(np.diff(f_preset) <= 0):
+        raise ValueError(f"band_edge_n: {BANDS} preset frequencies rising with the band are needed")
+    best, best_margin = None, None
+    for n in ns:
+        counts = [MB * f / (n * fref) for f in f_preset]
+        above = [b for b in range(BANDS) if counts[b] >= MB]
+        if not above or above[0] == 0:
+            continue
+        k = above[0]
+        margin = abs((MB - counts[k - 1]) - (counts[k] - MB))
+        if best_margin is None or margin < best_margin:
+            best, best_margin = int(n), margin
+    return best

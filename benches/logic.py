@@ -1,0 +1,196 @@
+"""The logic bench: pll_ctrl in the loop model (model/cosim.py), case by case, self-checking.
+
+Each case is one ngspice run of the model's loop with pll_ctrl and its testbench
+(benches/logic_tb.sv) through d_cosim. The oscillator's curves are the vco bench's at tt, ss 125 C
+and ff -40 C (tests/cases, generated from a CI run); the pump, filter and PFD are the model bench's
+figures at tt. A case passes when its run finishes, every CHECK line of the testbench passes and
+the bench's own measures below hold. Prints one line a case and logic.failures.
+"""
+
+import os
+import pathlib
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import cosim  # noqa: E402
+import fit  # noqa: E402
+import trim  # noqa: E402
+
+CASES_DIR = ROOT / "tests" / "cases"
+CURVE_SETS = ("tt", "ss_125c", "ff_-40c")
+WORKERS = 4
+LOCK_LIMIT = 40e-6        # the specification's lock time
+MOVED_MIN = 0.05          # a long outage moves the ring by at least this fraction
+HELD_MAX = 1e-3           # vctrl's drift while the pump is held off, V
+
+
+def read_pairs(path):
+    """{key: [numbers]} of a tests/cases file; # lines are comments."""
+    if not path.exists():
+        sys.exit(f"logic bench: {path} is missing")
+    table = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, *values = line.split()
+            try:
+                table[key] = [float(v) for v in values]
+            except ValueError:
+                sys.exit(f"logic bench: {path}: an unparsed line: {line}")
+    return table
+
+
+def loop_for(curve_set, blocks, fref=25e6, dead=False):
+    table = read_pairs(CASES_DIR / f"vco_curves_{curve_set}.txt")
+    vdd = table["vdd"][0]
+    taps = [[f * 1e6 for f in table[f"band{b}"]] for b in range(8)]
+    bands = tuple(None for _ in range(8)) if dead else tuple(fit.fit_band(f, vdd) for f in taps)
+    loop = cosim.Loop(vdd=vdd, bands=bands, iu=blocks["iu"][0], kup=blocks["kup"][0], kdn=blocks["kdn"][0],
+                      r=blocks["r"][0], c1=blocks["c1"][0], c2=blocks["c2"][0], t_reset=blocks["t_reset"][0],
+                      fref=fref)
+    return loop, taps
+
+
+def cases(blocks):
+    """(name, loop, testbench case, N, stop time, kind) for every case."""
+    out = []
+    for curve_set in CURVE_SETS:
+        loop, taps = loop_for(curve_set, blocks)
+        edge = trim.band_edge_n([f[trim.PRESET] for f in taps], [n for n in range(16, 33) if n not in (16, 24, 32)])
+        for n in (16, 24, 32, edge):
+            label = f"n{n}" if n != edge else f"n{n}_band_edge"
+            out.append((f"lock_{curve_set}_{label}", loop, "lock", n, 45e-6, "lock"))
+    tt, _ = loop_for("tt", blocks)
+    out += [
+        ("unreachable_frequency", loop_for("tt", blocks, fref=50e6)[0], "unreachable", 32, 45e-6, "flags"),
+        ("ring_does_not_run", loop_for("tt", blocks, dead=True)[0], "dead_ring", 32, 45e-6, "flags"),
+        ("reference_stops_in_lock", tt, "stop_in_lock", 32, 60e-6, "stop"),
+        ("reference_stops_in_lock_ss_125c", loop_for("ss_125c", blocks)[0], "stop_in_lock", 32, 60e-6, "stop"),
+        ("reference_stops_in_band", tt, "stop_in_band", 32, 60e-6, "plain"),
+        ("reference_stops_in_trim", tt, "stop_in_trim", 32, 60e-6, "plain"),
+        ("reference_returns_after_long_outage", tt, "long_outage", 32, 85e-6, "outage"),
+        ("reference_returns_for_four_edges", tt, "second_loss", 32, 60e-6, "second"),
+        ("offset_sweep_through_zero", tt, "offset_sweep", 32, 55e-6, "plain"),
+        ("new_n_and_restart", tt, "new_n", 32, 100e-6, "plain"),
+        ("bypass_on_and_off", tt, "bypass", 32, 40e-6, "plain"),
+        ("straps_alone", tt, "straps", 24, 40e-6, "lock"),
+        ("bus_unused_address_and_busy_write", tt, "bus", 32, 6e-6, "plain"),
+    ]
+    return out
+
+
+def vctrl_at(result, t):
+    w = result.wave
+    return float(np.interp(t, w["t"], w["vctrl"]))
+
+
+def event_time(result, name, value=None, after=0.0):
+    for t, key, text in result.events:
+        if key == name and t >= after and (value is None or text == value):
+            return t
+    return None
+
+
+def judge(name, loop, kind, t_stop, result):
+    """(passed, notes): the testbench's checks and the bench's own measures."""
+    notes, ok = [], result.done
+    if not result.done:
+        notes.append("the testbench did not finish")
+    failed = [c for c, passed in result.checks if not passed]
+    if not result.checks:
+        ok = False
+        notes.append("no CHECK line")
+    if failed:
+        ok = False
+        notes.append("failed checks: " + " ".join(failed))
+
+    if kind == "lock":
+        lock = cosim.lock_time(result, loop.vdd, t_stop)
+        if lock["lock_s"] is None or lock["lock_s"] > LOCK_LIMIT:
+            ok = False
+        notes.append("lock " + ("none" if lock["lock_s"] is None else f"{lock['lock_s'] * 1e6:.2f} us"))
+
+    if kind in ("stop", "outage"):
+        t_off = event_time(result, "reference", "0")
+        if t_off is None:
+            ok = False
+            notes.append("no reference stop logged")
+        else:
+            drift = abs(vctrl_at(result, t_off + 1e-6) - vctrl_at(result, t_off)) * 1e3
+            notes.append(f"vctrl moved {drift:.1f} mV in the first 1 us of the loss")
+
+    if kind == "outage":
+        t_off, t_on = event_time(result, "reference", "0"), event_time(result, "reference", "1")
+        band = int(event_value(result, "band", t_off) or 0)
+        if t_off is None or t_on is None or loop.bands[band] is None:
+            ok = False
+            notes.append("no outage logged")
+        else:
+            f0 = float(loop.bands[band].f(vctrl_at(result, t_off)))
+            f1 = float(loop.bands[band].f(vctrl_at(result, t_on)))
+            moved = abs(f1 - f0) / f0
+            notes.append(f"the ring moved {100 * moved:.1f}% during the outage")
+            if moved < MOVED_MIN:
+                ok = False
+
+    if kind == "second":
+        t0, t1 = event_time(result, "mark", "second_gap"), event_time(result, "mark", "second_gap_end")
+        if t0 is None or t1 is None:
+            ok = False
+            notes.append("no second gap logged")
+        else:
+            held = abs(vctrl_at(result, t1) - vctrl_at(result, t0))
+            notes.append(f"vctrl moved {held * 1e3:.2f} mV through the second gap")
+            if held > HELD_MAX:
+                ok = False
+    return ok, notes
+
+
+def event_value(result, name, before):
+    """The last logged value of name at or before a time."""
+    value = None
+    for t, key, text in result.events:
+        if key == name and (before is None or t <= before):
+            value = text
+    return value
+
+
+def run_case(folder, item):
+    name, loop, case, n, t_stop, kind = item
+    try:
+        result = cosim.run(folder / name, name, loop, case, n, t_stop)
+    except cosim.CosimError as error:
+        return name, False, [f"run failed: {error}"], 0.0
+    ok, notes = judge(name, loop, kind, t_stop, result)
+    return name, ok, notes, result.seconds
+
+
+def main():
+    start = time.monotonic()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = read_pairs(CASES_DIR / "model_blocks_tt.txt")
+    items = cases(blocks)
+    only = sys.argv[1:]
+    if only:
+        items = [item for item in items if item[0] in only]
+        if not items:
+            sys.exit(f"logic bench: no case named {only}")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda item: run_case(folder, item), items))
+    failures = 0
+    for name, ok, notes, seconds in results:
+        failures += not ok
+        print(f"logic case {name}: {'pass' if ok else 'FAIL'} ({'; '.join(notes)}; {seconds:.0f} s)")
+    print(f"cases = {len(results)}")
+    print(f"failures = {failures}")
+    print(f"logic_wall_s = {time.monotonic() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -4,18 +4,19 @@ PACED-RING is an integer-N charge-pump PLL clock generator IP for a system on ch
 level on SKY130: 400 to 800 MHz in 25 MHz steps from a 25 MHz reference (N = 16 to 32), 1.71 to
 1.89 V, -40 to 125 C. A five-stage current-starved ring with eight bands, a tri-state PFD, a
 current-steering pump with a binary DAC, a passive filter, a TSPC divider chain, a constant-gm
-bias, an output buffer and a glitch-free bypass mux; a behavioural model (a Verilog-A oscillator
-and divider fitted per band and corner) that carries the loop's bandwidth, margin, jitter budget
-and settling. The SystemVerilog logic (start-up, band search, gain trim, lock, reference loss,
-registers) comes next; until then the benches make the logic's choice of band and pump code in
-Python (model/trim.py), as the logic will.
+bias, an output buffer and a glitch-free bypass mux; SystemVerilog logic (pll_ctrl: start-up,
+band search, gain trim, lock, loss of lock, reference loss, APB registers and straps); and a
+behavioural model (a Verilog-A oscillator and divider fitted per band and corner) that carries the
+loop's bandwidth, margin, jitter budget and settling, and runs pll_ctrl through ngspice's d_cosim
+for the lock from cold start.
 
 State: first cut, schematics only. Every analog block is transistors, with estimated wire loads
 in the ring. The loop is judged in CI at tt, ss and ff by the specification's two runs in place
 of one whole transistor run: a settling run with the fitted oscillator and divider around the
 transistor pump, detector and filter, and ten-cycle runs of the whole transistor loop started in
-lock. The sign-off verdict is SIGNOFF OPEN, not PASS: the logic, its flow, the drawn ring and the
-datasheet are not built (signoff/pending).
+lock. The logic is checked by lint, a reset test in Icarus and the logic bench, which closes it
+around the loop model. The sign-off verdict is SIGNOFF OPEN, not PASS: the logic's flow, the drawn
+ring and the datasheet are not built (signoff/pending).
 
 ## Block diagram
 
@@ -30,8 +31,8 @@ datasheet are not built (signoff/pending).
   │  ◄──────┤bias│    │     └────┘     └───────┘│
   │         └────┘    │                         │
   └────────── div (5 x div23, N[5:0]) ◄─────────┘
-      fb, ref ──► pll_ctrl (SystemVerilog, not built yet: sequencer, band search, gain trim,
-                  lock, loss of lock, reference loss, APB registers, straps, mux select)
+      fb, ref ──► pll_ctrl (SystemVerilog, rtl/: sequencer, band search, gain trim, lock,
+                  loss of lock, reference loss, APB registers, straps, mux select)
 ```
 
 ## Blocks and ports
@@ -55,8 +56,12 @@ One block a file in cells/, sizes explained beside the devices. Supplies are vdd
 
 The pump's DAC has six bits, where the architecture's port list has five (c0..c4, code 1..31):
 at ss the trim needs codes up to 57 where the ring's gain is lowest, near the top of the vctrl
-window (the design review's table, pump code range). The logic's clamp becomes 4..63 with the
-same trim constant G = 510.
+window (the design review's table, pump code range). pll_ctrl's cp_code is six bits and its
+clamp 4..63, with the same trim constant G = 510, which model/trim.py reads from the logic's
+package (rtl/pll_ctrl_pkg.sv).
+
+pll_ctrl (rtl/, one module a file) has its ports, sequence, crossings and registers in
+rtl/README.md.
 
 ## Results
 
@@ -204,11 +209,13 @@ cores for 80 minutes of it.
 
     make            # the main job: netlists from the schematics, the model's module (OpenVAF),
                     # and the ring's sizing run beside the whole sign-off
-    make test       # the tests: netlists and module from source, unit tests (pytest), and
-                    # `signoff run` on each configuration in signoff/; .ci/run calls this
+    make test       # the tests: netlists and modules from source, the logic's lint and reset
+                    # test, unit tests (pytest), and `signoff run` on each configuration in
+                    # signoff/; .ci/run calls this
 
 Other targets: `make size` (the balanced-cell sizing run, sizing/README.md), `make netlists`,
-`make model`, `make unit`, and `make loop-long`: the whole transistor loop at every corner
+`make model`, `make rtl` (Verilator lint, Yosys elaboration with read_slang, the Icarus reset
+test), `make unit`, and `make loop-long`: the whole transistor loop at every corner
 (`python3 model/run.py --transistors`, 37 to 67 minutes a corner on one core), out of CI,
 which appends what it ran and what it gave, failures too, to longruns/record.md. One bench at
 one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`.
@@ -218,8 +225,10 @@ one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
   only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list, signoff/pending, which .ci/run prints first.
-- ngspice (45), xschem, OpenVAF (compiles model/vco_div.va), and the SKY130 kit under
-  `$PDK_ROOT` (sky130A). .ci/run checks each and stops with a clear message if one is missing.
+- ngspice (45) with d_cosim's Icarus shim (ivlng), xschem, OpenVAF (compiles model/vco_div.va
+  and model/vco_bands.va), Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang, and
+  the SKY130 kit under `$PDK_ROOT` (sky130A). .ci/run checks each and stops with a clear message
+  if one is missing.
 - Python 3 with numpy and pytest (.ci/run installs these with pip), make and rsync (.ci/run
   installs them with apt when they are missing).
 
@@ -231,11 +240,15 @@ bench's start_offset and step_residual) are in signoff/paced_ring.toml.
 ## Where things are
 
 - cells/: one block a file.
-- benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts).
+- rtl/: pll_ctrl, one module a file, and its README (ports, sequence, crossings, registers).
+- benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts),
+  and the logic bench (logic.py, with its testbench logic_tb.sv).
 - model/: the model bench and the loop bench, the Verilog-A module, the logic's choice, the
   measurements (model/README.md).
 - sizing/: the balanced-cell sizing script and its last report.
-- tests/: unit tests; tests/faults/ the two planted faults (patches applied to a copy).
+- tests/: unit tests; tests/rtl/ the reset test; tests/cases/ the logic bench's curves and
+  block figures, generated from a CI run by tests/cases/make_cases.py; tests/faults/ the planted
+  faults (patches applied to a copy).
 - longruns/: `make loop-long`'s configuration and record.
 - doc/design_review.rst: the design review's findings, what covers each, and its status.
 - doc/corners.md: each block's shortest bench at the crossings of the ranges, and the mismatch runs.

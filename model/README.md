@@ -9,8 +9,10 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
 | file | what it is |
 |---|---|
 | run.py | the entry: the ring's tuning curve, the logic's choice, the whole-loop run (`--transistors`, `make loop-long`), and `--bench model` / `--bench loop` |
-| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 510 and its derivation, lock voltage |
+| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 510 and its derivation, lock voltage; G, the clamp and the windows are read from rtl/pll_ctrl_pkg.sv |
 | vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
+| vco_bands.va | the same for all eight bands: one curve module a band (paced_curve) and the band and N bits choosing among them (paced_bands), for the runs with pll_ctrl |
+| cosim.py, cosim.sp | the model's loop with pll_ctrl and its testbench (benches/logic_tb.sv) through d_cosim: the deck, the Icarus build, the run, and the lock time |
 | fit.py | the module's curve for one band: a monotone spline through the ring's eleven taps, fitted at the corner |
 | ring.py, ring.sp | vco_ring alone at each band and tap, whole periods a point |
 | blocks.py, blocks_*.sp | the block runs at the corner for the model: Icp(code) of each bit, UP and DN, at the lock voltage; R, C1 and C2 from the filter's impedance; the PFD's reset pulse; the divider's delay |
@@ -35,8 +37,14 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
    (the spread of Icp Kvco / N with code 16 and with the trimmed code), trim_fail_pairs.
 4. The jitter budget at 800 MHz (jitter.py), each source printed, and jitter_ps. The reference
    is taken as ideal: its own phase noise is not in the budget.
-
-lock_us is not printed: it needs the logic, which comes next.
+5. Cold starts (cosim.py): the model's loop with the eight bands fitted here, the pump's
+   measured bit currents, the filter and the PFD's reset pulse, and pll_ctrl through d_cosim
+   booting from its straps, at N = 16, 24, 32 and the N nearest a band edge of the search (where
+   the two bands around the target count equally far from it). vctrl starts at 0. Lock time is
+   the latest of the lock flag, sel_pll and the PFD's phase error staying within 400 ps of its
+   final value (the median over the last 2 us of a 50 us run), from the release of reset.
+   Printed: lock_us (the worst) and lock_us_nN for each case; a case that does not lock prints
+   lock_us as failed.
 
 ## The loop bench (`--bench loop`)
 

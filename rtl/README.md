@@ -1,0 +1,101 @@
+# pll_ctrl
+
+pll_ctrl calibrates and watches the loop. It runs in three clock domains: the reference (25 MHz),
+the divided clock fb (up to 100 MHz, constrained at 8 ns) and the APB clock pclk (up to 50 MHz).
+The ref domain holds the start-up sequence and the lock detector (pll_seq.sv), the fb domain
+counts fb edges and watches the reference (pll_fbmon.sv), and the pclk domain holds the registers
+(pll_apb.sv). The constants of the sequence are in pll_ctrl_pkg.sv, and model/trim.py reads G, the
+code's clamp and floor, the windows and the taps from that file, so the model cannot drift from
+the logic. The file list is pll_ctrl.f.
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | reference |
+| fb_clk | in | 1 | divided clock from div |
+| rst_n | in | 1 | reset, asynchronous assert, released by each domain on its own clock |
+| strap_en, strap_n, strap_bypass | in | 1, 6, 1 | boot without software; tied pins, read once out of reset |
+| pclk, presetn, psel, penable, pwrite, paddr, pwdata | in | APB3 | register bus, 6-bit byte address |
+| prdata, pready, pslverr | out | APB3 | pready is always 1 |
+| bias_en | out | 1 | bias on |
+| band | out | 3 | ring band |
+| cp_code | out | 6 | pump code, 4 to 63 after trim, 16 on trim_fail |
+| cp_en | out | 1 | pump enabled (0: both sources steered to the dummy) |
+| pfd_rst | out | 1 | PFD held in reset |
+| n_div | out | 6 | divide ratio, 16 to 32 |
+| vp_en, vp_tap | out | 1, 4 | preset ladder on, tap 0 to 10 (0.30 + 0.05 tap Vdd) |
+| sel_pll, sel_ref | out | 1, 1 | output mux selects (both 0: output gated low) |
+| lock | out | 1 | lock pin |
+
+## Sequence
+
+In reference cycles. A count is the number of fb edges over a window, judged two cycles after the
+window ends.
+
+| step | what happens | cycles |
+|---|---|---|
+| BIAS | bias on, PFD in reset, pump off, preset at 0.55 Vdd | 50 |
+| BAND | binary search over the eight bands at 0.55 Vdd (first window after 24 cycles of settling, then 8), target 16 counts in 16 cycles; the nearer of the two bands around the target is kept. If the search ends on band 7 counting low, band 7 is counted again at 0.80 Vdd (band 0 high: at 0.30 Vdd), and only a miss of 2 counts or more sets out_of_range | 80 to 130 |
+| LOCATE | binary search over the taps for the first one that reaches 16 counts (24 cycles of settling a tap), starting from the preset tap's count; the tap nearest the lock point, m, is kept within 1 to 9 | 40 to 130 |
+| TRIM | taps m-1 and m+1 counted over 64 cycles each after 32 of settling; dC = C_hi - C_lo; cp_code = clamp(round(510 / dC), 4, 63), or 16 with trim_fail when dC < 4 | about 210 |
+| CLOSE | preset at tap m, then presets off, PFD released and pump on. The wait covers the pump's settling after a code step (up to 6.2 us at ss) | 160 |
+| ACQUIRE | windows of 32 cycles; two in a row within 32 +- 1 counts set lock, then sel_pll (unless bypass). Eight windows without lock restart from BAND | 70 and up |
+| LOCKED | a window off by 2 counts or more sets loss_of_lock and returns to ACQUIRE with band and code held | |
+| HALT | after out_of_range or trim_fail: pump off, preset at tap m, output gated, until a new CTRL | |
+
+A new N, restart or en written over APB gates the output and starts again from BAND (from BIAS
+when the PLL was off). Bypass selects the reference at once and leaves the loop alone.
+
+## Reference loss
+
+The ref domain keeps a heartbeat: a 3-bit Gray count of reference edges and a 2-bit mode (off,
+search, close, lock) that tells the fb domain its limit. The fb domain samples it through two
+flops and sets ref_lost once it reads the same value for 16 fb samples in BAND, LOCATE and TRIM
+(fb may run at 2 to 3 times the reference there), 4 in CLOSE and 2 in ACQUIRE and LOCKED (a
+running reference leaves at most one). ref_lost at once forces cp_en to 0, pfd_rst to 1, sel_pll
+and the lock pin to 0, whatever the frozen ref domain holds, and band and code stay as they are.
+
+Each time the fb domain sets ref_lost it toggles a request. When the reference returns, the ref
+domain sees the request, marks ref_lost in STATUS, clears lock and sel_pll, drops any open window,
+and one cycle later returns the same toggle (lock_clear). ref_lost clears only when lock_clear
+matches the request, so a reference that comes back for a few edges and stops again is held off
+again: the pump is not enabled until the ref domain has re-entered ACQUIRE. A loss before CLOSE
+restarts from BAND; a later one re-enters ACQUIRE with the PFD released at a reference edge.
+
+## Crossings
+
+These are all the signals that cross between the three domains.
+
+| | signal | from, to | scheme |
+|---|---|---|---|
+| (a) | fb edge count, 10 bits | fb to ref | Gray-coded counter register, two flops, converted to binary in the ref domain |
+| (b) | heartbeat: reference edge count (3 bits) and mode (2 bits) | ref to fb | Gray count and Gray-ordered mode in one register that changes one bit a cycle (the count stands still on the cycle the mode changes; the two mode steps that change both bits pass through a value that only loosens the limit for one sample), two flops |
+| (c) | ref_lost | fb to ref and pclk | to ref as its request toggle, two flops; to pclk as a level, two flops |
+| (d) | CTRL word and its request toggle | pclk to ref | word held steady while the request is open; toggle through two flops, acknowledge toggle back through two flops. A CTRL write while a request is open is refused with pslverr |
+| (e) | status word (flags, state, TRIM, LOCKTIME) | ref to pclk | two flops; pclk takes a new word only when two samples in a row agree |
+| (f) | lock_clear | ref to fb | toggle, two flops |
+
+The straps are tied pins: each domain reads them once, on its first cycle out of reset.
+
+## Registers
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0x00 | CTRL | read, write | [0] en, [1] bypass, [2] restart (reads 0), [3] clear sticky flags (reads 0), [13:8] N (16 to 32, else pslverr), [18:16] band override, [19] band override on, [29:24] code override, [30] code override on |
+| 0x04 | STATUS | read | [0] lock, [1] loss_of_lock, [2] ref_lost, [3] out_of_range, [4] trim_fail, [5] busy (a CTRL write in flight), [11:8] state |
+| 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi |
+| 0x0c | LOCKTIME | read | [15:0] reference cycles from the start of the sequence to lock |
+
+CTRL resets to the straps. STATUS reads lock as 0 and ref_lost as 1 while the fb domain holds
+ref_lost, so both are right during an outage. loss_of_lock and ref_lost stay set until clear;
+out_of_range and trim_fail describe the last calibration and clear when a new one starts. Any
+other address, and a write to a read-only register, answers pslverr and writes nothing.
+
+## Checks
+
+`make rtl` runs Verilator's lint (-Wall), elaborates the design in Yosys with read_slang, and runs
+the reset test (tests/rtl/reset_tb.sv) in Icarus: every output is sampled each 0.25 ns from
+reset through 25 reference cycles and none may be X or Z. The logic bench (benches/logic.py) runs
+pll_ctrl in the loop model case by case, and the model bench's lock_us comes from cold starts of
+the same loop.
