@@ -186,7 +186,7 @@ def main():
     failures = 0
     for name, ok, notes, seconds in results:
         failures += not ok
-        print(f"logic case {name}: {'pass' if ok else 'FAIL'} ({'; '.join(notes)}; {seconds:.0f} s)")
+        print(f"logic case {name}: {'pass' if ok else 'FAIL'} ({'; '.join([*notes, f'{seconds:.0f} s'])})")
     print(f"cases = {len(results)}")
     print(f"failures = {failures}")
     print(f"logic_wall_s = {time.monotonic() - start:.1f}")

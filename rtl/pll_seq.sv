@@ -76,7 +76,8 @@ module pll_seq
   // searches: lo .. hi brackets the first index whose count reaches the target
   logic [3:0]         lo, hi, idx, lock_tap, mid;
   logic [COUNT_W-1:0] below_cnt, above_cnt, preset_cnt;
-  logic               recount, locate_start;
+  logic               recount;
+  logic               start;  // first cycle in BAND, LOCATE or ACQUIRE
   logic [3:0]         nlo, nhi;
   logic [COUNT_W-1:0] nbelow, nabove;
 
@@ -177,7 +178,7 @@ module pll_seq
       above_cnt       <= '0;
       preset_cnt      <= '0;
       recount         <= 1'b0;
-      locate_start    <= 1'b0;
+      start           <= 1'b0;
       trim_step       <= '0;
       c_lo            <= '0;
       c_hi            <= '0;
@@ -262,16 +263,8 @@ module pll_seq
           state <= S_BIAS;
           timer <= 8'(BIAS_CYCLES - 1);
         end else begin
-          state   <= S_BAND;
-          tap_r   <= 4'(PRESET_TAP);
-          recount <= 1'b0;
-          lo      <= '0;
-          hi      <= 4'(BANDS);
-          idx     <= new_band_ovr_en ? {1'b0, new_band_ovr} : 4'(BANDS / 2);
-          band_r  <= new_band_ovr_en ? new_band_ovr : 3'(BANDS / 2);
-          m_phase <= M_SETTLE;
-          m_timer <= 8'(TAP_SETTLE);
-          m_len   <= 7'(MB);
+          state <= S_BAND;
+          start <= 1'b1;
         end
 
       end else begin
@@ -304,7 +297,14 @@ module pll_seq
           S_BIAS:
           if (timer != 8'd0) timer <= timer - 8'd1;
           else begin
-            state   <= S_BAND;
+            state <= S_BAND;
+            start <= 1'b1;
+          end
+
+          S_BAND:
+          if (start) begin
+            // binary search from band 4 at the preset (or the override alone)
+            start   <= 1'b0;
             tap_r   <= 4'(PRESET_TAP);
             recount <= 1'b0;
             lo      <= '0;
@@ -314,21 +314,18 @@ module pll_seq
             m_phase <= M_SETTLE;
             m_timer <= 8'(TAP_SETTLE);
             m_len   <= 7'(MB);
-          end
-
-          S_BAND:
-          if (m_done) begin
+          end else if (m_done) begin
             if (recount) begin
               // window-end recount of band 7 at 0.80 Vdd or band 0 at 0.30 Vdd
               if (band_r == 3'(BANDS - 1) ? m_count + COUNT_W'(2) <= COUNT_W'(MB)
                                           : m_count >= COUNT_W'(MB + 2))
                 out_of_range <= 1'b1;
               state        <= S_LOCATE;
-              locate_start <= 1'b1;
+              start <= 1'b1;
             end else if (cfg_band_ovr_en) begin
               preset_cnt   <= m_count;
               state        <= S_LOCATE;
-              locate_start <= 1'b1;
+              start <= 1'b1;
             end else begin
               lo        <= nlo;
               hi        <= nhi;
@@ -364,15 +361,15 @@ module pll_seq
                   preset_cnt <= nabove;
                 end
                 state        <= S_LOCATE;
-                locate_start <= 1'b1;
+                start <= 1'b1;
               end
             end
           end
 
           S_LOCATE:
-          if (locate_start) begin
+          if (start) begin
             // the preset tap's count is known from the band search
-            locate_start <= 1'b0;
+            start <= 1'b0;
             if (preset_cnt >= COUNT_W'(MB)) begin
               lo        <= '0;
               hi        <= 4'(PRESET_TAP);
@@ -474,35 +471,30 @@ module pll_seq
           S_CLOSE:
           if (timer != 8'd0) timer <= timer - 8'd1;
           else begin
-            state   <= S_ACQUIRE;
+            state <= S_ACQUIRE;
+            start <= 1'b1;
+          end
+
+          S_ACQUIRE:
+          if (start) begin
+            start   <= 1'b0;
             windows <= '0;
             good    <= 1'b0;
             m_phase <= M_SETTLE;
             m_timer <= 8'd0;
             m_len   <= 7'(LOCK_WINDOW);
-          end
-
-          S_ACQUIRE:
-          if (m_done) begin
+          end else if (m_done) begin
             windows <= windows + 1'b1;
             good    <= in_window;
-            if (in_window && good) begin
-              state    <= S_LOCKED;
-              locktime <= lock_count;
-            end else if (windows + 1'b1 >= 4'(ACQUIRE_WINDOWS)) begin
+            if (!(in_window && good) && windows + 1'b1 >= 4'(ACQUIRE_WINDOWS)) begin
               // not locked in time: search again
-              state   <= S_BAND;
-              tap_r   <= 4'(PRESET_TAP);
-              recount <= 1'b0;
-              lo      <= '0;
-              hi      <= 4'(BANDS);
-              idx     <= cfg_band_ovr_en ? {1'b0, cfg_band_ovr} : 4'(BANDS / 2);
-              band_r  <= cfg_band_ovr_en ? cfg_band_ovr : 3'(BANDS / 2);
-              m_phase <= M_SETTLE;
-              m_timer <= 8'(TAP_SETTLE);
-              m_len   <= 7'(MB);
-            end
-            if (!(windows + 1'b1 >= 4'(ACQUIRE_WINDOWS) && !(in_window && good))) begin
+              state <= S_BAND;
+              start <= 1'b1;
+            end else begin
+              if (in_window && good) begin
+                state    <= S_LOCKED;
+                locktime <= lock_count;
+              end
               m_phase <= M_SETTLE;
               m_timer <= 8'd0;
               m_len   <= 7'(LOCK_WINDOW);
@@ -514,12 +506,12 @@ module pll_seq
             if (!in_window) begin
               loss_of_lock <= 1'b1;
               state        <= S_ACQUIRE;
-              windows      <= '0;
-              good         <= 1'b0;
+              start        <= 1'b1;
+            end else begin
+              m_phase <= M_SETTLE;
+              m_timer <= 8'd0;
+              m_len   <= 7'(LOCK_WINDOW);
             end
-            m_phase <= M_SETTLE;
-            m_timer <= 8'd0;
-            m_len   <= 7'(LOCK_WINDOW);
           end
 
           S_RETURN:
@@ -528,24 +520,9 @@ module pll_seq
             lock_clear <= lost_seen;
             timer      <= timer - 8'd1;
           end else if (timer != 8'd0) timer <= timer - 8'd1;
-          else if (resume == S_ACQUIRE) begin
-            state   <= S_ACQUIRE;
-            windows <= '0;
-            good    <= 1'b0;
-            m_phase <= M_SETTLE;
-            m_timer <= 8'd0;
-            m_len   <= 7'(LOCK_WINDOW);
-          end else if (resume == S_BAND) begin
-            state   <= S_BAND;
-            tap_r   <= 4'(PRESET_TAP);
-            recount <= 1'b0;
-            lo      <= '0;
-            hi      <= 4'(BANDS);
-            idx     <= cfg_band_ovr_en ? {1'b0, cfg_band_ovr} : 4'(BANDS / 2);
-            band_r  <= cfg_band_ovr_en ? cfg_band_ovr : 3'(BANDS / 2);
-            m_phase <= M_SETTLE;
-            m_timer <= 8'(TAP_SETTLE);
-            m_len   <= 7'(MB);
+          else if (resume == S_ACQUIRE || resume == S_BAND) begin
+            state <= resume;
+            start <= 1'b1;
           end else if (resume == S_BIAS) begin
             state <= S_BIAS;
             timer <= 8'(BIAS_CYCLES - 1);
