@@ -151,7 +151,7 @@ specification or the lock, and *minor* where it costs margin or run time.
      - minor
      - none yet
      - measured by the logic bench: 18.4 mV at tt (code 12, case reference_stops_in_lock) and
-       51.6 mV on the ss 125 C curves at code 30 with tt's unit current (case
+       51.8 mV on the ss 125 C curves at code 30 with tt's unit current (case
        reference_stops_in_lock_ss_125c). Detection takes about four fb cycles (two synchronising
        flops, then two unchanged samples), not the two the budget assumed: open
        (signoff/pending, reference_loss_drift)

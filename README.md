@@ -69,8 +69,10 @@ All figures are from schematics (no layout yet), at the specification's corners:
 ss 1.71 V 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
 The block, model and loop figures are from CI's `signoff run signoff/paced_ring.toml` on a clean
-clone of commit 09dd572 (2026-12-22, 8 cores), "CI" below. An earlier whole run on commit cd7de7a
-gave the same figures for every bench that it ran.
+clone of commit 09dd572 (2026-12-22, 8 cores), "CI" below. CI on commit a2725d2, which added the
+logic, gave the same value for every one of those rows (spec/values.csv) and the lock_time and
+logic_bench rows below; an earlier whole run on commit cd7de7a gave the same figures for every
+bench that it ran.
 
 ### Specification rows
 
@@ -94,8 +96,9 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 | power at 800 MHz, mW | <= 28 (tt) | 5.58 | | | loop bench, ten-cycle run in lock | met |
 | model_agreement: step_error_pct | <= 20 | 1.90 | 3.14 | 2.95 | loop bench, step comparison | met |
 | glitch_free (mux bench), % | >= 40 | 49.64 | 48.98 | 48.63 | mux bench | met |
-| lock_time | <= 40 us | | | | logic bench | not built (the logic) |
-| logic_bench, flow_setup, flow_hold, flow_drc, flow_lvs | | | | | | not built (the logic) |
+| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 32.12 | model bench, the model's loop with pll_ctrl through d_cosim, CI on a2725d2 | met |
+| logic_bench: failed cases | 0 | 0 of 25 | | | logic bench, CI on a2725d2 (no corners: pll_ctrl in the loop model) | met |
+| flow_setup, flow_hold, flow_drc, flow_lvs | | | | | | not built (the logic's flow) |
 
 At tt the ten-cycle run's phase error still moved between its half-windows, so the row takes the
 settling run's figure (the rule of the architecture, Model). The ten-cycle runs' own phase errors
@@ -133,6 +136,44 @@ trim 3.44, 6.83 and 2.26 at tt, ss and ff; after trim 1.26, 1.61 and 1.40. The j
 3.74, pump 0.84 / 0.64 / 0.67, divider and PFD 0.21 / 0.32 / 0.19. The reference is taken as
 ideal: its own phase noise is not in the budget.
 
+### The logic
+
+pll_ctrl passes Verilator's lint (-Wall) and Yosys's elaboration with read_slang, and the reset
+test in Icarus (4000 samples from reset through 25 reference cycles, no output X or Z). The logic
+bench runs it in the model's loop, one ngspice run a case, on the vco bench's curves of a CI run
+(commit e175664) at tt, ss 125 C and ff -40 C and the model bench's pump, filter and PFD figures
+at tt (tests/cases). Every case passed in CI on a2725d2; each line below is from that run.
+
+| case | curves, N | what is checked | result |
+|---|---|---|---|
+| lock_*_n16, n24, n32 and the band edge (n25 tt, n18 ss, n31 ff) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock; STATUS | pass; lock 27.3 to 32.2 us |
+| unreachable_frequency | tt, 50 MHz reference, N = 32 (1.6 GHz) | out_of_range, output gated, pump off, never locked | pass |
+| ring_does_not_run | a ring at 1 Hz in every band | trim_fail, code 16, output gated, pump off | pass |
+| reference_stops_in_lock | tt, 32 | within 0.3 us: pump tri-stated, PFD reset, output gated, lock pin low; band and code held; STATUS over APB in the gap reads lock 0, ref_lost 1; gated until relock | pass; vctrl moved 18.4 mV |
+| reference_stops_in_lock_ss_125c | ss 125 C, 32 (code 30) | the same | pass; vctrl moved 51.8 mV |
+| reference_stops_in_band, _in_trim | tt, 32 | pump off, band and code held in the gap, STATUS; the search again after it, then lock | pass |
+| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | the ring moved (32.7%); output gated and lock pin low until relock | pass |
+| reference_returns_for_four_edges | tt, 32 | back for 4 edges, then for 12, each time stopped again: pump off through the second gap, vctrl held (0.00 mV) | pass |
+| offset_sweep_through_zero | tt, 32, in lock | the logic's reference -1 to +1 ns through 0 against fb, 50 cycles at each of 9 offsets: no ref_lost, lock held | pass |
+| new_n_and_restart | tt, 32 then 24 | a new N over APB, then restart: output gated, then relock | pass |
+| bypass_on_and_off | tt, 32 | sel_ref on and sel_pll off, the loop still locked; and back | pass |
+| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 27.3 us |
+| bus_unused_address_and_busy_write | tt, 32 | pslverr for an unused address, a read-only register and N = 40, nothing written; a CTRL write while the last is unanswered refused | pass |
+
+The model bench's cold starts in CI on a2725d2 (the model's loop on the bands fitted at the corner
+and its block runs, pll_ctrl booting from its straps), lock time in us:
+
+| corner | N = 16 | 24 | 32 | band edge |
+|---|---|---|---|---|
+| tt | 30.40 | 27.28 | 27.28 | 29.00 (N = 25) |
+| ss | 27.28 | 31.04 | 29.32 | 27.28 (N = 18) |
+| ff | 32.12 | 31.80 | 30.08 | 28.36 (N = 31) |
+
+The sequence takes 27 to 32 us to lock: bias 2, band search 3.9 to 7.0 (with the window-end
+recount), locate 3.5 to 5.2, trim 8.4, close 6.4 (the pump's settling after the code step) and two
+lock windows 2.8. That is over the architecture's 30 us budget at some corners and N, and within
+the specification's 40 us.
+
 ### The project's own rows (each block's budget, from the architecture's budget table)
 
 | row | budget | tt | ss | ff |
@@ -163,12 +204,15 @@ ideal: its own phase noise is not in the budget.
 | clkmux_power, uW | <= 500 (tt) | 70 | | |
 | model_trim_fail: pairs without a trim | 0 | 0 | 0 | 0 |
 
-Faults (signoff's faults check in CI): cp_dn_bit4_short (the DN DAC's bit 4 one unit
-short) is caught by cp_match (6.43 to 6.61% at the three corners), and lpf_half_resistor (the
-filter resistor at half its length) by phase_margin (44.3 to 49.6 deg).
+Faults (signoff's faults check in CI on a2725d2): cp_dn_bit4_short (the DN DAC's bit 4 one unit
+short) is caught by cp_match (6.43 to 6.61% at the three corners), lpf_half_resistor (the
+filter resistor at half its length) by phase_margin (44.3 to 49.6 deg), and logic_clear_level
+(ref_lost cleared on the acknowledge's level) by logic_bench (one failed case,
+reference_returns_for_four_edges: the pump on in the second gap, vctrl moved 198 mV).
 
 Open, beyond the rows not built: the PFD's reset pulse away from the three corners (626.5 ps at
-ss, 1.71 V, -40 C; doc/corners.md) and the items of the logic (signoff/pending).
+ss, 1.71 V, -40 C; doc/corners.md), and vctrl's drift when the reference is lost in lock, 51.8 mV
+on the ss curves at code 30 against the architecture's 30 mV budget (signoff/pending).
 
 ## Run time
 
@@ -178,6 +222,10 @@ of its processes. With every core busy the same run reads about 40% more core ti
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of a2725d2 beside the shared folder, empty HOME, 8 cores | 1946 s (32.4 min) | 219.8 min |
+| its faults check (the cp, model and logic benches again, patched) | 432 s | |
+| model bench in CI, tt / ss / ff (with the four cold starts, 29 to 41 s each) | 334 / 304 / 428 s | |
+| logic bench in CI (25 cases, four at a time) | 186 s | |
 | CI: `.ci/run` on a clean clone of 09dd572 beside the shared folder, empty HOME, 8 cores | 1783 s (29.7 min) | 217 min |
 | its sign-off's spec check (every bench at every corner, mismatch samples included) | 1475 s | |
 | its faults check (the cp bench and the model bench again at each corner, patched) | 244 s | |
@@ -198,12 +246,14 @@ of its processes. With every core busy the same run reads about 40% more core ti
 | its spec check | 5235 s | |
 | `make loop-long` on 46849a8, tt / ss / ff (one core each, three cores beside the 2-core CI) | 2438 / 2216 / 4010 s | |
 
-CI's core time is the second line of `times` at the end of .ci/run (215.6 min user, 1.4 min
-system), about 109 minutes on 2 cores by that measure. The same .ci/run, held to two cores
-(`taskset -c 0,1`, a clean clone of 09dd572, empty HOME), took 5916 s (98.6 min) and 194.5
-core-minutes, within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with
-every figure the same as on 8 cores. The `make loop-long` run in the table ran on three other
-cores for 80 minutes of it.
+CI's core time is the second line of `times` at the end of .ci/run (215.4 min user, 4.4 min
+system on a2725d2; 215.6 and 1.4 on 09dd572). The same .ci/run on 09dd572, held to two cores
+(`taskset -c 0,1`, a clean clone, empty HOME), took 5916 s (98.6 min) and 194.5 core-minutes,
+within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with every figure
+the same as on 8 cores; the `make loop-long` run in the table ran on three other cores for 80
+minutes of it. The logic bench and the cold starts add about 26 core-minutes by their own run
+times (the faults check included), and CI on two cores has not been measured since
+(signoff/pending).
 
 ## Commands
 
