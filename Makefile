@@ -7,10 +7,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all netlists model rtl size unit test signoff loop-long clean
+.PHONY: all netlists model rtl layout size unit test signoff loop-long clean
 
 # The sizing run (one ngspice at a time, about 11 minutes) goes beside the sign-off.
-all: netlists model
+all: netlists model layout
 	$(MAKE) -j2 size signoff
 
 # ---- netlists generated from schematics (vco_cell) ----
@@ -33,8 +33,23 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
+# ---- the drawn ring: Magic, by script (the two tiles, then the ring); GDS under build/, a PNG under doc/ ----
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := layout/devices.tcl layout/periphery.tcl layout/vco_stage.tcl layout/vco_ring.tcl
+layout: build/layout/vco_ring.gds doc/vco_ring_layout.png
+
+build/layout/vco_ring.gds: $(LAYOUT_SCRIPTS) cells/vco_ring.spice cells/vco_cell.spice
+	mkdir -p build/layout
+	for script in periphery vco_stage vco_ring; do \
+	  $(MAGIC) layout/$$script.tcl > build/layout/$$script.log 2>&1 || { tail -n 20 build/layout/$$script.log; exit 1; }; done
+	grep -q '^DRC vco_ring: 0$$' build/layout/vco_ring.log || { grep '^DRC' build/layout/*.log; exit 1; }
+
+# generated from the GDS by layout/plot.py (KLayout)
+doc/vco_ring_layout.png: build/layout/vco_ring.gds layout/plot.py
+	$(PYTHON) layout/plot.py build/layout/vco_ring.gds $@ 1200
+
 # ---- the balanced-cell sizing run of the ring ----
-size: cells/vco_cell.spice
+size: cells/vco_cell.spice build/layout/vco_ring.gds
 	$(PYTHON) sizing/size_ring.py
 
 unit: model
@@ -65,7 +80,7 @@ loop-long:
 	  echo '```'; } >> longruns/record.md; \
 	tail -n 30 build/loop-long/sim.log; exit $$status
 
-test: netlists model rtl unit signoff
+test: netlists model rtl layout unit signoff
 
 clean:
 	rm -rf build

@@ -44,17 +44,10 @@ X3 n2 n3 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
 X4 n3 n4 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
 X5 n4 n5 vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell
 
-* ---- wire loads (estimates until the ring is drawn; the sizing script reads CW1) ----
-* Basis: an extracted ring runs at 0.45 to 0.8 of its bare schematic (the tool facts, Ring oscillators). CW is set
-* so that this schematic runs at about 0.7 of its bare speed at the sizing point (ss, 1.71 V, 125 C, band 7,
-* vctrl = 0.8 Vdd: 948 MHz with CW against 1370 MHz without, on sizing run 1's chain), lumped on the stage
-* node for all the wiring of the stage (node straps, the legs' source nodes, the crossing to the next cell).
-* It is charged in the sizing (the dichotomy on L) and in the ring's power.
-CW1 n1 vss 75f
-CW2 n2 vss 75f
-CW3 n3 vss 75f
-CW4 n4 vss 75f
-CW5 n5 vss 75f
+* ---- wiring ----
+* No wire-load capacitors: the stage nodes' wiring comes from the drawn ring's extraction (layout/vco_ring.tcl,
+* signoff/vco_ring.toml), which every configuration simulates. The estimate that stood here until then was 75 fF a
+* node, set so that the schematic ran at about 0.7 of its bare speed at the sizing point.
 
 * ---- dummy loads on n1..n4: each a copy of the tap buffer without its output load ----
 * so that every stage sees the load of the tap

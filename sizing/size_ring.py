@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "vco_cell.spice"
 RING = ROOT / "cells" / "vco_ring.spice"
+EXTRACTED = ROOT / "build" / "layout" / "vco_ring_extracted.spice"
 OUT = ROOT / "build" / "sizing"
 REPORT = ROOT / "sizing" / "sizing_report.txt"
 
@@ -173,20 +174,25 @@ def spice_value(word):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
-def wire_load(ring_text):
-    """The wire-load capacitance on a stage node: CW1..CW5 of the ring, which must be equal."""
-    values = {m[1]: spice_value(m[2]) for m in re.finditer(r"(?im)^(CW\d)\s+\S+\s+\S+\s+(\S+)", ring_text)}
-    if len(values) != 5 or len(set(values.values())) != 1:
-        raise SizingError(f"the ring needs five equal wire loads CW1..CW5, found {values}")
-    return values["CW1"]
+def wire_load(extracted_text):
+    """The wiring capacitance on a stage node: all capacitors on n1 (to ground and coupling) in the
+    drawn ring's extraction (layout/vco_ring.tcl, `make layout`)."""
+    total = 0.0
+    for line in logical_lines(extracted_text):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC" and "n1" in words[1:3]:
+            total += spice_value(words[3])
+    if total <= 0:
+        raise SizingError("the extracted ring holds no capacitance on n1")
+    return total
 
 
-def stage_load(ring_text):
-    """The elements that load the ring's node n1 (its wire load CW1 and its dummy XD1*), for the chain."""
-    lines = [line for line in logical_lines(ring_text) if re.match(r"(?i)^(CW1|XD1[AB][NP])\s", line)]
-    if not any(line.upper().startswith("XD1") for line in lines):
+def stage_load(ring_text, cw):
+    """The elements that load the ring's node n1 (its wiring cw and its dummy XD1*), for the chain."""
+    lines = [line for line in logical_lines(ring_text) if re.match(r"(?i)^XD1[AB][NP]\s", line)]
+    if not lines:
         raise SizingError("the ring has no dummy load XD1* on n1")
-    return lines
+    return [f"CW1 n1 vss {cw:.6g}", *lines]
 
 
 def mirror(ring_text):
@@ -346,13 +352,13 @@ def chain_timing(guess):
     return 2 * guess, 1.5 * guess, 25 * guess, guess / 10
 
 
-def chain_deck(cell, ring, corner, points, folder, tag):
+def chain_deck(cell, ring, cw, corner, points, folder, tag):
     """One deck that runs a 17-cell chain at each (band, vfrac, td_guess) of points, one wrdata file each."""
     process, vdd, temp = corner
     lines = [f"* 17-cell chain of vco_cell at {process} {vdd} V {temp} C", kit_models(process), f".temp {temp}",
              ".option method=trap", cell, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vc vctrl 0 {vdd * 0.8}",
              *band_sources(7, vdd), *mirror(ring), f"Vin c0 0 pulse(0 {vdd} 1n 50p 50p 1n 4n)"]
-    load = stage_load(ring)
+    load = stage_load(ring, cw)
     for k in range(1, CHAIN_CELLS + 1):
         lines.append(f"X{k} c{k - 1} c{k} vctrl vp b0 b1 b2 b0n b1n b2n vdd vss vco_cell")
         mapping = {"@": f"_{k}", "n1": f"c{k}", "d1": f"d{k}", "e1": f"e{k}"}
@@ -373,7 +379,7 @@ def chain_deck(cell, ring, corner, points, folder, tag):
     return "\n".join(lines) + "\n", files
 
 
-def chain_delays(cell, ring, corner, points, folder, tag):
+def chain_delays(cell, ring, cw, corner, points, folder, tag):
     """td at each (band, vfrac, td_guess). A point whose edges did not all arrive runs again with a guess
     from its first edge at cell 6's input (or 4x longer); one whose td is under guess / 2.5 runs again with
     its td as the guess, so that every td is taken with about 10 time steps a cell delay."""
@@ -382,7 +388,7 @@ def chain_delays(cell, ring, corner, points, folder, tag):
         if not todo:
             break
         keys = sorted(todo)
-        deck, files = chain_deck(cell, ring, corner, [todo[key] for key in keys], folder, f"{tag}_{attempt}")
+        deck, files = chain_deck(cell, ring, cw, corner, [todo[key] for key in keys], folder, f"{tag}_{attempt}")
         run_ngspice(deck, folder / f"{tag}_{attempt}.sp")
         for key, path in zip(keys, files):
             band, vfrac, guess = todo[key]
@@ -469,12 +475,12 @@ def overlap_pct(lows, highs):
     return min(100 * (highs[i] - lows[i + 1]) / ((centres[i] + centres[i + 1]) / 2) for i in range(len(lows) - 1))
 
 
-def size(cell_path, ring_path, out, iterations, l_hi, say):
+def size(cell_path, ring_path, extracted_path, out, iterations, l_hi, say):
     cell_text, ring_text = read_netlist(cell_path), read_netlist(ring_path)
     unit = cell_unit(cell_text)
-    cw = wire_load(ring_text)
+    cw = wire_load(read_netlist(extracted_path))
     out.mkdir(parents=True, exist_ok=True)
-    say(f"cell {shown(cell_path)}: m = {unit['m']:g} units; ring {shown(ring_path)}: wire load {cw * 1e15:g} fF a stage node")
+    say(f"cell {shown(cell_path)}: m = {unit['m']:g} units; ring {shown(ring_path)}: wiring {cw * 1e15:.4g} fF a stage node, from {shown(extracted_path)}")
     say(f"target {TARGET_HZ / 1e6:.0f} MHz in band 7 (K = 3) at Vctrl = {VFRAC_TOP} Vdd, {SIZING[0]} {SIZING[1]} V {SIZING[2]:g} C")
     guesses = {"td": 0.1e-9}
 
@@ -485,7 +491,7 @@ def size(cell_path, ring_path, out, iterations, l_hi, say):
             return 0.0
         cell = size_cell(cell_text, WN, wp, l)
         ring = size_ring(ring_text, WN, wp, l)
-        td = chain_delays(cell, ring, SIZING, [(7, VFRAC_TOP, guesses["td"])], out, f"chain_L{l:.4f}")[0]
+        td = chain_delays(cell, ring, cw, SIZING, [(7, VFRAC_TOP, guesses["td"])], out, f"chain_L{l:.4f}")[0]
         guesses["td"] = td
         f = 1 / (10 * td)
         say(f"  L = {l:.4f} um: Wp = {wp:.2f} um (Wp/Wn = {wp / WN:.2f}, I = {i_n * 1e6:.2f} uA), td = {td * 1e12:.1f} ps, f = {f / 1e6:.1f} MHz")
@@ -498,7 +504,7 @@ def size(cell_path, ring_path, out, iterations, l_hi, say):
     if wp is None:
         raise SizingError(f"no balanced Wp at the chosen L = {l} um")
     cell, ring = size_cell(cell_text, WN, wp, l), size_ring(ring_text, WN, wp, l)
-    td = chain_delays(cell, ring, SIZING, [(7, VFRAC_TOP, guesses["td"])], out, "chain_final")[0]
+    td = chain_delays(cell, ring, cw, SIZING, [(7, VFRAC_TOP, guesses["td"])], out, "chain_final")[0]
     f_chain = 1 / (10 * td)
     f_ring = ring_frequency(cell, ring, SIZING, 7, VFRAC_TOP, 10 * td, out)
     say(f"chosen (L on the {L_GRID} um grid, rounded down): Wn = {WN} um, Wp = {wp:.2f} um, L = {l:.3f} um, m = {unit['m']:g}")
@@ -509,7 +515,7 @@ def size(cell_path, ring_path, out, iterations, l_hi, say):
     for corner in HOT:
         name = f"{corner[0]} {corner[1]} V {corner[2]:g} C"
         points = [(band, vfrac, td * (1 if vfrac == VFRAC_TOP else 100)) for band in range(8) for vfrac in (VFRAC_BOTTOM, VFRAC_TOP)]
-        tds = chain_delays(cell, ring, corner, points, out, f"bands_{corner[0]}{corner[2]:g}")
+        tds = chain_delays(cell, ring, cw, corner, points, out, f"bands_{corner[0]}{corner[2]:g}")
         freqs = [1 / (10 * value) for value in tds]
         lows, highs = freqs[0::2], freqs[1::2]
         worst[name] = overlap_pct(lows, highs)
@@ -526,6 +532,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--cell", type=Path, default=CELL, help="the cell netlist (default cells/vco_cell.spice)")
     parser.add_argument("--ring", type=Path, default=RING, help="the ring netlist (default cells/vco_ring.spice)")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED,
+                        help="the drawn ring's extraction, for the stage's wiring (default build/layout/vco_ring_extracted.spice)")
     parser.add_argument("--out", type=Path, default=OUT, help="scratch folder for decks (default build/sizing)")
     parser.add_argument("--report", type=Path, default=REPORT, help="the text report (default sizing/sizing_report.txt)")
     parser.add_argument("--iterations", type=int, default=8, help="halvings of the L interval (default 8)")
@@ -538,9 +546,9 @@ def main(argv=None):
         lines.append(text)
 
     try:
-        for path in (args.cell, args.ring):  # before anything is written
+        for path in (args.cell, args.ring, args.extracted):  # before anything is written
             read_netlist(path)
-        size(args.cell, args.ring, args.out, args.iterations, args.l_max, say)
+        size(args.cell, args.ring, args.extracted, args.out, args.iterations, args.l_max, say)
     except SizingError as error:
         print(f"size_ring: error: {error}", file=sys.stderr)
         return 2

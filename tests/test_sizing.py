@@ -131,3 +131,12 @@ def test_mirror_follows_the_unit():
     no_diode = "\n".join(line for line in text.split("\n") if not line.startswith("XMP1"))
     with pytest.raises(size_ring.SizingError, match="mirror"):
         size_ring.mirror(no_diode)
+
+
+def test_wire_load_sums_every_capacitor_on_the_stage_node():
+    text = "\n".join([".subckt vco_ring vctrl b0 b1 b2 out vdd vss", "C1 n1 vss 10f", "C2 n2 n1 2.5f",
+                      "C3 n2 vss 40f", "X1 n1 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.41 l=0.155", "C4 vss n1 1e-15",
+                      ".ends"])
+    assert size_ring.wire_load(text) == pytest.approx(13.5e-15)
+    with pytest.raises(size_ring.SizingError):
+        size_ring.wire_load("C1 n2 vss 10f")

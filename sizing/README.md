@@ -9,18 +9,20 @@ sizing current-starved ring VCOs (sections 2 and 3), as a Python script on ngspi
     python3 -m pytest -q tests/test_sizing.py     # its tests, under a second (ngspice, no kit)
 
 The script reads the cell from `cells/vco_cell.spice` (made by `make netlists` from the xschem
-schematic) and the ring's wire load, dummy load and mirror from `cells/vco_ring.spice`. Every chain
+schematic), the ring's dummy load and mirror from `cells/vco_ring.spice`, and the wiring of a stage
+node from the drawn ring's extraction (`build/layout/vco_ring_extracted.spice`, `make layout`: every
+capacitor on n1, to ground and coupling). Every chain
 and ring it simulates is built from those netlists with the unit's sizes put in (NMOS on `in` or
 `vctrl`: Wn, L; PMOS on `in` or `vp`: Wp, L; the mirror's NMOS segments XMN1*: Wn, L; its PMOS diode
 XMP1: Wp at L plus the 25 nm by which it is drawn longer; the band switches, the legs' unit counts and m
 are the schematic's). The kit models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 Scratch decks go to `build/sizing/`; the result goes to stdout and `sizing/sizing_report.txt`.
 Options: `--iterations N` (halvings of the L interval, default 8), `--l-max` (default 0.6 um),
-`--cell`, `--ring`, `--out`, `--report`. A missing netlist stops it before it writes anything.
+`--cell`, `--ring`, `--extracted`, `--out`, `--report`. A missing netlist stops it before it writes anything.
 
 Steps:
 1. Wn = 0.42 um; Wp (0.01 um grid) gives the NMOS's current at Vgs = Vds = Vdd/2, tt, 1.8 V, 27 C.
-2. td from a 17-cell chain (each node with the ring's 75 fF wire load and a copy of the tap buffer
+2. td from a 17-cell chain (each node with that wiring capacitance and a copy of the tap buffer
    as dummy, vp from the ring's mirror, a stack of unit NMOS segments into the PMOS diode), from the input of cell 6 to the output of cell 15,
    rising and falling edges averaged: td = delay / 10, f = 1 / (10 td). Edges are paired in order
    and must keep their polarity over the ten inversions, else the run stops with an error.
@@ -53,12 +55,23 @@ Band 7 at 0.8 Vdd, ss 125 C: chain 959.5 MHz (td = 104.2 ps), closed ring 959.0 
 budget 880 MHz met. Band 0 bottom at 125 C: 5.0 MHz (tt), 24.2 MHz (ff), budget 360 MHz met.
 Least overlap: 191.8% (ss), 190.7% (tt), 183.4% (ff), budget 20% met.
 
+Until the ring was drawn, a node's wiring was an estimate in the ring's schematic, 75 fF. With the
+drawn ring's extraction (43.79 fF on n1; `make size` on the tree of 2026-12-23, the report now in
+sizing_report.txt) the method would choose L = 0.160 um and Wp = 1.74 um (band 7 at 0.8 Vdd, ss
+125 C: chain 999.4 MHz, closed ring 1222.2 MHz). The cell keeps run 1's sizes: the drawn ring at
+those sizes runs band 7 at 1210.9 MHz there (the vco bench on the extracted ring,
+signoff/vco_ring.toml), over the 880 MHz budget, so it was not resized.
+
 L = 2 Lmin is out of reach of the method: the kit's PMOS is in weak inversion at Vdd/2 and its
 balanced width grows steeply with L (failure note vco-balance-long-l). m = 42 is set by the power
-budget (3 to 5 mW at 800 MHz, tt; the design review DR-7); the wire load, 75 fF a stage node, makes
-the loaded ring run at 0.69 of its bare speed (948 against 1370 MHz on the chain, in sizing run 1).
+budget (3 to 5 mW at 800 MHz, tt; the design review DR-7); the estimated wire load, 75 fF a stage
+node, made the loaded ring run at 0.69 of its bare speed (948 against 1370 MHz on the chain, in
+sizing run 1).
 
 ## The ring on the `vco` bench
+
+The figures below are the schematic's with the 75 fF estimate, before the ring was drawn; the
+extracted ring's are in the README's results.
 
 `signoff sim -j 1 signoff/paced_ring.toml vco --corner C` (C = tt, ss, ff; the rows run at -40 and
 125 C, the power row at tt, 27 C). Band 800 is the band that holds 800 MHz nearest 0.55 Vdd; Kvco
