@@ -363,10 +363,17 @@ def settle_measure(w, vdd):
     fb = measure.crossings(w["t"], w["fb"], half)
     if ref.size < SETTLE_WINDOW + 2 or fb.size < SETTLE_WINDOW + 2:
         fail(f"the settling run shows {ref.size} reference and {fb.size} fb edges")
+    # A start far from lock (a steep band at ff puts the nearest tap 26% off) pulls in with cycle
+    # slips: only the edges after the last slip pair, and the loop counts as settled no earlier.
     try:
-        e = measure.edge_offsets_s(ref, fb, fb.size, within=0.45)
+        first = measure.paired_tail(ref, fb, within=0.45)
+        e = measure.edge_offsets_s(ref, fb[first:], fb.size - first, within=0.45)
     except ValueError as error:
         raise ValueError(f"the settling run's edges do not pair: {error}") from error
+    if first:
+        note(f"settling run: the first {first} fb edges slip against the reference (pull-in); "
+             f"the offsets start at {fb[first] * 1e6:.3f} us")
+    fb = fb[first:]
     paired = fb - e
     window = ref[-(SETTLE_WINDOW + 1):]
     last = (paired >= window[0] - 1e-12) & (paired <= window[-1] + 1e-12)

@@ -248,6 +248,24 @@ def edge_offsets_s(ref_edges, fb_edges, count, within=0.25):
     return e
 
 
+def paired_tail(ref_edges, fb_edges, within=0.45):
+    """Index of the first fb edge of the longest tail of fb edges that pair with consecutive
+    reference edges, each within `within` of a period: the edges after a pull-in's last cycle
+    slip. 0 when every edge pairs; fb_edges.size when the last one does not."""
+    ref = _edges(ref_edges, 2, "paired_tail, reference")
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)) or np.any(np.diff(fb) <= 0):
+        raise ValueError("paired_tail: the fb edges must be finite and rising")
+    limit = within * (ref[-1] - ref[0]) / (ref.size - 1)
+    j = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    j = np.where(np.abs(fb - ref[j - 1]) <= np.abs(fb - ref[j]), j - 1, j)
+    good = np.abs(fb - ref[j]) <= limit
+    start = fb.size
+    while start > 0 and good[start - 1] and (start == fb.size or j[start] - j[start - 1] == 1):
+        start -= 1
+    return start
+
+
 CYCLES = 10            # cycles of the ten-cycle runs: the response is read at edges 0 .. CYCLES
 START_TOLERANCE = 0.1  # the response at edge 0, as a fraction of the step, lies within this of 1
 NO_CORRECTION_PCT = 1.0  # a residual within this of 100% of the step is no correction

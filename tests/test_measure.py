@@ -298,3 +298,17 @@ def test_power_pulses_trapezoid():
     p = np.mod(t, 1e-9)
     i = np.interp(p, [0, 10e-12, 200e-12, 210e-12, 1e-9], [0, 10e-3, 10e-3, 0, 0])
     assert m.mean_power_w(t, i, 1.8) == pytest.approx(3.6e-3, abs=1e-12)
+
+
+def test_paired_tail_starts_after_the_last_slip():
+    ref = np.arange(0, 2001e-9, 40e-9)
+    locked = np.arange(160e-9, 2001e-9, 40e-9) + 10e-12
+    # pull-in: fb edges 30 ns apart; the one at 60 ns lies half a period from both neighbours and
+    # the one at 30 ns meets the same reference edge as it, so the tail starts at 90 ns
+    fb = np.r_[0.0, 30e-9, 60e-9, 90e-9, 120e-9, locked]
+    assert m.paired_tail(ref, fb) == 3
+    assert m.paired_tail(ref, locked) == 0
+    # a last edge that does not pair leaves no tail
+    assert m.paired_tail(ref, np.r_[locked[:-1], locked[-1] + 25e-9]) == locked.size
+    with pytest.raises(ValueError):
+        m.paired_tail(ref, fb[::-1])

@@ -265,7 +265,8 @@ times (the faults check included), and CI on two cores has not been measured sin
 
 Other targets: `make size` (the balanced-cell sizing run, sizing/README.md), `make netlists`,
 `make model`, `make rtl` (Verilator lint, Yosys elaboration with read_slang, the Icarus reset
-test), `make unit`, and `make loop-long`: the whole transistor loop at every corner
+test), `make layout` (the drawn ring: Magic by script, its GDS and extraction under build/layout,
+its picture doc/vco_ring_layout.png), `make unit`, and `make loop-long`: the whole transistor loop at every corner
 (`python3 model/run.py --transistors`, 37 to 67 minutes a corner on one core), out of CI,
 which appends what it ran and what it gave, failures too, to longruns/record.md. One bench at
 one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`.
@@ -276,20 +277,23 @@ one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt
   only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list, signoff/pending, which .ci/run prints first.
 - ngspice (45) with d_cosim's Icarus shim (ivlng), xschem, OpenVAF (compiles model/vco_div.va
-  and model/vco_bands.va), Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang, and
-  the SKY130 kit under `$PDK_ROOT` (sky130A). .ci/run checks each and stops with a clear message
-  if one is missing.
-- Python 3 with numpy and pytest (.ci/run installs these with pip), make and rsync (.ci/run
-  installs them with apt when they are missing).
+  and model/vco_bands.va), Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang,
+  Magic and netgen (the drawn ring), and the SKY130 kit under `$PDK_ROOT` (sky130A). .ci/run
+  checks each and stops with a clear message if one is missing.
+- Python 3 with numpy, pytest and klayout (the layout's picture); .ci/run installs them with pip.
+- make and rsync (.ci/run installs them with apt when they are missing).
 
 The locked limits are signoff/paced_ring.limits.toml and signoff/vco_ring.limits.toml, equal
-copies of the shared lock, never edited; the second is for the drawn ring, not built yet. The
+copies of the shared lock, never edited; the second is included by signoff/vco_ring.toml, the
+drawn ring's own configuration (kind analog). The
 project's own rows (each block's budget from the architecture's budget table, and the loop
 bench's start_offset and step_residual) are in signoff/paced_ring.toml.
 
 ## Where things are
 
 - cells/: one block a file.
+- layout/: the drawn ring's scripts (Magic): devices.tcl, vco_stage.tcl (a stage and its load),
+  periphery.tcl (the mirror and band inverters), vco_ring.tcl (the ring), plot.py (its picture).
 - rtl/: pll_ctrl, one module a file, and its README (ports, sequence, crossings, registers).
 - benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts),
   and the logic bench (logic.py, with its testbench logic_tb.sv).
