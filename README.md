@@ -65,14 +65,14 @@ rtl/README.md.
 
 ## Results
 
-All figures are from schematics (no layout yet), at the specification's corners: tt 1.8 V 27 C;
-ss 1.71 V 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
+The ring is drawn and extracted (layout/, the extraction that both configurations simulate); every
+other block is a schematic. Figures are at the specification's corners: tt 1.8 V 27 C; ss 1.71 V
+125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The block, model and loop figures are from CI's `signoff run signoff/paced_ring.toml` on a clean
-clone of commit 09dd572 (2026-12-22, 8 cores), "CI" below. CI on commit a2725d2, which added the
-logic, gave the same value for every one of those rows (spec/values.csv) and the lock_time and
-logic_bench rows below; an earlier whole run on commit cd7de7a gave the same figures for every
-bench that it ran.
+The figures are from CI's `signoff run` on a clean clone of commit c7f5685 (2026-12-23, held to
+six cores, `taskset -c 2-7`), "CI" below, unless a line says otherwise. The drawn ring replaced
+the schematic ring and its estimated 75 fF wire loads in that commit's parent, so every figure of
+a bench that holds the ring (vco, div, model, loop) moved from the earlier runs'.
 
 ### Specification rows
 
@@ -80,34 +80,38 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low: band 0 at 0.3 Vdd, MHz | <= 400 | 5.08 | 0.60 | 25.2 | vco bench | met |
-| range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1357.7 | 959.3 | 1778.7 | vco bench | met |
-| band_overlap, least of seven, % | >= 10 | 191.7 | 191.6 | 183.6 | vco bench | met |
-| bandwidth_low, MHz | >= 0.7 | 0.932 | 0.733 | 0.994 | model bench, small-signal loop after trim, every N and band | met |
-| bandwidth_high, MHz | <= 1.8 | 1.177 | 1.177 | 1.388 | model bench | met |
-| phase_margin, deg | >= 55 | 62.5 | 61.1 | 61.0 | model bench | met |
-| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 6.33 | 4.31 | 6.41 | model bench, jitter budget | met, and the stretch |
-| locked, locked_typical: mean frequency error, ppm | <= 100 | -1.34 | 3.57 | 6.91 | loop bench, ten-cycle transistor run in lock | met |
+| range_low: band 0 at 0.3 Vdd, MHz | <= 400 | 6.15 | 0.71 | 30.8 | vco bench, extracted ring | met |
+| range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1721.5 | 1210.9 | 2262.8 | vco bench, extracted ring (both configurations) | met |
+| band_overlap, least of seven, % | >= 10 | 192.2 | 191.9 | 184.2 | vco bench, extracted ring | met |
+| bandwidth_low, MHz | >= 0.7 | 0.954 | 0.851 | 1.002 | model bench, small-signal loop after trim, every N and band | met |
+| bandwidth_high, MHz | <= 1.8 | 1.361 | 1.168 | 1.377 | model bench | met |
+| phase_margin, deg | >= 55 | 62.1 | 61.1 | 61.0 | model bench | met |
+| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 7.84 | 6.11 | 8.01 | model bench, jitter budget | met, and the stretch |
+| locked, locked_typical: mean frequency error, ppm | <= 100 | -9.09 | -15.06 | -17.30 | loop bench, ten-cycle transistor run in lock | met |
 | cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
 | correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
-| duty_cycle, % | >= 40 | 49.45 | 49.61 | 48.48 | loop bench, ten-cycle run in lock | met |
-| spur at 800 MHz, dBc | <= -32 (stretch -35) | -68.2 | -73.9 | -70.6 | loop bench, ten-cycle run in lock | met, and the stretch |
-| static_phase_error, ps | <= 300 | 15.6 (settling run) | 10.0 | 20.4 | loop bench, ten-cycle run in lock, or the settling run where marked | met |
-| power at 800 MHz, mW | <= 28 (tt) | 5.58 | | | loop bench, ten-cycle run in lock | met |
-| model_agreement: step_error_pct | <= 20 | 1.90 | 3.14 | 2.95 | loop bench, step comparison | met |
+| duty_cycle, % | >= 40 | 49.27 | 48.29 | 49.40 | loop bench, ten-cycle run in lock | met |
+| spur at 800 MHz, dBc | <= -32 (stretch -35) | -82.7 (settling run) | -76.8 (settling run) | -53.9 | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
+| static_phase_error, ps | <= 300 | 18.1 (settling run) | 15.9 (settling run) | 2.2 (settling run) | loop bench, as above | met |
+| power at 800 MHz, mW | <= 28 (tt) | 5.18 | | | loop bench, ten-cycle run in lock | met |
+| model_agreement: step_error_pct | <= 20 | 1.75 | 1.56 | 5.80 | loop bench, step comparison | met |
 | glitch_free (mux bench), % | >= 40 | 49.64 | 48.98 | 48.63 | mux bench | met |
-| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 32.12 | model bench, the model's loop with pll_ctrl through d_cosim, CI on a2725d2 | met |
-| logic_bench: failed cases | 0 | 0 of 25 | | | logic bench, CI on a2725d2 (no corners: pll_ctrl in the loop model) | met |
+| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 33.52 | model bench, the model's loop with pll_ctrl through d_cosim | met |
+| logic_bench: failed cases | 0 | 0 of 25 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs | | | | | | not built (the logic's flow) |
 
-At tt the ten-cycle run's phase error still moved between its half-windows, so the row takes the
-settling run's figure (the rule of the architecture, Model). The ten-cycle runs' own phase errors
-were 13.5, 10.0 and 20.4 ps; the settling runs' 15.6, 8.2 and 16.9 ps, with spurs of -84.4,
--79.4 and -82.7 dBc and settling within 400 ps of the final offset in 1.48, 1.48 and 0.72 us.
+A ten-cycle run's figure whose two half-windows differ by more than 10% is still moving from the
+start, and the settling run's stands for the row (the rule of the architecture, Model). The
+ten-cycle runs' own phase errors were 18.2, 12.0 and 0.6 ps and their spurs -62.9, -63.7 and
+-53.9 dBc; the settling runs' 18.1, 15.9 and 2.2 ps and -82.7, -76.8 and -84.5 dBc, settling
+within 400 ps of the final offset in 1.64, 1.84 and 1.36 us. At ff the extracted ring's band 0 is
+steep (265 MHz at 0.45 Vdd, 1007 MHz at 0.55 Vdd), so the settling run starts 26% off in
+frequency on the tap nearest the lock point and pulls in with ten cycle slips in 0.44 us.
 
 The whole transistor loop, out of CI (`make loop-long` on commit 46849a8, longruns/record.md):
 pll_core with every block its cell, from its own lock point, 3 us of settling and 50 whole
-reference periods, one ngspice run a corner.
+reference periods, one ngspice run a corner. It ran on the schematic ring with its estimated wire
+loads, before the ring was drawn, and has not been run on the extracted ring.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -117,24 +121,38 @@ reference periods, one ngspice run a corner.
 | duty cycle, shorter phase, % | >= 40 | 49.36 | 49.61 | 48.54 |
 | power at 800 MHz, mW | <= 28 (tt) | 5.58 | 5.58 | 6.77 |
 
-Its phase errors sit below the loop bench's at tt and ff (6.0 and 1.0 ps against 15.6 and 20.4)
-and its spur at ff above it (-61.3 against -70.6 dBc). Every figure of both stays far inside its
-limit.
+Every figure of it stays far inside its limit.
 
 The loop bench's own rows and figures (the project's):
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 0.65 | 0.95 | 0.60 |
-| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 16.2 | 11.4 | 18.4 |
-| band and code of the logic's choice at 800 MHz | | 7, 12 | 7, 30 | 0, 11 |
-| lock voltage in the loop deck, V | | 0.9857 | 1.1354 | 1.0518 |
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.10 | 0.37 | 2.96 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 17.4 | 16.4 | 17.6 |
+| band and code of the logic's choice at 800 MHz | | 3, 10 | 7, 18 | 0, 9 |
+| lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9902 |
 
 The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
-trim 3.44, 6.83 and 2.26 at tt, ss and ff; after trim 1.26, 1.61 and 1.40. The jitter budget at
-800 MHz by source, ps rms at tt / ss / ff: ring 4.33 / 3.63 / 5.15, filter resistor 4.54 / 2.21 /
-3.74, pump 0.84 / 0.64 / 0.67, divider and PFD 0.21 / 0.32 / 0.19. The reference is taken as
+trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.43, 1.37 and 1.37. The jitter budget at
+800 MHz by source, ps rms at tt / ss / ff: ring 5.63 / 4.39 / 6.28, filter resistor 5.38 / 4.13 /
+4.90, pump 0.92 / 0.90 / 0.78, divider and PFD 0.21 / 0.35 / 0.20. The reference is taken as
 ideal: its own phase noise is not in the budget.
+
+### The drawn ring
+
+![vco_ring layout](doc/vco_ring_layout.png)
+
+vco_ring is drawn in Magic by script (layout/, `make layout`): a bias tile (the 1:1 mirror's
+eight-segment stack and its PMOS diode, the band-bit inverters) and five stage tiles, each a
+vco_cell with its load inverters, abutted left to right on shared rails and metal3 control
+buses; the loop closes on metal4 over the tiles. It is 146.3 x 26.8 um, 3926 um2, with 1722 fF of
+extracted wiring in all and 43.7 fF on a stage node (the schematic's estimate was 75 fF).
+`signoff run signoff/vco_ring.toml` in CI on c7f5685: SIGNOFF PASS, DRC 0 (Magic's full rules and
+the kit's KLayout deck), LVS matched, and range_high on the extracted ring 1721.5 / 1210.9 /
+2262.8 MHz (worst of -40 and 125 C at tt / ss / ff). The extracted ring runs band 7 at 0.8 Vdd at
+tt about 0.88 of the bare schematic's speed (1.79 against 2.04 GHz, one 20 ns run each), so it is
+faster than the schematic was with its estimated loads, and the cell was not resized
+(sizing/README.md).
 
 ### The logic
 
@@ -142,7 +160,8 @@ pll_ctrl passes Verilator's lint (-Wall) and Yosys's elaboration with read_slang
 test in Icarus (4000 samples from reset through 25 reference cycles, no output X or Z). The logic
 bench runs it in the model's loop, one ngspice run a case, on the vco bench's curves of a CI run
 (commit e175664) at tt, ss 125 C and ff -40 C and the model bench's pump, filter and PFD figures
-at tt (tests/cases). Every case passed in CI on a2725d2; each line below is from that run.
+at tt (tests/cases). Every case passed in CI on a2725d2 and again, with the same figures, in CI on
+c7f5685; each line below is from those runs.
 
 | case | curves, N | what is checked | result |
 |---|---|---|---|
@@ -160,14 +179,14 @@ at tt (tests/cases). Every case passed in CI on a2725d2; each line below is from
 | straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 27.3 us |
 | bus_unused_address_and_busy_write | tt, 32 | pslverr for an unused address, a read-only register and N = 40, nothing written; a CTRL write while the last is unanswered refused | pass |
 
-The model bench's cold starts in CI on a2725d2 (the model's loop on the bands fitted at the corner
-and its block runs, pll_ctrl booting from its straps), lock time in us:
+The model bench's cold starts in CI on c7f5685 (the model's loop on the extracted ring's bands
+fitted at the corner and its block runs, pll_ctrl booting from its straps), lock time in us:
 
 | corner | N = 16 | 24 | 32 | band edge |
 |---|---|---|---|---|
-| tt | 30.40 | 27.28 | 27.28 | 29.00 (N = 25) |
-| ss | 27.28 | 31.04 | 29.32 | 27.28 (N = 18) |
-| ff | 32.12 | 31.80 | 30.08 | 28.36 (N = 31) |
+| tt | 30.40 | 28.36 | 27.28 | 28.36 (N = 29) |
+| ss | 28.36 | 27.28 | 31.04 | 27.28 (N = 21) |
+| ff | 33.52 | 32.12 | 30.40 | none: every band at 0.55 Vdd runs above 800 MHz, so no N lies at a band edge |
 
 The sequence takes 27 to 32 us to lock: bias 2, band search 3.9 to 7.0 (with the window-end
 recount), locate 3.5 to 5.2, trim 8.4, close 6.4 (the pump's settling after the code step) and two
@@ -204,11 +223,13 @@ the specification's 40 us.
 | clkmux_power, uW | <= 500 (tt) | 70 | | |
 | model_trim_fail: pairs without a trim | 0 | 0 | 0 | 0 |
 
-Faults (signoff's faults check in CI on a2725d2): cp_dn_bit4_short (the DN DAC's bit 4 one unit
+Faults (signoff's faults checks in CI on a2725d2, and again in CI on c7f5685): cp_dn_bit4_short (the DN DAC's bit 4 one unit
 short) is caught by cp_match (6.43 to 6.61% at the three corners), lpf_half_resistor (the
 filter resistor at half its length) by phase_margin (44.3 to 49.6 deg), and logic_clear_level
 (ref_lost cleared on the acknowledge's level) by logic_bench (one failed case,
-reference_returns_for_four_edges: the pump on in the second gap, vctrl moved 198 mV).
+reference_returns_for_four_edges: the pump on in the second gap, vctrl moved 198 mV). In
+signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates left without their
+strap to the b0n bus) is caught by lvs.
 
 Open, beyond the rows not built: the PFD's reset pulse away from the three corners (626.5 ps at
 ss, 1.71 V, -40 C; doc/corners.md), and vctrl's drift when the reference is lost in lock, 51.8 mV
@@ -222,6 +243,10 @@ of its processes. With every core busy the same run reads about 40% more core ti
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of c7f5685 beside the shared folder, empty HOME, held to six cores (`taskset -c 2-7`) | 3202 s (53.4 min) | 275.7 min |
+| its paced_ring spec check, faults check; vco_ring configuration | 2307 s, 657 s; about 3 min | |
+| loop bench in that run, tt / ss / ff | 1111 / 1073 / 1765 s | |
+| CI held to two cores (`taskset -c 0,1`, clean clone of 92b0895, before the drawn ring; other runs on the six other cores) | 7215 s (120.3 min) | 237.3 min |
 | CI: `.ci/run` on a clean clone of a2725d2 beside the shared folder, empty HOME, 8 cores | 1946 s (32.4 min) | 219.8 min |
 | its faults check (the cp, model and logic benches again, patched) | 432 s | |
 | model bench in CI, tt / ss / ff (with the four cold starts, 29 to 41 s each) | 334 / 304 / 428 s | |
@@ -251,9 +276,9 @@ system on a2725d2; 215.6 and 1.4 on 09dd572). The same .ci/run on 09dd572, held 
 (`taskset -c 0,1`, a clean clone, empty HOME), took 5916 s (98.6 min) and 194.5 core-minutes,
 within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with every figure
 the same as on 8 cores; the `make loop-long` run in the table ran on three other cores for 80
-minutes of it. The logic bench and the cold starts add about 26 core-minutes by their own run
-times (the faults check included), and CI on two cores has not been measured since
-(signoff/pending).
+minutes of it. Since then the logic and the drawn ring were added: CI held to two cores took 120.3
+minutes on 92b0895 (with the logic, before the drawn ring), and CI on c7f5685 took 53.4 minutes on
+six cores; it has not been run on eight cores since the ring was drawn (signoff/pending).
 
 ## Commands
 
