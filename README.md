@@ -195,14 +195,16 @@ the specification's 40 us.
 
 ### The project's own rows (each block's budget, from the architecture's budget table)
 
+From CI on c7f5685; the blocks other than the ring gave the same figures as in the earlier runs.
+
 | row | budget | tt | ss | ff |
 |---|---|---|---|---|
-| vco_band7_reach (band 7, 0.8 Vdd, worst of -40 and 125 C), MHz | >= 880 | 1357.7 | 959.3 | 1778.7 |
-| vco_band0_bottom (band 0, 0.3 Vdd, worst of -40 and 125 C), MHz | <= 360 | 5.08 | 0.60 | 25.2 |
-| vco_overlap, % | >= 20 | 191.7 | 191.6 | 183.6 |
-| vco_ring_power at 800 MHz, mW | 3 to 5 (tt) | 4.32 | | |
+| vco_band7_reach (band 7, 0.8 Vdd, worst of -40 and 125 C, extracted ring), MHz | >= 880 | 1721.5 | 1210.9 | 2262.8 |
+| vco_band0_bottom (band 0, 0.3 Vdd, worst of -40 and 125 C, extracted ring), MHz | <= 360 | 6.15 | 0.71 | 30.8 |
+| vco_overlap (extracted ring), % | >= 20 | 192.2 | 191.9 | 184.2 |
+| vco_ring_power at 800 MHz (extracted ring), mW | 3 to 5 (tt) | 3.79 | | |
 | div_ratios, div_start: wrong cases | 0 | 0, 0 | 0, 0 | 0, 0 |
-| div_fb_high, ns | >= 1 | 2.44 | 3.43 | 1.81 |
+| div_fb_high, ns | >= 1 | 1.87 | 2.70 | 1.37 |
 | div_power, mW | <= 1.5 (tt) | 0.128 | | |
 | pfd_reset, ps | 250 to 400 | 344.6 | 392.1 | 278.2 |
 | pfd_linearity, ps | <= 20 | 5.0 | 5.4 | 4.4 |
