@@ -7,7 +7,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all netlists model rtl layout size unit test signoff loop-long clean
+.PHONY: all netlists model rtl layout size unit test signoff loop-long flow clean
 
 # The sizing run (one ngspice at a time, about 11 minutes) goes beside the sign-off.
 all: netlists model layout
@@ -35,7 +35,7 @@ build/model/%.osdi: model/%.va
 
 # ---- the drawn ring: Magic, by script (the two tiles, then the ring); GDS under build/, a PNG under doc/ ----
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SCRIPTS := layout/devices.tcl layout/periphery.tcl layout/vco_stage.tcl layout/vco_ring.tcl
+LAYOUT_SCRIPTS := layout/devices.tcl layout/periphery.tcl layout/vco_stage.tcl layout/vco_ring.tcl layout/canonical.py
 layout: build/layout/vco_ring.gds doc/vco_ring_layout.png
 
 build/layout/vco_ring.gds: $(LAYOUT_SCRIPTS) cells/vco_ring.spice cells/vco_cell.spice
@@ -43,6 +43,7 @@ build/layout/vco_ring.gds: $(LAYOUT_SCRIPTS) cells/vco_ring.spice cells/vco_cell
 	for script in periphery vco_stage vco_ring; do \
 	  $(MAGIC) layout/$$script.tcl > build/layout/$$script.log 2>&1 || { tail -n 20 build/layout/$$script.log; exit 1; }; done
 	grep -q '^DRC vco_ring: 0$$' build/layout/vco_ring.log || { grep '^DRC' build/layout/*.log; exit 1; }
+	$(PYTHON) layout/canonical.py build/layout/vco_ring_extracted.spice
 
 # generated from the GDS by layout/plot.py (KLayout)
 doc/vco_ring_layout.png: build/layout/vco_ring.gds layout/plot.py
@@ -64,6 +65,11 @@ rtl: $(RTL) tests/rtl/reset_tb.sv
 	iverilog -g2012 -o build/rtl/reset_tb.vvp -s reset_tb $(RTL) tests/rtl/reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp | tee build/rtl/reset_tb.log
 	grep -q '^RESET TEST PASS' build/rtl/reset_tb.log
+
+# ---- the logic through the kit's stock OpenROAD flow, and its timing, DRC and LVS (the flow bench,
+# which `make test` runs through signoff); alone: ----
+flow:
+	$(PYTHON) flow/run.py
 
 # every configuration in signoff/ (the locked limits files are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
