@@ -12,21 +12,22 @@ OSDI = ROOT / "build" / "model" / "vco_div.osdi"
 MODULE = "paced_vcodiv"
 
 TAP0, TAP_STEP, TAPS = 0.30, 0.05, 11   # the preset taps, fractions of vdd (model/trim.py)
-ORIGIN = TAP0 - TAP_STEP                  # x = 0, a tap below the window
-KNOTS = TAPS + 2                          # k = 0 .. 12
+ORIGIN = TAP0 - 2 * TAP_STEP              # x = 0, two taps below the window
+KNOTS = TAPS + 3                          # k = 0 .. 13
 MIN_RUNNING = 3                           # taps where the ring runs, for a curve with a bend
 CHECKS = 20                               # checks of Kvco > 0 a tap step
 
 
 # The band's curve, as model/vco_div.va evaluates it:
-#   x       = (vctrl / vdd - 0.25) / 0.05              the taps 0.30 .. 0.80 Vdd at x = 1 .. 11
-#   ln f(x) = a + b x + sum_k c_k (x - k)+^3           knots k in 0 .. 12, c_k = 0 off the knots
+#   x       = (vctrl / vdd - 0.20) / 0.05              the taps 0.30 .. 0.80 Vdd at x = 2 .. 12
+#   ln f(x) = a + b x + sum_k c_k (x - k)+^3           knots k in 0 .. 13, c_k = 0 off the knots
 #   sum_k c_k = sum_k c_k k = 0                        natural: ln f is straight beyond the knots
 #   Kvco    = df/dvctrl = f (b + 3 sum_k c_k (x - k)+^2) / (0.05 vdd)
 # ln f, not f: the starved ring's frequency grows about exponentially at the bottom of the window
 # (band 0 at tt 7 times over its first tap step) and saturates at the top. The spline passes
-# through every tap where the ring runs. Its knots are the inner running taps and one tap beyond
-# each end of them (notes/failures/fit-spline-ends.md). Below the lowest knot ln f goes on
+# through every tap where the ring runs. Its knots are the inner running taps, two taps below the
+# lowest and one above the highest (notes/failures/fit-spline-ends.md, fit-band0-bottom.md): the
+# bottom bends hardest, and the farther knot lets it. Below the lowest knot ln f goes on
 # straight, an exponential tail that never reaches zero, like the starving legs' subthreshold
 # current, and above 0.85 Vdd straight at the top slope. A tap where the ring does not run reads
 # 0 (model/ring.py) and is no data point; such taps may only lie at the bottom.
@@ -53,7 +54,7 @@ class Band:
 
     @property
     def params(self):
-        """The module's curve parameters: vdd, a, b, c0 .. c12."""
+        """The module's curve parameters: vdd, a, b, c0 .. c13."""
         return {"vdd": self.vdd, "a": self.a, "b": self.b} | {f"c{k}": ck for k, ck in enumerate(self.c)}
 
 
@@ -80,8 +81,8 @@ def fit_band(f_taps, vdd):
         raise ValueError(f"the curve is not rising where the ring runs: {mhz(f)}")
 
     # natural cubic spline in truncated powers: m values, m knots, two end conditions
-    x = np.arange(first, TAPS) + 1.0
-    knots = np.r_[x[0] - 1, x[1:-1], x[-1] + 1]
+    x = np.arange(first, TAPS) + 2.0
+    knots = np.r_[x[0] - 2, x[1:-1], x[-1] + 1]
     m = x.size
     system = np.zeros((m + 2, m + 2))
     system[:m, 0] = 1.0

@@ -5,7 +5,7 @@
 `define cube(u) ((u) > 0 ? (u)*(u)*(u) : 0.0)
 
 // One band's curve: V(f) is the ring's frequency in GHz at vctrl, the spline of model/fit.py
-// (ln f natural cubic in x, the taps 0.30 .. 0.80 Vdd at x = 1 .. 11).
+// (ln f natural cubic in x, the taps 0.30 .. 0.80 Vdd at x = 2 .. 12).
 module paced_curve(vctrl, f);
     input vctrl;
     output f;
@@ -15,16 +15,16 @@ module paced_curve(vctrl, f);
     parameter real a = 20.0;
     parameter real b = 0.0;
     parameter real c0 = 0.0, c1 = 0.0, c2 = 0.0, c3 = 0.0, c4 = 0.0, c5 = 0.0, c6 = 0.0,
-                   c7 = 0.0, c8 = 0.0, c9 = 0.0, c10 = 0.0, c11 = 0.0, c12 = 0.0;
+                   c7 = 0.0, c8 = 0.0, c9 = 0.0, c10 = 0.0, c11 = 0.0, c12 = 0.0, c13 = 0.0;
 
     real x;
 
     analog begin
-        x = (V(vctrl) / vdd - 0.25) / 0.05;
+        x = (V(vctrl) / vdd - 0.20) / 0.05;
         V(f) <+ 1e-9 * exp(a + b * x + c0 * `cube(x) + c1 * `cube(x - 1) + c2 * `cube(x - 2)
                 + c3 * `cube(x - 3) + c4 * `cube(x - 4) + c5 * `cube(x - 5) + c6 * `cube(x - 6)
                 + c7 * `cube(x - 7) + c8 * `cube(x - 8) + c9 * `cube(x - 9) + c10 * `cube(x - 10)
-                + c11 * `cube(x - 11) + c12 * `cube(x - 12));
+                + c11 * `cube(x - 11) + c12 * `cube(x - 12) + c13 * `cube(x - 13));
     end
 endmodule
 

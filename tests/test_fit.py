@@ -41,15 +41,15 @@ def test_straight_log_curve_is_exact():
 
 
 def test_spline_of_the_form_is_recovered():
-    # a natural spline on the form's knots for a ring that runs from tap 0 (knots 0, 2 .. 10, 12),
-    # about band 0's curve at tt (0.9 to 1016 MHz)
-    c = np.zeros(13)
-    c[[0, 2, 3, 4, 5, 6, 7, 8, 9]] = [-0.0349, 0.0615, -0.0466, 0.0214, 0.0249, -0.0137, -0.004, -0.0015, -0.0039]
-    c[10], c[12] = np.linalg.solve([[1, 1], [10, 12]], [-c.sum(), -(c @ np.arange(13))])
-    truth = fit.Band(VDD, 11.56, 2.18, tuple(c))
+    # a natural spline on the form's knots for a ring that runs from tap 0 (knots 0, 3 .. 11, 13),
+    # about band 0's curve at tt (0.9 to 948 MHz)
+    c = np.zeros(14)
+    c[[0, 3, 4, 5, 6, 7, 8, 9, 10]] = [-0.0162, 0.0039, 0.018, -0.0151, 0.0397, -0.0195, -0.0007, -0.0032, -0.007]
+    c[11], c[13] = np.linalg.solve([[1, 1], [11, 13]], [-c.sum(), -(c @ np.arange(14))])
+    truth = fit.Band(VDD, 9.43, 2.2, tuple(c))
     band = fit.fit_band(truth.f(TAP_V), VDD)
     assert np.allclose(band.c, c, atol=1e-9)
-    assert band.a == pytest.approx(11.56, abs=1e-9) and band.b == pytest.approx(2.18, abs=1e-9)
+    assert band.a == pytest.approx(9.43, abs=1e-9) and band.b == pytest.approx(2.2, abs=1e-9)
     v = np.linspace(0.0, 1.8, 181)
     assert np.allclose(band.f(v), truth.f(v), rtol=1e-9)
     assert np.allclose(band.kvco(v), truth.kvco(v), rtol=1e-9)
@@ -255,7 +255,7 @@ POINTS = (0.325, 0.525, 0.775)
 TOLERANCE = 0.01
 N_CHECK = 16
 # (band, fraction): measured error, for a point that misses (a listed miss, signoff/pending)
-MISSES = {(0, 0.325): "-1.385% on the schematic ring without its old 75 fF wire loads, tt (2026-12-23)"}
+MISSES = {}
 
 
 @pytest.fixture(scope="module")

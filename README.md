@@ -10,13 +10,16 @@ behavioural model (a Verilog-A oscillator and divider fitted per band and corner
 loop's bandwidth, margin, jitter budget and settling, and runs pll_ctrl through ngspice's d_cosim
 for the lock from cold start.
 
-State: first cut, schematics only. Every analog block is transistors, with estimated wire loads
-in the ring. The loop is judged in CI at tt, ss and ff by the specification's two runs in place
-of one whole transistor run: a settling run with the fitted oscillator and divider around the
-transistor pump, detector and filter, and ten-cycle runs of the whole transistor loop started in
-lock. The logic is checked by lint, a reset test in Icarus and the logic bench, which closes it
-around the loop model. The sign-off verdict is SIGNOFF OPEN, not PASS: the logic's flow, the drawn
-ring and the datasheet are not built (signoff/pending).
+State: first cut. The ring oscillator is drawn in Magic and every bench simulates its extraction;
+the other analog blocks are schematics. The loop is judged in CI at tt, ss and ff by the
+specification's two runs in place of one whole transistor run: a settling run with the fitted
+oscillator and divider around the transistor pump, detector and filter, and ten-cycle runs of
+the whole transistor loop started in lock. The logic is checked by lint, a reset test in Icarus
+and the logic bench, which closes it around the loop model, and goes through the kit's stock
+OpenROAD flow (flow/), routed and checked for timing at its slow and fast corners, DRC and LVS.
+The datasheet is doc/datasheet.md. The sign-off verdict is SIGNOFF OPEN for
+signoff/paced_ring.toml, not PASS: the figures on the pending list (signoff/pending) are not met.
+The drawn ring's own configuration, signoff/vco_ring.toml, is SIGNOFF PASS.
 
 ## Block diagram
 
