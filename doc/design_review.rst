@@ -153,5 +153,8 @@ specification or the lock, and *minor* where it costs margin or run time.
      - measured by the logic bench: 18.4 mV at tt (code 12, case reference_stops_in_lock) and
        51.8 mV on the ss 125 C curves at code 30 with tt's unit current (case
        reference_stops_in_lock_ss_125c). Detection takes about four fb cycles (two synchronising
-       flops, then two unchanged samples), not the two the budget assumed: open
-       (signoff/pending, reference_loss_drift)
+       flops, then two unchanged samples), not the two the budget assumed. Three attempts
+       (notes/failures/reference-loss-drift.md): one unchanged sample in lock (11.6 and
+       31.4 mV, unsafe in silicon), the heartbeat on the reference's falling edge (no change),
+       and the two-flop bound (at least 80 ns of dn, 31.4 mV at ss code 30): open
+       (signoff/pending, reference_loss_drift); an analog limit on dn was not tried

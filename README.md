@@ -45,7 +45,7 @@ One block a file in cells/, sizes explained beside the devices. Supplies are vdd
 | block | file | ports | what it is |
 |---|---|---|---|
 | vco_cell | cells/vco_cell.sch (netlist cells/vco_cell.spice, by `make netlists`) | in out vctrl vp b0 b1 b2 b0n b1n b2n | current-starved inverter; band legs K = 1 + 2b/7 |
-| vco_ring | cells/vco_ring.spice | vctrl b0 b1 b2 out | five cells of 42 balanced units, 1:1 mirror for vp, band-bit inverters, tap buffer; 75 fF estimated wire load a node |
+| vco_ring | cells/vco_ring.spice | vctrl b0 b1 b2 out | five cells of 42 balanced units, 1:1 mirror for vp, band-bit inverters, tap buffer; drawn (layout/), its extraction simulated in every bench |
 | div23 | cells/div23.spice | clk modin p modout out | TSPC 2/3 cell |
 | div | cells/div.spice | clk n0..n5 fb | five div23 with extended-range logic, N = 16..32; start state by .ic, documented in the file |
 | pfd | cells/pfd.spice | ref fb rst up upn dn dnn | tri-state PFD of kit flip-flops with a delay in its reset |
@@ -296,10 +296,14 @@ six cores; it has not been run on eight cores since the ring was drawn (signoff/
 Other targets: `make size` (the balanced-cell sizing run, sizing/README.md), `make netlists`,
 `make model`, `make rtl` (Verilator lint, Yosys elaboration with read_slang, the Icarus reset
 test), `make layout` (the drawn ring: Magic by script, its GDS and extraction under build/layout,
-its picture doc/vco_ring_layout.png), `make unit`, and `make loop-long`: the whole transistor loop at every corner
+its picture doc/vco_ring_layout.png), `make flow` (the logic through the kit's stock OpenROAD flow
+and its timing, DRC and LVS, in build/flow; the same bench that `make test` runs through
+signoff), `make unit`, and `make loop-long`: the whole transistor loop at every corner
 (`python3 model/run.py --transistors`, 37 to 67 minutes a corner on one core), out of CI,
 which appends what it ran and what it gave, failures too, to longruns/record.md. One bench at
-one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`.
+one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`. The
+datasheet's plots and tables come from a CI run's folder: `python3 doc/datasheet.py
+build/signoff/paced_ring COMMIT` (needs matplotlib; not run in CI).
 
 ## Tools the project needs
 
@@ -308,9 +312,11 @@ one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt
   pending list, signoff/pending, which .ci/run prints first.
 - ngspice (45) with d_cosim's Icarus shim (ivlng), xschem, OpenVAF (compiles model/vco_div.va
   and model/vco_bands.va), Icarus Verilog (iverilog, vvp), Verilator, Yosys with read_slang,
-  Magic and netgen (the drawn ring), and the SKY130 kit under `$PDK_ROOT` (sky130A). .ci/run
-  checks each and stops with a clear message if one is missing.
-- Python 3 with numpy, pytest and klayout (the layout's picture); .ci/run installs them with pip.
+  Magic and netgen (the drawn ring and the logic's layout), OpenROAD with OpenROAD-flow-scripts
+  under `$FLOW_HOME` (the logic's flow, sky130hd), and the SKY130 kit under `$PDK_ROOT`
+  (sky130A). .ci/run checks each and stops with a clear message if one is missing.
+- Python 3 with numpy, pytest and klayout (the layout's picture, the area table); .ci/run
+  installs them with pip. matplotlib for the datasheet's plots only (doc/datasheet.py, outside CI).
 - make and rsync (.ci/run installs them with apt when they are missing).
 
 The locked limits are signoff/paced_ring.limits.toml and signoff/vco_ring.limits.toml, equal
@@ -325,6 +331,8 @@ bench's start_offset and step_residual) are in signoff/paced_ring.toml.
 - layout/: the drawn ring's scripts (Magic): devices.tcl, vco_stage.tcl (a stage and its load),
   periphery.tcl (the mirror and band inverters), vco_ring.tcl (the ring), plot.py (its picture).
 - rtl/: pll_ctrl, one module a file, and its README (ports, sequence, crossings, registers).
+- flow/: the logic's flow: run.py (the flow bench), config.mk (ORFS), pll_ctrl.sdc (clocks,
+  ports, crossings, derate), timing.tcl, magic.tcl, lvs.tcl, netlist.tcl.
 - benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts),
   and the logic bench (logic.py, with its testbench logic_tb.sv).
 - model/: the model bench and the loop bench, the Verilog-A module, the logic's choice, the
@@ -334,6 +342,8 @@ bench's start_offset and step_residual) are in signoff/paced_ring.toml.
   block figures, generated from a CI run by tests/cases/make_cases.py; tests/faults/ the planted
   faults (patches applied to a copy).
 - longruns/: `make loop-long`'s configuration and record.
+- doc/datasheet.md: the datasheet; doc/datasheet.py writes its plots and its generated tables
+  from a CI run, doc/area.py its area table.
 - doc/design_review.rst: the design review's findings, what covers each, and its status.
 - doc/corners.md: each block's shortest bench at the crossings of the ranges, and the mismatch runs.
 - notes/failures/: each design failure: symptom, cause, fix.
