@@ -1,0 +1,281 @@
+# PACED-RING datasheet
+
+Integer-N charge-pump PLL clock generator IP for a system on chip, SKY130 (sky130A), 1.8 V.
+
+State of this sheet: the first cut. The ring oscillator (vco_ring) is drawn, and every figure
+that involves it is on its extracted netlist ("extracted"); the other analog blocks are schematics
+("schematic"); the closed loop's bandwidth, margin, jitter and lock time come from the behavioural
+loop model fitted to those blocks at each corner ("model"), and the loop's spur, phase error and
+power from transistor runs of the loop (the loop bench). The logic (pll_ctrl) is placed and routed
+by the kit's stock OpenROAD flow. Every figure in the tables below comes from one run, CI's
+`signoff run signoff/paced_ring.toml` on a clean clone of the commit named there; each line says
+how it was made. The area of every block but the ring and the logic is an estimate.
+
+Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high), ff (1.89 V, -40 C,
+low); the range figures also at -40 and 125 C at each corner. The logic's own corners are the
+standard cells' Liberty: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C).
+
+## Features
+
+- 400 to 800 MHz in 25 MHz steps from a 25 MHz reference, N = 16 to 32.
+- Five-stage current-starved ring with eight bands (starving-to-core ratio K = 1 to 3) and a
+  1:1 PMOS mirror; Vctrl tunes within a band from 0.30 to 0.80 Vdd.
+- Self-calibrating at start: band search, gain trim of the pump's six-bit current (the loop's
+  bandwidth held over bands, N and corners), preset of the filter before the loop closes.
+- Lock and loss-of-lock detection, reference-loss watchdog (pump tri-stated, output gated within
+  0.3 us), glitch-free bypass to the reference.
+- APB3 registers, or boot on straps without software.
+
+## Block diagram
+
+```
+ ref ──┬──────────────────────────────────────────────────────────┐ (bypass)
+       ▼                                                          ▼
+     ┌─────┐ up/dn ┌──────┐ vctrl ┌─────────┐  clk  ┌────────┐  ┌────────┐
+ fb ►│ pfd ├──────►│  cp  ├───┬──►│vco_ring ├──┬───►│ clkmux ├─►│ outbuf ├─► clk_out (200 fF)
+  ▲  └─────┘       └──┬───┘   │   └─────────┘  │    └────────┘  └────────┘
+  │      code[5:0],en │     ┌─┴──┐ vc1 ┌───────┐│ band[2:0]
+  │   nbias ┌────┐    │     │lpf ├─────┤vpreset││
+  │  ◄──────┤bias│    │     └────┘     └───────┘│
+  │         └────┘    │                         │
+  └────────── div (5 x div23, N[5:0]) ◄─────────┘
+      fb, ref ──► pll_ctrl (sequencer, band search, gain trim, lock, loss of lock,
+                  reference loss, APB registers, straps, mux select)
+```
+
+## Pins
+
+The IP is two parts joined at the SoC's top level: pll_core (the analog top, cells/pll_core.spice)
+and pll_ctrl (the logic, rtl/). Pins of the IP as a whole:
+
+| pin | dir | width | domain | meaning |
+|---|---|---|---|---|
+| ref | in | 1 | 25 MHz | reference clock, to pll_core's ref and pll_ctrl's ref_clk |
+| clk_out | out | 1 | | output clock, 400 to 800 MHz (or the reference in bypass), drives 200 fF |
+| rst_n | in | 1 | async | reset: asynchronous assert, released by each domain of pll_ctrl on its own clock; also resets the output mux's flops |
+| strap_en, strap_n[5:0], strap_bypass | in | 1, 6, 1 | static | boot without software: enable, N, bypass; read once out of reset |
+| pclk, presetn, psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | APB3 | pclk (up to 50 MHz) | register bus |
+| prdata[31:0], pready, pslverr | out | APB3 | pclk | pready is always 1 |
+| lock | out | 1 | | locked, and the reference present |
+| vdd, vss | supply | | | 1.71 to 1.89 V, analog and logic |
+
+Connections between the two parts (pll_ctrl's output to pll_core's input unless marked):
+
+| pll_ctrl | pll_core | meaning |
+|---|---|---|
+| fb_clk (in) | fb (out) | divided clock |
+| bias_en | bias_en | bias on |
+| band[2:0] | band0..band2 | ring band |
+| cp_code[5:0] | code0..code5 | pump code, 4 to 63 after trim |
+| cp_en | cp_en | pump on (0: both sources steered to the dummy) |
+| pfd_rst | pfd_rst | PFD held in reset |
+| n_div[5:0] | n0..n5 | divide ratio |
+| vp_en, vp_tap[3:0] | vp_en, vp_t0..vp_t3 | filter preset on, tap 0.30 + 0.05 tap Vdd |
+| sel_pll, sel_ref | sel_pll, sel_ref | output mux select (both 0: output held low) |
+
+## Registers
+
+Byte addresses on the APB. Any other address, and a write to a read-only register, answers
+pslverr and writes nothing.
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0x00 | CTRL | read, write | [0] en, [1] bypass, [2] restart (reads 0), [3] clear sticky flags (reads 0), [13:8] N (16 to 32, else pslverr), [18:16] band override, [19] band override on, [29:24] code override, [30] code override on |
+| 0x04 | STATUS | read | [0] lock, [1] loss_of_lock, [2] ref_lost, [3] out_of_range, [4] trim_fail, [5] busy (a CTRL write in flight), [11:8] state |
+| 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi |
+| 0x0c | LOCKTIME | read | [15:0] reference cycles from the start of the sequence to lock |
+
+CTRL resets to the straps. A CTRL write while the last one is not yet taken by the reference
+domain answers pslverr (STATUS.busy). loss_of_lock and ref_lost stay set until cleared;
+out_of_range and trim_fail describe the last calibration. STATUS.state: 0 idle, 1 bias, 2 band,
+3 locate, 4 trim, 5 close, 6 acquire, 7 locked, 8 halt, 9 return.
+
+## Operation
+
+From reset or a CTRL write with en (in reference cycles at 25 MHz; rtl/README.md has the detail):
+bias (50), band search over the eight bands at 0.55 Vdd counting fb against the reference, the
+tap pair that brackets the lock point, the gain trim (the two taps 0.1 Vdd apart counted over 64
+cycles each: code = clamp(round(510 / dC), 4, 63)), the filter preset at the lock point and the
+loop closed at a reference edge, then two 32-cycle windows within one count set lock and select
+the PLL. A window off by two counts or more in lock sets loss_of_lock and re-acquires with band
+and code held. If the reference stops, the fb domain tri-states the pump, resets the PFD, gates
+the output and drops lock at once, and holds them until the reference domain has answered that
+loss. A frequency no band reaches sets out_of_range, a ring that does not tune sets trim_fail;
+both halt with the output gated.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.80 | 1.89 | V |
+| junction temperature | -40 | | 125 | C |
+| reference frequency | | 25 | | MHz |
+| divide ratio N | 16 | | 32 | |
+| output frequency | 400 | | 800 | MHz, 25 MHz steps |
+| APB clock | | | 50 | MHz |
+| output load | | | 200 | fF |
+
+## Characteristics
+
+<!-- generated by doc/datasheet.py: from here to the end marker; do not edit by hand -->
+
+Every figure below is from CI's `signoff run signoff/paced_ring.toml` on a clean clone of commit 8c072bc; each line says how it was made.
+
+| figure | limit | tt | ss | ff | how |
+|---|---|---|---|---|---|
+| band 0 at 0.30 Vdd, worst of -40 and 125 C, MHz | <= 400 | 6.15 | 0.713 | 30.8 | extracted, vco bench |
+| band 7 at 0.80 Vdd, worst of -40 and 125 C, MHz | >= 800 | 1722 | 1211 | 2263 | extracted, vco bench |
+| least overlap of adjacent bands, % | >= 10 | 192 | 192 | 184 | extracted, vco bench |
+| cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.4 | 31 | 33.5 | model with pll_ctrl |
+| loop bandwidth after trim, least over N and band, MHz | >= 0.7 | 0.954 | 0.851 | 1 | model |
+| loop bandwidth after trim, most over N and band, MHz | <= 1.8 | 1.36 | 1.17 | 1.38 | model |
+| phase margin after trim, least, deg | >= 55 | 62.1 | 61.1 | 61 | model |
+| integrated jitter at 800 MHz, 10 kHz to 12.5 MHz, ps rms | <= 15 | 7.84 | 6.11 | 8.01 | model: estimate from device noise |
+| reference spur at 800 MHz, dBc | <= -32 | -68.6 | -63 | -53.3 | loop bench (see note) |
+| static phase error, ps | <= 300 | 15.5 | 16 (s) | 2.49 (s) | loop bench (see note) |
+| mean frequency error in lock, ppm | <= 100 | -6.99 | -15.8 | -17 | loop bench: ten-cycle transistor run |
+| output duty, shorter phase, % | >= 40 | 49.3 | 48.3 | 49.5 | loop bench: ten-cycle transistor run |
+| shortest phase on a mux switch or a reference loss, % of the faster period | >= 40 | 49.6 | 49 | 48.6 | schematic, mux bench |
+| supply power at 800 MHz, tt, mW | <= 28 | 5.18 |  |  | loop bench: ten-cycle transistor run |
+| model against transistors on a phase step, % | <= 20 | 1.41 | 1.79 | 6.1 | loop bench |
+
+(s): from the loop bench's settling run, where the ten-cycle transistor run's two half-windows differ by more than 10% (still moving from its start); otherwise from the ten-cycle run in lock.
+
+Range of each band, Vctrl 0.30 to 0.80 Vdd, MHz (extracted; vco bench):
+
+| band | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| 0 | 0.0785 to 1400 | 6.15 to 1335 | 0.00285 to 924 | 0.713 to 902 | 1.28 to 1939 | 30.8 to 1797 |
+| 1 | 0.0995 to 1499 | 7.79 to 1414 | 0.00358 to 1002 | 0.904 to 965 | 1.59 to 2055 | 38.5 to 1891 |
+| 2 | 0.12 to 1580 | 9.42 to 1482 | 0.00427 to 1068 | 1.09 to 1019 | 1.88 to 2152 | 46.1 to 1973 |
+| 3 | 0.141 to 1650 | 11 to 1541 | 0.00496 to 1124 | 1.28 to 1066 | 2.19 to 2234 | 53.5 to 2045 |
+| 4 | 0.162 to 1711 | 12.7 to 1594 | 0.0056 to 1174 | 1.47 to 1109 | 2.48 to 2307 | 60.9 to 2110 |
+| 5 | 0.182 to 1765 | 14.2 to 1641 | 0.00631 to 1216 | 1.65 to 1146 | 2.79 to 2370 | 68 to 2166 |
+| 6 | 0.203 to 1812 | 15.8 to 1683 | 0.00692 to 1255 | 1.84 to 1180 | 3.08 to 2427 | 75 to 2217 |
+| 7 | 0.222 to 1854 | 17.3 to 1722 | 0.00763 to 1289 | 2.02 to 1211 | 3.37 to 2477 | 81.9 to 2263 |
+
+Overlap of adjacent bands, % of the mean of their centres (extracted; vco bench):
+
+| bands | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| 0 and 1 | 193.2 | 192.2 | 191.9 | 193.0 | 193.9 | 187.2 |
+| 1 and 2 | 194.7 | 192.9 | 193.7 | 194.1 | 195.0 | 186.9 |
+| 2 and 3 | 195.7 | 193.3 | 194.9 | 195.0 | 195.9 | 186.5 |
+| 3 and 4 | 196.3 | 193.5 | 195.7 | 195.6 | 196.4 | 185.9 |
+| 4 and 5 | 196.9 | 193.7 | 196.4 | 196.1 | 196.8 | 185.4 |
+| 5 and 6 | 197.3 | 193.8 | 196.9 | 196.5 | 197.1 | 184.8 |
+| 6 and 7 | 197.6 | 193.8 | 197.3 | 196.8 | 197.4 | 184.2 |
+
+Gain spread, Icp Kvco / N over every N and band, largest over smallest (model bench):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| before trim (code 16) | 2.25 | 4.78 | 1.81 |
+| after trim | 1.43 | 1.37 | 1.37 |
+
+Lock time from cold start, us (model with pll_ctrl through d_cosim, booting on its straps):
+
+| corner | N = 16 | 24 | 32 | N at a band edge |
+|---|---|---|---|---|
+| tt | 30.40 | 28.36 | 27.28 | 28.36 (N = 29) |
+| ss | 28.36 | 27.28 | 31.04 | 27.28 (N = 21) |
+| ff | 33.52 | 32.12 | 30.40 | none (no band edge inside 400 to 800 MHz) |
+
+Jitter at 800 MHz by source, ps rms, 10 kHz to 12.5 MHz (model: an estimate from device noise and simulated sensitivities; the reference is taken as ideal):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| ring stages | 4.97 | 3.17 | 6.08 |
+| ring mirror (vp) | 2.65 | 3.04 | 1.58 |
+| ring, both | 5.63 | 4.39 | 6.28 |
+| filter resistor | 5.38 | 4.13 | 4.90 |
+| pump | 0.92 | 0.90 | 0.78 |
+| divider | 0.07 | 0.11 | 0.08 |
+| PFD | 0.20 | 0.33 | 0.18 |
+| total | 7.84 | 6.11 | 8.01 |
+
+Power at tt, 1.8 V, 27 C, mW:
+
+| block | mW | how |
+|---|---|---|
+| vco_ring at 800 MHz, band 7, with its mirror, band inverters, dummies and tap buffer | 3.794 | extracted, vco bench |
+| div at 800 MHz in, N = 32 | 0.128 | schematic, div bench |
+| cp and bias at code 16 | 0.355 | schematic, cp bench |
+| outbuf into 200 fF at 800 MHz | 0.798 | schematic, outbuf bench |
+| clkmux at 800 MHz | 0.070 | schematic, mux bench |
+| the whole IP at 800 MHz in lock (pll_core) | 5.179 | loop bench: ten-cycle transistor run |
+
+The logic, pll_ctrl, through the kit's stock OpenROAD flow on sky130hd (flow bench):
+
+| figure | value |
+|---|---|
+| standard cells (no fill or taps) | 2707 |
+| core area, um2 | 77977 |
+| worst setup slack, slow corner (ss, 1.60 V, 100 C), 5% derate, ns | 0.333 |
+| worst hold slack, fast corner (ff, 1.95 V, -40 C), 5% derate, ns | 0.132 |
+| worst setup slack, fast corner, ns | 2.621 |
+| worst hold slack, slow corner, ns | 0.357 |
+| DRC errors (Magic, the kit's full rules) | 0 |
+| LVS mismatches (netgen, Magic's extraction against the routed netlist) | 0 |
+
+Area, um2 (doc/area.py; the ring and the logic drawn, every other block estimated from its schematic):
+
+The drawn ring: 3926 um2 against 5659 um2 of devices by this script's rule (device areas with a contacted diffusion each side), a ratio of 0.69: its stacks share diffusion.
+
+| block | area, um2 | how |
+|---|---|---|
+| vco_ring | 3926 | drawn (layout/, its bounding box) |
+| div | 221 | estimated: devices 319 x 0.69 |
+| pfd | 310 | estimated: devices 128 x 0.69, passives 201 x 1.1 |
+| cp | 19593 | estimated: devices 13224 x 0.69, passives 9472 x 1.1 |
+| lpf | 160479 | estimated: devices 0 x 0.69, passives 145890 x 1.1 |
+| vpreset | 16451 | estimated: devices 15230 x 0.69, passives 5350 x 1.1 |
+| bias | 823 | estimated: devices 143 x 0.69, passives 658 x 1.1 |
+| outbuf | 55 | estimated: devices 80 x 0.69 |
+| clkmux | 93 | estimated: devices 134 x 0.69 |
+| pll_ctrl | 77977 | drawn by the flow (its core area) |
+| total | 279928 | the sum, no floorplan margin |
+
+<!-- end of the part generated by doc/datasheet.py -->
+
+## Plots
+
+Each is made by a committed script from a run; none is a committed waveform.
+
+![tuning curves](tuning_curves.png)
+
+Tuning curves of the eight bands, extracted ring, tt, ss and ff at -40 and 125 C (doc/datasheet.py
+from the vco bench's logs of CI on 8c072bc).
+
+![lock transient](lock_transient.png)
+
+Cold start to lock at 800 MHz (N = 32), tt: vctrl and the ring's frequency over each fb period
+(model: the model's loop with pll_ctrl through d_cosim; doc/datasheet.py from the model bench's run
+in CI on 8c072bc).
+
+![phase noise by source](phase_noise.png)
+
+Phase noise at 800 MHz by source, tt, in the closed loop (model: an estimate from device noise and
+simulated sensitivities, since ngspice's devices are silent in transient; doc/datasheet.py from the
+model bench's jitter budget in CI on 8c072bc). The reference is taken as ideal.
+
+![vco_ring layout](vco_ring_layout.png)
+
+The drawn ring, 146.3 x 26.8 um (layout/plot.py from `make layout`'s GDS).
+
+## Known limitations
+
+The open items of signoff/pending, each with its figure:
+
+- When the reference stops in lock, the pump runs dn for about four fb periods before the
+  logic tri-states it: vctrl moves 18.4 mV at tt (code 12) and 51.7 mV on the ss 125 C curves at
+  code 30 (logic bench, model, CI on 8c072bc), against the architecture's 30 mV budget. The
+  loop re-acquires from the held band and code when the reference returns.
+- The PFD's reset pulse leaves its 250 to 400 ps budget away from the three corners (626.5 ps
+  at ss, 1.71 V, -40 C, schematic); the phase-error and spur rows are met at the corners.
+- Only the ring is drawn: every other block's area is an estimate, and its wiring is not in its
+  figures (the schematics carry junction areas, not extracted wiring).
+- The loop's figures come from the specification's two runs (a settling run with the fitted
+  oscillator and divider, and ten-cycle transistor runs in lock); the whole transistor loop ran
+  out of CI on the schematic ring before it was drawn (README, longruns/record.md).
+
