@@ -43,7 +43,7 @@ set_max_delay 20 -to $analog_out
 # ---- asynchronous inputs: the reset and the straps ----
 # rst_n clears the two reset synchronisers at once (asynchronous assert) and is released by each
 # domain's own two flops; the straps are tied pins read once on the first cycle out of reset.
-# Each keeps a bound of one reference period and no hold check.
+# Each keeps a bound of half a reference period (20 ns) and no hold check.
 set async_in [get_ports {rst_n strap_en strap_n[*] strap_bypass}]
 set_input_delay -clock ref_clk 0 $async_in
 # bound on the asynchronous inputs (reset and straps): no path from them may take longer
