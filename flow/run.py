@@ -106,8 +106,8 @@ def main():
         sys.exit("flow: Magic wrote no extraction")
 
     # 4. LVS: the extraction against the routed netlist with power pins
-    lvs_log = run(["netgen", "-batch", "source", str(FLOW / "lvs.tcl")], "netgen.log",
-                  env=dict(env, OUT=str(WORK), PDK_ROOT=str(PDK_ROOT)))
+    run(["netgen", "-batch", "source", str(FLOW / "lvs.tcl")], "netgen.log",
+        env=dict(env, OUT=str(WORK), PDK_ROOT=str(PDK_ROOT)))
     report = (WORK / "lvs.report").read_text(errors="replace") if (WORK / "lvs.report").is_file() else ""
     lvs_errors = lvs_count(report)
 

@@ -17,9 +17,10 @@ oscillator and divider around the transistor pump, detector and filter, and ten-
 the whole transistor loop started in lock. The logic is checked by lint, a reset test in Icarus
 and the logic bench, which closes it around the loop model, and goes through the kit's stock
 OpenROAD flow (flow/), routed and checked for timing at its slow and fast corners, DRC and LVS.
-The datasheet is doc/datasheet.md. The sign-off verdict is SIGNOFF OPEN for
-signoff/paced_ring.toml, not PASS: the figures on the pending list (signoff/pending) are not met.
-The drawn ring's own configuration, signoff/vco_ring.toml, is SIGNOFF PASS.
+The datasheet is doc/datasheet.md. `signoff run` ends SIGNOFF PASS on both configurations,
+signoff/paced_ring.toml and the drawn ring's signoff/vco_ring.toml (CI on 8c072bc), and so does
+`signoff run --release`; only SIGNOFF PASS is signed off. Three of the architecture's own budgets
+are not met and stand on the pending list (signoff/pending), with their figures and attempts.
 
 ## Block diagram
 
@@ -72,10 +73,11 @@ The ring is drawn and extracted (layout/, the extraction that both configuration
 other block is a schematic. Figures are at the specification's corners: tt 1.8 V 27 C; ss 1.71 V
 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The figures are from CI's `signoff run` on a clean clone of commit c7f5685 (2026-12-23, held to
-six cores, `taskset -c 2-7`), "CI" below, unless a line says otherwise. The drawn ring replaced
-the schematic ring and its estimated 75 fF wire loads in that commit's parent, so every figure of
-a bench that holds the ring (vco, div, model, loop) moved from the earlier runs'.
+The figures are from CI's `signoff run` on a clean clone of commit 8c072bc (2026-12-23, 8 cores,
+empty HOME), "CI" below, unless a line says otherwise. In that run both configurations ended
+SIGNOFF PASS: signoff/paced_ring.toml 56 of 56 rows, faults 3 of 3; signoff/vco_ring.toml DRC,
+LVS, extraction, range_high, fault. The project's own open items stand in signoff/pending. The
+datasheet (doc/datasheet.md) has the same run's figures in full, per band and per source.
 
 ### Specification rows
 
@@ -87,29 +89,38 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 | range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1721.5 | 1210.9 | 2262.8 | vco bench, extracted ring (both configurations) | met |
 | band_overlap, least of seven, % | >= 10 | 192.2 | 191.9 | 184.2 | vco bench, extracted ring | met |
 | bandwidth_low, MHz | >= 0.7 | 0.954 | 0.851 | 1.002 | model bench, small-signal loop after trim, every N and band | met |
-| bandwidth_high, MHz | <= 1.8 | 1.361 | 1.168 | 1.377 | model bench | met |
+| bandwidth_high, MHz | <= 1.8 | 1.361 | 1.168 | 1.376 | model bench | met |
 | phase_margin, deg | >= 55 | 62.1 | 61.1 | 61.0 | model bench | met |
-| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 7.84 | 6.11 | 8.01 | model bench, jitter budget | met, and the stretch |
-| locked, locked_typical: mean frequency error, ppm | <= 100 | -9.09 | -15.06 | -17.30 | loop bench, ten-cycle transistor run in lock | met |
+| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 7.84 | 6.11 | 8.01 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
+| locked, locked_typical: mean frequency error, ppm | <= 100 | -6.99 | -15.82 | -17.02 | loop bench, ten-cycle transistor run in lock | met |
 | cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
 | correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
-| duty_cycle, % | >= 40 | 49.27 | 48.29 | 49.40 | loop bench, ten-cycle run in lock | met |
-| spur at 800 MHz, dBc | <= -32 (stretch -35) | -82.7 (settling run) | -76.8 (settling run) | -53.9 | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
-| static_phase_error, ps | <= 300 | 18.1 (settling run) | 15.9 (settling run) | 2.2 (settling run) | loop bench, as above | met |
+| duty_cycle, % | >= 40 | 49.26 | 48.28 | 49.48 | loop bench, ten-cycle run in lock | met |
+| spur at 800 MHz, dBc | <= -32 (stretch -35) | -68.6 | -63.0 | -53.3 | loop bench, ten-cycle run in lock | met, and the stretch |
+| static_phase_error, ps | <= 300 | 15.5 | 16.0 (settling run) | 2.5 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met |
 | power at 800 MHz, mW | <= 28 (tt) | 5.18 | | | loop bench, ten-cycle run in lock | met |
-| model_agreement: step_error_pct | <= 20 | 1.75 | 1.56 | 5.80 | loop bench, step comparison | met |
+| model_agreement: step_error_pct | <= 20 | 1.41 | 1.79 | 6.10 | loop bench, step comparison | met |
 | glitch_free (mux bench), % | >= 40 | 49.64 | 48.98 | 48.63 | mux bench | met |
 | lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 33.52 | model bench, the model's loop with pll_ctrl through d_cosim | met |
 | logic_bench: failed cases | 0 | 0 of 25 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
-| flow_setup, flow_hold, flow_drc, flow_lvs | | | | | | not built (the logic's flow) |
+| flow_setup: worst setup slack, slow corner, ns | >= 0 | 0.333 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, 5% derate) | met |
+| flow_hold: worst hold slack, fast corner, ns | >= 0 | 0.132 | | | flow bench (the cells' fast Liberty, ff 1.95 V -40 C, 5% derate) | met |
+| flow_drc, flow_lvs: errors | 0, 0 | 0, 0 | | | flow bench (Magic's full rules; netgen on Magic's extraction) | met |
 
 A ten-cycle run's figure whose two half-windows differ by more than 10% is still moving from the
 start, and the settling run's stands for the row (the rule of the architecture, Model). The
-ten-cycle runs' own phase errors were 18.2, 12.0 and 0.6 ps and their spurs -62.9, -63.7 and
--53.9 dBc; the settling runs' 18.1, 15.9 and 2.2 ps and -82.7, -76.8 and -84.5 dBc, settling
-within 400 ps of the final offset in 1.64, 1.84 and 1.36 us. At ff the extracted ring's band 0 is
-steep (265 MHz at 0.45 Vdd, 1007 MHz at 0.55 Vdd), so the settling run starts 26% off in
-frequency on the tap nearest the lock point and pulls in with ten cycle slips in 0.44 us.
+ten-cycle runs' own phase errors were 15.5, 13.2 and 0.6 ps and their spurs -68.6, -63.0 and
+-53.3 dBc; the settling runs' 18.2, 16.0 and 2.5 ps and -83.9, -77.0 and -84.2 dBc. At ff the
+extracted ring's band 0 is steep (265 MHz at 0.45 Vdd, 1007 MHz at 0.55 Vdd), so the settling run
+starts 26% off in frequency on the tap nearest the lock point and pulls in with ten cycle slips
+in 0.44 us (CI on c7f5685).
+
+Between CI on c7f5685 and CI on 6725085 (the same circuits and benches) the loop bench's figures
+moved (the spur at tt from -82.7 to -83.8 dBc, the frequency error at tt from -9.1 to -4.3 ppm):
+Magic wrote the ring's extraction in another order each time, and ngspice's results follow the
+order of a netlist's elements. Since d362892 the extraction is put in one fixed order
+(layout/canonical.py) before any bench reads it. CI on 8c072bc and the release check on the same
+commit, two separate clones and runs, gave every value of every row the same (spec/values.csv).
 
 The whole transistor loop, out of CI (`make loop-long` on commit 46849a8, longruns/record.md):
 pll_core with every block its cell, from its own lock point, 3 us of settling and 50 whole
@@ -126,36 +137,40 @@ loads, before the ring was drawn, and has not been run on the extracted ring.
 
 Every figure of it stays far inside its limit.
 
-The loop bench's own rows and figures (the project's):
+The loop bench's own rows and figures (the project's), CI on 8c072bc:
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.10 | 0.37 | 2.96 |
-| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 17.4 | 16.4 | 17.6 |
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 0.05 | 0.35 | 2.97 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 17.3 | 16.4 | 17.6 |
 | band and code of the logic's choice at 800 MHz | | 3, 10 | 7, 18 | 0, 9 |
 | lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9902 |
 
+The model bench's figures in CI on 8c072bc, with the fit's new lowest knot (fit-band0-bottom in
+notes/failures), agree with CI on 6725085 to the third digit or better (bandwidth, margin,
+jitter, gain spread, lock time).
+
 The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
-trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.43, 1.37 and 1.37. The jitter budget at
-800 MHz by source, ps rms at tt / ss / ff: ring 5.63 / 4.39 / 6.28, filter resistor 5.38 / 4.13 /
-4.90, pump 0.92 / 0.90 / 0.78, divider and PFD 0.21 / 0.35 / 0.20. The reference is taken as
-ideal: its own phase noise is not in the budget.
+trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.43, 1.37 and 1.37 (CI on 8c072bc). The
+jitter budget at 800 MHz by source, ps rms at tt / ss / ff: ring 5.63 / 4.39 / 6.28, filter resistor
+5.38 / 4.13 / 4.90, pump 0.92 / 0.90 / 0.78, divider and PFD 0.21 / 0.35 / 0.20. The reference is
+taken as ideal: its own phase noise is not in the budget.
 
 ### The drawn ring
 
 ![vco_ring layout](doc/vco_ring_layout.png)
 
-vco_ring is drawn in Magic by script (layout/, `make layout`): a bias tile (the 1:1 mirror's
-eight-segment stack and its PMOS diode, the band-bit inverters) and five stage tiles, each a
-vco_cell with its load inverters, abutted left to right on shared rails and metal3 control
-buses; the loop closes on metal4 over the tiles. It is 146.3 x 26.8 um, 3926 um2, with 1722 fF of
-extracted wiring in all and 43.7 fF on a stage node (the schematic's estimate was 75 fF).
-`signoff run signoff/vco_ring.toml` in CI on c7f5685: SIGNOFF PASS, DRC 0 (Magic's full rules and
-the kit's KLayout deck), LVS matched, and range_high on the extracted ring 1721.5 / 1210.9 /
-2262.8 MHz (worst of -40 and 125 C at tt / ss / ff). The extracted ring runs band 7 at 0.8 Vdd at
-tt about 0.88 of the bare schematic's speed (1.79 against 2.04 GHz, one 20 ns run each), so it is
-faster than the schematic was with its estimated loads, and the cell was not resized
-(sizing/README.md).
+vco_ring is drawn in Magic by script (layout/, `make layout`): a bias tile (the 1:1 mirror's eight-
+segment stack and its PMOS diode, the band-bit inverters) and five stage tiles, each a vco_cell with
+its load inverters, abutted left to right on shared rails and metal3 control buses; the loop closes
+on metal4 over the tiles. It is 146.3 x 26.8 um, 3926 um2, with 1722 fF of extracted wiring in all
+and 43.7 fF on a stage node (the schematic's estimate was 75 fF). `signoff run
+signoff/vco_ring.toml` in CI on c7f5685, and with the same figures in CI on 8c072bc: SIGNOFF PASS,
+DRC 0 (Magic's full rules and the kit's KLayout deck), LVS matched, and range_high on the extracted
+ring 1721.5 / 1210.9 / 2262.8 MHz (worst of -40 and 125 C at tt / ss / ff). The extracted ring runs
+band 7 at 0.8 Vdd at tt about 0.88 of the bare schematic's speed (1.79 against 2.04 GHz, one 20 ns
+run each), so it is faster than the schematic was with its estimated loads, and the cell was not
+resized (sizing/README.md).
 
 ### The logic
 
@@ -164,7 +179,9 @@ test in Icarus (4000 samples from reset through 25 reference cycles, no output X
 bench runs it in the model's loop, one ngspice run a case, on the vco bench's curves of a CI run
 (commit e175664) at tt, ss 125 C and ff -40 C and the model bench's pump, filter and PFD figures
 at tt (tests/cases). Every case passed in CI on a2725d2 and again, with the same figures, in CI on
-c7f5685; each line below is from those runs.
+c7f5685; each line below is from those runs. In CI on 8c072bc, after the fit's new lowest knot
+and on the same curves, every case passed again, lock times 27.3 to 32.2 us as before and the
+ss drift 51.7 mV.
 
 | case | curves, N | what is checked | result |
 |---|---|---|---|
@@ -182,8 +199,9 @@ c7f5685; each line below is from those runs.
 | straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 27.3 us |
 | bus_unused_address_and_busy_write | tt, 32 | pslverr for an unused address, a read-only register and N = 40, nothing written; a CTRL write while the last is unanswered refused | pass |
 
-The model bench's cold starts in CI on c7f5685 (the model's loop on the extracted ring's bands
-fitted at the corner and its block runs, pll_ctrl booting from its straps), lock time in us:
+The model bench's cold starts in CI on c7f5685, the same to 0.01 us in CI on 8c072bc (the model's
+loop on the extracted ring's bands fitted at the corner and its block runs, pll_ctrl booting from
+its straps), lock time in us:
 
 | corner | N = 16 | 24 | 32 | band edge |
 |---|---|---|---|---|
@@ -196,9 +214,30 @@ recount), locate 3.5 to 5.2, trim 8.4, close 6.4 (the pump's settling after the 
 lock windows 2.8. That is over the architecture's 30 us budget at some corners and N, and within
 the specification's 40 us.
 
+### The logic's flow
+
+pll_ctrl goes through the kit's stock OpenROAD flow (ORFS, sky130hd) by one script, flow/run.py,
+which is the flow bench: synthesis (Yosys with read_slang), floorplan, placement, clock tree, repair
+at the slow and fast corners together (CORNERS = slow fast with the kit's ss 1.60 V 100 C and ff
+1.95 V -40 C Liberty, the SDC's 5% derate early and late, setup margin 0.3 ns and hold margin 0.15
+ns), routing and the GDS streamed with the kit's own cell layouts (notes/failures/flow-platform-
+cell-gds.md). The bench then times the routed block with the flow's extracted parasitics one corner
+at a time, runs Magic's full DRC on the GDS, and compares Magic's extraction with the routed netlist
+in netgen. The SDC (flow/pll_ctrl.sdc) holds the three clocks (ref_clk 40 ns, fb_clk 8 ns, pclk 20
+ns), the APB ports' budgets against pclk, a 20 ns bound on the analog controls and the lock pin, a
+20 ns bound on the reset and the straps, and a bound on each direction of the crossings of
+rtl/README.md (the faster clock's period, hold not checked across domains).
+
+In CI on 8c072bc (4 cores, 532 s of which 456 s the flow itself): 2707 cells without fill and taps,
+a 77977 um2 core; setup slack 0.333 ns at the slow corner (the APB read path, paddr[0] to
+prdata[27], against the SDC's 8 ns budgets on each side) and 2.621 ns at the fast; hold slack 0.132
+ns at the fast corner and 0.357 ns at the slow; no unconstrained endpoint; DRC 0; LVS: circuits
+match uniquely. The same figures came from a `signoff sim` of the bench alone on the same sources.
+
 ### The project's own rows (each block's budget, from the architecture's budget table)
 
-From CI on c7f5685; the blocks other than the ring gave the same figures as in the earlier runs.
+From CI on c7f5685, every figure the same in CI on 8c072bc; the blocks other than the ring gave the
+same figures as in the earlier runs.
 
 | row | budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -228,62 +267,38 @@ From CI on c7f5685; the blocks other than the ring gave the same figures as in t
 | clkmux_power, uW | <= 500 (tt) | 70 | | |
 | model_trim_fail: pairs without a trim | 0 | 0 | 0 | 0 |
 
-Faults (signoff's faults checks in CI on a2725d2, and again in CI on c7f5685): cp_dn_bit4_short (the DN DAC's bit 4 one unit
-short) is caught by cp_match (6.43 to 6.61% at the three corners), lpf_half_resistor (the
-filter resistor at half its length) by phase_margin (44.3 to 49.6 deg), and logic_clear_level
-(ref_lost cleared on the acknowledge's level) by logic_bench (one failed case,
-reference_returns_for_four_edges: the pump on in the second gap, vctrl moved 198 mV). In
-signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates left without their
-strap to the b0n bus) is caught by lvs.
+Faults (signoff's faults checks in CI on a2725d2, again in CI on c7f5685, and 3 of 3 and 1 of 1 in
+CI on 8c072bc): cp_dn_bit4_short (the DN DAC's bit 4 one unit short) is caught by cp_match (6.43 to
+6.61% at the three corners), lpf_half_resistor (the filter resistor at half its length) by
+phase_margin (44.3 to 49.6 deg), and logic_clear_level (ref_lost cleared on the acknowledge's level)
+by logic_bench (one failed case, reference_returns_for_four_edges: the pump on in the second gap,
+vctrl moved 198 mV). In signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates
+left without their strap to the b0n bus) is caught by lvs.
 
-Open, beyond the rows not built: the PFD's reset pulse away from the three corners (626.5 ps at
-ss, 1.71 V, -40 C; doc/corners.md), and vctrl's drift when the reference is lost in lock, 51.8 mV
-on the ss curves at code 30 against the architecture's 30 mV budget (signoff/pending).
+Open (signoff/pending, the project's own items; every row of the specification is met): the PFD's
+reset pulse away from the three corners (626.5 ps at ss, 1.71 V, -40 C; doc/corners.md; three
+recorded attempts), vctrl's drift when the reference is lost in lock (18.4 mV at tt, 51.8 mV on the
+ss curves at code 30, against the architecture's 30 mV budget; three recorded attempts,
+notes/failures/reference-loss-drift.md), and CI's time on two cores (at least about 131 minutes from
+the core time; one attempt, notes/failures/ci-time-two-cores.md).
 
-## Run time
+## Release check
 
-Measured on this machine (8 cores), 2026-12-22. A bench's core time is the user and system time
-of its processes. With every core busy the same run reads about 40% more core time than alone
-(the loop bench below), so core time taken from a full run is an upper figure.
+`signoff run --release` on each configuration, on clean clones beside the shared folder (8
+cores, empty HOME), twice:
 
-| run | wall time | core time |
-|---|---|---|
-| CI: `.ci/run` on a clean clone of c7f5685 beside the shared folder, empty HOME, held to six cores (`taskset -c 2-7`) | 3202 s (53.4 min) | 275.7 min |
-| its paced_ring spec check, faults check; vco_ring configuration | 2307 s, 657 s; about 3 min | |
-| loop bench in that run, tt / ss / ff | 1111 / 1073 / 1765 s | |
-| CI held to two cores (`taskset -c 0,1`, clean clone of 92b0895, before the drawn ring; other runs on the six other cores) | 7215 s (120.3 min) | 237.3 min |
-| CI: `.ci/run` on a clean clone of a2725d2 beside the shared folder, empty HOME, 8 cores | 1946 s (32.4 min) | 219.8 min |
-| its faults check (the cp, model and logic benches again, patched) | 432 s | |
-| model bench in CI, tt / ss / ff (with the four cold starts, 29 to 41 s each) | 334 / 304 / 428 s | |
-| logic bench in CI (25 cases, four at a time) | 186 s | |
-| CI: `.ci/run` on a clean clone of 09dd572 beside the shared folder, empty HOME, 8 cores | 1783 s (29.7 min) | 217 min |
-| its sign-off's spec check (every bench at every corner, mismatch samples included) | 1475 s | |
-| its faults check (the cp bench and the model bench again at each corner, patched) | 244 s | |
-| loop bench in CI, tt / ss / ff | 934 / 923 / 1337 s | |
-| model bench in CI, tt / ss / ff | 360 / 307 / 404 s | |
-| mux bench in CI, tt / ss / ff | 959 / 952 / 976 s | |
-| div bench in CI (three decks side by side), tt / ss / ff | 243 / 231 / 365 s | |
-| cp bench in CI, each of its 13 runs (three corners, ten samples) | 142 to 169 s | |
-| pfd bench in CI, each of its 13 runs | 52 to 95 s | |
-| vco bench in CI, each of its 7 runs | 71 to 149 s | |
-| loop bench alone, tt / ss / ff (`signoff sim ... loop --corner C`, commits 6b0b311 to 51527e3, other runs on the machine) | 554 / 609 / 809 s | 17.8 / 16.6 / 28.4 min |
-| its runs at tt / ss / ff, alone: settling runs (two or three step limits, two at once) | 214 / 452 / 416 s | |
-| the ring's lock search, start run and pre-run (one thread) | 345 / 259 / 440 s | |
-| the two ten-cycle transistor runs, side by side | 341 / 262 / 438 s | |
-| the block runs for the model's step cases | 134 / 250 / 154 s | |
-| loop bench in the full run on cd7de7a, tt / ss / ff | 1140 / 1050 / 1599 s | 25.4 / 23.4 / 35.6 min |
-| CI held to 2 cores (`taskset -c 0,1 .ci/run`, clean clone of 09dd572) | 5916 s (98.6 min) | 194.5 min |
-| its spec check | 5235 s | |
-| `make loop-long` on 46849a8, tt / ss / ff (one core each, three cores beside the 2-core CI) | 2438 / 2216 / 4010 s | |
+- on 8c072bc (2026-12-23, 2866 s for both): signoff/paced_ring.toml SIGNOFF PASS, 56 of 56 rows
+  met, faults 3 of 3, every value the same as CI's on that commit; signoff/vco_ring.toml SIGNOFF
+  PASS (DRC, LVS, extraction, range_high, the layout fault).
+- on d362892, before it (2783 s): signoff/paced_ring.toml SIGNOFF FAIL with every row met and
+  faults 3 of 3: its four failed items were the pending rows flow_setup, flow_hold, flow_drc and
+  flow_lvs, under which nothing failed any more ("remove the row"); they left signoff/pending in
+  a2162c8. signoff/vco_ring.toml SIGNOFF PASS.
 
-CI's core time is the second line of `times` at the end of .ci/run (215.4 min user, 4.4 min
-system on a2725d2; 215.6 and 1.4 on 09dd572). The same .ci/run on 09dd572, held to two cores
-(`taskset -c 0,1`, a clean clone, empty HOME), took 5916 s (98.6 min) and 194.5 core-minutes,
-within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with every figure
-the same as on 8 cores; the `make loop-long` run in the table ran on three other cores for 80
-minutes of it. Since then the logic and the drawn ring were added: CI held to two cores took 120.3
-minutes on 92b0895 (with the logic, before the drawn ring), and CI on c7f5685 took 53.4 minutes on
-six cores; it has not been run on eight cores since the ring was drawn (signoff/pending).
+The project's own open items (signoff/pending: CI's time on two cores, the drift on a reference
+loss, the PFD's reset pulse away from the corners) are budgets of the architecture, not rows of
+the specification, and signoff does not judge them; each stands with its figure and its attempts
+for the lead.
 
 ## Commands
 

@@ -99,3 +99,7 @@ the reset test (tests/rtl/reset_tb.sv) in Icarus: every output is sampled each 0
 reset through 25 reference cycles and none may be X or Z. The logic bench (benches/logic.py) runs
 pll_ctrl in the loop model case by case, and the model bench's lock_us comes from cold starts of
 the same loop.
+
+The flow bench (flow/run.py, the README's "The logic's flow") takes the same file list through
+the kit's stock OpenROAD flow on sky130hd; its SDC (flow/pll_ctrl.sdc) bounds each direction of
+the crossings above and checks no hold across domains.
