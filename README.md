@@ -19,7 +19,7 @@ and the logic bench, which closes it around the loop model, and goes through the
 OpenROAD flow (flow/), routed and checked for timing at its slow and fast corners, DRC and LVS.
 The datasheet is doc/datasheet.md. `signoff run` ends SIGNOFF PASS on both configurations,
 signoff/paced_ring.toml and the drawn ring's signoff/vco_ring.toml (CI on 8c072bc), and so does
-`signoff run --release`; only SIGNOFF PASS is signed off. Three of the architecture's own budgets
+`signoff run --release`; only SIGNOFF PASS is signed off. Four of the architecture's own budgets
 are not met and stand on the pending list (signoff/pending), with their figures and attempts.
 
 ## Block diagram
@@ -120,7 +120,8 @@ moved (the spur at tt from -82.7 to -83.8 dBc, the frequency error at tt from -9
 Magic wrote the ring's extraction in another order each time, and ngspice's results follow the
 order of a netlist's elements. Since d362892 the extraction is put in one fixed order
 (layout/canonical.py) before any bench reads it. CI on 8c072bc and the release check on the same
-commit, two separate clones and runs, gave every value of every row the same (spec/values.csv).
+commit, and CI on f3a6513 (the same benches), three separate clones and runs, gave every value of
+every row the same (spec/values.csv).
 
 The whole transistor loop, out of CI (`make loop-long` on commit 46849a8, longruns/record.md):
 pll_core with every block its cell, from its own lock point, 3 us of settling and 50 whole
@@ -279,8 +280,9 @@ Open (signoff/pending, the project's own items; every row of the specification i
 reset pulse away from the three corners (626.5 ps at ss, 1.71 V, -40 C; doc/corners.md; three
 recorded attempts), vctrl's drift when the reference is lost in lock (18.4 mV at tt, 51.8 mV on the
 ss curves at code 30, against the architecture's 30 mV budget; three recorded attempts,
-notes/failures/reference-loss-drift.md), and CI's time on two cores (at least about 131 minutes from
-the core time; one attempt, notes/failures/ci-time-two-cores.md).
+notes/failures/reference-loss-drift.md), CI's time on eight cores (40.9 and 45.5 minutes in two runs
+of the same benches, against 45), and CI's time on two cores (at least about 131 minutes from the
+core time; one attempt, notes/failures/ci-time-two-cores.md).
 
 ## Release check
 
@@ -295,10 +297,66 @@ cores, empty HOME), twice:
   flow_lvs, under which nothing failed any more ("remove the row"); they left signoff/pending in
   a2162c8. signoff/vco_ring.toml SIGNOFF PASS.
 
-The project's own open items (signoff/pending: CI's time on two cores, the drift on a reference
-loss, the PFD's reset pulse away from the corners) are budgets of the architecture, not rows of
-the specification, and signoff does not judge them; each stands with its figure and its attempts
-for the lead.
+The project's own open items (signoff/pending: CI's time on eight and on two cores, the drift on a
+reference loss, the PFD's reset pulse away from the corners) are budgets of the architecture, not
+rows of the specification, and signoff does not judge them; each stands with its figure and its
+attempts for the lead.
+
+## Run time
+
+Measured on this machine (8 cores), 2026-12-22 and 23. A bench's core time is the user and system time
+of its processes. With every core busy the same run reads about 40% more core time than alone
+(the loop bench below), so core time taken from a full run is an upper figure.
+
+| run | wall time | core time |
+|---|---|---|
+| CI: `.ci/run` on a clean clone of f3a6513 beside the shared folder, empty HOME, 8 cores (the same benches as 8c072bc) | 2728 s (45.5 min) | 295.1 min |
+| its paced_ring spec check, faults check; the flow bench; loop bench tt / ss / ff | 1862 s, 612 s; 606 s; 1239 / 1165 / 1633 s | |
+| CI: `.ci/run` on a clean clone of 8c072bc beside the shared folder, empty HOME, 8 cores (the flow bench in) | 2455 s (40.9 min) | 261.8 min |
+| its paced_ring spec check, faults check; vco_ring configuration | 1624 s, 612 s; about 2.5 min | |
+| the flow bench in that run (4 cores), loop bench tt / ss / ff | 532 s; 891 / 879 / 1368 s | |
+| CI: `.ci/run` on a clean clone of 6725085 beside the shared folder, empty HOME, 8 cores (before the flow; a trial of the flow on four other cores through its last 6 minutes) | 2300 s (38.3 min) | 245.5 min |
+| `signoff run --release` on both configurations, clean clones of d362892 and of 8c072bc | 2783 s, 2866 s | |
+| CI: `.ci/run` on a clean clone of c7f5685 beside the shared folder, empty HOME, held to six cores (`taskset -c 2-7`) | 3202 s (53.4 min) | 275.7 min |
+| its paced_ring spec check, faults check; vco_ring configuration | 2307 s, 657 s; about 3 min | |
+| loop bench in that run (six cores), tt / ss / ff | 1111 / 1073 / 1765 s | |
+| CI held to two cores (`taskset -c 0,1`, clean clone of 92b0895, before the drawn ring; other runs on the six other cores) | 7215 s (120.3 min) | 237.3 min |
+| CI: `.ci/run` on a clean clone of a2725d2 beside the shared folder, empty HOME, 8 cores | 1946 s (32.4 min) | 219.8 min |
+| its faults check (the cp, model and logic benches again, patched) | 432 s | |
+| model bench in CI, tt / ss / ff (with the four cold starts, 29 to 41 s each) | 334 / 304 / 428 s | |
+| logic bench in CI (25 cases, four at a time) | 186 s | |
+| CI: `.ci/run` on a clean clone of 09dd572 beside the shared folder, empty HOME, 8 cores | 1783 s (29.7 min) | 217 min |
+| its sign-off's spec check (every bench at every corner, mismatch samples included) | 1475 s | |
+| its faults check (the cp bench and the model bench again at each corner, patched) | 244 s | |
+| loop bench in CI, tt / ss / ff | 934 / 923 / 1337 s | |
+| model bench in CI, tt / ss / ff | 360 / 307 / 404 s | |
+| mux bench in CI, tt / ss / ff | 959 / 952 / 976 s | |
+| div bench in CI (three decks side by side), tt / ss / ff | 243 / 231 / 365 s | |
+| cp bench in CI, each of its 13 runs (three corners, ten samples) | 142 to 169 s | |
+| pfd bench in CI, each of its 13 runs | 52 to 95 s | |
+| vco bench in CI, each of its 7 runs | 71 to 149 s | |
+| loop bench alone, tt / ss / ff (`signoff sim ... loop --corner C`, commits 6b0b311 to 51527e3, other runs on the machine) | 554 / 609 / 809 s | 17.8 / 16.6 / 28.4 min |
+| its runs at tt / ss / ff, alone: settling runs (two or three step limits, two at once) | 214 / 452 / 416 s | |
+| the ring's lock search, start run and pre-run (one thread) | 345 / 259 / 440 s | |
+| the two ten-cycle transistor runs, side by side | 341 / 262 / 438 s | |
+| the block runs for the model's step cases | 134 / 250 / 154 s | |
+| loop bench in the full run on cd7de7a, tt / ss / ff | 1140 / 1050 / 1599 s | 25.4 / 23.4 / 35.6 min |
+| CI held to 2 cores (`taskset -c 0,1 .ci/run`, clean clone of 09dd572) | 5916 s (98.6 min) | 194.5 min |
+| its spec check | 5235 s | |
+| `make loop-long` on 46849a8, tt / ss / ff (one core each, three cores beside the 2-core CI) | 2438 / 2216 / 4010 s | |
+
+CI's core time is the second line of `times` at the end of .ci/run (215.4 min user, 4.4 min
+system on a2725d2; 215.6 and 1.4 on 09dd572). The same .ci/run on 09dd572, held to two cores
+(`taskset -c 0,1`, a clean clone, empty HOME), took 5916 s (98.6 min) and 194.5 core-minutes,
+within the architecture's CI budget of 110 minutes on 2 cores (Budgets: CI), with every figure
+the same as on 8 cores; the `make loop-long` run in the table ran on three other cores for 80
+minutes of it. Since then the logic and the drawn ring were added: CI held to two cores took 120.3
+minutes on 92b0895 (with the logic, before the drawn ring), and CI on c7f5685 took 53.4 minutes on
+six cores. On eight cores CI took 38.3 minutes on 6725085, and with the flow bench 40.9 minutes
+on 8c072bc and 45.5 minutes on f3a6513 (the same benches; that run spent 13% more core time on
+the same simulations), against the architecture's 45 (signoff/pending, ci_time_eight_cores); the
+specification's aim is 30. Two cores need at least half of the 261.8 to 295.1 core-minutes, 131
+to 148 minutes, over the 110 of the budget (signoff/pending, ci_time_two_cores).
 
 ## Commands
 
