@@ -23,4 +23,7 @@ XR  vctrl vc1 vss sky130_fd_pr__res_high_po_1p41 l={r_l}
 XC1 vc1   vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m={16*c_n} mult={16*c_n}
 * C2: ripple capacitor, c_n units of the same cell.
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m={c_n} mult={c_n}
+* ---- wire loads ----
+* None: vctrl and vc1 are ports, and the arrays' own plate wiring, a few fF, is lost against C2
+* and C1 (15 and 242 pF).
 .ends lpf
