@@ -195,17 +195,13 @@ XR3C t3r  t3   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='w*0.29' as='w*0.29
 XR3D t3r  ensb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad='w*0.29' as='w*0.29' pd='2*(w+0.29)' ps='2*(w+0.29)' m=1
 
 * ---- leakage compensation: a replica of vc1's n+ junction, mirrored back into vc1 ----
-* Off, MEN's drain junction draws 0.85 nA out of vc1 at 125 C (every corner alike) and MEP's
-* channel up to 0.16 nA more at vc1 = 0.8 Vdd (ff, 1.71 V); the pump's budget leaves this cell
-* 0.2 nA. XJR is an n+ junction of the same device and layout style (lvt, paired fingers, drain and
-* source joined, gate and body at vss, no channel current): it leaks as MEN's drain does at every
-* corner and temperature, and the 1:1 mirror XPM1/XPM2 returns its current into vc1. XJR is sized
-* for MEN's junction plus half of MEP's largest channel leakage, so the rest stays within
-* +-0.1 nA from 0.3 to 0.8 Vdd (0.85 + 0.09 nA at 125 C, 1/20 of that at 85 C).
+* Off, MEN's drain junction draws 0.85 nA out of vc1 at 125 C and MEP's channel up to 0.16 nA more
+* at 0.8 Vdd. XJR is the same junction (lvt, paired fingers, drain and source joined, no channel
+* current), so it tracks corner and temperature; sized for MEN's drain plus half of MEP's largest
+* leakage, which leaves +-0.1 nA.
 XJR  rj  vss rj  vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 nf=2 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)' m=3 mult=3
-* mirror: hvt, L = 2 (little drain-voltage dependence between vc1 at 0.3 and 0.8 Vdd, and no
-* current of its own at Vsg = 0); the output's shared drain on vc1 and the input's on rj carry equal
-* p+ junctions, which cancel.
+* 1:1 mirror, hvt, L = 2: little drain-voltage dependence, no current of its own at Vsg = 0; its
+* two drains carry equal p+ junctions, which cancel.
 XPM1 rj  rj  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=2 nf=2 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)'
 XPM2 vc1 rj  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=2 nf=2 ad='int((nf+1)/2)*w/nf*0.29' as='int((nf+2)/2)*w/nf*0.29' pd='2*int((nf+1)/2)*(w/nf+0.29)' ps='2*int((nf+2)/2)*(w/nf+0.29)'
 
