@@ -4,8 +4,8 @@
 * ---- ladder: 20 equal units Ru from ltop to vss, tap k = (0.30 + 0.05 k) Vdd ----
 * Codes 11..15 select tap 10. en = 1 connects the chosen tap to vc1 directly, so C1 is not charged
 * through the filter's R; vctrl follows through R (R C2 = 38 ns at tt). vctrl has no device of this
-* cell on it: a gate across R would add its junctions to both nodes (0.2 nA each hot) for 30 ns
-* less settling.
+* cell on it: a gate across R would add its junctions to both nodes (0.2 nA or more each, hot)
+* for 30 to 50 ns less settling.
 * Each unit is 5 parallel res_high_po of w = 5.73 um, l = 3 um, written as the kit's scalable
 * res_high_po with w given: ngspice 45 ignores m on the fixed-width wrappers (_5p73 and the others
 * nest a second subcircuit), which read 243 ohm for m = 5.
