@@ -20,4 +20,5 @@ pushed 0.3 to 0.5 nA back in. On top, MEP's channel leaks 0.13 to 0.16 nA at vc1
   n+ and p+ leakage are separate process quantities, and a replica of the same junction tracks.
 
 After: largest leakage 0.095 nA (ff, 1.71 V, 125 C), 0.070 nA at ss, 0.080 nA at ff, 1.89 V,
-125 C, 0.011 to 0.013 nA cold (gmin); taps and settling as before within 0.03 us.
+125 C, 0.011 to 0.013 nA cold (gmin); taps as before, settling up to 0.05 us longer (0.68 us at
+tt, 1.17 us at ss, 1.71 V, -40 C, the slowest).
