@@ -1,4 +1,4 @@
-cp bench: pump current, flatness, UP/DN match, leakage, power, charge per reference cycle
+cp bench: pump current, flatness, UP/DN match, leakage, power, switched charge of equal pulses
 * Static states: a transient each over a vctrl staircase held by Vvc, 0.30 to 0.80 Vdd in
 * 0.01 Vdd steps, level k reached 20 ns after (k - 0.5) us and read at k us
 Vvc vcs 0 pwl(0 {0.30*vdd} 500n {0.30*vdd} 520n {0.31*vdd} 1500n {0.31*vdd} 1520n {0.32*vdd} 2500n {0.32*vdd}
@@ -53,25 +53,7 @@ Xdnn dnnb 0 0 vdr vdr dnn sky130_fd_sc_hd__inv_2
 Xb ben nbias vdd 0 bias
 Xdut up upn dn dnn en c0 c1 c2 c3 c4 c5 nbias vcs vdd 0 cp
 
-* ---- the pump for the pulses: into the filter, on a supply of its own ----
-* Its drivers idle (up = dn = 0) in the static states. The filter's return, fg, carries the
-* current into the filter.
-Vdp vdp 0 {vdd}
-Vupp  upbp  0 pulse({vdd} {vdd} 1 50p 50p 300p 40n)
-Vupnp upnbp 0 pulse(0 0 1 50p 50p 300p 40n)
-Vdnp  dnbp  0 pulse({vdd} {vdd} 1 50p 50p 300p 40n)
-Vdnnp dnnbp 0 pulse(0 0 1 50p 50p 300p 40n)
-Xupp  upbp  0 0 vdr vdr upp  sky130_fd_sc_hd__inv_2
-Xupnp upnbp 0 0 vdr vdr upnp sky130_fd_sc_hd__inv_2
-Xdnp  dnbp  0 0 vdr vdr dnp  sky130_fd_sc_hd__inv_2
-Xdnnp dnnbp 0 0 vdr vdr dnnp sky130_fd_sc_hd__inv_2
-Xbp ben nbiasp vdp 0 bias
-Xcpp upp upnp dnp dnnp en c0 c1 c2 c3 c4 c5 nbiasp vctrlp vdp 0 cp
-Xlpf vctrlp vc1p fg lpf
-Vfg fg 0 0
-.ic v(vctrlp)={0.55*vdd} v(vc1p)={0.55*vdd}
-
-.save v(vcs) i(vvc) i(vdd) i(vfg) v(upp) v(dnp)
+.save v(vcs) i(vvc) i(vdd) v(up) v(dn)
 
 .control
 * the supply of this corner, from the source itself
@@ -147,7 +129,13 @@ foreach code 4 31 63 16
       alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
       alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
     end
-    tran 1u 50u 0 50n
+    * off and idle read pA: 20 ns steps at most, where 50 ns steps misread B's settling after
+    * each level's step by up to 0.8 nA (ss); up and dn read uA and keep 50 ns
+    if $st > 2
+      tran 1u 50u 0 20n
+    else
+      tran 1u 50u 0 50n
+    end
     * one sample a level, at the end of its hold (index 25 is 0.55 Vdd)
     linearize
     let iv = i(vvc)
@@ -216,33 +204,47 @@ echo "cp_match_pct = $&cp_match_pct"
 echo "cp_leak_na = $&cp_leak_na"
 echo "cp_power_mw = $&cp_power_mw"
 
-* ---- coincident 350 ps up and dn pulses at 25 MHz into the filter, code 16, from 0.55 Vdd ----
+* ---- switched charge: equal up and dn pulses, as in lock, vctrl held at each end of the window ----
+* up and dn together for 400 ps at the pump's pins (the PFD's reset pulse), every 40 ns, four times
+* from the idle state; codes 16 and 63 at 0.30 and 0.80 Vdd. Each case's current into Vvc and its
+* pins go to cp_charge_<code>_<end>.txt; benches/cp_charge.py reads the net charge of the last
+* whole cycle (the one before shows it is steady) and prints it as |Q| / Icp, Icp being Iup at
+* 0.55 Vdd of the same code above. The net is about 1% of each pulse's charge: trapezoidal steps
+* of 50 ps at most with trtol = 1 and reltol = 1e-4 read within 0.35 ps of 2 ps steps at code 16
+* (tt), at a sixth of the time of 5 ps steps.
 option method=trap
+option trtol=1 reltol=1e-4
+set wr_singlescale
+set wr_vecnames
 alter ven dc = $vdv
-alter @vvc[pwl] = [ 0 $vm 1 $vm ]
-alter @vup[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-alter @vupn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-alter @vdn[pulse] = [ $vdv $vdv 1 50p 50p 300p 40n ]
-alter @vdnn[pulse] = [ 0 0 1 50p 50p 300p 40n ]
-alter @vupp[pulse] = [ $vdv 0 10n 50p 50p 300p 40n ]
-alter @vdnp[pulse] = [ $vdv 0 10n 50p 50p 300p 40n ]
-alter @vupnp[pulse] = [ 0 $vdv 10n 50p 50p 300p 40n ]
-alter @vdnnp[pulse] = [ 0 $vdv 10n 50p 50p 300p 40n ]
-tran 5p 250n 0 10p
-* net charge into the filter per cycle, four whole cycles after two (pulses at 90 to 210 ns);
-* 5 ps steps at most read 0.03 fC more at tt than 10 ps
-meas tran qnet integ i(vfg) from=80n to=240n
-let vh = $vdv/2
-meas tran upr when v(upp)=$&vh rise=1 from=85n to=95n
-meas tran upf when v(upp)=$&vh fall=1 from=85n to=95n
-meas tran dnr when v(dnp)=$&vh rise=1 from=85n to=95n
-meas tran dnf when v(dnp)=$&vh fall=1 from=85n to=95n
-let cp_charge_fc = qnet / 4 * 1e15
-* the pulses at the pump's pins, at half swing
-let cp_up_pulse_ps = (upf - upr)*1e12
-let cp_dn_pulse_ps = (dnf - dnr)*1e12
-echo "cp_charge_fc = $&cp_charge_fc"
-echo "cp_up_pulse_ps = $&cp_up_pulse_ps"
-echo "cp_dn_pulse_ps = $&cp_dn_pulse_ps"
+foreach code 16 63
+  if $code = 16
+    alter vc0 dc = 0
+    alter vc1 dc = 0
+    alter vc2 dc = 0
+    alter vc3 dc = 0
+    alter vc4 dc = $vdv
+    alter vc5 dc = 0
+  end
+  if $code = 63
+    alter vc0 dc = $vdv
+    alter vc1 dc = $vdv
+    alter vc2 dc = $vdv
+    alter vc3 dc = $vdv
+    alter vc4 dc = $vdv
+    alter vc5 dc = $vdv
+  end
+  foreach end 30 80
+    let vend = $vdv * $end / 100
+    set vend = "$&vend"
+    alter @vvc[pwl] = [ 0 $vend 1 $vend ]
+    alter @vup[pulse] = [ $vdv 0 2n 50p 50p 370p 40n ]
+    alter @vupn[pulse] = [ 0 $vdv 2n 50p 50p 370p 40n ]
+    alter @vdn[pulse] = [ $vdv 0 2n 50p 50p 370p 40n ]
+    alter @vdnn[pulse] = [ 0 $vdv 2n 50p 50p 370p 40n ]
+    tran 5p 123n 0 50p
+    wrdata cp_charge_{$code}_{$end}.txt i(vvc) v(up) v(dn)
+  end
+end
 .endc
 .end
