@@ -71,10 +71,14 @@ rtl: $(RTL) tests/rtl/reset_tb.sv
 flow:
 	$(PYTHON) flow/run.py
 
-# every configuration in signoff/ (the locked limits files are included by them, not run)
+# every configuration in signoff/ (the locked limits files are included by them, not run), side by
+# side; each one's output is printed whole when it ends
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	$(MAKE) -k -O -j$(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=signoff-run-%)
+
+signoff-run-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 # ---- the whole transistor loop, out of CI ----
 LONG := longruns/paced_ring_long.toml
