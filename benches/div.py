@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""div bench: the divider at every N = 16..32, at 400 MHz and at 1.1 times the ring's maximum."""
+"""div bench: the divider at every N = 16..32, at 400 MHz and at 1.1 times the ring's maximum.
+
+With --temperature-ends (the div_temp bench, run at -40 and 125 C at each corner) it tests a subset of N
+at three frequencies: the lowest that the logic counts (the ring's band 0 at Vctrl = 0.30 Vdd, measured
+here), 400 MHz, and 1.1 times the ring's maximum, both measured at the corner and temperature.
+"""
 
 import argparse
 import os
@@ -27,6 +32,12 @@ CRING = 20e-15       # ring's out load, as in the vco bench
 # edges agree with 50 steps a cycle to 0.3 ps (tt, 2.5 GHz, N = 31; 1.2 ps at 1/25, 4.5 ps with no tmax)
 STEPS = 15
 RING_TRIES = 8
+# the temperature-ends bench: N = 16 and 31 give cells 0..3 p = 0 and p = 1 in the four-cell chain (n5 = 0;
+# cell 4 runs beside it with p = 1), N = 32 the five-cell chain (n5 = 1) with cell 4's p = 0. Every N would
+# cost about 17 core-minutes a run; these three about 4.
+N_ENDS = [16, 31, 32]
+F_BAND0 = 0.30       # band 0 at this fraction of Vdd on vctrl: the lowest frequency the logic counts
+BAND0_TRIES = 12     # the band-0 search grows its guess 16 times a try (kHz at ss, -40 C)
 DECKS = 3            # the cases split over this many decks, run side by side (one thread each)
 
 # Drivers and loads as on the chip. The ring's tap buffer drives clk: clkbuf_8 has its last stage
@@ -54,8 +65,8 @@ def setting(args):
     if head or netlist:
         if not (head and netlist):
             fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set under signoff")
-        if args.corner or args.ftest:
-            fail("--corner and --ftest are for designing outside signoff")
+        if args.corner or args.ftest or args.temp is not None:
+            fail("--corner, --temp and --ftest are for designing outside signoff")
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ["SIGNOFF_VDD"])
         return [f'.include "{head}"', f'.include "{netlist}"'], vdd, folder
@@ -64,6 +75,8 @@ def setting(args):
         fail("PDK_ROOT is not set")
     corner = args.corner or "tt"
     vdd, temp = DEV_CORNERS[corner]
+    if args.temp is not None:
+        temp = args.temp
     lines = [f".param vdd={vdd}", f".temp {temp}",
              f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {corner}']
     lines.append(f'.include "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
@@ -72,7 +85,7 @@ def setting(args):
         if not path.exists():
             fail(f"{path} is missing")
         lines.append(f'.include "{path}"')
-    folder = ROOT / "build" / "div" / f"bench_{corner}"
+    folder = ROOT / "build" / "div" / f"bench_{corner}_{temp:g}c{'_ends' if args.temperature_ends else ''}"
     folder.mkdir(parents=True, exist_ok=True)
     return lines, vdd, folder
 
@@ -133,16 +146,20 @@ def crossings(t, v, level, rising):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def ring_max(head, vdd, folder):
-    """Band 7 at Vctrl = Vdd: the VCO's maximum, Hz, over rising edges 3 to 9 (trap, 50 steps a cycle)."""
-    guess = 0.4e-9
-    for _ in range(RING_TRIES):
+def ring_freq(head, vdd, folder, band, vctrl, guess, tries, grow):
+    """vco_ring's frequency in a band at a vctrl, Hz, over rising edges 3 to 9 (trap, 50 steps a cycle).
+
+    The run lasts 11 guessed periods; a period under 0.7 of the guess runs again with the period
+    found, fewer than 3 rising edges with the guess `grow` times longer.
+    """
+    b = [(band >> k) & 1 for k in range(3)]
+    for _ in range(tries):
         tmax = guess / 50
         deck = folder / "div_ring.sp"
         deck.write_text("\n".join([
-            "* div bench, step 1: vco_ring's maximum (band 7, Vctrl = Vdd)", *head,
-            "Vdd vdd 0 {vdd}", "Vc vctrl 0 {vdd}",
-            "Vb0 b0 0 {vdd}", "Vb1 b1 0 {vdd}", "Vb2 b2 0 {vdd}",
+            f"* div bench, step 1: vco_ring in band {band} at Vctrl = {vctrl:g} V", *head,
+            "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vctrl:g}",
+            f"Vb0 b0 0 {vdd * b[0]:g}", f"Vb1 b1 0 {vdd * b[1]:g}", f"Vb2 b2 0 {vdd * b[2]:g}",
             "Xring vctrl b0 b1 b2 out vdd 0 vco_ring",
             f"Cout out 0 {CRING:g}",
             ".ic v(xring.n1)=0",
@@ -162,8 +179,29 @@ def ring_max(head, vdd, folder):
         elif len(up) >= 3:
             guess = 1.05 * (up[2] - up[1])
         else:
-            guess *= 4
-    fail(f"the ring gave no 9 rising edges at 50 steps a cycle in {RING_TRIES} runs")
+            guess *= grow
+    fail(f"the ring in band {band} at {vctrl:g} V gave no 9 rising edges at 50 steps a cycle in {tries} runs")
+
+
+def ring_max(head, vdd, folder):
+    """Band 7 at Vctrl = Vdd: the VCO's maximum, Hz."""
+    return ring_freq(head, vdd, folder, 7, vdd, 0.4e-9, RING_TRIES, 4)
+
+
+def ring_band0(head, vdd, folder):
+    """Band 0 at Vctrl = 0.30 Vdd: the lowest frequency that the logic counts, Hz."""
+    return ring_freq(head, vdd, folder, 0, F_BAND0 * vdd, 2e-9, BAND0_TRIES, 16)
+
+
+def pulse_times(f):
+    """The clock's delay, edge, high time and period on a grid of 2^-50 s (under 1 fs).
+
+    ngspice places a pulse's breakpoints by reducing the time modulo the period; with times that are
+    not exact in binary that can land just short of an edge, and the step then runs across the
+    edge unseen (at kHz, where the step may grow to 1/15 of a period). On the grid every sum is exact.
+    """
+    grid = 2.0 ** -50
+    return [round(x / grid) * grid for x in (0.25 / f, TEDGE, 0.5 / f - TEDGE, 1 / f)]
 
 
 def bits(n):
@@ -174,11 +212,11 @@ def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
     """One deck, a tran for each case (k, f, N); case k writes div_case{k}.raw."""
     f0 = cases[0][1]
     level = {"H": f"{vdd:g}", "L": "0"}
+    delay0, edge0, high0, period0 = pulse_times(f0)
     lines = ["* div bench, step 2: the divider from its start state, a case for each (frequency, N)",
              *head,
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vdr vdr 0 {vdd}",
-             f"Vclk clks 0 pulse(0 {vdd:g} {0.25 / f0:g} {TEDGE:g} {TEDGE:g} "
-             f"{0.5 / f0 - TEDGE:g} {1 / f0:g})",
+             f"Vclk clks 0 pulse(0 {vdd:g} {delay0!r} {edge0!r} {edge0!r} {high0!r} {period0!r})",
              f"Xclk clks 0 0 vdr vdr clk {KIT[0]}"]
     for k in range(6):
         lines += [f"Vn{k} n{k}s 0 0", f"Xn{k} n{k}s 0 0 vdr vdr n{k} {KIT[1]}"]
@@ -194,8 +232,8 @@ def divider_deck(head, vdd, cases, cell=divider.DIV_CELL):
     for k, f, n in cases:
         tstop = (0.25 + n * (PERIODS + 1)) / f + 1.5e-9
         tmax = 1 / (STEPS * f)
-        lines.append(f"alter @vclk[pulse] = [ 0 {vdd:g} {0.25 / f:g} {TEDGE:g} {TEDGE:g} "
-                     f"{0.5 / f - TEDGE:g} {1 / f:g} ]")
+        delay, edge, high, period = pulse_times(f)
+        lines.append(f"alter @vclk[pulse] = [ 0 {vdd:g} {delay!r} {edge!r} {edge!r} {high!r} {period!r} ]")
         for b, bit in enumerate(bits(n)):
             lines.append(f"alter vn{b} dc = {vdd * bit:g}")
         lines += [f"tran {tmax:g} {tstop:g} 0 {tmax:g}",
@@ -226,10 +264,30 @@ def judge(names, d, f, n, vdd):
     return ratio_ok, delay, highs, fb_up
 
 
+def run_cases(head, vdd, folder, cases):
+    """Simulate the cases (frequency, N), DECKS decks side by side; the raw file names, in order."""
+    raws = [f"div_case{k}.raw" for k in range(len(cases))]
+    jobs = []
+    for g in range(DECKS):
+        mine = [(k, f, n) for k, (f, n) in enumerate(cases) if k % DECKS == g]
+        if not mine:
+            continue
+        deck = folder / f"div_cases{g}.sp"
+        deck.write_text(divider_deck(head, vdd, mine))
+        jobs.append((deck, [raws[k] for k, _, _ in mine]))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        for done in [pool.submit(simulate, deck, folder, datas) for deck, datas in jobs]:
+            done.result()
+    return raws
+
+
 def main():
     parser = argparse.ArgumentParser(description="div bench")
     parser.add_argument("--corner", choices=sorted(DEV_CORNERS), help="outside signoff only")
+    parser.add_argument("--temp", type=float, help="deg C, in place of the corner's (outside signoff only)")
     parser.add_argument("--ftest", type=float, help="MHz: test here, without the ring (outside signoff only)")
+    parser.add_argument("--temperature-ends", action="store_true",
+                        help="the div_temp bench: N_ENDS at the lowest counted frequency, 400 MHz and the top")
     args = parser.parse_args()
     head, vdd, folder = setting(args)
     folder.mkdir(parents=True, exist_ok=True)
@@ -238,24 +296,21 @@ def main():
     else:
         fvco = ring_max(head, vdd, folder)
         ftest = F_MARGIN * fvco
-    cases = [(F_LOW, n) for n in N_ALL] + [(ftest, n) for n in N_ALL] + [(F_POWER, 32)]
-    raws = [f"div_case{k}.raw" for k in range(len(cases))]
-    jobs = []
-    for g in range(DECKS):
-        mine = [(k, f, n) for k, (f, n) in enumerate(cases) if k % DECKS == g]
-        deck = folder / f"div_cases{g}.sp"
-        deck.write_text(divider_deck(head, vdd, mine))
-        jobs.append((deck, [raws[k] for k, _, _ in mine]))
-    with ThreadPoolExecutor(max_workers=DECKS) as pool:
-        for done in [pool.submit(simulate, deck, folder, datas) for deck, datas in jobs]:
-            done.result()
+    if args.temperature_ends:
+        flow = ring_band0(head, vdd, folder)
+        # 400 MHz first: the start rule of the other frequencies reads its delays
+        cases = [(F_LOW, n) for n in N_ENDS] + [(flow, n) for n in N_ENDS] + [(ftest, n) for n in N_ENDS]
+    else:
+        flow = None
+        cases = [(F_LOW, n) for n in N_ALL] + [(ftest, n) for n in N_ALL] + [(F_POWER, 32)]
+    raws = run_cases(head, vdd, folder, cases)
 
     wrong, start_wrong, highs, delay_low, lines = 0, 0, [], {}, []
     power = None
     for k, (f, n) in enumerate(cases):
         names, d = readraw(folder / raws[k])
         ok, delay, hi, fb_up = judge(names, d, f, n, vdd)
-        if (f, n) == (F_POWER, 32):
+        if (f, n) == (F_POWER, 32) and not args.temperature_ends:
             if not ok:
                 fail("the power case (800 MHz, N = 32) did not divide right")
             # the divider's own supply (the clock's charge comes from its driver)
@@ -268,14 +323,14 @@ def main():
         if not ok:
             wrong += 1
             got = np.round(np.diff(fb_up[:PERIODS + 1]) * f, 2).tolist()
-            lines.append(f"div: wrong ratio at {f / 1e6:.1f} MHz, N = {n}: fb periods {got} "
+            lines.append(f"div: wrong ratio at {f / 1e6:.4g} MHz, N = {n}: fb periods {got} "
                          "input periods")
         if delay is None:
             start_wrong += 1
-            lines.append(f"div: no first fb edge at {f / 1e6:.1f} MHz, N = {n}")
+            lines.append(f"div: no first fb edge at {f / 1e6:.4g} MHz, N = {n}")
             continue
         # start: the first fb edge follows the N-th clk edge, within one input period at 400 MHz;
-        # at the high frequency by the 400 MHz delay of the same N, to half an input period
+        # at the other frequencies by the 400 MHz delay of the same N, to half an input period
         if f == F_LOW:
             delay_low[n] = delay
             good = 0 < delay < 1 / f
@@ -283,7 +338,7 @@ def main():
             good = n in delay_low and abs(delay - delay_low[n]) < 0.5 / f
         if not good:
             start_wrong += 1
-            lines.append(f"div: first fb edge at {f / 1e6:.1f} MHz, N = {n} is "
+            lines.append(f"div: first fb edge at {f / 1e6:.4g} MHz, N = {n} is "
                          f"{delay * 1e12:.0f} ps after the N-th clk edge")
     if not highs:
         fail("no fb high time was measured")
@@ -291,8 +346,11 @@ def main():
         print(line)
     if fvco:
         print(f"div_fvco_max_mhz = {fvco / 1e6:.2f}")
+    if flow:
+        # the ring's band 0 at 0.30 Vdd: the lowest frequency tested
+        print(f"div_flow_mhz = {flow / 1e6:.6g}")
     print(f"div_ftest_mhz = {ftest / 1e6:.2f}")
-    # cases (of 34) with an fb period that is not N input periods, to a quarter period
+    # cases with an fb period that is not N input periods, to a quarter period
     print(f"div_wrong_ratios = {wrong}")
     # cases whose first cycle from the start state breaks the rule above
     print(f"div_start_wrong = {start_wrong}")
@@ -300,7 +358,8 @@ def main():
     # the largest clk-to-fb delay at 400 MHz
     if delay_low:
         print(f"fb_delay_max_ns = {max(delay_low.values()) * 1e9:.4f}")
-    print(f"div_power_mw = {power * 1e3:.4f}")
+    if power is not None:
+        print(f"div_power_mw = {power * 1e3:.4f}")
 
 
 if __name__ == "__main__":
