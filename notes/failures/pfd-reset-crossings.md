@@ -38,3 +38,17 @@ three corners and the crossings that the specification names except slow and col
 delay locked to the reference, trimmed by the logic, or fed a current that does not follow
 process and supply would hold the window, and each needs a port that the architecture does not
 give the pfd.
+
+**Mended since, by a new delay.** The starved stage is gone. The reset delay is now a ramp: a
+current I = 0.4 Vdd / Rref, forced by an amplifier inside the cell (its tail bias from a
+resistor, since the pfd has no bias port), discharges a MOS gate from vdd to a comparator's
+threshold at 0.6 Vdd, so the ramp lasts Rref C / 8 and follows neither a threshold nor mobility
+to first order. Rref is n-diffusion rather than res_high_po and C a gate in inversion rather than
+cap_mim_m3_1, because the kit's res_high_po and MIM corners move together and their product alone
+spans 1.82 times (pfd-ramp-capacitor.md), and n-diffusion's corner and temperature coefficient
+work against the gate delays that remain in the pulse. The pfd bench on the new cell with the
+pump of this release as its load (`signoff sim signoff/paced_ring.toml pfd -j 8`, and X3, X4
+from the scratch corners of doc/corners.md, 2026-12-23), pfd_reset_ps: tt 309.6, ss 365.9,
+ff 269.6; X1 (ss, 1.71 V, -40 C) 367.3, X2 (ff, 1.71 V, 125 C) 301.1, X3 307.3, X4 336.4,
+X5 (ff, 1.89 V, 125 C) 274.8; over every corner at 1.71 V and at the corner's supply, -40 and
+125 C, 269.6 to 371.5 ps. pfd_linearity 3.7 to 9.2 ps at all of those points.
