@@ -69,6 +69,11 @@ def main():
     rtl = " ".join(str(ROOT / line.strip()) for line in (ROOT / "rtl" / "pll_ctrl.f").read_text().split()
                    if line.strip())
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    # The stock flow's Makefile is not safe in parallel: a make above this script (`make -j2
+    # signoff`) passes its -j and jobserver down through MAKEFLAGS, and the flow then stops at the
+    # floorplan with no rule for 2_1_floorplan.sdc. It runs with its own flags alone.
+    for name in ("MAKEFLAGS", "MFLAGS", "GNUMAKEFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
 
     # 1. the stock flow
     run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
