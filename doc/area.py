@@ -7,7 +7,8 @@ LOGIC_CORE_UM2 the flow bench's core_area_um2. Every other block is an estimate 
 schematic (cells/), summed device by device:
   - MOSFETs: m * nf * W/nf * (L + 2 * 0.6 um), the gate and a contacted diffusion each side;
   - cap_mim_m3_1: m * (w + 1.2) * (l + 1.2), the plate and half the spacing to its neighbours;
-  - res_high_po_*: (width + 1.5) * (l + 4.4), the body, its implant margins and contact heads;
+  - res_high_po_* and res_xhigh_po_*: (width + 1.5) * (l + 4.4), the body, its implant margins
+    and contact heads;
   - standard cells: their size in the kit's LEF;
 and the transistor part scaled by the drawn ring's own ratio of drawn area to that same sum over
 its devices (wiring, wells, taps and spacing), the passive part by 1.1. Prints a Markdown table.
@@ -90,7 +91,7 @@ def area(name, cells, sizes, seen=(), given=None):
             mos += m * w * (l_ + 1.2)
         elif "cap_mim" in model:
             passive += m * (get("w") + 1.2) * (get("l") + 1.2)
-        elif "res_high_po" in model:
+        elif "res_high_po" in model or "res_xhigh_po" in model:
             suffix = model.rsplit("_", 1)[1]
             width = RES_WIDTH[suffix] if suffix in RES_WIDTH else get("w")
             passive += m * (width + 1.5) * (get("l") + 4.4)

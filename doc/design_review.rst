@@ -3,7 +3,10 @@ PACED-RING design review
 
 The plan was reviewed twice before design work, and the loop bench's three runs once more when
 they replaced the whole transistor run in CI. Each reviewer had only the specification and the plan,
-worked concrete cases through it and reported faults with their failing case. Each row below is one
+worked concrete cases through it and reported faults with their failing case. The first release
+was then reviewed as a whole (its cells, benches, model, logic and flow, and its figures): findings
+DR-15 to DR-30 at the end of the table, of which DR-15 to DR-18 and DR-29 are built and run here
+and the rest wait for the logic and loop repairs, the ring's new tuning and the fractional mode. Each row below is one
 such fault: the case, its severity, the fix carried into the plan, and the test or run that covers
 it, with its status in this project. Severity is *serious* where the case breaks a row of the
 specification or the lock, and *minor* where it costs margin or run time.
@@ -158,3 +161,118 @@ specification or the lock, and *minor* where it costs margin or run time.
        31.4 mV, unsafe in silicon), the heartbeat on the reference's falling edge (no change),
        and the two-flop bound (at least 80 ns of dn, 31.4 mV at ss code 30): open
        (signoff/pending, reference_loss_drift); an analog limit on dn was not tried
+   * - DR-15
+     - 8 of 9 schematic cells gave no as, ad, ps or pd (the kit's default of zero drops every
+       drain and source junction) and no net carried a wire load; with junctions, pfd_reset at ss
+       read 430.0 ps and vpreset's leakage at ff, 1.71 V, 125 C 3.10 nA
+     - serious
+     - as, ad, ps and pd on every transistor from its width and fingers, as the kit's symbols
+       compute them; an estimated wire load on every routed net, with a table of the estimates in
+       each cell; every bench again at every corner and crossing
+     - tests/test_cells.py reads every netlist in cells/ and fails on a transistor without as,
+       ad, ps or pd and on a routed net without its load (with self-tests on small netlists that
+       must fail), in CI. Every bench at every corner in CI on 1e15fb6 on the new cells, and the
+       five crossings (Corners, Results): met. vpreset's leakage, mended with a junction
+       replica on vc1 (the failure note "vpreset: the switches' junctions leaked 3 nA off vc1 hot"), reads at most
+       0.095 nA (ff, 1.71 V, 125 C)
+   * - DR-16
+     - ff, 1.89 V, 125 C: the divider's dynamic nodes leak, fb stops at N = 32, 400 MHz and
+       chatters at 30 MHz, where the band search counts; the model's ideal divider hid it
+     - serious
+     - a keeper on every held node of div23; the divider judged from the lowest counted frequency
+       (band 0 at 0.30 Vdd) to 1.1 times the ring's maximum, at -40 and 125 C
+     - div23 with keepers (its devices three times larger); the div_temp bench (N = 16, 31, 32 at
+       band 0's 0.30 Vdd frequency, 400 MHz and 1.1 times the maximum, at -40 and 125 C at
+       every corner, so ff, 1.89 V, 125 C is in CI): rows div_ratios_hot, div_ratios_cold,
+       div_start_temp and div_fb_high_temp, met in CI on 1e15fb6, with div_power within its
+       budget. The fault div_sd_keeper (sd's keeper left out) fails div_ratios_hot in signoff's
+       faults check. The model's divider is still ideal in lock_time and the logic bench; the
+       div bench judges the cell itself
+   * - DR-17
+     - the PFD's reset delay rested on a near-threshold PMOS biased from a Vdd divider: 626.5 ps
+       at ss, 1.71 V, -40 C; 430 ps at ss, 125 C with junctions
+     - serious
+     - the delay's current made as the pump's unit current is (DR-29)
+     - pfd: a ramp of Rref C (I = 0.4 Vdd / Rref, Rref a res_high_po, into an nfet's gate,
+       against a comparator at 0.6 Vdd). Rows pfd_reset (tt, ss, ff), pfd_reset_crossings (1.71 V,
+       -40 and 125 C) and pfd_reset_temperature_ends (the corner's supply, -40 and 125 C) at every
+       corner, in CI on 1e15fb6: met, 250 to 400 ps at every point (Corners, Results). The
+       capacitor is a MOS gate, not a MIM: the kit's resistor and capacitor corners move together
+       and a res_high_po into a MIM spans 1.82 times, more than the window's 1.6 (the failure note
+       "pfd: a res_high_po into cap_mim_m3_1 spans more than the pulse's window"). The pending
+       item for the pulse away from the corners is closed
+   * - DR-18
+     - the pump was judged at DC only: a lagging dummy buffer or switches that inject charge pass
+       cp_match and cp_flatness; the switched charge was printed and judged by no row
+     - serious
+     - a row on the net charge of equal UP and DN pulses, set from the static phase error budget
+     - the cp bench's switched-charge runs (equal 400 ps UP and DN pulses at codes 16 and 63, vctrl
+       at both ends of the window): rows cp_switched_charge at every corner and
+       cp_switched_charge_mismatch over the ten samples, each within 20 ps of the unit current's
+       charge (the pump's 5% of a 400 ps pulse within the 100 ps static phase error budget,
+       written beside the rows), met in CI on 1e15fb6; the pump's steering became
+       make-before-break and its dummy buffer a folded cascode for it
+   * - DR-19
+     - Kvco 2.5 to 4.2 GHz/V at the 800 MHz lock point leaves the bands nothing to do (overlap
+       184 to 192%) and makes vctrl's ripple and the filter resistor's noise count
+     - serious
+     - the ring's new tuning (the plan, Ring tuning)
+     - open: comes with the ring's new tuning
+   * - DR-20
+     - the closed-loop -3 dB frequency is 1.48 to 1.55 times the crossover, above 1.8 MHz in 51 of
+       136 pairs at ff
+     - serious
+     - both readings of bandwidth as locked rows; the trim's spread at most 1.3
+     - open: bandwidth_closed_low and bandwidth_closed_high are not built yet (signoff/pending)
+   * - DR-21
+     - step_error_pct under 20 passes a loop gain 0.68 to 1.45 times the model's
+     - serious
+     - fc fitted to each step response, the transistors' against the model's
+     - open: model_agreement_fc is not built yet (signoff/pending)
+   * - DR-22
+     - locked had no lower bound (-5000 ppm passed) and holds by construction
+     - serious
+     - locked within +-100 ppm; the settling run's figures as rows
+     - the locked rows (+-100 ppm), settled and settled_phase, from the loop bench at every corner
+       in CI on 1e15fb6
+   * - DR-23
+     - the control word crosses two reset domains: presetn alone after one CTRL write runs en = 0,
+       n_div = 0 while CTRL reads en = 1, N = 32
+     - serious
+     - the plan, Resets
+     - open: comes with the logic and loop repairs
+   * - DR-24
+     - the watchdog's limit off by one and ACQUIRE's window start dropped pass every logic case
+     - serious
+     - the bench judges detection latency and drift; frequency steps in lock
+     - open: comes with the logic and loop repairs
+   * - DR-25
+     - the flow's setup at the fast corner, hold at the slow, unconstrained endpoints and the
+       router's checks were printed and not judged
+     - serious
+     - locked rows flow_setup_fast, flow_hold_slow, flow_unconstrained; own rows for the rest
+     - the locked rows run in the flow bench in CI on 1e15fb6; the project's rows for the router's
+       DRC, antennas, slew, capacitance and fanout are open, with the logic and loop repairs
+   * - DR-26
+     - at N = 32, ss, the trim's counts cannot resolve a lower Kvco (2 counts in 12 to 20)
+     - serious
+     - count at N = 16, Mg raised until dC >= 50, code 16..63, lock budgeted again
+     - open: comes with the ring's new tuning
+   * - DR-27, DR-28
+     - the fractional mode's noise counted one-sided; down-spread wraps at integer settings
+     - serious
+     - a switched larger filter resistor; the triangle subtracted from N_int.F
+     - open: the fractional mode comes after the ring's tuning
+   * - DR-29
+     - a delay fed from the constant-gm bias goes as 1/(mu R^2): 2.2 times over temperature
+     - serious
+     - the delay's current made as the pump's unit current (a fraction of Vdd across a
+       res_high_po), so that the delay goes as R C
+     - as DR-17: the PFD's reference current is 0.4 Vdd across a res_high_po, forced by an
+       amplifier inside the cell; pfd_reset_temperature_ends and pfd_reset_crossings at -40 and
+       125 C at every corner, in CI on 1e15fb6: met
+   * - DR-30
+     - an overlap cap of 80% cannot be met
+     - minor
+     - only the lower bound (15%) stays
+     - open: comes with the ring's new tuning

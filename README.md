@@ -11,16 +11,20 @@ loop's bandwidth, margin, jitter budget and settling, and runs pll_ctrl through 
 for the lock from cold start.
 
 State: first cut. The ring oscillator is drawn in Magic and every bench simulates its extraction;
-the other analog blocks are schematics. The loop is judged in CI at tt, ss and ff by the
+the other analog blocks are schematics, with junction areas on every transistor and an estimated
+wire load on every routed net. The loop is judged in CI at tt, ss and ff by the
 specification's two runs in place of one whole transistor run: a settling run with the fitted
 oscillator and divider around the transistor pump, detector and filter, and ten-cycle runs of
 the whole transistor loop started in lock. The logic is checked by lint, a reset test in Icarus
 and the logic bench, which closes it around the loop model, and goes through the kit's stock
 OpenROAD flow (flow/), routed and checked for timing at its slow and fast corners, DRC and LVS.
-The datasheet is doc/datasheet.md. `signoff run` ends SIGNOFF PASS on both configurations,
-signoff/paced_ring.toml and the drawn ring's signoff/vco_ring.toml (CI on 8c072bc), and so does
-`signoff run --release`; only SIGNOFF PASS is signed off. Four of the architecture's own budgets
-are not met and stand on the pending list (signoff/pending), with their figures and attempts.
+The datasheet is doc/datasheet.md. On the cells with junctions and wire loads, `signoff run`
+ends SIGNOFF OPEN on signoff/paced_ring.toml (every row met but the three rows of the
+specification not built yet, which stand on the pending list) and SIGNOFF PASS on the drawn
+ring's signoff/vco_ring.toml (CI on 1e15fb6); only SIGNOFF PASS is signed off. Three of the
+architecture's own budgets are not met and stand on the pending list (signoff/pending), with
+their figures and attempts: CI's time on eight and on two cores, and vctrl's drift on a lost
+reference.
 
 ## Block diagram
 
@@ -41,18 +45,22 @@ are not met and stand on the pending list (signoff/pending), with their figures 
 
 ## Blocks and ports
 
-One block a file in cells/, sizes explained beside the devices. Supplies are vdd and vss.
+One block a file in cells/, sizes explained beside the devices. Supplies are vdd and vss. Every
+transistor carries its junction areas and perimeters (as, ad, ps, pd from its width and fingers,
+as the kit's symbols compute them), and every net that a drawn block would route an estimated
+wire load, with a table of the estimates in each cell (tests/test_cells.py fails on either
+missing).
 
 | block | file | ports | what it is |
 |---|---|---|---|
 | vco_cell | cells/vco_cell.sch (netlist cells/vco_cell.spice, by `make netlists`) | in out vctrl vp b0 b1 b2 b0n b1n b2n | current-starved inverter; band legs K = 1 + 2b/7 |
 | vco_ring | cells/vco_ring.spice | vctrl b0 b1 b2 out | five cells of 42 balanced units, 1:1 mirror for vp, band-bit inverters, tap buffer; drawn (layout/), its extraction simulated in every bench |
-| div23 | cells/div23.spice | clk modin p modout out | TSPC 2/3 cell |
+| div23 | cells/div23.spice | clk modin p modout out | TSPC 2/3 cell with a keeper on every held node, so that it divides from the lowest frequency the band search counts (band 0 at 0.30 Vdd, hot) to 1.1 times the ring's maximum |
 | div | cells/div.spice | clk n0..n5 fb | five div23 with extended-range logic, N = 16..32; start state by .ic, documented in the file |
-| pfd | cells/pfd.spice | ref fb rst up upn dn dnn | tri-state PFD of kit flip-flops with a delay in its reset |
-| cp | cells/cp.spice | up upn dn dnn en c0..c5 nbias vctrl | ratiometric unit current, six-bit binary DAC (code 1..63), steering to vctrl or a dummy node held by a unity-gain buffer; en = 0 tri-states |
+| pfd | cells/pfd.spice | ref fb rst up upn dn dnn | tri-state PFD of kit flip-flops (dfrtp_4); its reset delay is a ramp of R C: 0.4 Vdd across a res_high_po (forced by an amplifier in the cell) into an nfet's gate, against a comparator at 0.6 Vdd |
+| cp | cells/cp.spice | up upn dn dnn en c0..c5 nbias vctrl | ratiometric unit current, six-bit binary DAC (code 1..63), make-before-break steering to vctrl or a dummy node held by a folded-cascode unity-gain buffer; en = 0 tri-states |
 | lpf | cells/lpf.spice | vctrl vc1 | R 2.5 k (res_high_po), C1 242 pF, C2 15.1 pF (cap_mim_m3_1), at tt |
-| vpreset | cells/vpreset.spice | vctrl vc1 en t0..t3 | 11-tap res_high_po ladder, 0.30 to 0.80 Vdd, onto vctrl and vc1 |
+| vpreset | cells/vpreset.spice | vctrl vc1 en t0..t3 | 11-tap res_high_po ladder, 0.30 to 0.80 Vdd, onto vc1 (vctrl follows through the filter's R); a junction replica on vc1 cancels its switches' leakage when off |
 | bias | cells/bias.spice | en nbias | constant-gm bias with start-up |
 | outbuf | cells/outbuf.spice | in out | tapered inverter chain into 200 fF |
 | clkmux | cells/clkmux.spice | clk_pll clk_ref sel_pll sel_ref rst_n out | glitch-free mux, transistor resynchronising flip-flops |
@@ -73,11 +81,16 @@ The ring is drawn and extracted (layout/, the extraction that both configuration
 other block is a schematic. Figures are at the specification's corners: tt 1.8 V 27 C; ss 1.71 V
 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The figures are from CI's `signoff run` on a clean clone of commit 8c072bc (2026-12-23, 8 cores,
-empty HOME), "CI" below, unless a line says otherwise. In that run both configurations ended
-SIGNOFF PASS: signoff/paced_ring.toml 56 of 56 rows, faults 3 of 3; signoff/vco_ring.toml DRC,
-LVS, extraction, range_high, fault. The project's own open items stand in signoff/pending. The
-datasheet (doc/datasheet.md) has the same run's figures in full, per band and per source.
+The figures are from CI's `signoff run` on a clean clone of commit 1e15fb6 (2026-12-23, 8 cores,
+empty HOME), "CI" below, the first whole run on the cells with junctions and wire loads, unless a
+line says otherwise. In that run signoff/paced_ring.toml met every row that is built and ended
+SIGNOFF OPEN: its only failed items are the three rows of the specification not built yet
+(signoff/pending); faults 4 of 4. signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS,
+extraction, range_high, its fault). CI on 66aae57 (the same circuits and benches but the flow
+bench, which stopped at its floorplan there: the failure note "flow: the stock flow stopped at
+the floorplan under `make signoff`") gave every other value the same. The project's own open
+items stand in signoff/pending. The datasheet (doc/datasheet.md) has the same run's figures in
+full, per band and per source.
 
 ### Specification rows
 
@@ -89,44 +102,55 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 | range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1721.5 | 1210.9 | 2262.8 | vco bench, extracted ring (both configurations) | met |
 | band_overlap, least of seven, % | >= 10 | 192.2 | 191.9 | 184.2 | vco bench, extracted ring | met |
 | bandwidth_low, MHz | >= 0.7 | 0.954 | 0.851 | 1.002 | model bench, small-signal loop after trim, every N and band | met |
-| bandwidth_high, MHz | <= 1.8 | 1.361 | 1.168 | 1.376 | model bench | met |
+| bandwidth_high, MHz | <= 1.8 | 1.361 | 1.167 | 1.376 | model bench | met |
+| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, MHz | >= 0.7, <= 1.8 | | | | model bench: not built yet | open (signoff/pending) |
 | phase_margin, deg | >= 55 | 62.1 | 61.1 | 61.0 | model bench | met |
-| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 7.84 | 6.11 | 8.01 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
-| locked, locked_typical: mean frequency error, ppm | <= 100 | -6.99 | -15.82 | -17.02 | loop bench, ten-cycle transistor run in lock | met |
+| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 7.85 | 6.12 | 8.02 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
+| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 12.07 | -10.27 | -35.32 | loop bench, ten-cycle transistor run in lock | met |
+| settled: mean frequency error over the settling run's last 2 us, ppm | -100 to 100 | -0.99 | -5.91 | 0.36 | loop bench, settling run | met |
+| settled_phase: mean offset at the PFD over the same 2 us, ps | <= 300 | 4.32 | 2.75 | 6.50 | loop bench, settling run | met |
 | cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
 | correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
-| duty_cycle, % | >= 40 | 49.26 | 48.28 | 49.48 | loop bench, ten-cycle run in lock | met |
-| spur at 800 MHz, dBc | <= -32 (stretch -35) | -68.6 | -63.0 | -53.3 | loop bench, ten-cycle run in lock | met, and the stretch |
-| static_phase_error, ps | <= 300 | 15.5 | 16.0 (settling run) | 2.5 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met |
-| power at 800 MHz, mW | <= 28 (tt) | 5.18 | | | loop bench, ten-cycle run in lock | met |
-| model_agreement: step_error_pct | <= 20 | 1.41 | 1.79 | 6.10 | loop bench, step comparison | met |
-| glitch_free (mux bench), % | >= 40 | 49.64 | 48.98 | 48.63 | mux bench | met |
+| duty_cycle, % | >= 40 | 49.58 | 49.52 | 48.79 | loop bench, ten-cycle run in lock | met |
+| spur at 800 MHz, dBc | <= -32 (stretch -35) | -64.4 | -62.7 | -102.3 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
+| static_phase_error, ps | <= 300 | 4.32 (settling run) | 2.75 (settling run) | 6.50 (settling run) | loop bench | met |
+| power at 800 MHz, mW | <= 28 (tt) | 6.08 | | | loop bench, ten-cycle run in lock | met |
+| model_agreement: step_error_pct | <= 20 | 2.88 | 3.22 | 3.94 | loop bench, step comparison | met |
+| model_agreement_fc: fitted fc, transistors against model, % | <= 20 | | | | loop bench: not built yet | open (signoff/pending) |
+| glitch_free (mux bench), % | >= 40 | 49.64 | 48.61 | 48.61 | mux bench | met |
 | lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 33.52 | model bench, the model's loop with pll_ctrl through d_cosim | met |
 | logic_bench: failed cases | 0 | 0 of 25 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
-| flow_setup: worst setup slack, slow corner, ns | >= 0 | 0.333 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, 5% derate) | met |
-| flow_hold: worst hold slack, fast corner, ns | >= 0 | 0.132 | | | flow bench (the cells' fast Liberty, ff 1.95 V -40 C, 5% derate) | met |
+| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.333, 2.621 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
+| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.132, 0.357 | | | flow bench | met |
+| flow_unconstrained: endpoints no constraint reaches | 0 | 0 | | | flow bench | met |
 | flow_drc, flow_lvs: errors | 0, 0 | 0, 0 | | | flow bench (Magic's full rules; netgen on Magic's extraction) | met |
 
 A ten-cycle run's figure whose two half-windows differ by more than 10% is still moving from the
 start, and the settling run's stands for the row (the rule of the architecture, Model). The
-ten-cycle runs' own phase errors were 15.5, 13.2 and 0.6 ps and their spurs -68.6, -63.0 and
--53.3 dBc; the settling runs' 18.2, 16.0 and 2.5 ps and -83.9, -77.0 and -84.2 dBc. At ff the
-extracted ring's band 0 is steep (265 MHz at 0.45 Vdd, 1007 MHz at 0.55 Vdd), so the settling run
-starts 26% off in frequency on the tap nearest the lock point and pulls in with ten cycle slips
-in 0.44 us (CI on c7f5685).
+ten-cycle runs' phase errors read 14.96 and 12.06 ps in their two half-windows at tt, 3.31 and
+0.82 at ss and 17.16 and 10.74 at ff, so the settling runs' 4.32, 2.75 and 6.50 ps stand; their
+spurs were -64.4 dBc at tt and -62.7 at ss, and at ff -61.4 and -50.0 in the two halves, so the
+settling run's -102.3 stands. At ff the extracted ring's band 0 is steep, so the settling run
+starts off in frequency on the tap nearest the lock point and pulls in with cycle slips.
+
+With the cells' junctions, wire loads and new devices, the loop's figures moved from CI on
+8c072bc (the earlier cells): the frequency error in lock from -6.99, -15.82 and -17.02 ppm to
+12.07, -10.27 and -35.32 at tt, ss and ff; the power at tt from 5.18 to 6.08 mW (the divider's
+three-times devices and keepers, 0.128 to 0.608 mW on its own bench, and the pump's and PFD's
+new devices); the static phase error from 15.5, 16.0 and 2.5 ps to 4.3, 2.8 and 6.5.
 
 Between CI on c7f5685 and CI on 6725085 (the same circuits and benches) the loop bench's figures
-moved (the spur at tt from -82.7 to -83.8 dBc, the frequency error at tt from -9.1 to -4.3 ppm):
-Magic wrote the ring's extraction in another order each time, and ngspice's results follow the
-order of a netlist's elements. Since d362892 the extraction is put in one fixed order
-(layout/canonical.py) before any bench reads it. CI on 8c072bc and the release check on the same
-commit, and CI on f3a6513 (the same benches), three separate clones and runs, gave every value of
-every row the same (spec/values.csv).
+moved: Magic wrote the ring's extraction in another order each time, and ngspice's results follow
+the order of a netlist's elements. Since d362892 the extraction is put in one fixed order
+(layout/canonical.py) before any bench reads it, and separate clones and runs of the same
+commit give every value of every row the same (spec/values.csv; CI on 8c072bc and f3a6513, and
+on 66aae57 and 1e15fb6).
 
 The whole transistor loop, out of CI (`make loop-long` on commit 46849a8, longruns/record.md):
 pll_core with every block its cell, from its own lock point, 3 us of settling and 50 whole
 reference periods, one ngspice run a corner. It ran on the schematic ring with its estimated wire
-loads, before the ring was drawn, and has not been run on the extracted ring.
+loads, before the ring was drawn, and has not been run on the extracted ring or on the cells with
+junctions and wire loads.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -138,24 +162,22 @@ loads, before the ring was drawn, and has not been run on the extracted ring.
 
 Every figure of it stays far inside its limit.
 
-The loop bench's own rows and figures (the project's), CI on 8c072bc:
+The loop bench's own rows and figures (the project's), CI:
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 0.05 | 0.35 | 2.97 |
-| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 17.3 | 16.4 | 17.6 |
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.88 | 1.92 | 1.53 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 16.5 | 16.5 | 19.6 |
 | band and code of the logic's choice at 800 MHz | | 3, 10 | 7, 18 | 0, 9 |
-| lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9902 |
-
-The model bench's figures in CI on 8c072bc, with the fit's new lowest knot (fit-band0-bottom in
-notes/failures), agree with CI on 6725085 to the third digit or better (bandwidth, margin,
-jitter, gain spread, lock time).
+| lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9900 |
+| the bench's wall time in CI on 66aae57, s, and its core time, min | | 2346, 47.4 | 2143, 43.6 | 2584, 54.9 |
 
 The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
-trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.43, 1.37 and 1.37 (CI on 8c072bc). The
-jitter budget at 800 MHz by source, ps rms at tt / ss / ff: ring 5.63 / 4.39 / 6.28, filter resistor
-5.38 / 4.13 / 4.90, pump 0.92 / 0.90 / 0.78, divider and PFD 0.21 / 0.35 / 0.20. The reference is
-taken as ideal: its own phase noise is not in the budget.
+trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.43, 1.37 and 1.37 (CI). The jitter budget
+at 800 MHz by source, ps rms at tt / ss / ff: ring 5.63 / 4.39 / 6.28, filter resistor 5.38 / 4.13
+/ 4.90, pump 1.01 / 0.97 / 0.92, divider and PFD 0.17 / 0.31 / 0.13 (CI; the pump's and the
+PFD's shares moved with the new cells, from 0.92 / 0.90 / 0.78 and 0.21 / 0.35 / 0.20 in CI on
+8c072bc). The reference is taken as ideal: its own phase noise is not in the budget.
 
 ### The drawn ring
 
@@ -182,7 +204,7 @@ bench runs it in the model's loop, one ngspice run a case, on the vco bench's cu
 at tt (tests/cases). Every case passed in CI on a2725d2 and again, with the same figures, in CI on
 c7f5685; each line below is from those runs. In CI on 8c072bc, after the fit's new lowest knot
 and on the same curves, every case passed again, lock times 27.3 to 32.2 us as before and the
-ss drift 51.7 mV.
+ss drift 51.7 mV; and again in CI on 66aae57 (the logic and its cases unchanged).
 
 | case | curves, N | what is checked | result |
 |---|---|---|---|
@@ -237,8 +259,7 @@ match uniquely. The same figures came from a `signoff sim` of the bench alone on
 
 ### The project's own rows (each block's budget, from the architecture's budget table)
 
-From CI on c7f5685, every figure the same in CI on 8c072bc; the blocks other than the ring gave the
-same figures as in the earlier runs.
+CI (the drawn ring's rows unchanged from CI on 8c072bc; the rest on the new cells).
 
 | row | budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -246,48 +267,60 @@ same figures as in the earlier runs.
 | vco_band0_bottom (band 0, 0.3 Vdd, worst of -40 and 125 C, extracted ring), MHz | <= 360 | 6.15 | 0.71 | 30.8 |
 | vco_overlap (extracted ring), % | >= 20 | 192.2 | 191.9 | 184.2 |
 | vco_ring_power at 800 MHz (extracted ring), mW | 3 to 5 (tt) | 3.79 | | |
-| div_ratios, div_start: wrong cases | 0 | 0, 0 | 0, 0 | 0, 0 |
-| div_fb_high, ns | >= 1 | 1.87 | 2.70 | 1.37 |
-| div_power, mW | <= 1.5 (tt) | 0.128 | | |
-| pfd_reset, ps | 250 to 400 | 344.6 | 392.1 | 278.2 |
-| pfd_linearity, ps | <= 20 | 5.0 | 5.4 | 4.4 |
-| pfd_offset, ten mismatch samples at tt, ps | <= 79 | 4.7 to 25.0 | | |
-| cp_flatness, cp_match (codes 4, 16, 31, 63), % | <= 5, <= 5 | 0.098, 0.245 | 0.149, 0.262 | 0.054, 0.171 |
-| cp_match_mismatch, ten samples at tt, % | <= 5 | 0.21 to 2.82 | | |
-| cp_leakage, nA | <= 1 | 0.0024 | 0.0047 | 0.0024 |
-| cp_power (pump and bias at code 16), mW | <= 0.5 (tt) | 0.355 | | |
+| div_ratios, div_start: wrong cases (N = 16..32 at 400 MHz and 1.1 x the ring's maximum) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| div_fb_high, ns | >= 1 | 1.89 | 2.71 | 1.39 |
+| div_power, mW | <= 1.5 (tt) | 0.608 | | |
+| div_ratios_hot, div_ratios_cold, div_start_temp: wrong cases at 125 and -40 C (N = 16, 31, 32 at band 0's 0.30 Vdd frequency, 400 MHz and 1.1 x the maximum) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| div_fb_high_temp, worst of -40 and 125 C, ns | >= 1 | 1.84 | 2.56 | 1.40 |
+| pfd_reset, ps | 250 to 400 | 309.6 | 365.9 | 269.6 |
+| pfd_reset_crossings (1.71 V) and pfd_reset_temperature_ends (the corner's supply), -40 and 125 C, range, ps | 250 to 400 | 310.5 to 330.7 | 365.9 to 367.3 | 269.6 to 302.0 |
+| pfd_linearity, ps | <= 20 | 4.3 | 6.0 | 3.7 |
+| pfd_offset, ten mismatch samples at tt, ps | <= 79 | 5.9 to 33.1 | | |
+| cp_flatness, cp_match (codes 4, 16, 31, 63), % | <= 5, <= 5 | 0.081, 0.175 | 0.081, 0.155 | 0.052, 0.135 |
+| cp_match_mismatch, ten samples at tt, % | <= 5 | 0.25 to 1.58 | | |
+| cp_switched_charge: net charge of equal 400 ps UP and DN pulses over Icp, codes 16 and 63, vctrl 0.3 and 0.8 Vdd, ps | <= 20 | 3.25 | 5.24 | 2.66 |
+| cp_switched_charge_mismatch, ten samples at tt, ps | <= 20 | 3.96 to 15.22 | | |
+| cp_leakage, nA | <= 1 | 0.066 | 0.095 | 0.026 |
+| cp_power (pump and bias at code 16), mW | <= 0.5 (tt) | 0.426 | | |
 | bias_startup | starts | yes | yes | yes |
 | lpf_ratio C1/C2 | 15.5 to 16.5 | 16.00 | 16.00 | 16.00 |
-| vpreset_taps, % of Vdd | <= 0.5 | 0.210 | 0.207 | 0.237 |
-| vpreset_settling, us | <= 1.28 | 0.624 | 0.875 | 0.424 |
-| vpreset_leakage, nA | <= 0.2 | 0.040 | 0.040 | 0.042 |
-| vpreset rows at 1.71 V, -40 and 125 C (worst): taps %, settling us, leakage nA | as above | 0.228, 0.719, 0.056 | 0.219, 1.134, 0.040 | 0.275, 0.505, 0.167 |
-| outbuf_duty, shorter and longer phase, % | 45 to 55 | 49.99, 50.01 | 49.99, 50.01 | 49.77, 50.23 |
-| outbuf_power into 200 fF, mW | <= 2 (tt) | 0.799 | | |
-| clkmux_modes, clkmux_duty | 0, 45 to 55 % | 0, 50.15 | 0, 49.14 | 0, 50.86 |
-| clkmux_power, uW | <= 500 (tt) | 70 | | |
+| vpreset_taps, % of Vdd | <= 0.5 | 0.210 | 0.209 | 0.237 |
+| vpreset_settling, us | <= 1.28 | 0.680 | 0.951 | 0.466 |
+| vpreset_leakage, nA | <= 0.2 | 0.013 | 0.070 | 0.013 |
+| vpreset rows at 1.71 V, -40 and 125 C (worst): taps %, settling us, leakage nA | as above | 0.228, 0.757, 0.072 | 0.220, 1.172, 0.070 | 0.275, 0.539, 0.095 |
+| outbuf_duty, shorter and longer phase, % | 45 to 55 | 49.85, 50.15 | 49.98, 50.02 | 49.52, 50.48 |
+| outbuf_power into 200 fF, mW | <= 2 (tt) | 0.864 | | |
+| clkmux_modes, clkmux_duty | 0, 45 to 55 % | 0, 50.16 | 0, 48.82 | 0, 51.03 |
+| clkmux_power, uW | <= 500 (tt) | 167.5 | | |
 | model_trim_fail: pairs without a trim | 0 | 0 | 0 | 0 |
 
-Faults (signoff's faults checks in CI on a2725d2, again in CI on c7f5685, and 3 of 3 and 1 of 1 in
-CI on 8c072bc): cp_dn_bit4_short (the DN DAC's bit 4 one unit short) is caught by cp_match (6.43 to
-6.61% at the three corners), lpf_half_resistor (the filter resistor at half its length) by
-phase_margin (44.3 to 49.6 deg), and logic_clear_level (ref_lost cleared on the acknowledge's level)
-by logic_bench (one failed case, reference_returns_for_four_edges: the pump on in the second gap,
-vctrl moved 198 mV). In signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates
-left without their strap to the b0n bus) is caught by lvs.
+The switched-charge budget comes from the static phase error budget of 100 ps (the architecture,
+Budgets): the pump's share is 5% of a 400 ps reset pulse, 20 ps, and the row holds |Q| / Icp of
+one cycle's equal UP and DN pulses to it (the arithmetic stands beside the rows in
+signoff/paced_ring.toml).
 
-Open (signoff/pending, the project's own items; every row of the specification is met): the PFD's
-reset pulse away from the three corners (626.5 ps at ss, 1.71 V, -40 C; doc/corners.md; three
-recorded attempts), vctrl's drift when the reference is lost in lock (18.4 mV at tt, 51.8 mV on the
-ss curves at code 30, against the architecture's 30 mV budget; three recorded attempts,
-notes/failures/reference-loss-drift.md), CI's time on eight cores (40.9 and 45.5 minutes in two runs
-of the same benches, against 45), and CI's time on two cores (at least about 131 minutes from the
-core time; one attempt, notes/failures/ci-time-two-cores.md).
+Faults (signoff's faults check, 4 of 4 in CI; in signoff/vco_ring.toml 1 of 1): cp_dn_bit4_short
+(the DN DAC's bit 4 one unit short) is caught by cp_match (6.46 to 6.60% at the three corners),
+lpf_half_resistor (the filter resistor at half its length) by phase_margin (44.4 to 52.3 deg),
+logic_clear_level (ref_lost cleared on the acknowledge's level) by logic_bench (one failed case,
+reference_returns_for_four_edges), and div_sd_keeper (the hold-low keeper of div23's sd node left
+out, so that the node is dynamic again) by div_ratios_hot (three wrong cases at 125 C at every
+corner). In signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates left
+without their strap to the b0n bus) is caught by lvs.
+
+Open (signoff/pending): the three rows of the specification not built yet (bandwidth_closed_low,
+bandwidth_closed_high, model_agreement_fc), vctrl's drift when the reference is lost in lock
+(18.4 mV at tt, 51.8 mV on the ss curves at code 30, against the architecture's 30 mV budget;
+three recorded attempts, the failure note on the reference-loss drift), CI's time on eight cores
+(Run time, below) and CI's time on two cores. The PFD's reset pulse, open at the crossings
+before, is met at every corner and crossing (doc/corners.md).
 
 ## Release check
 
-`signoff run --release` on each configuration, on clean clones beside the shared folder (8
-cores, empty HOME), twice:
+`signoff run --release` has not been run on the cells with junctions and wire loads: with three
+rows of the specification not built yet it would fail them, as open items (signoff help). It ran
+on each configuration of the earlier cells, on clean clones beside the shared folder (8 cores,
+empty HOME), twice:
 
 - on 8c072bc (2026-12-23, 2866 s for both): signoff/paced_ring.toml SIGNOFF PASS, 56 of 56 rows
   met, faults 3 of 3, every value the same as CI's on that commit; signoff/vco_ring.toml SIGNOFF
@@ -298,9 +331,8 @@ cores, empty HOME), twice:
   a2162c8. signoff/vco_ring.toml SIGNOFF PASS.
 
 The project's own open items (signoff/pending: CI's time on eight and on two cores, the drift on a
-reference loss, the PFD's reset pulse away from the corners) are budgets of the architecture, not
-rows of the specification, and signoff does not judge them; each stands with its figure and its
-attempts for the lead.
+reference loss) are budgets of the architecture, not rows of the specification, and signoff does
+not judge them; each stands with its figure and its attempts for the lead.
 
 ## Run time
 
@@ -310,6 +342,10 @@ of its processes. With every core busy the same run reads about 40% more core ti
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of 1e15fb6 beside the shared folder, empty HOME, 8 cores; the crossing runs of doc/corners.md shared the machine for its first 29 minutes, and six more at the lowest priority for the rest | 5211 s (86.9 min) | 525.9 min |
+| CI on 66aae57, the same but for the flow bench, which stopped after 49 s (alone on the machine but for a 6-minute trial of the flow in its faults check) | 4312 s (71.9 min) | 485.6 min |
+| its paced_ring spec check, faults check; loop bench tt / ss / ff | 3125 s, 1112 s; 2346 / 2143 / 2584 s | 47.4 / 43.6 / 54.9 min for the loop bench |
+| CI on e5828e1, the new cells but for the loop bench's 90-minute time-out: the loop bench timed out at tt and ff after 45 minutes, and the flow bench stopped after 49 s | 4487 s (74.8 min) | 481.4 min |
 | CI: `.ci/run` on a clean clone of f3a6513 beside the shared folder, empty HOME, 8 cores (the same benches as 8c072bc) | 2728 s (45.5 min) | 295.1 min |
 | its paced_ring spec check, faults check; the flow bench; loop bench tt / ss / ff | 1862 s, 612 s; 606 s; 1239 / 1165 / 1633 s | |
 | CI: `.ci/run` on a clean clone of 8c072bc beside the shared folder, empty HOME, 8 cores (the flow bench in) | 2455 s (40.9 min) | 261.8 min |
@@ -354,9 +390,13 @@ minutes of it. Since then the logic and the drawn ring were added: CI held to tw
 minutes on 92b0895 (with the logic, before the drawn ring), and CI on c7f5685 took 53.4 minutes on
 six cores. On eight cores CI took 38.3 minutes on 6725085, and with the flow bench 40.9 minutes
 on 8c072bc and 45.5 minutes on f3a6513 (the same benches; that run spent 13% more core time on
-the same simulations), against the architecture's 45 (signoff/pending, ci_time_eight_cores); the
-specification's aim is 30. Two cores need at least half of the 261.8 to 295.1 core-minutes, 131
-to 148 minutes, over the 110 of the budget (signoff/pending, ci_time_two_cores).
+the same simulations), against the architecture's 45; the specification's aim is 30. On the
+cells with junctions, wire loads and the new devices, CI took 71.9 minutes and 485.6 core-minutes
+on 66aae57 without the flow bench's 5 to 9 minutes, and 86.9 minutes on 1e15fb6 with other runs beside it (table above): the
+loop bench's three corners alone take 146 core-minutes there (pll_core has 1053 transistors
+against 780, the failure note on the loop bench's time-out), so that eight cores cannot finish
+under about 61 minutes (signoff/pending, ci_time_eight_cores), nor two cores under about 243
+(ci_time_two_cores), against the budget's 45 and 110.
 
 ## Commands
 

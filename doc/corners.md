@@ -4,7 +4,7 @@ The blocks are judged in CI at three corners: tt (1.8 V, 27 C), ss (1.71 V, 125 
 and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). The corners pair slow
 with hot and fast with cold, so a block can meet every row there and still fail where the
 specification's ranges cross the other way. Before the corners count as closed, each block's
-shortest bench runs once, outside CI, at four crossings:
+shortest bench runs once, outside CI, at five crossings:
 
 | crossing | process | supply | temperature | R and C | how it is run |
 |---|---|---|---|---|---|
@@ -12,6 +12,7 @@ shortest bench runs once, outside CI, at four crossings:
 | X2, fast and hot at low supply | ff | 1.71 V | 125 C | low | `... --corner ff --at temp=125 --at vdd=1.71` |
 | X3, slow transistors, low passives | ss | 1.71 V | 125 C | low | `... --corner ss_rclow` |
 | X4, fast transistors, high passives | ff | 1.89 V | -40 C | high | `... --corner ff_rchigh` |
+| X5, fast, hot and high supply (leakage worst) | ff | 1.89 V | 125 C | low | `... --corner ff --at temp=125` |
 
 X3 and X4 need corners that the locked limits do not have. They come from a scratch
 configuration (build/scratch/corners.toml, not committed) that includes signoff/paced_ring.toml
@@ -37,11 +38,91 @@ res = "high"
 cap = "high"
 ```
 
-The runs use `signoff sim` with that configuration for all four crossings, on one core each.
+The runs use `signoff sim` with that configuration for all five crossings, on one core each
+(`-j 1 --samples 0`).
 Rows that the configuration holds at tt alone (the power budgets) run there too, and are left out
 of the tables: they judge nothing at a crossing.
 
 ## Results
+
+This round: the cells with junction areas on every transistor and an estimated wire load on every
+routed net, and the blocks mended for them (the divider's keepers, the PFD's delay as a ramp of
+R C, the pump's make-before-break steering, vpreset's junction replica), 2026-12-23. All figures
+are from the schematics, but the ring's, which are from its extraction. A row missed is in bold.
+
+Runs: X1, X2 and X5 of pfd, cp, bias, lpf, vpreset and outbuf, X2 of vco, and X3 and X4 of
+every block with a kit resistor or capacitor, by the commands above on the cells and benches of
+commit 1e15fb6 (build/scratch, one core each); X1 and X5 of vco are the vco bench's own runs at
+ss -40 C and ff 125 C in CI on 1e15fb6 (the range rows run at -40 and 125 C at each corner).
+The div and mux runs at X1, X2 and X5 are in the lines under the table.
+
+| bench | row | budget | X1 | X2 | X3 | X4 | X5 |
+|---|---|---|---|---|---|---|---|
+| pfd | pfd_reset (ps) | 250 to 400 | 367.3 | 301.1 | 307.3 | 336.4 | 274.8 |
+| pfd | pfd_linearity (ps) | <= 20 | 7.3 | 4.3 | 8.3 | 3.7 | 4.1 |
+| cp | cp_flatness (%) | <= 5 | 0.576 | 0.407 | 0.783 | 0.024 | 0.283 |
+| cp | cp_match (%) | <= 5 | 1.160 | 0.351 | 0.645 | 0.118 | 0.459 |
+| cp | cp_switched_charge (ps) | <= 20 | 4.41 | 6.77 | 6.45 | 3.48 | 3.42 |
+| cp | cp_leakage (nA) | <= 1 | 0.111 | 0.638 | 0.326 | 0.055 | 0.293 |
+| bias | bias_startup | starts | yes | yes | yes | yes | yes |
+| lpf | lpf_ratio | 15.5 to 16.5 | 15.999 | 15.999 | 15.999 | 15.999 | 15.999 |
+| vpreset | vpreset_taps (% Vdd) | <= 0.5 | 0.220 | 0.244 | 0.274 | 0.180 | 0.218 |
+| vpreset | vpreset_settling (us) | <= 1.28 | 1.172 | 0.538 | 0.647 | 0.715 | 0.503 |
+| vpreset | vpreset_leakage (nA) | <= 0.2 | 0.011 | 0.095 | 0.070 | 0.013 | 0.080 |
+| outbuf | outbuf_duty, shorter phase (%) | >= 45 | 49.89 | 49.92 | 49.98 | 49.52 | 49.93 |
+| outbuf | outbuf_duty_high, longer phase (%) | <= 55 | 50.11 | 50.08 | 50.02 | 50.48 | 50.07 |
+| vco | range_high, vco_band7_reach (MHz) | >= 880 | 1289.4 | 1958.1 | | | 2262.8 |
+| vco | range_low, vco_band0_bottom (MHz) | <= 360 | 0.003 | 14.25 | | | 30.76 |
+| vco | band_overlap, vco_overlap (%) | >= 20 | 191.9 | 190.2 | | | 184.2 |
+
+The mux and the divider at X1, X2 and X5. The mux bench on the cell as it is now (clkmux's last
+change, commit 36a5327, the bench run on that branch's clone, 2026-12-23; its tt, ss and ff
+figures are those of CI on 1e15fb6): glitch_free 48.77, 49.61 and 49.60%, clkmux_duty 51.09,
+49.74 and 49.73%, no mode error. The divider: the div_temp rows in CI on 1e15fb6 run X1 (ss,
+1.71 V, -40 C) and X5 (ff, 1.89 V, 125 C) themselves, N = 16, 31 and 32 from band 0's 0.30 Vdd
+frequency to 1.1 times the ring's maximum: no wrong ratio or start, fb high at least 2.56 ns at
+X1 and 1.53 ns at X5; the div bench's every N at X1, X2 and X5 (cells of commit 53cfe23, run on
+that branch's clone) gave no wrong case. This round's runs of the mux and div benches at X1, X2
+and X5 on 1e15fb6 were started beside CI at the lowest priority and the mux runs passed their
+45-minute time-out, not measured.
+
+The power rows (cp_power, outbuf_power, clkmux_power, div_power, vco_ring_power) hold at tt
+alone and are left out: at X5 the pump and bias draw 0.568 mW against the 0.5 mW that the
+budget states at the typical corner, which `signoff sim` prints as a miss of that row outside
+its corner. X3 and X4 are the ss and ff corners for the ring, the divider and the mux, which
+hold no kit resistor or capacitor (nor do their benches' drivers and loads), and were not run for
+them.
+
+## What failed and what was mended this round
+
+With the junctions and wire loads in, three blocks missed at a crossing or a corner before their
+mends, each now met at every corner and all five crossings (the table above, and the rows in CI):
+
+- **pfd**: the reset pulse was 626.5 ps at X1 and 430 ps at ss with junctions (the earlier round
+  below). The delay is now a ramp: a current of 0.4 Vdd across a res_high_po Rref, forced by an
+  amplifier inside the cell, into an nfet's gate, against a comparator at 0.6 Vdd, so that it goes
+  as Rref C; 269.6 to 367.3 ps over the three corners, the five crossings and the rows at 1.71 V
+  and -40 and 125 C (pfd_reset_crossings and pfd_reset_temperature_ends, CI on 1e15fb6). The
+  failure notes "pfd: the reset pulse leaves its window at the crossings of the ranges" (its
+  mend), "pfd: a res_high_po into cap_mim_m3_1 spans more than the pulse's window" and
+  "pfd: the operating point put a comparator node at -110 V" have the steps.
+- **vpreset**: with junctions its switches leaked 3.10 nA off vc1 at X2 (budget 0.2). The
+  switches on vc1 share their drains and an n+ junction replica on vc1 draws the same leakage
+  from the other side; vctrl carries no device and follows vc1 through the filter's R. At most
+  0.095 nA now (X2). Failure note "vpreset: the switches' junctions leaked 3 nA off vc1 hot".
+- **div**: the TSPC cells' held nodes leaked at ff, 1.89 V, 125 C (fb stopped at N = 32, 400 MHz
+  and chattered at 30 MHz). Every held node has a keeper, and the div_temp bench runs N = 16, 31
+  and 32 at the ring's band-0 frequency at 0.30 Vdd, 400 MHz and 1.1 times its maximum at -40 and
+  125 C at every corner, so X5 and X1 are in CI (rows div_ratios_hot and div_ratios_cold). Failure
+  note "div: the TSPC divider lost its count hot and slow".
+
+The pump's switched charge, which no row read before, has its rows now (cp_switched_charge at
+every corner, under mismatch at tt): break-before-make steering had left up to 38 ps (failure
+note "cp: equal up and dn pulses left a net charge of up to 38 ps (break-before-make
+steering)"); make-before-break steering and a folded-cascode dummy buffer bring it to 6.8 ps at
+worst (X2).
+
+## Earlier round (cells without junctions or wire loads, 2026-12-22)
 
 Final round: the benches as committed after their kit-cell drivers and next-stage loads landed
 (pfd and outbuf at commit 30ebee8, bias, lpf, vpreset, cp and vco at commit 969d5c1, div at
@@ -91,7 +172,7 @@ bench reads codes 4, 16, 31 and 63. Run at the four crossings with the commands 
 at X1, X2, X3 and X4. The fault patch, rebased on this cell and applied to a copy, reads cp_match
 6.48% at tt (`--samples 0`).
 
-## What failed and what was done
+### What failed and what was done then
 
 Two blocks missed a row at a crossing on the first round (the benches and cells of commit
 366d17c, 2026-12-22; the same commands). Every other block met every row at all four crossings.
@@ -117,7 +198,8 @@ by 1.84x there, more than the window's 1.6x. Three recorded attempts (less starv
 recentred) each moved another corner out of the window. A delay locked to the reference, trimmed
 by the logic, or fed a current that does not follow process and supply would hold it, and each
 needs a port that the pfd does not have. The failure note "pfd: the reset pulse leaves its window
-at the crossings of the ranges" has the attempts. X2, X3 and X4 are inside the window; off the
+at the crossings of the ranges" has the attempts. (Mended since: the delay as a ramp of R C, this
+round above.) X2, X3 and X4 are inside the window; off the
 named crossings, a scratch run of the cell also reads 433 ps at ff, 1.71 V, -40 C and 234 ps at
 ff, 1.89 V, 125 C.
 
@@ -139,11 +221,16 @@ of about d + m t. With m at its 5% budget and t at its 400 ps maximum the pump t
 
 | row | budget | worst sample | seed | samples | run |
 |---|---|---|---|---|---|
-| pfd_offset (ps) | <= 79 | 25.0 | 6 | 4.3 to 25.0 | pfd bench of commit 30ebee8, 2026-12-22 |
-| cp_match_mismatch (%) | <= 5 | 2.92 | 8 | 0.23 to 2.92 | cp bench of commit 8820025, 2026-12-22 |
+| pfd_offset (ps) | <= 79 | 33.1 | 1 | 5.9 to 33.1 | pfd bench in CI on 1e15fb6 (the ramp PFD, with junctions), 2026-12-23 |
+| cp_match_mismatch (%) | <= 5 | 1.58 | 7 | 0.25 to 1.58 | cp bench in CI on 1e15fb6 |
+| cp_switched_charge_mismatch (ps) | <= 20 | 15.2 | 1 | 3.96 to 15.22 | cp bench in CI on 1e15fb6 |
+| pfd_offset (ps), earlier cells | <= 79 | 25.0 | 6 | 4.3 to 25.0 | pfd bench of commit 30ebee8, 2026-12-22 |
+| cp_match_mismatch (%), earlier cells | <= 5 | 2.92 | 8 | 0.23 to 2.92 | cp bench of commit 8820025, 2026-12-22 |
 
-At seed 6 the up pulse is 22.5 ps wider than the dn pulse at zero offset (347.1 against
-324.6 ps).
+On the earlier cells, at seed 6 the up pulse was 22.5 ps wider than the dn pulse at zero offset
+(347.1 against 324.6 ps). The switched charge under mismatch comes nearest its budget of the
+three (15.2 of 20 ps) against a nominal 3.3 ps at tt; which devices' mismatch carries it was not
+traced. Ten samples were kept, as for the other rows.
 
 The first cp run under mismatch read 5.24% at seed 4 with an rms of 2.9%: each DAC bit, one kit
 instance with m units, took the mismatch of a single unit, because the kit divides mismatch by
@@ -168,10 +255,15 @@ there is not seed 4 of the cp or pfd bench: the run shows the spread of the whol
 whose worst sample carries the worst combined pump and detector offset of the ten. The ring's
 mismatch moved the logic's choice too (band 6 in some samples, 7 in others; code 12).
 
-## Fault
+## Faults
 
-The configuration's fault cp_dn_bit4_short (tests/faults/cp_dn_bit4_short.patch) gives the DN
-DAC's bit 4 fifteen units in place of sixteen. Applied to a copy with `patch -p1` and run on the
-cp bench, it reads cp_match 6.43, 6.57 and 6.39% at tt, ss and ff with the first-cut pump, and
-6.42% at tt with the resized one, against 0.33, 0.43 and 0.21% (and 0.22% at tt) without it
-(2026-12-22). signoff's own faults check was not run.
+signoff's faults check in CI on 66aae57 (and again in CI on 1e15fb6, 4 of 4) planted each of the configuration's four faults in a copy
+and caught each: cp_dn_bit4_short (tests/faults/cp_dn_bit4_short.patch: the DN DAC's bit 4 fifteen
+units in place of sixteen) by cp_match, 6.46 to 6.60% at tt, ss and ff against 0.14 to 0.18%
+without it; div_sd_keeper (tests/faults/div_sd_keeper.patch: div23's hold-low keeper on sd left
+out) by div_ratios_hot, three wrong cases at 125 C at every corner against none;
+lpf_half_resistor by phase_margin (44.4 to 52.3 deg); logic_clear_level by logic_bench.
+
+Earlier (2026-12-22), applied to a copy with `patch -p1` and run on the cp bench, the cp fault
+read cp_match 6.43, 6.57 and 6.39% at tt, ss and ff with the first-cut pump, and 6.42% at tt with
+the resized one, against 0.33, 0.43 and 0.21% (and 0.22% at tt) without it.
