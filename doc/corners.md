@@ -83,8 +83,8 @@ figures are those of CI on 1e15fb6): glitch_free 48.77, 49.61 and 49.60%, clkmux
 frequency to 1.1 times the ring's maximum: no wrong ratio or start, fb high at least 2.56 ns at
 X1 and 1.53 ns at X5; the div bench's every N at X1, X2 and X5 (cells of commit 53cfe23, run on
 that branch's clone) gave no wrong case. This round's runs of the mux and div benches at X1, X2
-and X5 on 1e15fb6 were started beside CI at the lowest priority and the mux runs passed their
-45-minute time-out, not measured.
+and X5 on 1e15fb6 were started beside CI at the lowest priority and passed their 45-minute
+time-outs, not measured; run alone, they are still owed.
 
 The power rows (cp_power, outbuf_power, clkmux_power, div_power, vco_ring_power) hold at tt
 alone and are left out: at X5 the pump and bias draw 0.568 mW against the 0.5 mW that the
