@@ -62,7 +62,10 @@ def cases(blocks):
     for curve_set in CURVE_SETS:
         loop, taps = loop_for(curve_set, blocks)
         edge = trim.band_edge_n([f[trim.PRESET] for f in taps], [n for n in range(16, 33) if n not in (16, 24, 32)])
-        for n in (16, 24, 32, edge):
+        if edge is None:
+            print(f"logic bench: no N between 16 and 32 lies at a band edge of the search on the {curve_set} "
+                  f"curves; that set has no band-edge case", file=sys.stderr)
+        for n in (16, 24, 32, *([edge] if edge else [])):
             label = f"n{n}" if n != edge else f"n{n}_band_edge"
             out.append((f"lock_{curve_set}_{label}", loop, "lock", n, 45e-6, "lock"))
     tt, _ = loop_for("tt", blocks)
