@@ -4,8 +4,10 @@
 # ---- clocks (the architecture, pll_ctrl) ----
 # reference, 25 MHz
 create_clock -name ref_clk -period 40 [get_ports ref_clk]
-# divided ring clock: up to 100 MHz (the ring's maximum over N = 16), constrained at 8 ns
-create_clock -name fb_clk -period 8 [get_ports fb_clk]
+# divided ring clock: the ring's maximum over the smallest ratio that the divider takes (N = 16).
+# The drawn ring's maximum is 2.56 GHz (band 7, Vctrl = Vdd, ff, 1.89 V, -40 C, its extraction);
+# with the divider's 10% margin over it, 2.82 GHz / 16 = 176 MHz: constrained at 5.6 ns
+create_clock -name fb_clk -period 5.6 [get_ports fb_clk]
 # APB clock, up to 50 MHz
 create_clock -name pclk -period 20 [get_ports pclk]
 
@@ -57,11 +59,11 @@ set_false_path -hold -from $async_in
 # period, so that a Gray count's bits arrive within one period of each other and a held word has
 # settled before its toggle is seen; hold is not checked across domains.
 # (a) fb count, (c) ref_lost as request toggle: fb into ref
-set_max_delay -ignore_clock_latency 8 -from [get_clocks fb_clk] -to [get_clocks ref_clk]
+set_max_delay -ignore_clock_latency 5.6 -from [get_clocks fb_clk] -to [get_clocks ref_clk]
 # (b) heartbeat, (f) lock_clear: ref into fb
-set_max_delay -ignore_clock_latency 8 -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+set_max_delay -ignore_clock_latency 5.6 -from [get_clocks ref_clk] -to [get_clocks fb_clk]
 # (c) ref_lost as a level: fb into pclk
-set_max_delay -ignore_clock_latency 8 -from [get_clocks fb_clk] -to [get_clocks pclk]
+set_max_delay -ignore_clock_latency 5.6 -from [get_clocks fb_clk] -to [get_clocks pclk]
 # (d) CTRL word and its request toggle: pclk into ref
 set_max_delay -ignore_clock_latency 20 -from [get_clocks pclk] -to [get_clocks ref_clk]
 # (e) status word and the acknowledge toggle: ref into pclk

@@ -9,6 +9,9 @@ build/flow/ outside signoff):
      loaded at a time: setup at the slow corner, hold at the fast one, with the SDC's 5% derate.
   3. DRC of the GDS in Magic (the kit's full rule deck) and extraction (flow/magic.tcl).
   4. LVS with netgen: the extraction against the routed netlist with power pins (flow/lvs.tcl).
+  5. The routed design's own reports: the detailed router's violations and the antenna check after
+     its repair (the route step's log and reports), and the slew, capacitance and fanout violators
+     at each corner (step 2's reports).
 Prints `name = value` figures. A step that fails or leaves an unread report ends with exit 1 and
 no figure for what it should have measured.
 """
@@ -25,6 +28,8 @@ FLOW = ROOT / "flow"
 # the run's folder: signoff's for this bench when it runs the bench, else build/flow
 WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
 RESULTS = WORK / "results" / "sky130hd" / "pll_ctrl" / "base"
+REPORTS = WORK / "reports" / "sky130hd" / "pll_ctrl" / "base"
+LOGS = WORK / "logs" / "sky130hd" / "pll_ctrl" / "base"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CORES = os.environ.get("FLOW_CORES", "4")
@@ -48,6 +53,58 @@ def one(pattern, text, what):
     if len(found) != 1:
         sys.exit(f"flow: {what}: expected one match of {pattern!r}, found {len(found)}")
     return found[0]
+
+
+def read_report(path):
+    """A report's text; a report the flow did not write stops the bench."""
+    if not path.is_file():
+        sys.exit(f"flow: no report {path}")
+    return path.read_text(errors="replace")
+
+
+def agrees(count, report, what):
+    """A count against its report, which lists the violations: empty when the count is 0, not
+    empty otherwise; a disagreement stops the bench."""
+    listed = bool(report.strip())
+    if listed != (count > 0):
+        sys.exit(f"flow: {what}: the log counts {count} and the report lists "
+                 f"{'some' if listed else 'none'}")
+    return count
+
+
+def last_routing(log):
+    """The route step's log from its last `Complete detail routing` on (the antenna repair routes
+    again), with that pass's final violation count; a log without both stops the bench."""
+    done = [m.end() for m in re.finditer(r"^\[INFO DRT-0198\] Complete detail routing\.", log, re.M)]
+    if not done:
+        sys.exit("flow: the route log has no `Complete detail routing`")
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log[:done[-1]], re.M)
+    if not counts:
+        sys.exit("flow: the route log counts no violations before its last detail routing ended")
+    return int(counts[-1]), log[done[-1]:]
+
+
+def router_drc(log, report):
+    """Violations that the detailed router leaves (its last pass), checked against its DRC report."""
+    count, _ = last_routing(log)
+    return agrees(count, report, "detailed route DRC")
+
+
+def antenna_violations(log, report):
+    """(nets, pins) that break the antenna rules after the repair: the route step's last antenna
+    check, after its last routing pass, checked against that check's report."""
+    _, tail = last_routing(log)
+    nets = re.findall(r"^\[INFO ANT-0002\] Found (\d+) net violations\.", tail, re.M)
+    pins = re.findall(r"^\[INFO ANT-0001\] Found (\d+) pin violations\.", tail, re.M)
+    if not nets or not pins:
+        sys.exit("flow: the route log has no antenna check after its last routing pass")
+    return agrees(int(nets[-1]), report, "antenna check"), int(pins[-1])
+
+
+def drv_counts(report, corner):
+    """Violators of max slew, max capacitance and max fanout in flow/timing.tcl's report of a corner."""
+    return {kind: int(one(rf"^max {kind} violators (\d+)$", report, f"max {kind} at {corner}"))
+            for kind in ("slew", "capacitance", "fanout")}
 
 
 def lvs_count(report):
@@ -100,6 +157,7 @@ def main():
                                                      f"{check} slack at {corner}"))
         unconstrained = int(one(r"^unconstrained endpoints (\d+)$", text, f"check_setup at {corner}"))
         figures[f"unconstrained_{corner}"] = unconstrained
+        figures[f"drv_{corner}"] = drv_counts(read_report(WORK / f"timing_{corner}_drv.rpt"), corner)
     cells = int(one(r"^logic cells (\d+)$", text, "cell count"))
     area = float(one(r"^core area um2 ([0-9.]+)$", text, "core area"))
 
@@ -116,6 +174,11 @@ def main():
     report = (WORK / "lvs.report").read_text(errors="replace") if (WORK / "lvs.report").is_file() else ""
     lvs_errors = lvs_count(report)
 
+    # 5. the routed design's reports: the router's DRC, antennas after repair
+    route_log = read_report(LOGS / "5_2_route.log")
+    route_drc = router_drc(route_log, read_report(REPORTS / "5_route_drc.rpt"))
+    antenna_nets, antenna_pins = antenna_violations(route_log, read_report(REPORTS / "drt_antennas.log"))
+
     print(f"logic_cells = {cells}")
     print(f"core_area_um2 = {area:.0f}")
     print(f"setup_slack_fast_ns = {figures['setup_fast']:.3f}")
@@ -125,6 +188,14 @@ def main():
     print(f"hold_slack_ns = {figures['hold_fast']:.3f}")
     print(f"drc_errors = {drc}")
     print(f"lvs_errors = {lvs_errors}")
+    print(f"route_drc_violations = {route_drc}")
+    print(f"antenna_violating_nets = {antenna_nets}")
+    print(f"antenna_violating_pins = {antenna_pins}")
+    for kind in ("slew", "capacitance", "fanout"):
+        for corner in ("slow", "fast"):
+            print(f"max_{kind}_violators_{corner} = {figures[f'drv_{corner}'][kind]}")
+        # both corners
+        print(f"max_{kind}_violators = {figures['drv_slow'][kind] + figures['drv_fast'][kind]}")
     print(f"flow_wall_s = {time.monotonic() - start:.1f}")
 
 

@@ -12,7 +12,15 @@ report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -dig
   > $env(OUT)/timing_${corner}_setup.rpt
 report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3 \
   > $env(OUT)/timing_${corner}_hold.rpt
+# design-rule limits at this corner (the Liberty's slew and capacitance, the SDC's transition and
+# fanout): the violators listed, then counted, one line a limit (the counts after the listing: a
+# fanout count taken first crashes the timer)
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $env(OUT)/timing_${corner}_drv.rpt
+set fh [open $env(OUT)/timing_${corner}_drv.rpt a]
+puts $fh "max slew violators [sta::max_slew_violation_count]"
+puts $fh "max capacitance violators [sta::max_capacitance_violation_count]"
+puts $fh "max fanout violators [sta::max_fanout_violation_count]"
+close $fh
 
 # the figures flow/run.py reads (the timer's own unit is the second)
 puts "setup slack [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"

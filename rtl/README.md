@@ -1,7 +1,8 @@
 # pll_ctrl
 
 pll_ctrl calibrates and watches the loop. It runs in three clock domains: the reference (25 MHz),
-the divided clock fb (up to 100 MHz, constrained at 8 ns) and the APB clock pclk (up to 50 MHz).
+the divided clock fb (constrained at 5.6 ns: the ring's maximum, 10% over, divided by 16) and
+the APB clock pclk (up to 50 MHz).
 The ref domain holds the start-up sequence and the lock detector (pll_seq.sv), the fb domain
 counts fb edges and watches the reference (pll_fbmon.sv), and the pclk domain holds the registers
 (pll_apb.sv). The constants of the sequence are in pll_ctrl_pkg.sv, and model/trim.py reads G, the
