@@ -11,5 +11,7 @@ against a period 28% too long.
 of 1.6 GHz over 16); the ring's maximum at ff was never carried into the SDC.
 
 **Fix.** fb_clk at 5.6 ns (178.6 MHz, above 2.82 GHz / 16), and the crossings' bounds from and to
-fb_clk (a, b, c, f) at the same 5.6 ns, the faster clock's period. The flow bench meets it at
-both Liberty corners (figures in the report of the run that took it).
+fb_clk (a, b, c, f) at the same 5.6 ns, the faster clock's period. `signoff sim` of the flow
+bench then: fb_clk's worst setup slack 0.462 ns at the slow corner (fb_count[0] to fb_count[9])
+and 3.852 ns at the fast; the block's worst setup 0.326 ns (slow, the APB read path) and hold
+0.146 ns (fast); no unconstrained endpoint, DRC 0, LVS 0.
