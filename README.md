@@ -246,7 +246,7 @@ at the slow and fast corners together (CORNERS = slow fast with the kit's ss 1.6
 ns), routing and the GDS streamed with the kit's own cell layouts (notes/failures/flow-platform-
 cell-gds.md). The bench then times the routed block with the flow's extracted parasitics one corner
 at a time, runs Magic's full DRC on the GDS, and compares Magic's extraction with the routed netlist
-in netgen. The SDC (flow/pll_ctrl.sdc) holds the three clocks (ref_clk 40 ns, fb_clk 8 ns, pclk 20
+in netgen. The SDC (flow/pll_ctrl.sdc) holds the three clocks (ref_clk 40 ns, fb_clk 5.6 ns: the drawn ring's maximum at ff, 2.56 GHz, 10% over, over 16; pclk 20
 ns), the APB ports' budgets against pclk, a 20 ns bound on the analog controls and the lock pin, a
 20 ns bound on the reset and the straps, and a bound on each direction of the crossings of
 rtl/README.md (the faster clock's period, hold not checked across domains).
