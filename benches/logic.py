@@ -28,6 +28,7 @@ WORKERS = 4
 LOCK_LIMIT = 40e-6        # the specification's lock time
 MOVED_MIN = 0.05          # a long outage moves the ring by at least this fraction
 HELD_MAX = 1e-3           # vctrl's drift while the pump is held off, V
+UNREACHABLE = 1.25        # the unreachable case's target over band 7's top, at N = 32
 
 
 def read_pairs(path):
@@ -68,9 +69,11 @@ def cases(blocks):
         for n in (16, 24, 32, *([edge] if edge else [])):
             label = f"n{n}" if n != edge else f"n{n}_band_edge"
             out.append((f"lock_{curve_set}_{label}", loop, "lock", n, 45e-6, "lock"))
-    tt, _ = loop_for("tt", blocks)
+    tt, tt_taps = loop_for("tt", blocks)
+    # A target 25% above band 7's top (0.80 Vdd): 16 / 1.25 = 12.8 counts, past the search's miss of 2.
+    fref_high = round(UNREACHABLE * tt_taps[-1][-1] / 32 / 1e6) * 1e6
     out += [
-        ("unreachable_frequency", loop_for("tt", blocks, fref=50e6)[0], "unreachable", 32, 45e-6, "flags"),
+        ("unreachable_frequency", loop_for("tt", blocks, fref=fref_high)[0], "unreachable", 32, 45e-6, "flags"),
         ("ring_does_not_run", loop_for("tt", blocks, dead=True)[0], "dead_ring", 32, 45e-6, "flags"),
         ("reference_stops_in_lock", tt, "stop_in_lock", 32, 60e-6, "stop"),
         ("reference_stops_in_lock_ss_125c", loop_for("ss_125c", blocks)[0], "stop_in_lock", 32, 60e-6, "stop"),
