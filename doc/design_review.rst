@@ -119,7 +119,7 @@ specification or the lock, and *minor* where it costs margin or run time.
        pulse is cut off
      - minor
      - ten-cycle runs last 0.48 us, with no expected failure of their measures
-     - the ten-cycle runs last 0.48 us (model/loopbench.py), with no expected failure of their measures, in CI
+     - the ten-cycle runs last 0.48 us (benches/loop_bench.py), with no expected failure of their measures, in CI
    * - Second review, case 1
      - a reference returning after a long outage lets the fb domain clear ref_lost before the
        reference domain clears lock and sel_pll, passing a clock far above 800 MHz with the lock

@@ -4,8 +4,10 @@ import re
 
 import numpy as np
 
+import measure
 import spice
 import trim
+from divider import div_ic   # the divider's documented start state, read from cells/div.spice
 
 # ---- pump ----
 BITS = (1, 2, 4, 8, 16, 32)   # one code a bit: Icp(code) is the sum of its bits' currents
@@ -218,7 +220,6 @@ def pfd_result(text, deck):
 # ---- divider ----
 
 def div_job(folder, vdd):
-    from run import div_ic   # the divider's documented start state, read from cells/div.spice
     period = 1 / DIV_F
     ic = {f"xdiv.{node}": level for node, level in div_ic().items()} | {"fb": "H"}
     levels = {"H": f"{vdd:.6g}", "L": "0"}
@@ -239,7 +240,6 @@ def div_delay(t, clk, fb, vdd, n=DIV_N, f=DIV_F, periods=DIV_PERIODS):
     From the start state the k-th fb edge (k = 1, 2, ...) follows clk's (k N)-th rising edge.
     Every one must, each fb period must be N clk periods, and the last two delays must agree.
     """
-    import measure
     clk_up = measure.crossings(t, clk, vdd / 2)
     fb_up = measure.crossings(t, fb, vdd / 2)
     if fb_up.size != periods or clk_up.size < n * periods:

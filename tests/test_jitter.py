@@ -9,10 +9,11 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import jitter  # noqa: E402
+import noise  # noqa: E402
 import smallsignal  # noqa: E402
 
 F0 = 800e6
-X = 2 * np.pi * np.arange(jitter.SAMPLES) / jitter.SAMPLES
+X = 2 * np.pi * np.arange(noise.SAMPLES) / noise.SAMPLES
 F = jitter.GRID
 
 
@@ -88,12 +89,12 @@ def synthetic_record(h_of_x, charges, step_offset=0.0, double_gain=2.0, recovery
     kicks step double_gain times a single one; the edges within SETTLE cycles of a kick are off by
     a decaying recovery that the fit must leave out."""
     period, delay = 1.25e-9, 0.3e-9          # output edges lag the node's crossings
-    cycles = [cycle for cycle, _ in jitter.kick_plan()]
+    cycles = [cycle for cycle, _ in noise.kick_plan()]
     kicks = np.array(cycles) * period
     q = min(c for c in charges if c > 0)
     crossings, edges, offset, k = [], [], 0.0, 0
     true = []
-    for j in range(int(cycles[-1]) + jitter.CYCLES_APART + 1):
+    for j in range(int(cycles[-1]) + noise.CYCLES_APART + 1):
         base = j * period + offset
         while k < len(kicks) and kicks[k] < base + period and kicks[k] >= base:
             x = 2 * np.pi * (kicks[k] - base) / period
@@ -115,8 +116,8 @@ def synthetic_record(h_of_x, charges, step_offset=0.0, double_gain=2.0, recovery
     return np.array(edges), crossings, kicks, np.array(charges, dtype=float), true
 
 
-def plan_charges(q=jitter.Q_KICK):
-    return [charge / jitter.Q_KICK * q for _, charge in jitter.kick_plan()]
+def plan_charges(q=noise.Q_KICK):
+    return [charge / noise.Q_KICK * q for _, charge in noise.kick_plan()]
 
 
 def shape(x):
@@ -176,7 +177,7 @@ def test_short_or_garbled_records_are_refused():
         # two kicks in one cycle leave no settled edge between them
         jitter.kick_steps(edges, np.sort(np.append(kicks, kicks[3] + 0.2e-9)), jitter.SETTLE)
     with pytest.raises(ValueError):
-        jitter.extract_isf(edges, crossings, kicks, np.where(charges == 0, jitter.Q_KICK, charges))
+        jitter.extract_isf(edges, crossings, kicks, np.where(charges == 0, noise.Q_KICK, charges))
     with pytest.raises(ValueError):
         jitter.kick_phases(kicks, crossings[crossings > kicks[0] + 1e-9], 1.25e-9)
     with pytest.raises(ValueError):
@@ -213,8 +214,8 @@ def test_raw_file_round_trip_and_noise_parts(tmp_path):
     names = ["frequency", "onoise_spectrum", "onoise.m.x1.m1", "onoise.m.x1.m1.1overf", "onoise.m.x1.m1.id"]
     rows = np.column_stack([f, 3e-22 / f + 1e-24, 3e-22 / f + 1e-24, 3e-22 / f, np.full(3, 1e-24)])
     write_raw(tmp_path / "a.raw", names, rows)
-    raw = jitter.read_raw(tmp_path / "a.raw")
-    freq, total, flicker = jitter.noise_parts(raw)
+    raw = noise.read_raw(tmp_path / "a.raw")
+    freq, total, flicker = noise.noise_parts(raw)
     assert list(flicker) == ["onoise.m.x1.m1"]
     assert np.allclose(flicker["onoise.m.x1.m1"], 3e-22 / f)
     assert np.allclose(total - flicker["onoise.m.x1.m1"], 1e-24)
@@ -230,10 +231,10 @@ def test_garbled_raw_files_are_refused(tmp_path):
     write_raw(tmp_path / "nan.raw", names, [[1.0, np.nan]])
     for name in ("short.raw", "text.raw", "complex.raw", "nan.raw", "missing.raw"):
         with pytest.raises(ValueError):
-            jitter.read_raw(tmp_path / name)
+            noise.read_raw(tmp_path / name)
     write_raw(tmp_path / "bare.raw", names, [[1.0, 2.0], [3.0, 4.0]])
     with pytest.raises(ValueError):
-        jitter.noise_parts(jitter.read_raw(tmp_path / "bare.raw"))
+        noise.noise_parts(noise.read_raw(tmp_path / "bare.raw"))
 
 
 def test_loglog_spans_the_band_only():

@@ -1,4 +1,4 @@
-"""model/run.py and model/loopbench.py: the block table, failures, the decks and the figures."""
+"""model/run.py, model/top.py, benches/loop_long.py and benches/loop_bench.py: the block table, failures, the decks and the figures."""
 
 import os
 import pathlib
@@ -11,9 +11,12 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
-import loopbench  # noqa: E402
-import run  # noqa: E402
+import loop_bench  # noqa: E402
+import loop_long  # noqa: E402
+import spice  # noqa: E402
+import top  # noqa: E402
 import trim  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -54,8 +57,8 @@ def test_table_wiring_is_pll_core():
         words = line.split()
         if words and words[0].lower().startswith("x"):
             core[words[0].lower()] = (["0" if w == "vss" else w for w in words[1:-1]], words[-1])
-    assert len(core) == len(run.BLOCKS)
-    for name, block in run.BLOCKS.items():
+    assert len(core) == len(top.BLOCKS)
+    for name, block in top.BLOCKS.items():
         inst, *nets = block.instance.split()
         assert inst in core, f"{name}: {inst} is not in pll_core"
         assert nets == core[inst][0], f"{name}: nets differ from pll_core"
@@ -64,16 +67,16 @@ def test_table_wiring_is_pll_core():
 
 def test_ideal_ports_are_the_architectures():
     ideal = subckts(ROOT / "model" / "ideal.spice")
-    for name, block in run.BLOCKS.items():
+    for name, block in top.BLOCKS.items():
         assert ideal[block.ideal] == block.ports.split(), f"{block.ideal} ports"
         assert len(block.instance.split()) - 1 == len(block.ports.split()), f"{name} instance"
 
 
-@pytest.mark.parametrize("name", sorted(run.BLOCKS))
+@pytest.mark.parametrize("name", sorted(top.BLOCKS))
 def test_cell_ports_are_the_architectures(name):
     # Where the transistor cell exists, its ports are the table's; a cell not yet built is a
     # listed miss until its helper delivers it.
-    block = run.BLOCKS[name]
+    block = top.BLOCKS[name]
     path = ROOT / "cells" / f"{block.cell}.spice"
     if not path.exists():
         pytest.xfail(f"cells/{block.cell}.spice is not built yet")
@@ -98,10 +101,10 @@ def test_only_belongs_to_the_loop_bench():
 
 def test_ring_probe_failures_only_are_expected():
     # The ring deck's probes may fail while a point is found; any other error line still fails.
-    assert run.RING_PROBES.match("Error: measure  tb  when(WHEN) : out of interval")
-    assert run.RING_PROBES.match("Error: measure  t3  when(WHEN) : out of interval")
-    assert not run.RING_PROBES.match("Error: measure  iavg  avg(AVG) : out of interval")
-    assert not run.RING_PROBES.match("Error: no such vector out")
+    assert loop_long.RING_PROBES.match("Error: measure  tb  when(WHEN) : out of interval")
+    assert loop_long.RING_PROBES.match("Error: measure  t3  when(WHEN) : out of interval")
+    assert not loop_long.RING_PROBES.match("Error: measure  iavg  avg(AVG) : out of interval")
+    assert not loop_long.RING_PROBES.match("Error: no such vector out")
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -118,18 +121,18 @@ def test_unparsed_line_fails(tmp_path):
     data.write_text(" time v(ref) v(fb) v(clk_out) v(vctrl) i(vdd)\n"
                     " 0 0 0 0 0.99 0\n 1e-12 0 0 oops 0.99 0\n 2e-12 0 0 0 0.99 0\n")
     with pytest.raises(SystemExit) as stop:
-        run.read(data)
+        loop_long.read(data)
     assert stop.value.code != 0
 
 
 def test_too_few_edges_fails():
     # A stopped oscillator: the reference runs, clk_out stays low.
     t = np.arange(0, 5.1e-6, 50e-12)
-    q = (t * run.FREF) % 1.0
+    q = (t * top.FREF) % 1.0
     w = {"t": t, "ref": np.where(q < 0.5, 1.8, 0.0), "fb": np.zeros_like(t), "out": np.zeros_like(t),
          "vctrl": np.full_like(t, 0.99), "i": np.zeros_like(t)}
     with pytest.raises(SystemExit) as stop:
-        run.figures(w, 0.0, 1.8)
+        loop_long.figures(w, 0.0, 1.8)
     assert stop.value.code != 0
 
 
@@ -158,7 +161,7 @@ def test_behavioural_loop_locks():
     assert values["spur_dbc"] <= -60.0
     assert 49.5 <= values["duty_min_pct"] <= 50.5
     assert (values["loop_code"], values["loop_dc"]) == (14, 36)
-    assert values["loop_vlock_v"] == pytest.approx(run.V0, abs=1e-6)
+    assert values["loop_vlock_v"] == pytest.approx(top.V0, abs=1e-6)
 
 
 # ---- the logic's choice (model/trim.py) on synthetic tuning curves with known answers ----
@@ -266,7 +269,7 @@ def test_trim_code_clamps_at_the_top_code():
 
 
 def test_controls_carry_six_code_bits():
-    lines = run.controls(2, 57).splitlines()
+    lines = top.controls(2, 57).splitlines()
     code = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcode")}
     assert code == {"code0": "{1*vdd}", "code1": "{0*vdd}", "code2": "{0*vdd}", "code3": "{1*vdd}",
                     "code4": "{1*vdd}", "code5": "{1*vdd}"}
@@ -284,10 +287,10 @@ def test_trim_constant_is_its_derivation():
 
 
 def test_whole_choice_on_the_ideal_line():
-    f = [run.ideal_ring(trim.tap_fraction(k), 1.8) for k in range(trim.TAPS)]
+    f = [top.ideal_ring(trim.tap_fraction(k), 1.8) for k in range(trim.TAPS)]
     got = trim.locate_and_trim(f, 32, 1.8)
     assert (got["tap_lo"], got["tap_hi"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 46, 82, 14)
-    assert got["v_lock"] == pytest.approx(run.V0, abs=1e-12)
+    assert got["v_lock"] == pytest.approx(top.V0, abs=1e-12)
 
 
 # ---- the start state ----
@@ -307,8 +310,8 @@ def test_div_start_state_names_real_nodes():
             assert cell in cells and name in inner, node
         else:
             assert node in nets, node
-    assert set(divider.DIV_PORT_STATE) <= set(run.BLOCKS["div"].ports.split())
-    assert run.BLOCKS["div"].cell_ic == divider.div_ic()
+    assert set(divider.DIV_PORT_STATE) <= set(top.BLOCKS["div"].ports.split())
+    assert top.BLOCKS["div"].cell_ic == divider.div_ic()
 
 
 def test_div_start_state_is_the_div_bench_state(tmp_path):
@@ -337,19 +340,19 @@ def test_div_start_state_without_table_is_an_error(tmp_path):
     cell = tmp_path / "div.spice"
     cell.write_text("* a divider\n.subckt div clk fb vdd vss\n.ends\n")
     with pytest.raises(SystemExit, match="documents no start state"):
-        run.div_ic(cell)
+        divider.div_ic(cell)
 
 
 def test_core_ic_uses_core_port_names():
     # Inside pll_core, a block's inner node is under xcore.; a net that is a port of pll_core
     # (fb, vctrl) is set by its own name.
-    _, ic = run.instances(set(run.BLOCKS), core=True)
-    assert ic["fb"] == f"{run.corner_vdd():.6g}"
+    _, ic = top.instances(set(top.BLOCKS), core=True)
+    assert ic["fb"] == f"{spice.corner_vdd():.6g}"
     assert ic["xcore.xvco.n1"] == "0"
     # x4.mn is H in the table that cells/div.spice documents (x4.md, H in an older copy, is L)
-    assert ic["xcore.xdiv.x4.mn"] == f"{run.corner_vdd():.6g}"
+    assert ic["xcore.xdiv.x4.mn"] == f"{spice.corner_vdd():.6g}"
     assert ic["xcore.xdiv.x4.md"] == "0"
-    assert all(k.startswith("xcore.") or k in run.CORE_PORTS for k in ic)
+    assert all(k.startswith("xcore.") or k in top.CORE_PORTS for k in ic)
 
 
 # ---- the loop bench: decks ----
@@ -360,8 +363,8 @@ CHOICE = {"band": 7, "code": 13}
 def test_ten_cycle_deck(tmp_path):
     # The reference's source crosses mid-rail at t_src0 (its 100 ps ramp starts 50 ps before),
     # through the kit buffer on its own supply; vctrl starts below vc1 by the start kick.
-    deck = loopbench.ten_cycle_deck(tmp_path, "lock", "in lock", CHOICE, 0.9911676, 39.7e-9, 0.48e-6,
-                                    loopbench.TEN_VECTORS, tmp_path / "lock.txt", kick=350e-6)
+    deck = loop_bench.ten_cycle_deck(tmp_path, "lock", "in lock", CHOICE, 0.9911676, 39.7e-9, 0.48e-6,
+                                    loop_bench.TEN_VECTORS, tmp_path / "lock.txt", kick=350e-6)
     text = deck.read_text()
     assert "Vrefsrc ref_src 0 pulse(0 {vdd} 3.965e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
     assert "Xrefbuf ref_src 0 0 vddref vddref ref sky130_fd_sc_hd__clkbuf_4" in text
@@ -377,15 +380,15 @@ def test_kit_buffer_must_be_in_signoffs_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(SystemExit):
-        loopbench.kit_cells(["sky130_fd_sc_hd__clkbuf_4"])
+        loop_bench.kit_cells(["sky130_fd_sc_hd__clkbuf_4"])
     netlist.write_text(".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n.ends\n")
-    loopbench.kit_cells(["sky130_fd_sc_hd__clkbuf_4"])
+    loop_bench.kit_cells(["sky130_fd_sc_hd__clkbuf_4"])
 
 
 # ---- the loop bench: measurements on synthetic runs ----
 
 VDD = 1.8
-T_REF = 1 / run.FREF
+T_REF = 1 / top.FREF
 EDGE = 50e-12
 
 
@@ -412,7 +415,7 @@ def ten_cycle_waves(fb_shift=None, offset=-15e-12):
     fb = ref[:12] + offset
     if fb_shift:
         fb[fb_shift[0]] += fb_shift[1]
-    clk_edges = fb[0] - 0.4e-9 + np.arange(-31, 12 * 32) / (32 * run.FREF)
+    clk_edges = fb[0] - 0.4e-9 + np.arange(-31, 12 * 32) / (32 * top.FREF)
     t = np.unique(np.concatenate([square(ref, T_REF / 2, 0.48e-6)[0], square(fb, 2.5e-9, 0.48e-6)[0],
                                   square(clk_edges, 0.625e-9, 0.48e-6)[0]]))
     clk = on(t, square(clk_edges, 0.625e-9, 0.48e-6))
@@ -421,7 +424,7 @@ def ten_cycle_waves(fb_shift=None, offset=-15e-12):
 
 
 def test_ten_cycle_figures_known():
-    e, got = loopbench.ten_cycle_measure(ten_cycle_waves(), VDD, -12e-12)
+    e, got = loop_bench.ten_cycle_measure(ten_cycle_waves(), VDD, -12e-12)
     assert e == pytest.approx(np.full(11, -15e-12), abs=0.01e-12)
     assert got["start_error_ps"] == pytest.approx(-3.0, abs=0.01)
     assert got["offset_ps"] == pytest.approx(-15.0, abs=0.01)
@@ -433,7 +436,7 @@ def test_ten_cycle_figures_known():
 
 def test_ten_cycle_wrong_count_is_counted():
     # fb's fifth edge one clk period early: the periods before and after it hold 31 and 33.
-    _, got = loopbench.ten_cycle_measure(ten_cycle_waves(fb_shift=(5, -1.25e-9)), VDD, -15e-12)
+    _, got = loop_bench.ten_cycle_measure(ten_cycle_waves(fb_shift=(5, -1.25e-9)), VDD, -15e-12)
     assert got["count_errors"] == 2
 
 
@@ -445,13 +448,13 @@ def settle_waves(final=-15e-12, start=1e-9, tau=0.4e-6, ppm=3.0, beta=1e-3, wobb
     t_ref, v_ref = square(ref, T_REF / 2, 6e-6)
     t_fb, v_fb = square(fb, 20e-9, 6e-6)
     t = np.unique(np.concatenate([t_ref, t_fb]))
-    phx = ppm * 1e-6 * run.FREF * t + beta / (2 * np.pi * run.N) * np.sin(2 * np.pi * run.FREF * t + 0.3)
+    phx = ppm * 1e-6 * top.FREF * t + beta / (2 * np.pi * top.N) * np.sin(2 * np.pi * top.FREF * t + 0.3)
     return {"t": t, "ref": on(t, (t_ref, v_ref)), "fb": on(t, (t_fb, v_fb)), "phx": phx,
             "vctrl": np.full_like(t, 0.99)}
 
 
 def test_settle_figures_known():
-    got = loopbench.settle_measure(settle_waves(), VDD)
+    got = loop_bench.settle_measure(settle_waves(), VDD)
     # what is left of the decay over the last 2 us: 1 ns exp(-4 us / 0.4 us) = 0.05 ps at most
     assert got["settle_offset_ps"] == pytest.approx(-15.0, abs=0.05)
     assert got["settle_phase_error_ps"] == pytest.approx(15.0, abs=0.05)
@@ -464,7 +467,7 @@ def test_settle_figures_known():
 def test_settle_not_settled_fails():
     # fb still swings by 1 ns from cycle to cycle at the end of the run
     with pytest.raises(SystemExit):
-        loopbench.settle_measure(settle_waves(wobble=0.5e-9), VDD)
+        loop_bench.settle_measure(settle_waves(wobble=0.5e-9), VDD)
 
 
 def test_settling_halves_past_a_step_whose_edges_do_not_pair(monkeypatch):
@@ -473,32 +476,32 @@ def test_settling_halves_past_a_step_whose_edges_do_not_pair(monkeypatch):
     def once(folder, choice, band_fit, tap, tmax, index):
         x = offsets[round(tmax * 1e12, 1)]
         return None if x is None else {"settle_offset_ps": x}
-    monkeypatch.setattr(loopbench, "settle_once", once)
-    got = loopbench.settling(None, None, None, None)
+    monkeypatch.setattr(loop_bench, "settle_once", once)
+    got = loop_bench.settling(None, None, None, None)
     assert got["settle_offset_ps"] == -21.0 and got["settle_tmax_ps"] == pytest.approx(125)
 
 
 def test_settling_fails_when_no_step_pairs(monkeypatch):
-    monkeypatch.setattr(loopbench, "settle_once", lambda *args: None)
+    monkeypatch.setattr(loop_bench, "settle_once", lambda *args: None)
     with pytest.raises(SystemExit):
-        loopbench.settling(None, None, None, None)
+        loop_bench.settling(None, None, None, None)
 
 
 def test_row_figure_from_the_settling_run_when_halves_differ():
-    assert loopbench.stood_for("phase_error", 20.0, [19.5, 20.5], 15.0) == (20.0, 0)
-    assert loopbench.stood_for("phase_error", 20.0, [14.0, 26.0], 15.0) == (15.0, 1)
-    assert loopbench.stood_for("spur", -60.0, [-55.0, -66.0], -70.0) == (-70.0, 1)
+    assert loop_bench.stood_for("phase_error", 20.0, [19.5, 20.5], 15.0) == (20.0, 0)
+    assert loop_bench.stood_for("phase_error", 20.0, [14.0, 26.0], 15.0) == (15.0, 1)
+    assert loop_bench.stood_for("spur", -60.0, [-55.0, -66.0], -70.0) == (-70.0, 1)
 
 
 def test_start_step_known():
     t = np.linspace(0, 16e-9, 40001)
     clk = np.arange(0.5e-9, 16e-9, 1.25e-9)
     v = 0.99 + 350e-6 * (1 / 17 + 16 / 17 * np.exp(-t / 40e-9)) + 200e-6 * np.sin(2 * np.pi * 800e6 * (t - 0.5e-9))
-    kick, tau = loopbench.start_step(t, v, clk, 0.99)
+    kick, tau = loop_bench.start_step(t, v, clk, 0.99)
     assert kick == pytest.approx(350e-6, abs=2e-6)
     assert tau == pytest.approx(40e-9, rel=0.05)
     with pytest.raises(ValueError):
-        loopbench.start_step(t, v, clk[:8], 0.99)
+        loop_bench.start_step(t, v, clk[:8], 0.99)
 
 
 def fitted_band():
@@ -510,14 +513,14 @@ def fitted_band():
 def test_settle_deck(tmp_path):
     # CLOSE's state: vctrl and vc1 on tap 5 (0.55 Vdd), the reference's source edge at 20 ns and
     # the module's first fb edge at 30 ns, high before (fref (0 - tfirst) = -3/4).
-    deck = loopbench.settle_deck(tmp_path, "settle0", CHOICE, fitted_band(), 5, 500e-12, tmp_path / "s.txt")
+    deck = loop_bench.settle_deck(tmp_path, "settle0", CHOICE, fitted_band(), 5, 500e-12, tmp_path / "s.txt")
     text = deck.read_text()
     assert ".ic v(vctrl)=0.990000 v(vc1)=0.990000" in text
     assert "Vrefsrc ref_src 0 pulse(0 {vdd} 1.995e-08 1e-10 1e-10 1.99e-08 4e-08)" in text
     assert float(text.split("tfirst=")[1].split()[0]) == pytest.approx(30e-9, abs=1e-18)
     assert ".option reltol=1e-4" in text and "tran 5e-10 6e-06 0 5e-10" in text
-    for name in loopbench.SETTLE_BLOCKS:
-        assert run.BLOCKS[name].instance in text
+    for name in loop_bench.SETTLE_BLOCKS:
+        assert top.BLOCKS[name].instance in text
     assert "xvco" not in text and "xdiv" not in text
 
 
@@ -530,11 +533,11 @@ def test_model_deck_carries_the_block_figures(tmp_path, monkeypatch):
         written["text"] = deck.read_text()
         raise SystemExit(0)
 
-    monkeypatch.setattr(loopbench, "simulate", fake)
+    monkeypatch.setattr(loop_bench, "simulate", fake)
     blocks = {"icp_up": 33e-6, "icp_dn": 32e-6, "t_reset": 340e-12, "t_div": 0.4e-9,
               "r": 2500.0, "c1": 242e-12, "c2": 15.1e-12}
     with pytest.raises(SystemExit):
-        loopbench.model_run(tmp_path, "m", "step", CHOICE, fitted_band(), blocks, -15e-12, loopbench.STEP)
+        loop_bench.model_run(tmp_path, "m", "step", CHOICE, fitted_band(), blocks, -15e-12, loop_bench.STEP)
     text = written["text"]
     assert "ideal_pfd td_rst=3.4e-10" in text
     assert "ideal_cp iu=2.5e-06 kup=1.015384615 kdn=0.984615385" in text

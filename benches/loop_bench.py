@@ -11,19 +11,19 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+HERE = ROOT / "model"          # the model and its decks
 sys.path.insert(0, str(HERE))
 import blocks  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
-import run  # noqa: E402
 import spice  # noqa: E402
+import top  # noqa: E402
 import trim  # noqa: E402
 
 FREF = trim.FREF
-N = run.N
-TMAX = run.TMAX                  # trap, 50 steps a VCO cycle
+N = top.N
+TMAX = top.TMAX                  # trap, 50 steps a VCO cycle
 
 # ---- the reference buffer ----
 REF_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
@@ -94,7 +94,7 @@ def kit_cells(names):
 
 
 def band_lines(band, vdd):
-    return "\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(run.bits(band, 3)))
+    return "\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(top.bits(band, 3)))
 
 
 # ---- the transistor ring's own lock voltage ----
@@ -103,7 +103,7 @@ def ring_frequency(folder, band, vctrl, vdd, name):
     """vco_ring alone at vctrl: its mean frequency over LOCK_SPAN from a straight line through its
     rising edges, read from LOCK_START on, where the ten-cycle runs' first fb edge falls."""
     data = folder / f"{name}.txt"
-    kick = " ".join(f"v(xring.{node})={run.level(value, vdd)}" for node, value in run.RING_KICK.items())
+    kick = " ".join(f"v(xring.{node})={top.level(value, vdd)}" for node, value in top.RING_KICK.items())
     fields = {"HEADER": spice.header({"vco_ring"}), "BAND": band, "VCTRL": f"{vctrl:.9f}",
               "BANDS": band_lines(band, vdd), "KICK": kick, "TMAX": f"{TMAX:.6g}",
               "T_START": f"{LOCK_START:g}", "TSTOP": f"{LOCK_START + LOCK_SPAN:g}", "DATA": data}
@@ -164,18 +164,18 @@ def ten_cycle_deck(folder, name, label, choice, v_lock, t_src0, t_stop, vectors,
     """
     kit_cells([REF_BUFFER])
     vdd = spice.corner_vdd()
-    _, ic = run.instances(set(run.BLOCKS), core=True)
+    _, ic = top.instances(set(top.BLOCKS), core=True)
     ic = {"vctrl": f"{v_lock - kick:.9g}", "vc1": f"{v_lock:.9g}"} | ic
     period = 1.0 / FREF
     fields = {
         "N": N, "RUN": label, "BAND": choice["band"], "CODE": choice["code"], "V_LOCK": f"{v_lock:.6f}",
         "PUMP": "enabled" if pump else "tri-stated (cp_en = 0)", "CP_EN": "{vdd}" if pump else "0",
         "V_START": f"{v_lock - kick:.6f}",
-        "DIV_STATE": run.DIV_STATE, "T_HOLD": f"{run.T_HOLD:g}", "T_HOLD_END": f"{run.T_HOLD + run.T_EDGE:g}",
+        "DIV_STATE": top.DIV_STATE, "T_HOLD": f"{top.T_HOLD:g}", "T_HOLD_END": f"{top.T_HOLD + top.T_EDGE:g}",
         "T_SRC0": f"{t_src0:.12g}", "T_SRC_DELAY": f"{t_src0 - T_EDGE / 2:.12g}", "T_EDGE": f"{T_EDGE:g}",
         "T_HIGH": f"{period / 2 - T_EDGE:.12g}", "T_PERIOD": f"{period:.12g}",
-        "HEADER": spice.header({b.cell for b in run.BLOCKS.values()}, core=True),
-        "CONTROLS": run.controls(choice["band"], choice["code"]),
+        "HEADER": spice.header({b.cell for b in top.BLOCKS.values()}, core=True),
+        "CONTROLS": top.controls(choice["band"], choice["code"]),
         "IC": " ".join(f"v({node})={value}" for node, value in ic.items()),
         "TSTEP": f"{TMAX:.6g}", "TSTOP": f"{t_stop:.12g}", "TSAVE": f"{t_save:.12g}", "TMAX": f"{TMAX:.6g}",
         "DATA": data, "SAVE": " ".join(v if v != "i(vdd)" else "vdd#branch" for v in vectors),
@@ -335,7 +335,7 @@ def settle_deck(folder, name, choice, band_fit, tap, tmax, data):
     kit_cells([REF_BUFFER])
     vdd = spice.corner_vdd()
     period = 1.0 / FREF
-    blocks = "\n".join(f"{run.BLOCKS[b].instance} {run.BLOCKS[b].cell}" for b in SETTLE_BLOCKS)
+    blocks = "\n".join(f"{top.BLOCKS[b].instance} {top.BLOCKS[b].cell}" for b in SETTLE_BLOCKS)
     tfirst = SETTLE_SRC0 + SETTLE_FB_AFTER
     try:
         vco = fit.deck_lines(band_fit, N, FREF, tfirst, FB_RISE, FB_ROUT)
@@ -345,11 +345,11 @@ def settle_deck(folder, name, choice, band_fit, tap, tmax, data):
     fields = {
         "N": N, "TMAX": f"{tmax:.6g}", "BAND": choice["band"], "CODE": choice["code"], "TAP": tap,
         "V_TAP": f"{v_tap:.6f}", "T_SRC0": f"{SETTLE_SRC0:g}", "T_FB_AFTER": f"{SETTLE_FB_AFTER:g}",
-        "HEADER": spice.header({run.BLOCKS[b].cell for b in SETTLE_BLOCKS}),
+        "HEADER": spice.header({top.BLOCKS[b].cell for b in SETTLE_BLOCKS}),
         "T_SRC_DELAY": f"{SETTLE_SRC0 - T_EDGE / 2:.12g}", "T_EDGE": f"{T_EDGE:g}",
         "T_HIGH": f"{period / 2 - T_EDGE:.12g}", "T_PERIOD": f"{period:.12g}",
-        "T_HOLD": f"{run.T_HOLD:g}", "T_HOLD_END": f"{run.T_HOLD + run.T_EDGE:g}",
-        "CONTROLS": run.controls(choice["band"], choice["code"]), "BLOCKS": blocks, "VCO": vco,
+        "T_HOLD": f"{top.T_HOLD:g}", "T_HOLD_END": f"{top.T_HOLD + top.T_EDGE:g}",
+        "CONTROLS": top.controls(choice["band"], choice["code"]), "BLOCKS": blocks, "VCO": vco,
         "SAVE": " ".join(SETTLE_VECTORS), "TSTOP": f"{SETTLE_STOP:g}", "DATA": data,
         "WRITE": " ".join(SETTLE_VECTORS),
     }
@@ -480,8 +480,8 @@ def model_run(folder, name, label, choice, band_fit, blocks, target, shift):
         "ICP_DN": f"{blocks['icp_dn']:.6g}", "R": f"{blocks['r']:.6g}", "C1": f"{blocks['c1']:.6g}",
         "C2": f"{blocks['c2']:.6g}", "V_LOCK": f"{v_lock:.9f}", "T_REF0": f"{t_ref0:.12g}",
         "IDEAL": HERE / "ideal.spice", "FREF": f"{FREF:g}", "FE": f"{N * FREF:g}",
-        "T_HOLD": f"{run.T_HOLD:g}", "T_HOLD_END": f"{run.T_HOLD + run.T_EDGE:g}",
-        "CONTROLS": run.controls(choice["band"], code), "IU": f"{mean / code:.6g}",
+        "T_HOLD": f"{top.T_HOLD:g}", "T_HOLD_END": f"{top.T_HOLD + top.T_EDGE:g}",
+        "CONTROLS": top.controls(choice["band"], code), "IU": f"{mean / code:.6g}",
         "KUP": f"{blocks['icp_up'] / mean:.9f}", "KDN": f"{blocks['icp_dn'] / mean:.9f}",
         "VCO": vco, "TMAX": f"{TMAX:.6g}", "TSTOP": f"{T_STOP:g}", "DATA": data,
     }
@@ -561,7 +561,7 @@ def main(only=None):
     note(f"loop bench at {spice.corner_name()}, vdd {vdd:g} V, in {folder}")
 
     # 0. the choice, and the chosen band fitted
-    choice = timed("ring_run", run.operating_point, True, folder, vdd)
+    choice = timed("ring_run", top.operating_point, True, folder, vdd)
     try:
         band_fit = fit.fit_band(choice["f_taps"], vdd)
     except ValueError as error:

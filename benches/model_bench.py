@@ -2,16 +2,21 @@
 
 import pathlib
 import resource
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-import blocks
-import ring
-import smallsignal
-import spice
-import trim
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402
+import cosim  # noqa: E402
+import fit  # noqa: E402
+import noise  # noqa: E402
+import ring  # noqa: E402
+import smallsignal  # noqa: E402
+import spice  # noqa: E402
+import trim  # noqa: E402
 
-HERE = pathlib.Path(__file__).resolve().parent
 WORKERS = 2          # ngspice processes side by side
 N_OPERATING = 32     # 800 MHz
 # Two decks side by side: the bottom taps (1 to 250 MHz at tt) and the rest (250 to 1400 MHz), each
@@ -44,16 +49,10 @@ def characterise_ring(folder, vdd):
 
 
 def slopes(curves, vdd):
-    """kvco_at(band, v), Hz/V: the fitted curve's slope (model/fit.py) once it exists, else the
-    parabola through the three taps nearest v."""
-    if (HERE / "fit.py").exists():
-        import fit
-        fitted = {band: fit.fit_band(f_taps, vdd) for band, f_taps in curves.items()}
-        note("Kvco: the slope of model/fit.py's fitted curve at the lock point")
-        return lambda band, v: float(fitted[band].kvco(v))
-    note("Kvco: model/fit.py is not there; the slope of the parabola through the three taps nearest "
-         "the lock point stands in")
-    return lambda band, v: smallsignal.local_slope(curves[band], vdd, v)
+    """kvco_at(band, v), Hz/V: the slope of model/fit.py's fitted curve."""
+    fitted = {band: fit.fit_band(f_taps, vdd) for band, f_taps in curves.items()}
+    note("Kvco: the slope of model/fit.py's fitted curve at the lock point")
+    return lambda band, v: float(fitted[band].kvco(v))
 
 
 def operating_point(curves, vdd, n=N_OPERATING):
@@ -71,17 +70,13 @@ def operating_point(curves, vdd, n=N_OPERATING):
 
 
 def jitter_figures(folder, op, block, kvco):
-    """The jitter budget at the operating point (model/jitter.py), or nothing until it exists."""
-    if not (HERE / "jitter.py").exists():
-        note("model/jitter.py is not there: no jitter figure is printed")
-        return {}
-    import jitter
+    """The jitter budget at the operating point (model/noise.py's runs, model/jitter.py's equations)."""
     where = folder / "jitter"
     where.mkdir(exist_ok=True)
-    result = jitter.budget(where, op["band"], op["v_lock"], kvco, op["code"],
-                           (block["icp_up"] + block["icp_dn"]) / 2, block["r"], block["c1"], block["c2"],
-                           op["n"], block["t_reset"])
-    return jitter.figures(result)
+    result = noise.budget(where, op["band"], op["v_lock"], kvco, op["code"],
+                          (block["icp_up"] + block["icp_dn"]) / 2, block["r"], block["c1"], block["c2"],
+                          op["n"], block["t_reset"])
+    return noise.figures(result)
 
 
 LOCK_NS = (16, 24, 32)   # and the N nearest a band edge
@@ -93,8 +88,6 @@ def lock_figures(folder, curves, vdd, block):
     """lock_us: cold starts of the model's loop with pll_ctrl through d_cosim (model/cosim.py), on
     the bands fitted here and the block runs' figures, at N = 16, 24, 32 and the N nearest a band
     edge of the search. A run that does not lock prints lock_us as failed."""
-    import cosim
-    import fit
     bands = tuple(fit.fit_band(curves[band], vdd) for band in range(trim.BANDS))
     unit = 1e-6
     weights = tuple(block["icp"](1 << k) / unit for k in range(6))
@@ -216,3 +209,27 @@ def main():
     print(spice.figure_lines(figures))
     if lock_worst is None:
         print("lock_us = failed")
+
+
+def jitter_alone(n):
+    """The jitter budget alone at N (`python3 model/run.py --jitter N`), a development run: the
+    logic's choice on vco_ring at the preset and in its band, the block runs, then the budget."""
+    folder = spice.run_folder("jitter")
+    vdd, target = spice.corner_vdd(), n * trim.FREF
+    preset = ring.ring_points(folder, [(b, trim.PRESET) for b in range(trim.BANDS)], vdd, 1.0 / target, "ring_bands")
+    f_preset = [preset[(b, trim.PRESET)] for b in range(trim.BANDS)]
+    band = trim.nearest_band(f_preset, n)
+    curve = ring.ring_points(folder, [(band, k) for k in range(trim.TAPS)], vdd, 1.0 / f_preset[band], "ring_taps")
+    f_taps = [curve[(band, k)] for k in range(trim.TAPS)]
+    op = operating_point({b: f_taps if b == band else [f_preset[b]] * trim.TAPS for b in range(trim.BANDS)}, vdd, n)
+    kvco = slopes({band: f_taps}, vdd)(band, op["v_lock"])
+    block = blocks.characterise(folder, vdd, op["code"], op["v_lock"], workers=1)
+    icp = (block["icp_up"] + block["icp_dn"]) / 2
+    note(f"{spice.corner_name()}: band {band}, code {op['code']}, v_lock {op['v_lock']:.4f} V, kvco "
+         f"{kvco / 1e9:.3f} GHz/V, icp {icp * 1e6:.2f} uA, R {block['r']:.0f}, C1 {block['c1'] * 1e12:.1f} pF, "
+         f"C2 {block['c2'] * 1e12:.2f} pF, t_reset {block['t_reset'] * 1e12:.0f} ps")
+    started, cpu = time.time(), noise.cpu_seconds()
+    result = noise.budget(folder, band, op["v_lock"], kvco, op["code"], icp, block["r"], block["c1"], block["c2"], n,
+                          block["t_reset"])
+    print(spice.figure_lines(noise.figures(result) | {"jitter_budget_s": time.time() - started,
+                                                      "jitter_budget_cpu_s": noise.cpu_seconds() - cpu}))

@@ -447,12 +447,15 @@ bench's start_offset and step_residual) are in signoff/paced_ring.toml.
 - flow/: the logic's flow: run.py (the flow bench), config.mk (ORFS), pll_ctrl.sdc (clocks,
   ports, crossings, derate), timing.tcl, magic.tcl, lvs.tcl, netlist.tcl.
 - benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts),
-  and the logic bench (logic.py, with its testbench logic_tb.sv).
-- model/: the model bench and the loop bench, the Verilog-A module, the logic's choice, the
-  measurements (model/README.md).
+  the logic bench (logic.py, with its testbench logic_tb.sv), and the benches around the model:
+  model_bench.py, loop_bench.py, loop_long.py (the whole loop, `make loop-long`).
+- model/: the model: the Verilog-A modules, the curve fit, the small-signal loop, the trim, the
+  jitter equations and the runs that feed them, the measurements, the analog top's names and
+  start state (top.py); run.py is the benches' entry; the model imports no bench
+  (model/README.md).
 - sizing/: the balanced-cell sizing script and its last report.
 - tests/: unit tests; tests/rtl/ the reset test; tests/cases/ the logic bench's curves and
-  block figures, generated from a CI run by tests/cases/make_cases.py; tests/faults/ the planted
+  block figures, generated from the vco and model benches' logs by tests/cases/make_cases.py; tests/faults/ the planted
   faults (patches applied to a copy).
 - longruns/: `make loop-long`'s configuration and record.
 - doc/datasheet.md: the datasheet; doc/datasheet.py writes its plots and its generated tables

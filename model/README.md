@@ -1,4 +1,4 @@
-# model: the behavioural loop, the model bench and the loop bench
+# model: the behavioural loop and its entry
 
 Two benches of signoff/paced_ring.toml run from here, each as `python3 model/run.py --bench NAME`
 under `signoff sim` or `signoff run` (the corner's models, supply and temperature come from
@@ -6,9 +6,15 @@ $SIGNOFF_HEADER, the blocks' netlists from $SIGNOFF_NETLIST). Outside signoff th
 run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compiled by `make model`
 (OpenVAF) into build/model/vco_div.osdi.
 
+The model (this folder) imports no bench, and its modules form no import circle
+(tests/test_model_imports.py imports each alone); the benches (benches/model_bench.py,
+benches/loop_bench.py, benches/loop_long.py, benches/logic.py) import the model; run.py is only the
+entry.
+
 | file | what it is |
 |---|---|
-| run.py | the entry: the ring's tuning curve, the logic's choice, the whole-loop run (`--transistors`, `make loop-long`), and `--bench model` / `--bench loop` |
+| run.py | the entry: `--bench model` and `--bench loop` (the signoff benches), `--transistors` and `--cell` (the whole loop and the trials, benches/loop_long.py, `make loop-long`), `--jitter N` (the jitter budget alone) |
+| top.py | the analog top's names and start state that the decks share: pll_core's nets and ports, each block's ideal and transistor instance with its .ic, the control bits, N and the step limit, and the logic's choice (band, code, lock voltage) where a run starts |
 | trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 510 and its derivation, lock voltage; G, the clamp and the windows are read from rtl/pll_ctrl_pkg.sv |
 | vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
 | vco_bands.va | the same for all eight bands: one curve module a band (paced_curve) and the band and N bits choosing among them (paced_bands), for the runs with pll_ctrl |
@@ -17,9 +23,9 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
 | ring.py, ring.sp | vco_ring alone at each band and tap, whole periods a point |
 | blocks.py, blocks_*.sp | the block runs at the corner for the model: Icp(code) of each bit, UP and DN, at the lock voltage; R, C1 and C2 from the filter's impedance; the PFD's reset pulse; the divider's delay |
 | smallsignal.py | G(s) = Icp Z(s) Kvco / (s N): crossover and phase margin, over every N and band after trim |
-| jitter.py | the jitter budget at 800 MHz: the ring's impulse sensitivity from charge kicks and .noise at the cycle's bias points, the mirror, the filter resistor, the pump, the divider and the PFD, each through its closed-loop transfer, 10 kHz to 12.5 MHz |
-| modelbench.py | the `model` bench |
-| loopbench.py, settle.sp, lockring.sp, loop.sp, step.sp | the `loop` bench's runs: the settling run, the ring's lock point, the ten-cycle transistor runs of pll_core, the model's two step cases |
+| jitter.py | the jitter budget's equations at 800 MHz: the ring's impulse sensitivity from kicked edge times, phase noise from it, the edges' noise, each source through its closed-loop transfer, integrated 10 kHz to 12.5 MHz |
+| noise.py | the jitter budget's runs at the corner: the ring kicked with charge and .noise at its cycle's bias points, the mirror, the filter resistor, the pump, the divider's and the PFD's edges; `budget` puts them through jitter.py |
+| settle.sp, lockring.sp, loop.sp, step.sp | the loop bench's decks: the settling run, the ring's lock point, the ten-cycle transistor runs of pll_core, the model's two step cases |
 | measure.py | the measurements on waveforms and edge times: frequency and phase error, spur, duty, jitter, power, the step figures |
 | spice.py, divider.py | deck filling, running and reading; the divider's start state read from cells/div.spice |
 | behavioural.sp, ideal.spice | the loop wired block by block, each ideal or its transistor cell (the first landing's swap trials) |
@@ -35,7 +41,7 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
    curve's slope there, then crossover and phase margin of G(s). Printed: bw_min_mhz,
    bw_max_mhz, pm_min_deg with the (N, band) that sets each, gain_spread_before and _after
    (the spread of Icp Kvco / N with code 16 and with the trimmed code), trim_fail_pairs.
-4. The jitter budget at 800 MHz (jitter.py), each source printed, and jitter_ps. The reference
+4. The jitter budget at 800 MHz (noise.py's runs, jitter.py's equations), each source printed, and jitter_ps. The reference
    is taken as ideal: its own phase noise is not in the budget.
 5. Cold starts (cosim.py): the model's loop with the eight bands fitted here, the pump's
    measured bit currents, the filter and the PFD's reset pulse, and pll_ctrl through d_cosim
@@ -50,7 +56,7 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
 
 The specification's two runs in place of one whole transistor run (the architecture, Model):
 
-0. The logic's choice at N = 32 on vco_ring alone (as run.py), and the chosen band fitted.
+0. The logic's choice at N = 32 on vco_ring alone (top.py), and the chosen band fitted.
 1. The settling run (settle.sp): transistor pfd, cp, bias, lpf and vpreset around the fitted
    oscillator and divider, 6 us, started as CLOSE leaves the loop. Its step limit is halved from
    500 ps until the static offset moves by less than 2 ps. It prints settle_freq_error_ppm,
