@@ -5,6 +5,18 @@ Each case is one ngspice run of the model's loop with pll_ctrl and its testbench
 and ff -40 C (tests/cases, generated from a CI run); the pump, filter and PFD are the model bench's
 figures at tt. A case passes when its run finishes, every CHECK line of the testbench passes and
 the bench's own measures below hold. Prints one line a case and logic.failures.
+
+The cases: lock at N = 16, 24, 32 and a band edge on each curve set; an unreachable frequency and
+a ring that does not run; the reference lost in BAND, TRIM, CLOSE and lock, for long, and back for
+a few edges; an offset sweep of the reference at pll_ctrl; a new N and restart; bypass; the straps
+alone; the bus; presetn alone and rst_n alone, each after one and after two CTRL writes (CTRL's
+read-back against the ref domain's en, N and state, and a later write taken); and steps of the
+reference's frequency in lock: 5% (followed, lock held), 50% (loss_of_lock, ACQUIRE with band and
+code held locks again) and 80% (ACQUIRE times out to BAND, and the new search ends locked or out
+of range). In every case whose reference stops, each ref_lost must come the architecture's
+number of fb edges after the last reference edge (2 unchanged heartbeat samples in ACQUIRE and
+LOCKED, 4 from CLOSE, 16 in BAND, LOCATE and TRIM, plus the first sample and the two synchronising
+flops), with the pump off.
 """
 
 import os
@@ -28,6 +40,16 @@ WORKERS = 4
 LOCK_LIMIT = 40e-6        # the specification's lock time
 MOVED_MIN = 0.05          # a long outage moves the ring by at least this fraction
 HELD_MAX = 1e-3           # vctrl's drift while the pump is held off, V
+
+# Reference loss (the architecture, pll_ctrl, step 7): the unchanged heartbeat samples that set
+# ref_lost, by the sequencer's state at the last reference edge (as STATUS numbers it): 16 in
+# BAND, LOCATE and TRIM, 4 from CLOSE (and the return that resumes it), 2 in ACQUIRE and LOCKED.
+WATCH_BY_STATE = {2: 16, 3: 16, 4: 16, 5: 4, 9: 4, 6: 2, 7: 2}
+# fb edges from the last reference edge to ref_lost beyond those samples: the first sample of the
+# stopped heartbeat, then the two synchronising flops that bring each unchanged sample in
+LATENCY_EXTRA = 3
+# the testbench cases in which the reference stops: the latency and the pump at ref_lost judged
+LOSS_CASES = ("stop_in_lock", "stop_in_band", "stop_in_trim", "stop_in_close", "long_outage", "second_loss")
 
 
 def read_pairs(path):
@@ -80,6 +102,13 @@ def cases(blocks):
         ("bypass_on_and_off", tt, "bypass", 32, 40e-6, "plain"),
         ("straps_alone", tt, "straps", 24, 40e-6, "lock"),
         ("bus_unused_address_and_busy_write", tt, "bus", 32, 6e-6, "plain"),
+        ("reset_presetn_alone_after_one_write", tt, "presetn_one", 32, 10e-6, "plain"),
+        ("reset_presetn_alone_after_two_writes", tt, "presetn_two", 32, 10e-6, "plain"),
+        ("reset_rst_n_alone_after_one_write", tt, "rst_one", 32, 10e-6, "plain"),
+        ("reset_rst_n_alone_after_two_writes", tt, "rst_two", 32, 10e-6, "plain"),
+        ("reference_stops_in_close", tt, "stop_in_close", 32, 50e-6, "plain"),
+        ("frequency_steps_in_lock", tt, "freq_step", 32, 60e-6, "plain"),
+        ("frequency_step_times_acquire_out", tt, "freq_step_large", 32, 85e-6, "plain"),
     ]
     return out
 
@@ -96,7 +125,34 @@ def event_time(result, name, value=None, after=0.0):
     return None
 
 
-def judge(name, loop, kind, t_stop, result):
+def judge_latency(result):
+    """(passed, notes) for a case whose reference stops: each ref_lost that rose while low since the
+    last reference edge came that many fb edges after it, with the pump off."""
+    ok, notes, seen = True, [], 0
+    for t, key, text in result.events:
+        if key == "latency":
+            parts = text.split()   # COUNT state STATE clean 0|1
+            count, state, clean = int(parts[0]), int(parts[2]), int(parts[4])
+            if not clean:
+                continue
+            seen += 1
+            want = WATCH_BY_STATE.get(state)
+            if want is None or count != want + LATENCY_EXTRA:
+                ok = False
+                notes.append(f"ref_lost {count} fb edges after the last reference edge in state {state}"
+                             f" (want {'none' if want is None else want + LATENCY_EXTRA})")
+            else:
+                notes.append(f"latency {count} fb edges in state {state}")
+        elif key == "pump_at_loss" and text != "1":
+            ok = False
+            notes.append(f"pump not off at ref_lost ({t * 1e6:.3f} us)")
+    if not seen:
+        ok = False
+        notes.append("no ref_lost after a reference edge")
+    return ok, notes
+
+
+def judge(name, loop, case, kind, t_stop, result):
     """(passed, notes): the testbench's checks and the bench's own measures."""
     notes, ok = [], result.done
     if not result.done:
@@ -108,6 +164,11 @@ def judge(name, loop, kind, t_stop, result):
     if failed:
         ok = False
         notes.append("failed checks: " + " ".join(failed))
+
+    if case in LOSS_CASES:
+        passed, more = judge_latency(result)
+        ok = ok and passed
+        notes += more
 
     if kind == "lock":
         lock = cosim.lock_time(result, loop.vdd, t_stop)
@@ -166,7 +227,7 @@ def run_case(folder, item):
         result = cosim.run(folder / name, name, loop, case, n, t_stop)
     except cosim.CosimError as error:
         return name, False, [f"run failed: {error}"], 0.0
-    ok, notes = judge(name, loop, kind, t_stop, result)
+    ok, notes = judge(name, loop, case, kind, t_stop, result)
     return name, ok, notes, result.seconds
 
 

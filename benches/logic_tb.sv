@@ -9,7 +9,10 @@ module logic_tb #(
     parameter int CASE = 0,
     parameter int N = 32,
     parameter real HALF = 20.0,
-    parameter real STOP_US = 60.0
+    parameter real STOP_US = 60.0,
+    parameter real STEP_FOLLOW_PCT = 5.0,
+    parameter real STEP_LOSS_PCT = 50.0,
+    parameter real STEP_LARGE_PCT = 80.0
 ) (
     input  logic [ 0:0] din,
     output logic [27:0] dout
@@ -29,6 +32,22 @@ module logic_tb #(
   localparam int C_BYPASS = 11;
   localparam int C_STRAPS = 12;
   localparam int C_BUS = 13;
+  localparam int C_PRESETN_ONE = 14;
+  localparam int C_PRESETN_TWO = 15;
+  localparam int C_RST_ONE = 16;
+  localparam int C_RST_TWO = 17;
+  localparam int C_STOP_IN_CLOSE = 18;
+  localparam int C_FREQ_STEP = 19;
+  localparam int C_FREQ_STEP_LARGE = 20;
+
+  // the reference's frequency steps in lock, per cent: one that the loop follows within a lock
+  // window (no loss of lock), one it follows only over several (loss of lock, then ACQUIRE with
+  // band and code held locks again), and one that the held band does not reach within ACQUIRE's
+  // eight windows (BAND again)
+  // the reset cases' straps: N differs from every write, and strap_en is 0
+  localparam int STRAP_N_RESET = 20;
+  // CLOSE's wait (the architecture: the pump's code step needs its 6.4 us), reference cycles
+  localparam int CLOSE_WAIT = 160;
 
   localparam real LATENCY = 2.0;
 
@@ -52,8 +71,9 @@ module logic_tb #(
   // reference: one time base, to the PFD after LATENCY and to pll_ctrl after LATENCY + offset
   logic base = 1'b0, run = 1'b1, ref_pfd = 1'b0, leak = 1'b0;
   real  offset = 0.0;
+  real  half_now = HALF;   // the frequency cases step it
 
-  always #(HALF) base = ~base;
+  always #(half_now) base = ~base;
   always @(base) begin
     ref_pfd <= #(LATENCY) base & run;
     ref_clk <= #(LATENCY + offset) base & run;
@@ -80,6 +100,26 @@ module logic_tb #(
   always @(n_div) $display("@%0.3f n %0d", $realtime, n_div);
   always @(dut.ref_lost) $display("@%0.3f ref_lost %0d", $realtime, dut.ref_lost);
   always @(dut.seq.state) $display("@%0.3f state %0d", $realtime, dut.seq.state);
+  always @(dut.seq.loss_of_lock) $display("@%0.3f loss_of_lock %0d", $realtime, dut.seq.loss_of_lock);
+
+  // reference-loss latency: fb edges from the last reference edge at pll_ctrl to ref_lost (an fb
+  // edge at the reference edge's own instant samples the heartbeat before it changes, so it does
+  // not count), with the state at that reference edge; clean when ref_lost was low all along
+  real t_ref_edge = 0.0, t_lost_fall = -1.0, t_lost;
+  int  fb_after = 0;
+  always @(posedge ref_clk) begin
+    t_ref_edge = $realtime;
+    fb_after = 0;
+  end
+  always @(posedge fb_clk) if ($realtime > t_ref_edge) fb_after++;
+  always @(negedge dut.ref_lost) t_lost_fall = $realtime;
+  always @(posedge dut.ref_lost) begin
+    t_lost = $realtime;
+    $display("@%0.3f latency %0d state %0d clean %0d", $realtime, fb_after, dut.seq.state,
+             t_lost_fall < t_ref_edge);
+    #0.01;
+    $display("@%0.3f pump_at_loss %0d", t_lost, cp_en === 1'b0 && pfd_rst === 1'b1);
+  end
 
   // checks
   int fails = 0;
@@ -173,11 +213,49 @@ module logic_tb #(
   logic        err, ok;
   logic [2:0]  band_held;
   logic [5:0]  code_held;
-  real         t_lock;
+  real         t_lock, t0;
+  logic [31:0] last_write;
+  logic [15:0] count_before;
+  int          cycles;
 
   task automatic boot(input int n);
-    // software: enable with N
-    apb_write(6'h00, ctrl(1'b1, 1'b0, 1'b0, n), err);
+    // software: enable with N, again while refused (CTRL answers pslverr until it holds the
+    // straps, two pclk cycles after rst_n's release reaches pclk)
+    int tries = 0;
+    do begin
+      apb_write(6'h00, ctrl(1'b1, 1'b0, 1'b0, n), err);
+      tries++;
+    end while (err && tries < 8);
+  endtask
+
+  // the reference's frequency times 1 + pct / 100, from its next low phase
+  task automatic step_reference(input real pct);
+    @(negedge base);
+    half_now = HALF / (1.0 + pct / 100.0);
+    $display("@%0.3f reference_step %0.2f", $realtime, pct);
+  endtask
+
+  // CTRL read back against the ref domain: en, N (as n_div too) and the state (IDLE when off)
+  task automatic ctrl_matches_ref(input string name);
+    logic [31:0] word;
+    logic        e;
+    apb_read(6'h00, word, e);
+    check({name, "_ref_en"}, dut.seq.cfg_en === word[0]);
+    check({name, "_ref_n"}, dut.seq.cfg_n === word[13:8] && n_div === word[13:8]);
+    check({name, "_ref_state"}, word[0] ? dut.seq.state != 4'd0 : dut.seq.state == 4'd0);
+    apb_read(6'h04, word, e);
+    check({name, "_not_busy"}, word[5] === 1'b0);
+  endtask
+
+  // a third CTRL write after the reset is taken: request and acknowledge were equal
+  task automatic write_taken(input string name);
+    logic [31:0] word;
+    apb_write(6'h00, ctrl(1'b1, 1'b0, 1'b0, 28), err);
+    check({name, "_accepted"}, err === 1'b0);
+    wait_us(1.0);
+    apb_read(6'h00, word, err);
+    check({name, "_taken"}, word === ctrl(1'b1, 1'b0, 1'b0, 28) && n_div === 6'd28
+                            && dut.seq.cfg_n === 6'd28 && dut.seq.cfg_en === 1'b1);
   endtask
 
   task automatic read_locktime();
@@ -196,6 +274,7 @@ module logic_tb #(
     strap_en = 1'b0;
     strap_n = 6'(N);
     strap_bypass = 1'b0;
+    if (CASE >= C_PRESETN_ONE && CASE <= C_RST_TWO) strap_n = 6'(STRAP_N_RESET);
     if (CASE == C_COLD || CASE == C_STRAPS) strap_en = 1'b1;
     if (CASE == C_STRAPS) pclk_run = 1'b0;
     #100;
@@ -398,6 +477,147 @@ module logic_tb #(
         check("first_write_kept", data === ctrl(1'b1, 1'b0, 1'b0, 20));
         wait_us(1.0);
         check("n_div_from_first_write", n_div === 6'd20);
+      end
+
+      C_PRESETN_ONE, C_PRESETN_TWO, C_RST_ONE, C_RST_TWO: begin
+        // each reset alone after one or two CTRL writes (boot's is the first): the IP keeps, or
+        // restarts from the straps, exactly what CTRL reads
+        last_write = ctrl(1'b1, 1'b0, 1'b0, N);
+        if (CASE == C_PRESETN_TWO || CASE == C_RST_TWO) begin
+          wait_us(1.0);
+          last_write = ctrl(1'b1, 1'b0, 1'b0, 24);
+          apb_write(6'h00, last_write, err);
+          check("second_write_ok", err === 1'b0);
+        end
+        wait_us(2.0);
+        if (CASE == C_PRESETN_ONE || CASE == C_PRESETN_TWO) begin
+          // presetn alone: the bus interface only
+          count_before = dut.seq.lock_count;
+          t0 = $realtime;
+          presetn = 1'b0;
+          wait_us(0.2);
+          presetn = 1'b1;
+          wait_us(1.0);
+          cycles = int'(($realtime - t0) / (2.0 * HALF));
+          apb_read(6'h00, data, err);
+          check("presetn_ctrl_kept", data === last_write);
+          check("presetn_sequence_not_restarted", int'(dut.seq.lock_count) >= int'(count_before) + cycles - 2);
+          ctrl_matches_ref("presetn");
+          write_taken("presetn");
+        end else begin
+          // rst_n alone: the whole IP, from the straps
+          rst_n = 1'b0;
+          wait_us(0.2);
+          rst_n = 1'b1;
+          wait_us(1.0);
+          apb_read(6'h00, data, err);
+          check("rst_n_ctrl_straps", data === ctrl(1'b0, 1'b0, 1'b0, STRAP_N_RESET));
+          ctrl_matches_ref("rst_n");
+          write_taken("rst_n");
+        end
+      end
+
+      C_STOP_IN_CLOSE: begin
+        t0 = $realtime;
+        while (dut.seq.state != 4'd5 && $realtime - t0 < 45000.0) @(posedge ref_pfd);
+        check("reached_close", dut.seq.state == 4'd5);
+        wait_us(2.0);
+        band_held = band;
+        code_held = cp_code;
+        reference(1'b0);
+        wait_us(2.0);
+        check("pump_off_in_gap", cp_en === 1'b0 && pfd_rst === 1'b1);
+        check("preset_on_in_gap", vp_en === 1'b1);
+        check("band_code_held", band === band_held && cp_code === code_held);
+        wait_us(1.0);
+        reference(1'b1);
+        // the reference back: the return, then CLOSE again with its whole wait, pump off and
+        // preset on
+        t0 = $realtime;
+        while (dut.seq.state == 4'd5 && $realtime - t0 < 2000.0) @(posedge ref_pfd);
+        while (dut.seq.state == 4'd9 && $realtime - t0 < 2000.0) @(posedge ref_pfd);
+        check("close_resumed", dut.seq.state == 4'd5);
+        ok = 1'b1;
+        t0 = $realtime;
+        while (dut.seq.state == 4'd5 && $realtime - t0 < 20000.0) begin
+          @(posedge ref_pfd);
+          if (cp_en !== 1'b0 || vp_en !== 1'b1) ok = 1'b0;
+        end
+        cycles = int'(($realtime - t0) / (2.0 * HALF));
+        $display("@%0.3f close_wait %0d", $realtime, cycles);
+        check("close_waits_full_time", dut.seq.state == 4'd6 && cycles >= CLOSE_WAIT - 1);
+        check("pump_off_preset_on_in_close", ok);
+        check("band_code_held_after", band === band_held && cp_code === code_held);
+        wait_lock(45.0, ok);
+        check("locked", ok);
+      end
+
+      C_FREQ_STEP: begin
+        // a step in lock that the held band reaches: loss_of_lock, lock low, band and code held
+        // through ACQUIRE, lock again
+        wait_lock(45.0, ok);
+        check("locked_before", ok);
+        wait_us(2.0);
+        band_held = band;
+        code_held = cp_code;
+        step_reference(STEP_FOLLOW_PCT);
+        ok = 1'b1;
+        t0 = $realtime;
+        while ($realtime - t0 < 5000.0) begin
+          @(posedge ref_pfd);
+          if (lock !== 1'b1 || sel_pll !== 1'b1 || dut.seq.loss_of_lock !== 1'b0) ok = 1'b0;
+        end
+        check("small_step_followed_in_lock", ok);
+        step_reference(STEP_LOSS_PCT);
+        t0 = $realtime;
+        while (lock && $realtime - t0 < 10000.0) @(posedge ref_pfd);
+        check("lock_dropped", lock === 1'b0 && sel_pll === 1'b0);
+        // STATUS through crossing (e)
+        wait_us(0.5);
+        apb_read(6'h04, data, err);
+        check("loss_of_lock_set", data[1] === 1'b1);
+        ok = 1'b1;
+        t0 = $realtime;
+        while (!lock && $realtime - t0 < 45000.0) begin
+          @(posedge ref_pfd);
+          if (band !== band_held || cp_code !== code_held || (dut.seq.state != 4'd6 && dut.seq.state != 4'd7)) ok = 1'b0;
+        end
+        check("band_code_held_in_acquire", ok);
+        check("relocked", lock);
+        wait_us(1.0);
+        check("sel_pll_after_relock", sel_pll === 1'b1);
+        apb_read(6'h04, data, err);
+        check("status_loss_of_lock_sticky", data[1] === 1'b1 && data[0] === 1'b1);
+      end
+
+      C_FREQ_STEP_LARGE: begin
+        // a step beyond the held band's reach in ACQUIRE's windows: ACQUIRE times out to BAND,
+        // and the new search locks
+        wait_lock(45.0, ok);
+        check("locked_before", ok);
+        wait_us(2.0);
+        step_reference(STEP_LARGE_PCT);
+        t0 = $realtime;
+        while (lock && $realtime - t0 < 10000.0) @(posedge ref_pfd);
+        check("lock_dropped", lock === 1'b0);
+        // ACQUIRE began a reference cycle before lock fell
+        t0 = $realtime - 2.0 * half_now;
+        wait_us(0.5);
+        apb_read(6'h04, data, err);
+        check("loss_of_lock_set", data[1] === 1'b1);
+        while (dut.seq.state == 4'd6 && $realtime - t0 < 45000.0) @(posedge ref_pfd);
+        cycles = int'(($realtime - t0) / (2.0 * half_now));
+        $display("@%0.3f acquire_cycles %0d", $realtime, cycles);
+        check("acquire_timed_out_to_band", dut.seq.state == 4'd2 && cycles >= 8 * 32);
+        // the new search ends locked, or out of range with the output gated where the ring
+        // cannot reach the new frequency
+        t0 = $realtime;
+        while (!lock && dut.seq.state != 4'd8 && $realtime - t0 < 40000.0) @(posedge ref_pfd);
+        wait_us(1.0);
+        apb_read(6'h04, data, err);
+        $display("@%0.3f search_end lock %0d out_of_range %0d", $realtime, lock, data[3]);
+        check("search_ends_locked_or_out_of_range",
+              (lock === 1'b1 && sel_pll === 1'b1) || (data[3] === 1'b1 && sel_pll === 1'b0 && lock === 1'b0));
       end
 
       default: check("known_case", 1'b0);

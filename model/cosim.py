@@ -21,7 +21,9 @@ SOURCE = HERE / "vco_bands.va"
 # testbench cases (benches/logic_tb.sv)
 CASES = {"cold": 0, "lock": 1, "unreachable": 2, "dead_ring": 3, "stop_in_lock": 4,
          "stop_in_band": 5, "stop_in_trim": 6, "long_outage": 7, "second_loss": 8,
-         "offset_sweep": 9, "new_n": 10, "bypass": 11, "straps": 12, "bus": 13}
+         "offset_sweep": 9, "new_n": 10, "bypass": 11, "straps": 12, "bus": 13,
+         "presetn_one": 14, "presetn_two": 15, "rst_one": 16, "rst_two": 17, "stop_in_close": 18,
+         "freq_step": 19, "freq_step_large": 20}
 
 RESET_RELEASE = 100e-9   # the testbench releases rst_n here
 SETTLE_WINDOW = 400e-12  # lock: the PFD's phase error within this of its final value

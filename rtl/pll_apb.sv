@@ -2,11 +2,15 @@
 // a request toggle, and a CTRL write while the last one is unanswered is refused. STATUS, TRIM
 // and LOCKTIME are read from the ref domain's status word, and STATUS takes ref_lost straight
 // from the fb domain, so lock reads 0 and ref_lost 1 while the reference is away.
+// Resets: CTRL, its request toggle and the acknowledge's synchroniser are reset by rst_n
+// (rst_pclk_n, rst_n released on pclk), as the ref domain is, so that neither reset alone leaves
+// request and acknowledge unequal; presetn resets only the bus interface (and rst_n with it).
 module pll_apb
   import pll_ctrl_pkg::*;
 (
     input  logic                pclk,
     input  logic                presetn,
+    input  logic                rst_pclk_n,
     input  logic                psel,
     input  logic                penable,
     input  logic                pwrite,
@@ -32,17 +36,21 @@ module pll_apb
   logic [31:0]         ctrl_read, status_read, trim_read, locktime_read;
   logic [5:0]          wr_n;
   logic                unused_pwdata;
+  logic                bus_rst_n;
+
+  // the bus interface: presetn, and rst_n with the whole IP (both released on pclk)
+  assign bus_rst_n = presetn & rst_pclk_n;
 
   // crossing (d), source side, and its acknowledge
-  sync2 #(.W(1)) ack_sync (.clk(pclk), .rst_n(presetn), .d(ctrl_ack), .q(ack_seen));
+  sync2 #(.W(1)) ack_sync (.clk(pclk), .rst_n(rst_pclk_n), .d(ctrl_ack), .q(ack_seen));
   assign busy = ctrl_req != ack_seen;
 
   // crossings (e) and (c), sink side. A status word is taken only when two samples agree.
-  sync2 #(.W(STATUS_W)) status_sync_i (.clk(pclk), .rst_n(presetn), .d(status_word), .q(status_sync));
-  sync2 #(.W(1)) lost_sync (.clk(pclk), .rst_n(presetn), .d(ref_lost), .q(lost_seen));
+  sync2 #(.W(STATUS_W)) status_sync_i (.clk(pclk), .rst_n(bus_rst_n), .d(status_word), .q(status_sync));
+  sync2 #(.W(1)) lost_sync (.clk(pclk), .rst_n(bus_rst_n), .d(ref_lost), .q(lost_seen));
 
-  always_ff @(posedge pclk or negedge presetn)
-    if (!presetn) begin
+  always_ff @(posedge pclk or negedge bus_rst_n)
+    if (!bus_rst_n) begin
       status_last <= '0;
       status      <= '0;
     end else begin
@@ -63,7 +71,8 @@ module pll_apb
       case (paddr)
         ADDR_CTRL:
         if (pwrite) begin
-          if (busy || wr_n < 6'd16 || wr_n > 6'd32) pslverr = 1'b1;
+          // refused while the last write is unanswered, and until CTRL holds the straps after rst_n
+          if (busy || !strapped || wr_n < 6'd16 || wr_n > 6'd32) pslverr = 1'b1;
           else write_ok = 1'b1;
         end
         ADDR_STATUS, ADDR_TRIM, ADDR_LOCKTIME: pslverr = pwrite;
@@ -71,14 +80,15 @@ module pll_apb
       endcase
   end
 
-  // CTRL: the straps until the first write
-  always_ff @(posedge pclk or negedge presetn)
-    if (!presetn) begin
+  // CTRL: the straps (N clamped as the ref domain clamps it) until the first write; in rst_n's
+  // domain, with its request toggle
+  always_ff @(posedge pclk or negedge rst_pclk_n)
+    if (!rst_pclk_n) begin
       ctrl_word <= '0;
       ctrl_req  <= 1'b0;
       strapped  <= 1'b0;
     end else if (!strapped) begin
-      ctrl_word <= {1'b0, 6'd0, 1'b0, 3'd0, strap_n, 1'b0, 1'b0, strap_bypass, strap_en};
+      ctrl_word <= {1'b0, 6'd0, 1'b0, 3'd0, clamp_n(strap_n), 1'b0, 1'b0, strap_bypass, strap_en};
       strapped  <= 1'b1;
     end else if (write_ok) begin
       ctrl_word <= {pwdata[30], pwdata[29:24], pwdata[19], pwdata[18:16], pwdata[13:8],

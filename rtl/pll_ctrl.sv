@@ -35,7 +35,7 @@ module pll_ctrl
     output logic        lock
 );
 
-  logic                rst_ref_n, rst_fb_n;
+  logic                rst_ref_n, rst_fb_n, rst_pclk_n;
   logic [COUNT_W-1:0]  fb_gray;
   logic                lost_req, ref_lost, lock_clear;
   logic [4:0]          heartbeat;
@@ -46,6 +46,8 @@ module pll_ctrl
 
   reset_sync ref_reset (.clk(ref_clk), .rst_in_n(rst_n), .rst_out_n(rst_ref_n));
   reset_sync fb_reset (.clk(fb_clk), .rst_in_n(rst_n), .rst_out_n(rst_fb_n));
+  // rst_n into pclk: CTRL and its request toggle are reset with the ref domain, not by presetn
+  reset_sync pclk_reset (.clk(pclk), .rst_in_n(rst_n), .rst_out_n(rst_pclk_n));
 
   pll_seq seq (
       .clk(ref_clk),
@@ -87,6 +89,7 @@ module pll_ctrl
   pll_apb apb (
       .pclk,
       .presetn,
+      .rst_pclk_n,
       .psel,
       .penable,
       .pwrite,

@@ -72,6 +72,11 @@ package pll_ctrl_pkg;
   //  trim_fail, out_of_range, ref_lost, loss_of_lock, lock}
   localparam int STATUS_W = 16 + 2 * FIELD_W + 4 + 6 + 3 + 4 + 5;
 
+  // N as the divider takes it: the straps and a received CTRL word are clamped to 16 .. 32
+  function automatic logic [5:0] clamp_n(input logic [5:0] n);
+    return n < 6'd16 ? 6'd16 : n > 6'd32 ? 6'd32 : n;
+  endfunction
+
   function automatic logic [COUNT_W-1:0] bin2gray(input logic [COUNT_W-1:0] b);
     return b ^ (b >> 1);
   endfunction

@@ -108,7 +108,7 @@ module pll_seq
 
   assign loss = (lost_seen != lock_clear) && state != S_RETURN;
   assign ctrl_new = ctrl_seen != ctrl_ack;
-  assign ctrl_restart = ctrl_new && (new_en != cfg_en || (new_en && (new_restart || new_n != cfg_n)));
+  assign ctrl_restart = ctrl_new && (new_en != cfg_en || (new_en && (new_restart || clamp_n(new_n) != cfg_n)));
   assign m_done = m_phase == M_HOLD && m_timer == 8'd0;
   assign in_window = m_count >= COUNT_W'(LOCK_WINDOW - 1) && m_count <= COUNT_W'(LOCK_WINDOW + 1);
 
@@ -226,17 +226,18 @@ module pll_seq
         strapped   <= 1'b1;
         cfg_en     <= strap_en;
         cfg_bypass <= strap_bypass;
-        cfg_n      <= strap_n < 6'd16 ? 6'd16 : strap_n > 6'd32 ? 6'd32 : strap_n;
+        cfg_n      <= clamp_n(strap_n);
 
       end else if (loss) begin
-        // reference back after a loss: drop the open window, hold band and code
+        // reference back after a loss: drop the open window, hold band and code. CLOSE starts
+        // its wait again, since the pump's current may still be settling from the code step.
         ref_lost_flag <= 1'b1;
         m_phase       <= M_IDLE;
         state         <= S_RETURN;
         timer         <= 8'(RETURN_CYCLES);
         case (state)
           S_BAND, S_LOCATE, S_TRIM: resume <= S_BAND;
-          S_CLOSE, S_ACQUIRE, S_LOCKED: resume <= S_ACQUIRE;
+          S_ACQUIRE, S_LOCKED: resume <= S_ACQUIRE;
           default: resume <= state;
         endcase
 
@@ -245,7 +246,7 @@ module pll_seq
         ctrl_ack        <= ctrl_seen;
         cfg_en          <= new_en;
         cfg_bypass      <= new_bypass;
-        cfg_n           <= new_n;
+        cfg_n           <= clamp_n(new_n);
         cfg_band_ovr_en <= new_band_ovr_en;
         cfg_band_ovr    <= new_band_ovr;
         cfg_code_ovr_en <= new_code_ovr_en;
@@ -526,6 +527,9 @@ module pll_seq
           end else if (resume == S_BIAS) begin
             state <= S_BIAS;
             timer <= 8'(BIAS_CYCLES - 1);
+          end else if (resume == S_CLOSE) begin
+            state <= S_CLOSE;
+            timer <= 8'(CLOSE_CYCLES - 1);
           end else state <= resume;
 
           default: ;

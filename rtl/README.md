@@ -14,9 +14,9 @@ the logic. The file list is pll_ctrl.f.
 |---|---|---|---|
 | ref_clk | in | 1 | reference |
 | fb_clk | in | 1 | divided clock from div |
-| rst_n | in | 1 | reset, asynchronous assert, released by each domain on its own clock |
+| rst_n | in | 1 | reset of the whole IP, asynchronous assert, released by each domain (ref, fb, pclk) on its own clock |
 | strap_en, strap_n, strap_bypass | in | 1, 6, 1 | boot without software; tied pins, read once out of reset |
-| pclk, presetn, psel, penable, pwrite, paddr, pwdata | in | APB3 | register bus, 6-bit byte address |
+| pclk, presetn, psel, penable, pwrite, paddr, pwdata | in | APB3 | register bus, 6-bit byte address; presetn resets the bus interface only |
 | prdata, pready, pslverr | out | APB3 | pready is always 1 |
 | bias_en | out | 1 | bias on |
 | band | out | 3 | ring band |
@@ -39,7 +39,7 @@ window ends.
 | BAND | binary search over the eight bands at 0.55 Vdd (first window after 24 cycles of settling, then 8), target 16 counts in 16 cycles; the nearer of the two bands around the target is kept. If the search ends on band 7 counting low, band 7 is counted again at 0.80 Vdd (band 0 high: at 0.30 Vdd), and only a miss of 2 counts or more sets out_of_range | 80 to 130 |
 | LOCATE | binary search over the taps for the first one that reaches 16 counts (24 cycles of settling a tap), starting from the preset tap's count; the tap nearest the lock point, m, is kept within 1 to 9 | 40 to 130 |
 | TRIM | taps m-1 and m+1 counted over 64 cycles each after 32 of settling; dC = C_hi - C_lo; cp_code = clamp(round(510 / dC), 4, 63), or 16 with trim_fail when dC < 4 | about 210 |
-| CLOSE | preset at tap m, then presets off, PFD released and pump on. The wait covers the pump's settling after a code step (up to 6.2 us at ss) | 160 |
+| CLOSE | preset at tap m, then presets off, PFD released and pump on. The wait covers the pump's settling after a code step (up to 6.2 us at ss); a reference loss in CLOSE starts it again | 160 |
 | ACQUIRE | windows of 32 cycles; two in a row within 32 +- 1 counts set lock, then sel_pll (unless bypass). Eight windows without lock restart from BAND | 70 and up |
 | LOCKED | a window off by 2 counts or more sets loss_of_lock and returns to ACQUIRE with band and code held | |
 | HALT | after out_of_range or trim_fail: pump off, preset at tap m, output gated, until a new CTRL | |
@@ -61,7 +61,14 @@ domain sees the request, marks ref_lost in STATUS, clears lock and sel_pll, drop
 and one cycle later returns the same toggle (lock_clear). ref_lost clears only when lock_clear
 matches the request, so a reference that comes back for a few edges and stops again is held off
 again: the pump is not enabled until the ref domain has re-entered ACQUIRE. A loss before CLOSE
-restarts from BAND; a later one re-enters ACQUIRE with the PFD released at a reference edge.
+restarts from BAND; a loss in CLOSE resumes CLOSE with its whole wait (the pump's current may
+still be settling from the code step), the preset on and the pump off; a loss in ACQUIRE or LOCKED
+re-enters ACQUIRE with the PFD released at a reference edge.
+
+ref_lost comes a fixed number of fb edges after the last reference edge: the first sample of the
+stopped heartbeat, the mode's number of unchanged samples, and the two synchronising flops that
+bring each sample in, so 5 fb edges in ACQUIRE and LOCKED, 7 in CLOSE and 19 in the searches. The
+logic bench judges that count in every case whose reference stops.
 
 ## Crossings
 
@@ -72,11 +79,29 @@ These are all the signals that cross between the three domains.
 | (a) | fb edge count, 10 bits | fb to ref | Gray-coded counter register, two flops, converted to binary in the ref domain |
 | (b) | heartbeat: reference edge count (3 bits) and mode (2 bits) | ref to fb | Gray count and Gray-ordered mode in one register that changes one bit a cycle (the count stands still on the cycle the mode changes; the two mode steps that change both bits pass through a value that only loosens the limit for one sample), two flops |
 | (c) | ref_lost | fb to ref and pclk | to ref as its request toggle, two flops; to pclk as a level, two flops |
-| (d) | CTRL word and its request toggle | pclk to ref | word held steady while the request is open; toggle through two flops, acknowledge toggle back through two flops. A CTRL write while a request is open is refused with pslverr |
+| (d) | CTRL word and its request toggle | pclk to ref | word held steady while the request is open; toggle through two flops, acknowledge toggle back through two flops. A CTRL write while a request is open is refused with pslverr. Word, toggle and the acknowledge's flops are reset by rst_n, as the ref domain is, never by presetn |
 | (e) | status word (flags, state, TRIM, LOCKTIME) | ref to pclk | two flops; pclk takes a new word only when two samples in a row agree |
 | (f) | lock_clear | ref to fb | toggle, two flops |
 
 The straps are tied pins: each domain reads them once, on its first cycle out of reset.
+
+## Resets
+
+rst_n resets the whole IP; presetn resets only the bus interface (the status and ref_lost
+synchronisers of crossings (e) and (c) on the pclk side, and the status register). rst_n reaches
+each domain through its own reset synchroniser (asynchronous assert, release on the domain's
+second edge): ref, fb and pclk. The CTRL word, its request toggle and the acknowledge's
+synchroniser live in rst_n's pclk domain, so both ends of crossing (d) are reset together:
+
+| reset alone | CTRL reads | the ref domain runs |
+|---|---|---|
+| presetn | the last write | the last write, with no restart |
+| rst_n | the straps (N clamped to 16 .. 32) | the straps, from IDLE or BIAS |
+
+Neither leaves request and acknowledge unequal, so the ref domain never takes a word that CTRL
+does not read. The ref domain clamps a received N to 16 .. 32 as it clamps the straps (the bus
+refuses others, so only a corrupted word needs it). Until CTRL holds the straps, two pclk edges
+after rst_n's release reaches pclk, a CTRL write is refused with pslverr.
 
 ## Registers
 
@@ -87,7 +112,7 @@ The straps are tied pins: each domain reads them once, on its first cycle out of
 | 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi |
 | 0x0c | LOCKTIME | read | [15:0] reference cycles from the start of the sequence to lock |
 
-CTRL resets to the straps. STATUS reads lock as 0 and ref_lost as 1 while the fb domain holds
+CTRL resets to the straps on rst_n, not on presetn. STATUS reads lock as 0 and ref_lost as 1 while the fb domain holds
 ref_lost, so both are right during an outage. loss_of_lock and ref_lost stay set until clear;
 out_of_range and trim_fail describe the last calibration and clear when a new one starts. Any
 other address, and a write to a read-only register, answers pslverr and writes nothing.
@@ -97,8 +122,9 @@ other address, and a write to a read-only register, answers pslverr and writes n
 `make rtl` runs Verilator's lint (-Wall), elaborates the design in Yosys with read_slang, and runs
 the reset test (tests/rtl/reset_tb.sv) in Icarus: every output is sampled each 0.25 ns from
 reset through 25 reference cycles and none may be X or Z. The logic bench (benches/logic.py) runs
-pll_ctrl in the loop model case by case, and the model bench's lock_us comes from cold starts of
-the same loop.
+pll_ctrl in the loop model case by case (among them each reset alone after one and after two
+CTRL writes, the reference lost in each state with its detection latency, and frequency steps of
+the reference in lock), and the model bench's lock_us comes from cold starts of the same loop.
 
 The flow bench (flow/run.py, the README's "The logic's flow") takes the same file list through
 the kit's stock OpenROAD flow on sky130hd; its SDC (flow/pll_ctrl.sdc) bounds each direction of
