@@ -165,6 +165,14 @@ def judge(name, loop, case, kind, t_stop, result):
         ok = False
         notes.append("failed checks: " + " ".join(failed))
 
+    for t, key, text in result.events:
+        if key == "close_wait":
+            notes.append(f"CLOSE resumed for {text} reference cycles")
+        elif key == "acquire_cycles":
+            notes.append(f"ACQUIRE {text} reference cycles, then BAND")
+        elif key == "search_end":
+            notes.append(f"new search ends with {text}")
+
     if case in LOSS_CASES:
         passed, more = judge_latency(result)
         ok = ok and passed

@@ -214,6 +214,7 @@ module logic_tb #(
   logic [2:0]  band_held;
   logic [5:0]  code_held;
   real         t_lock, t0;
+  real         t_boot = 100.0;   // the write that enabled the PLL (the straps: reset's release)
   logic [31:0] last_write;
   logic [15:0] count_before;
   int          cycles;
@@ -226,6 +227,7 @@ module logic_tb #(
       apb_write(6'h00, ctrl(1'b1, 1'b0, 1'b0, n), err);
       tries++;
     end while (err && tries < 8);
+    t_boot = $realtime;
   endtask
 
   // the reference's frequency times 1 + pct / 100, from its next low phase
@@ -296,8 +298,8 @@ module logic_tb #(
         end else begin
           read_locktime();
           check("locktime_reads_ref_cycles",
-                data[15:0] > 0 && (t_lock - 100.0) / (2.0 * HALF) - real'(data[15:0]) < 8.0
-                && (t_lock - 100.0) / (2.0 * HALF) - real'(data[15:0]) > -2.0);
+                data[15:0] > 0 && (t_lock - t_boot) / (2.0 * HALF) - real'(data[15:0]) < 8.0
+                && (t_lock - t_boot) / (2.0 * HALF) - real'(data[15:0]) > -2.0);
           apb_read(6'h04, data, err);
           check("status_lock", data[0] === 1'b1 && data[5:1] === 5'b0);
         end
@@ -576,9 +578,10 @@ module logic_tb #(
         wait_us(0.5);
         apb_read(6'h04, data, err);
         check("loss_of_lock_set", data[1] === 1'b1);
+        // ACQUIRE's eight windows are about 10 us
         ok = 1'b1;
         t0 = $realtime;
-        while (!lock && $realtime - t0 < 45000.0) begin
+        while (!lock && $realtime - t0 < 20000.0) begin
           @(posedge ref_pfd);
           if (band !== band_held || cp_code !== code_held || (dut.seq.state != 4'd6 && dut.seq.state != 4'd7)) ok = 1'b0;
         end
