@@ -29,7 +29,25 @@ C1 + C2 = 257 pF.
    at least 80 ns; at code 30 with tt's unit current that is the 31.4 mV of attempt 1, over the
    budget at ss. Meeting 30 mV at every code (up to 57 at ss) needs the pump itself to stop a dn
    pulse far longer than any in lock (an analog change to the PFD or the pump), not tried.
+4. A limit on the pump pulse's width, enabled by the logic in LOCKED only (the model loop, a copy
+   of the tree, 2026-12-24): a timer on UP or DN that turns the pump off for the rest of any pulse
+   longer than tw = 4 ns, while the ref domain's lock register is set (that register stays set
+   through an outage, since the ref domain is frozen; ACQUIRE keeps whole pulses for frequency
+   acquisition). In model/cosim.sp the pump's enable was gated by the timer; the testbench brought
+   the lock register out. After the reset repair the same case without the limit gives 20.5 mV
+   at tt and 51.6 mV on the ss 125 C curves at N = 32 (ref_lost 5 fb edges after the last
+   reference edge either way); with it, 0.5 mV and 1.3 mV: dn runs tw once instead of until
+   ref_lost (Icp tw / (C1 + C2), 2.4 mV at code 63 with tt's unit current). The lock cases at tt
+   and ss at N = 32 locked at the same times (29.16 and 31.20 us), and the frequency-step case
+   passed (5% followed in lock, 50% lost and locked again in ACQUIRE). Not kept in the tree: the
+   figure is the transistor PFD's and pump's, and the cells do not have the limit. What the cells
+   would need: in the PFD or the pump, a delay of about 4 ns on UP OR DN (above the longest
+   pulse in lock, the reset pulse of about 0.35 ns plus the phase error, and below a 40 ns fb
+   period) whose output, ANDed with the pulse and an enable, steers both sources to the dummy
+   for the rest of the pulse as cp_en = 0 does; and an enable input driven by a new pll_ctrl output,
+   the lock register without ref_lost's gating. The limit caps the correction in LOCKED at tw a
+   cycle, which the step case tolerates.
 
-**State.** Open (signoff/pending, reference_loss_drift), best safe figures 18.4 mV at tt and
-51.8 mV on the ss curves with tt's unit current (about 41 mV with ss's own, scaled from the model
-bench's 59.5 uA at code 30, not simulated).
+**State.** Open (signoff/pending, reference_loss_drift): 20.5 mV at tt and 51.6 mV on the ss
+curves with tt's unit current in the logic bench. Attempt 4 meets the budget in the model (0.5 and
+1.3 mV) and needs the limit in the transistor PFD or pump, with an enable port from pll_ctrl.
