@@ -12,8 +12,9 @@ a few edges; an offset sweep of the reference at pll_ctrl; a new N and restart; 
 alone; the bus; presetn alone and rst_n alone, each after one and after two CTRL writes (CTRL's
 read-back against the ref domain's en, N and state, and a later write taken); and steps of the
 reference's frequency in lock: 5% (followed, lock held), 50% (loss_of_lock, ACQUIRE with band and
-code held locks again) and 80% (ACQUIRE times out to BAND, and the new search ends locked or out
-of range). In every case whose reference stops, each ref_lost must come the architecture's
+code held locks again) and to 1.25 times the ring's top at N = 32 (ACQUIRE times out to BAND, the
+new search ends out of range with the output gated, and a restart at the first frequency locks).
+The unreachable frequency is that same 1.25 times the ring's top, from the tt curves. In every case whose reference stops, each ref_lost must come the architecture's
 number of fb edges after the last reference edge (2 unchanged heartbeat samples in ACQUIRE and
 LOCKED, 4 from CLOSE, 16 in BAND, LOCATE and TRIM, plus the first sample and the two synchronising
 flops), with the pump off.
@@ -40,6 +41,7 @@ WORKERS = 4
 LOCK_LIMIT = 40e-6        # the specification's lock time
 MOVED_MIN = 0.05          # a long outage moves the ring by at least this fraction
 HELD_MAX = 1e-3           # vctrl's drift while the pump is held off, V
+BEYOND_RING = 1.25        # the unreachable frequency: this times the ring's top (band 7 at 0.80 Vdd)
 
 # Reference loss (the architecture, pll_ctrl, step 7): the unchanged heartbeat samples that set
 # ref_lost, by the sequencer's state at the last reference edge (as STATUS numbers it): 16 in
@@ -78,8 +80,14 @@ def loop_for(curve_set, blocks, fref=25e6, dead=False):
     return loop, taps
 
 
+def beyond_ring(taps, n, margin=BEYOND_RING):
+    """A reference frequency at which N fref lies margin times above the ring's highest band at
+    0.80 Vdd: the search must end out of range there (a miss of 2 counts in 16 or more)."""
+    return margin * max(taps[-1]) / n
+
+
 def cases(blocks):
-    """(name, loop, testbench case, N, stop time, kind) for every case."""
+    """(name, loop, testbench case, N, stop time, kind, testbench parameters) for every case."""
     out = []
     for curve_set in CURVE_SETS:
         loop, taps = loop_for(curve_set, blocks)
@@ -90,9 +98,10 @@ def cases(blocks):
         for n in (16, 24, 32, *([edge] if edge else [])):
             label = f"n{n}" if n != edge else f"n{n}_band_edge"
             out.append((f"lock_{curve_set}_{label}", loop, "lock", n, 45e-6, "lock"))
-    tt, _ = loop_for("tt", blocks)
+    tt, tt_taps = loop_for("tt", blocks)
+    fref_beyond = beyond_ring(tt_taps, 32)
     out += [
-        ("unreachable_frequency", loop_for("tt", blocks, fref=50e6)[0], "unreachable", 32, 45e-6, "flags"),
+        ("unreachable_frequency", loop_for("tt", blocks, fref=fref_beyond)[0], "unreachable", 32, 45e-6, "flags"),
         ("ring_does_not_run", loop_for("tt", blocks, dead=True)[0], "dead_ring", 32, 45e-6, "flags"),
         ("reference_stops_in_lock", tt, "stop_in_lock", 32, 60e-6, "stop"),
         ("reference_stops_in_lock_ss_125c", loop_for("ss_125c", blocks)[0], "stop_in_lock", 32, 60e-6, "stop"),
@@ -111,9 +120,10 @@ def cases(blocks):
         ("reset_rst_n_alone_after_two_writes", tt, "rst_two", 32, 10e-6, "plain"),
         ("reference_stops_in_close", tt, "stop_in_close", 32, 50e-6, "plain"),
         ("frequency_steps_in_lock", tt, "freq_step", 32, 60e-6, "plain"),
-        ("frequency_step_times_acquire_out", tt, "freq_step_large", 32, 85e-6, "plain"),
+        ("frequency_step_times_acquire_out", tt, "freq_step_large", 32, 90e-6, "plain",
+         {"STEP_LARGE_PCT": 100 * (fref_beyond / tt.fref - 1)}),
     ]
-    return out
+    return [item if len(item) == 7 else (*item, {}) for item in out]
 
 
 def vctrl_at(result, t):
@@ -233,9 +243,9 @@ def event_value(result, name, before):
 
 
 def run_case(folder, item):
-    name, loop, case, n, t_stop, kind = item
+    name, loop, case, n, t_stop, kind, params = item
     try:
-        result = cosim.run(folder / name, name, loop, case, n, t_stop)
+        result = cosim.run(folder / name, name, loop, case, n, t_stop, params)
     except cosim.CosimError as error:
         return name, False, [f"run failed: {error}"], 0.0
     ok, notes = judge(name, loop, case, kind, t_stop, result)

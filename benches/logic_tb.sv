@@ -12,7 +12,7 @@ module logic_tb #(
     parameter real STOP_US = 60.0,
     parameter real STEP_FOLLOW_PCT = 5.0,
     parameter real STEP_LOSS_PCT = 50.0,
-    parameter real STEP_LARGE_PCT = 80.0
+    parameter real STEP_LARGE_PCT = 150.0
 ) (
     input  logic [ 0:0] din,
     output logic [27:0] dout
@@ -42,8 +42,8 @@ module logic_tb #(
 
   // the reference's frequency steps in lock, per cent: one that the loop follows within a lock
   // window (no loss of lock), one it follows only over several (loss of lock, then ACQUIRE with
-  // band and code held locks again), and one that the held band does not reach within ACQUIRE's
-  // eight windows (BAND again)
+  // band and code held locks again), and one beyond the ring's range (the bench sets it from the
+  // curves), which the held band does not reach within ACQUIRE's eight windows (BAND again)
   // the reset cases' straps: N differs from every write, and strap_en is 0
   localparam int STRAP_N_RESET = 20;
   // CLOSE's wait (the architecture: the pump's code step needs its 6.4 us), reference cycles
@@ -594,8 +594,8 @@ module logic_tb #(
       end
 
       C_FREQ_STEP_LARGE: begin
-        // a step beyond the held band's reach in ACQUIRE's windows: ACQUIRE times out to BAND,
-        // and the new search locks
+        // a step beyond the ring's range: ACQUIRE times out to BAND, the new search ends out of
+        // range with the output gated, and a restart at the first frequency locks again
         wait_lock(45.0, ok);
         check("locked_before", ok);
         wait_us(2.0);
@@ -612,15 +612,17 @@ module logic_tb #(
         cycles = int'(($realtime - t0) / (2.0 * half_now));
         $display("@%0.3f acquire_cycles %0d", $realtime, cycles);
         check("acquire_timed_out_to_band", dut.seq.state == 4'd2 && cycles >= 8 * 32);
-        // the new search ends locked, or out of range with the output gated where the ring
-        // cannot reach the new frequency
         t0 = $realtime;
-        while (!lock && dut.seq.state != 4'd8 && $realtime - t0 < 40000.0) @(posedge ref_pfd);
+        while (!lock && dut.seq.state != 4'd8 && $realtime - t0 < 30000.0) @(posedge ref_pfd);
         wait_us(1.0);
         apb_read(6'h04, data, err);
         $display("@%0.3f search_end lock %0d out_of_range %0d", $realtime, lock, data[3]);
-        check("search_ends_locked_or_out_of_range",
-              (lock === 1'b1 && sel_pll === 1'b1) || (data[3] === 1'b1 && sel_pll === 1'b0 && lock === 1'b0));
+        check("search_ends_out_of_range", data[3] === 1'b1 && dut.seq.state == 4'd8);
+        check("output_gated_pump_off", sel_pll === 1'b0 && lock === 1'b0 && cp_en === 1'b0);
+        step_reference(0.0);
+        apb_write(6'h00, ctrl(1'b1, 1'b0, 1'b1, N), err);
+        wait_lock(45.0, ok);
+        check("relocked_after_restart", ok);
       end
 
       default: check("known_case", 1'b0);

@@ -82,14 +82,16 @@ def osdi_path():
     return OSDI
 
 
-def build(folder, name, case, n, fref):
-    """Compile the testbench and pll_ctrl for one case with Icarus; returns the .vvp path."""
+def build(folder, name, case, n, fref, params=None):
+    """Compile the testbench and pll_ctrl for one case with Icarus, with the testbench's real
+    parameters in params (a case's frequency step); returns the .vvp path."""
     if case not in CASES:
         raise CosimError(f"no testbench case {case}")
     vvp = folder / f"{name}.vvp"
     half_ns = 0.5e9 / fref
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "logic_tb",
                f"-Plogic_tb.CASE={CASES[case]}", f"-Plogic_tb.N={int(n)}", f"-Plogic_tb.HALF={half_ns:.6f}",
+               *(f"-Plogic_tb.{key}={float(value):.6f}" for key, value in (params or {}).items()),
                *map(str, rtl_files()), str(TESTBENCH)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     errors = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
@@ -169,13 +171,13 @@ def read_wave(data):
     return dict(zip(("t", "ref", "fb", "vctrl"), rows[keep].T))
 
 
-def run(folder, name, loop, case, n, t_stop):
+def run(folder, name, loop, case, n, t_stop, params=None):
     """Build and run one case; returns its Result. A failed run raises CosimError."""
     import time
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    vvp = build(folder, name, case, n, loop.fref)
+    vvp = build(folder, name, case, n, loop.fref, params)
     path, data = deck(folder, name, loop, case, n, t_stop, vvp)
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
