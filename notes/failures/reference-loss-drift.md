@@ -34,20 +34,28 @@ C1 + C2 = 257 pF.
    longer than tw = 4 ns, while the ref domain's lock register is set (that register stays set
    through an outage, since the ref domain is frozen; ACQUIRE keeps whole pulses for frequency
    acquisition). In model/cosim.sp the pump's enable was gated by the timer; the testbench brought
-   the lock register out. After the reset repair the same case without the limit gives 20.5 mV
-   at tt and 51.6 mV on the ss 125 C curves at N = 32 (ref_lost 5 fb edges after the last
-   reference edge either way); with it, 0.5 mV and 1.3 mV: dn runs tw once instead of until
-   ref_lost (Icp tw / (C1 + C2), 2.4 mV at code 63 with tt's unit current). The lock cases at tt
-   and ss at N = 32 locked at the same times (29.16 and 31.20 us), and the frequency-step case
-   passed (5% followed in lock, 50% lost and locked again in ACQUIRE). Not kept in the tree: the
-   figure is the transistor PFD's and pump's, and the cells do not have the limit. What the cells
-   would need: in the PFD or the pump, a delay of about 4 ns on UP OR DN (above the longest
-   pulse in lock, the reset pulse of about 0.35 ns plus the phase error, and below a 40 ns fb
-   period) whose output, ANDed with the pulse and an enable, steers both sources to the dummy
-   for the rest of the pulse as cp_en = 0 does; and an enable input driven by a new pll_ctrl output,
-   the lock register without ref_lost's gating. The limit caps the correction in LOCKED at tw a
-   cycle, which the step case tolerates.
+   the lock register out. Case reference_stops_in_lock at tt and on the ss 125 C curves at N = 32,
+   ref_lost 5 fb edges after the last reference edge in every run:
 
-**State.** Open (signoff/pending, reference_loss_drift): 20.5 mV at tt and 51.6 mV on the ss
-curves with tt's unit current in the logic bench. Attempt 4 meets the budget in the model (0.5 and
-1.3 mV) and needs the limit in the transistor PFD or pump, with an enable port from pll_ctrl.
+   | curves (tests/cases) | tt, no limit | tt, limit | ss, no limit | ss, limit |
+   |---|---|---|---|---|
+   | vco bench of e175664 (codes 12, 30) | 20.5 mV | 0.5 mV | 51.6 mV | 1.3 mV |
+   | the drawn ring, of 5ebc5f6 (codes 11, 17) | 16.9 mV | 0.4 mV | 27.6 mV | 0.7 mV |
+
+   dn runs tw once instead of until ref_lost: Icp tw / (C1 + C2), 2.4 mV at code 63 with tt's
+   unit current. With the limit the lock cases at tt and ss at N = 32 locked at the same times as
+   without (29.16 and 31.20 us on both sets of curves), and the frequency-step case passed (5%
+   followed in lock, 50% lost and locked again in ACQUIRE). Not kept in the tree: the figure is the transistor
+   PFD's and pump's, and neither cell has the limit. What the cells would need: in the PFD or the
+   pump, a delay of about 4 ns on UP OR DN (above the longest pulse in lock, the reset pulse of
+   about 0.3 ns plus the phase error, and well below the 40 ns fb period) whose output, ANDed with
+   the pulse and an enable, steers both sources to the dummy for the rest of the pulse as
+   cp_en = 0 does; and that enable driven by a new pll_ctrl output, the lock register without
+   ref_lost's gating. The limit caps the correction in LOCKED at tw a cycle, which the step case
+   tolerates.
+
+**State.** Open (signoff/pending, reference_loss_drift). On the drawn ring's curves the logic
+bench gives 16.9 mV at tt (code 11) and 27.6 mV on the ss curves at N = 32 (code 17, tt's unit
+current): inside 30 mV there, but about 1.6 mV a code unit, so over it above code 18 (the trim
+allows up to 63). Attempt 4 meets the budget in the model at every code and needs the limit in
+the transistor PFD or pump, with an enable output of pll_ctrl.
