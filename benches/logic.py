@@ -5,6 +5,19 @@ Each case is one ngspice run of the model's loop with pll_ctrl and its testbench
 and ff -40 C (tests/cases, generated from a CI run); the pump, filter and PFD are the model bench's
 figures at tt. A case passes when its run finishes, every CHECK line of the testbench passes and
 the bench's own measures below hold. Prints one line a case and logic.failures.
+
+The cases: lock at N = 16, 24, 32 and a band edge on each curve set; an unreachable frequency and
+a ring that does not run; the reference lost in BAND, TRIM, CLOSE and lock, for long, and back for
+a few edges; an offset sweep of the reference at pll_ctrl; a new N and restart; bypass; the straps
+alone; the bus; presetn alone and rst_n alone, each after one and after two CTRL writes (CTRL's
+read-back against the ref domain's en, N and state, and a later write taken); and steps of the
+reference's frequency in lock: 5% (followed, lock held), 50% (loss_of_lock, ACQUIRE with band and
+code held locks again) and to 1.25 times the ring's top at N = 32 (ACQUIRE times out to BAND, the
+new search ends out of range with the output gated, and a restart at the first frequency locks).
+The unreachable frequency is that same 1.25 times the ring's top, from the tt curves. In every case whose reference stops, each ref_lost must come the architecture's
+number of fb edges after the last reference edge (2 unchanged heartbeat samples in ACQUIRE and
+LOCKED, 4 from CLOSE, 16 in BAND, LOCATE and TRIM, plus the first sample and the two synchronising
+flops), with the pump off.
 """
 
 import os
@@ -28,7 +41,17 @@ WORKERS = 4
 LOCK_LIMIT = 40e-6        # the specification's lock time
 MOVED_MIN = 0.05          # a long outage moves the ring by at least this fraction
 HELD_MAX = 1e-3           # vctrl's drift while the pump is held off, V
-UNREACHABLE = 1.25        # the unreachable case's target over band 7's top, at N = 32
+BEYOND_RING = 1.25        # the unreachable frequency: this times the ring's top (band 7 at 0.80 Vdd)
+
+# Reference loss (the architecture, pll_ctrl, step 7): the unchanged heartbeat samples that set
+# ref_lost, by the sequencer's state at the last reference edge (as STATUS numbers it): 16 in
+# BAND, LOCATE and TRIM, 4 from CLOSE (and the return that resumes it), 2 in ACQUIRE and LOCKED.
+WATCH_BY_STATE = {2: 16, 3: 16, 4: 16, 5: 4, 9: 4, 6: 2, 7: 2}
+# fb edges from the last reference edge to ref_lost beyond those samples: the first sample of the
+# stopped heartbeat, then the two synchronising flops that bring each unchanged sample in
+LATENCY_EXTRA = 3
+# the testbench cases in which the reference stops: the latency and the pump at ref_lost judged
+LOSS_CASES = ("stop_in_lock", "stop_in_band", "stop_in_trim", "stop_in_close", "long_outage", "second_loss")
 
 
 def read_pairs(path):
@@ -57,8 +80,14 @@ def loop_for(curve_set, blocks, fref=25e6, dead=False):
     return loop, taps
 
 
+def beyond_ring(taps, n, margin=BEYOND_RING):
+    """A reference frequency at which N fref lies margin times above the ring's highest band at
+    0.80 Vdd: the search must end out of range there (a miss of 2 counts in 16 or more)."""
+    return margin * max(taps[-1]) / n
+
+
 def cases(blocks):
-    """(name, loop, testbench case, N, stop time, kind) for every case."""
+    """(name, loop, testbench case, N, stop time, kind, testbench parameters) for every case."""
     out = []
     for curve_set in CURVE_SETS:
         loop, taps = loop_for(curve_set, blocks)
@@ -70,10 +99,9 @@ def cases(blocks):
             label = f"n{n}" if n != edge else f"n{n}_band_edge"
             out.append((f"lock_{curve_set}_{label}", loop, "lock", n, 45e-6, "lock"))
     tt, tt_taps = loop_for("tt", blocks)
-    # A target 25% above band 7's top (0.80 Vdd): 16 / 1.25 = 12.8 counts, past the search's miss of 2.
-    fref_high = round(UNREACHABLE * tt_taps[-1][-1] / 32 / 1e6) * 1e6
+    fref_beyond = beyond_ring(tt_taps, 32)
     out += [
-        ("unreachable_frequency", loop_for("tt", blocks, fref=fref_high)[0], "unreachable", 32, 45e-6, "flags"),
+        ("unreachable_frequency", loop_for("tt", blocks, fref=fref_beyond)[0], "unreachable", 32, 45e-6, "flags"),
         ("ring_does_not_run", loop_for("tt", blocks, dead=True)[0], "dead_ring", 32, 45e-6, "flags"),
         ("reference_stops_in_lock", tt, "stop_in_lock", 32, 60e-6, "stop"),
         ("reference_stops_in_lock_ss_125c", loop_for("ss_125c", blocks)[0], "stop_in_lock", 32, 60e-6, "stop"),
@@ -86,8 +114,16 @@ def cases(blocks):
         ("bypass_on_and_off", tt, "bypass", 32, 40e-6, "plain"),
         ("straps_alone", tt, "straps", 24, 40e-6, "lock"),
         ("bus_unused_address_and_busy_write", tt, "bus", 32, 6e-6, "plain"),
+        ("reset_presetn_alone_after_one_write", tt, "presetn_one", 32, 10e-6, "plain"),
+        ("reset_presetn_alone_after_two_writes", tt, "presetn_two", 32, 10e-6, "plain"),
+        ("reset_rst_n_alone_after_one_write", tt, "rst_one", 32, 10e-6, "plain"),
+        ("reset_rst_n_alone_after_two_writes", tt, "rst_two", 32, 10e-6, "plain"),
+        ("reference_stops_in_close", tt, "stop_in_close", 32, 50e-6, "plain"),
+        ("frequency_steps_in_lock", tt, "freq_step", 32, 60e-6, "plain"),
+        ("frequency_step_times_acquire_out", tt, "freq_step_large", 32, 90e-6, "plain",
+         {"STEP_LARGE_PCT": 100 * (fref_beyond / tt.fref - 1)}),
     ]
-    return out
+    return [item if len(item) == 7 else (*item, {}) for item in out]
 
 
 def vctrl_at(result, t):
@@ -102,7 +138,34 @@ def event_time(result, name, value=None, after=0.0):
     return None
 
 
-def judge(name, loop, kind, t_stop, result):
+def judge_latency(result):
+    """(passed, notes) for a case whose reference stops: each ref_lost that rose while low since the
+    last reference edge came that many fb edges after it, with the pump off."""
+    ok, notes, seen = True, [], 0
+    for t, key, text in result.events:
+        if key == "latency":
+            parts = text.split()   # COUNT state STATE clean 0|1
+            count, state, clean = int(parts[0]), int(parts[2]), int(parts[4])
+            if not clean:
+                continue
+            seen += 1
+            want = WATCH_BY_STATE.get(state)
+            if want is None or count != want + LATENCY_EXTRA:
+                ok = False
+                notes.append(f"ref_lost {count} fb edges after the last reference edge in state {state}"
+                             f" (want {'none' if want is None else want + LATENCY_EXTRA})")
+            else:
+                notes.append(f"latency {count} fb edges in state {state}")
+        elif key == "pump_at_loss" and text != "1":
+            ok = False
+            notes.append(f"pump not off at ref_lost ({t * 1e6:.3f} us)")
+    if not seen:
+        ok = False
+        notes.append("no ref_lost after a reference edge")
+    return ok, notes
+
+
+def judge(name, loop, case, kind, t_stop, result):
     """(passed, notes): the testbench's checks and the bench's own measures."""
     notes, ok = [], result.done
     if not result.done:
@@ -114,6 +177,19 @@ def judge(name, loop, kind, t_stop, result):
     if failed:
         ok = False
         notes.append("failed checks: " + " ".join(failed))
+
+    for t, key, text in result.events:
+        if key == "close_wait":
+            notes.append(f"CLOSE resumed for {text} reference cycles")
+        elif key == "acquire_cycles":
+            notes.append(f"ACQUIRE {text} reference cycles, then BAND")
+        elif key == "search_end":
+            notes.append(f"new search ends with {text}")
+
+    if case in LOSS_CASES:
+        passed, more = judge_latency(result)
+        ok = ok and passed
+        notes += more
 
     if kind == "lock":
         lock = cosim.lock_time(result, loop.vdd, t_stop)
@@ -167,12 +243,12 @@ def event_value(result, name, before):
 
 
 def run_case(folder, item):
-    name, loop, case, n, t_stop, kind = item
+    name, loop, case, n, t_stop, kind, params = item
     try:
-        result = cosim.run(folder / name, name, loop, case, n, t_stop)
+        result = cosim.run(folder / name, name, loop, case, n, t_stop, params)
     except cosim.CosimError as error:
         return name, False, [f"run failed: {error}"], 0.0
-    ok, notes = judge(name, loop, kind, t_stop, result)
+    ok, notes = judge(name, loop, case, kind, t_stop, result)
     return name, ok, notes, result.seconds
 
 

@@ -21,7 +21,9 @@ SOURCE = HERE / "vco_bands.va"
 # testbench cases (benches/logic_tb.sv)
 CASES = {"cold": 0, "lock": 1, "unreachable": 2, "dead_ring": 3, "stop_in_lock": 4,
          "stop_in_band": 5, "stop_in_trim": 6, "long_outage": 7, "second_loss": 8,
-         "offset_sweep": 9, "new_n": 10, "bypass": 11, "straps": 12, "bus": 13}
+         "offset_sweep": 9, "new_n": 10, "bypass": 11, "straps": 12, "bus": 13,
+         "presetn_one": 14, "presetn_two": 15, "rst_one": 16, "rst_two": 17, "stop_in_close": 18,
+         "freq_step": 19, "freq_step_large": 20}
 
 RESET_RELEASE = 100e-9   # the testbench releases rst_n here
 SETTLE_WINDOW = 400e-12  # lock: the PFD's phase error within this of its final value
@@ -80,14 +82,16 @@ def osdi_path():
     return OSDI
 
 
-def build(folder, name, case, n, fref):
-    """Compile the testbench and pll_ctrl for one case with Icarus; returns the .vvp path."""
+def build(folder, name, case, n, fref, params=None):
+    """Compile the testbench and pll_ctrl for one case with Icarus, with the testbench's real
+    parameters in params (a case's frequency step); returns the .vvp path."""
     if case not in CASES:
         raise CosimError(f"no testbench case {case}")
     vvp = folder / f"{name}.vvp"
     half_ns = 0.5e9 / fref
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "logic_tb",
                f"-Plogic_tb.CASE={CASES[case]}", f"-Plogic_tb.N={int(n)}", f"-Plogic_tb.HALF={half_ns:.6f}",
+               *(f"-Plogic_tb.{key}={float(value):.6f}" for key, value in (params or {}).items()),
                *map(str, rtl_files()), str(TESTBENCH)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     errors = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
@@ -167,13 +171,13 @@ def read_wave(data):
     return dict(zip(("t", "ref", "fb", "vctrl"), rows[keep].T))
 
 
-def run(folder, name, loop, case, n, t_stop):
+def run(folder, name, loop, case, n, t_stop, params=None):
     """Build and run one case; returns its Result. A failed run raises CosimError."""
     import time
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    vvp = build(folder, name, case, n, loop.fref)
+    vvp = build(folder, name, case, n, loop.fref, params)
     path, data = deck(folder, name, loop, case, n, t_stop, vvp)
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
