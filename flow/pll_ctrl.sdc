@@ -43,7 +43,7 @@ set analog_out [get_ports {bias_en band[*] cp_code[*] cp_en pfd_rst n_div[*] vp_
 set_max_delay 20 -to $analog_out
 
 # ---- asynchronous inputs: the reset and the straps ----
-# rst_n clears the two reset synchronisers at once (asynchronous assert) and is released by each
+# rst_n clears the three reset synchronisers (ref, fb, pclk) at once (asynchronous assert) and is released by each
 # domain's own two flops; the straps are tied pins read once on the first cycle out of reset.
 # Each keeps a bound of half a reference period (20 ns) and no hold check.
 set async_in [get_ports {rst_n strap_en strap_n[*] strap_bypass}]

@@ -141,10 +141,26 @@ def test_the_trim_constants_come_from_the_logic(tmp_path):
 def test_judge_fails_an_unfinished_run_or_a_failed_check():
     loop = cosim.Loop(vdd=VDD, bands=(None,) * 8, iu=2.5e-6, r=2.5e3, c1=240e-12, c2=15e-12, t_reset=350e-12)
     good = cosim.Result(checks=[("a", True)], done=True)
-    assert logic.judge("x", loop, "plain", 1e-6, good)[0]
-    assert not logic.judge("x", loop, "plain", 1e-6, cosim.Result(checks=[("a", True)], done=False))[0]
-    assert not logic.judge("x", loop, "plain", 1e-6, cosim.Result(checks=[("a", False)], done=True))[0]
-    assert not logic.judge("x", loop, "plain", 1e-6, cosim.Result(checks=[], done=True))[0]
+    assert logic.judge("x", loop, "bus", "plain", 1e-6, good)[0]
+    assert not logic.judge("x", loop, "bus", "plain", 1e-6, cosim.Result(checks=[("a", True)], done=False))[0]
+    assert not logic.judge("x", loop, "bus", "plain", 1e-6, cosim.Result(checks=[("a", False)], done=True))[0]
+    assert not logic.judge("x", loop, "bus", "plain", 1e-6, cosim.Result(checks=[], done=True))[0]
+
+
+def test_latency_is_judged_against_the_designs_count():
+    # In LOCKED (state 7) ref_lost comes 2 unchanged samples plus LATENCY_EXTRA fb edges after the
+    # last reference edge, with the pump off; one edge more or less, a pump still on, or no ref_lost fail.
+    want = logic.WATCH_BY_STATE[7] + logic.LATENCY_EXTRA
+
+    def result(count, pump="1", clean=1):
+        return cosim.Result(events=[(1e-6, "latency", f"{count} state 7 clean {clean}"), (1e-6, "pump_at_loss", pump)])
+
+    assert logic.judge_latency(result(want))[0]
+    assert not logic.judge_latency(result(want + 1))[0]
+    assert not logic.judge_latency(result(want - 1))[0]
+    assert not logic.judge_latency(result(want, pump="0"))[0]
+    assert not logic.judge_latency(cosim.Result(events=[]))[0]
+    assert not logic.judge_latency(result(want, clean=0))[0]
 
 
 def test_case_files_fail_on_a_missing_band(tmp_path):
