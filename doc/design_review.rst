@@ -240,19 +240,33 @@ specification or the lock, and *minor* where it costs margin or run time.
        n_div = 0 while CTRL reads en = 1, N = 32
      - serious
      - the plan, Resets
-     - open: comes with the logic and loop repairs
+     - CTRL and its request toggle in rst_n's domain (rst_n synchronised into pclk), N clamped in the
+       ref domain (rtl/pll_apb.sv, rtl/pll_seq.sv). Logic bench, cases reset_presetn_alone_after_one_write,
+       reset_presetn_alone_after_two_writes, reset_rst_n_alone_after_one_write and
+       reset_rst_n_alone_after_two_writes:
+       CTRL's read-back against the ref domain's en, N and state; with the fix reverted on a copy all
+       four failed (run once, from a patch on a copy). In CI
    * - DR-24
      - the watchdog's limit off by one and ACQUIRE's window start dropped pass every logic case
      - serious
      - the bench judges detection latency and drift; frequency steps in lock
-     - open: comes with the logic and loop repairs
+     - every reference-loss case judges fb edges from the last reference edge to ref_lost against the
+       design's count and the pump off at ref_lost (the LOCKED limit off by one failed
+       reference_stops_in_lock on a copy); frequency_steps_in_lock (5% keeps lock; 50% sets
+       loss_of_lock, holds band and code, relocks; a dropped ACQUIRE window failed it on a copy);
+       frequency_step_times_acquire_out (ACQUIRE's timeout back to BAND); reference_stops_in_close
+       (CLOSE resumed with its whole wait). In CI. A 5% step is followed inside one 32-cycle window
+       by the 1 MHz loop, so it cannot set loss_of_lock. The drift stays on the pending list
+       (reference_loss_drift: a pulse-width limit in LOCKED meets it in the model, not in the cells)
    * - DR-25
      - the flow's setup at the fast corner, hold at the slow, unconstrained endpoints and the
        router's checks were printed and not judged
      - serious
      - locked rows flow_setup_fast, flow_hold_slow, flow_unconstrained; own rows for the rest
-     - the locked rows run in the flow bench in CI on 1e15fb6; the project's rows for the router's
-       DRC, antennas, slew, capacitance and fanout are open, with the logic and loop repairs
+     - the locked rows and the project's rows flow_route_drc, flow_antenna, flow_max_slew,
+       flow_max_cap and flow_max_fanout (each 0, read from the flow's reports; a missing report
+       fails) in the flow bench, in CI; fb_clk constrained at 5.6 ns (the drawn ring's 2.56 GHz at
+       ff, 10% over, over 16)
    * - DR-26
      - at N = 32, ss, the trim's counts cannot resolve a lower Kvco (2 counts in 12 to 20)
      - serious
