@@ -19,6 +19,7 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import run  # noqa: E402
 import spice  # noqa: E402
+import stepfit  # noqa: E402
 import trim  # noqa: E402
 
 FREF = trim.FREF
@@ -610,6 +611,8 @@ def main(only=None):
         r_transistors = measure.step_response(e_step, e_lock, STEP)
         r_model = measure.step_response(m_step, m_lock, STEP)
         step = measure.step_figures(r_transistors, r_model)
+        step |= stepfit.figures(r_transistors, r_model, block_figures["r"], block_figures["c1"],
+                                block_figures["c2"], FREF)
     except ValueError as error:
         fail(f"the step comparison failed: {error}")
     note("step response (transistors): " + " ".join(f"{x:.3f}" for x in r_transistors))

@@ -143,11 +143,11 @@ def cost():
 
 def table(pairs, fails):
     """The sweep, one line a pair, for the run's log."""
-    lines = ["   N band taps   dC code  v_lock V  Kvco MHz/V  Icp uA  fc MHz  PM deg  fc16 MHz"]
+    lines = ["   N band taps   dC code  v_lock V  Kvco MHz/V  Icp uA  fc MHz  PM deg  f3dB MHz  PMs deg  fc16 MHz"]
     for p in pairs:
         lines.append(f"  {p['n']:2d}   {p['band']}  {p['tap_lo']:2d}-{p['tap_hi']:<2d} {p['dc']:4d}  {p['code']:3d}"
                      f"  {p['v_lock']:8.4f}  {p['kvco'] / 1e6:10.1f}  {p['icp'] * 1e6:6.2f}  {p['fc'] / 1e6:6.3f}"
-                     f"  {p['pm']:6.2f}  {p['fc16'] / 1e6:8.3f}")
+                     f"  {p['pm']:6.2f}  {p['f3db'] / 1e6:8.3f}  {p['pm_sampled']:7.2f}  {p['fc16'] / 1e6:8.3f}")
     for f in fails:
         lines.append(f"  {f['n']:2d}   {f['band']}  trim_fail: dC = {f['dc']} below {trim.DC_FLOOR}")
     return "\n".join(lines)
@@ -193,11 +193,16 @@ def main():
     lock, lock_worst = lock_figures(folder, curves, vdd, block)
 
     low, high, margin = loop["bw_min"], loop["bw_max"], loop["pm_min"]
+    low3, high3, sampled = loop["bw3db_min"], loop["bw3db_max"], loop["pm_sampled_min"]
     before, before_high, before_low = loop["spread_before"]
     figures = {
         "bw_min_mhz": low["fc"] / 1e6, "bw_min_n": low["n"], "bw_min_band": low["band"],
         "bw_max_mhz": high["fc"] / 1e6, "bw_max_n": high["n"], "bw_max_band": high["band"],
         "pm_min_deg": margin["pm"], "pm_min_n": margin["n"], "pm_min_band": margin["band"],
+        "bw3db_min_mhz": low3["f3db"] / 1e6, "bw3db_min_n": low3["n"], "bw3db_min_band": low3["band"],
+        "bw3db_max_mhz": high3["f3db"] / 1e6, "bw3db_max_n": high3["n"], "bw3db_max_band": high3["band"],
+        "pm_sampled_min_deg": sampled["pm_sampled"], "pm_sampled_min_n": sampled["n"],
+        "pm_sampled_min_band": sampled["band"],
         "gain_spread_before": before,
         "gain_spread_before_max_n": before_high["n"], "gain_spread_before_max_band": before_high["band"],
         "gain_spread_before_min_n": before_low["n"], "gain_spread_before_min_band": before_low["band"],

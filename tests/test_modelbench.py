@@ -41,7 +41,7 @@ def test_operating_point_out_of_range_fails():
 
 def test_sweep_table_lists_trim_fails():
     pair = {"n": 20, "band": 3, "tap_lo": 4, "tap_hi": 6, "dc": 30, "code": 17, "v_lock": 1.0, "kvco": 2e9,
-            "icp": 42e-6, "fc": 1.1e6, "pm": 62.5, "fc16": 1.0e6}
+            "icp": 42e-6, "fc": 1.1e6, "pm": 62.5, "f3db": 1.65e6, "pm_sampled": 61.3, "fc16": 1.0e6}
     text = modelbench.table([pair], [{"n": 28, "band": 2, "dc": 1}])
     assert "trim_fail: dC = 1" in text.splitlines()[-1]
     assert len(text.splitlines()) == 3

@@ -92,6 +92,96 @@ def test_garbled_loop_refused(bad):
         ss.loop(**values)
 
 
+# ---- the closed-loop -3 dB and the sampled loop ----
+
+@pytest.mark.parametrize("icp, kvco, n", [(ICP_OPT, KVCO, N), (60e-6, 0.6e9, 20), (10e-6, 2.5e9, 32),
+                                          (4 * ICP_OPT, KVCO, N)])
+def test_closed_loop_3db_against_a_dense_grid(icp, kvco, n):
+    # |H| = |N G / (1 + G)| / N read off 2e5 log-spaced points: the last point at or above 0.707
+    f3db = ss.closed_loop_3db(icp, kvco, n, R, C1, C2)
+    f = np.logspace(3, 9, 200001)
+    h = np.abs(ss.from_input(f, icp, kvco, n, R, C1, C2)) / n
+    assert h[0] == pytest.approx(1, rel=1e-3)
+    last = np.nonzero(h >= 1 / math.sqrt(2))[0][-1]
+    assert f3db == pytest.approx(f[last], rel=1e-4)
+    assert abs(ss.from_input(f3db, icp, kvco, n, R, C1, C2)) / n == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_closed_loop_3db_at_the_optimum():
+    # at PM 62.7 deg the -3 dB lies about 1.5 times above the crossover (the architecture, Model)
+    fc, _ = ss.loop(ICP_OPT, KVCO, N, R, C1, C2)
+    assert ss.closed_loop_3db(ICP_OPT, KVCO, N, R, C1, C2) / fc == pytest.approx(1.53, abs=0.01)
+
+
+def test_gain_for_gives_its_crossover():
+    for fc in (0.3e6, 1.1e6, 3e6):
+        gain = ss.gain_for(fc, R, C1, C2)
+        icp = gain * N * (C1 + C2) / KVCO
+        assert ss.crossover(icp, KVCO, N, R, C1, C2) == pytest.approx(fc, rel=1e-9)
+
+
+def test_sampled_loop_is_the_alias_sum_of_the_continuous_one():
+    # impulse sampling: L(e^(j w T)) = sum_k G(j (w + k ws)); h(0) = 0, so no half term at t = 0
+    fref = 25e6
+    gain = ICP_OPT * KVCO / (N * (C1 + C2))
+    f = np.array([0.1e6, 1.1e6, 5e6, 12e6])
+    k = np.arange(-200000, 200001)
+    expected = [np.sum(ss.open_loop(x + k * fref, ICP_OPT, KVCO, N, R, C1, C2)) for x in f]
+    np.testing.assert_allclose(ss.sampled_open_loop(f, gain, R, C1, C2, fref), expected, rtol=1e-4)
+
+
+def test_impulse_response_inverts_the_open_loop():
+    # h damped by exp(-t / 1 us) and Fourier-summed (trapezoids) is G at s = j w + 1 / 1 us
+    gain = ICP_OPT * KVCO / (N * (C1 + C2))
+    dt, f, tau = 0.02e-9, 1.1e6, 1e-6
+    t = np.arange(0, 40e-6, dt)
+    y = ss.impulse_response(t, gain, R, C1, C2) * np.exp(-t / tau - 2j * np.pi * f * t)
+    numeric = (np.sum(y) - 0.5 * (y[0] + y[-1])) * dt
+    s = 2j * np.pi * f + 1 / tau
+    tz, tp = R * C1, R * C1 * C2 / (C1 + C2)
+    assert abs(numeric / (gain * (1 + s * tz) / (s ** 2 * (1 + s * tp))) - 1) < 1e-4
+
+
+def test_sampled_margin_near_the_continuous_one():
+    # at fc / fref = 0.044 the sampled loop loses one to two degrees (not the 8 of a half-cycle delay)
+    fc, pm = ss.loop(ICP_OPT, KVCO, N, R, C1, C2)
+    fs, pms = ss.sampled_margin(ICP_OPT, KVCO, N, R, C1, C2, 25e6)
+    assert 0.5 < pm - pms < 2.5
+    assert fs == pytest.approx(fc, rel=0.03)
+    # far above the loop the sampling does not matter; near it the margin goes
+    assert ss.sampled_margin(ICP_OPT, KVCO, N, R, C1, C2, 2.5e9)[1] == pytest.approx(pm, abs=0.05)
+    assert ss.sampled_margin(ICP_OPT, KVCO, N, R, C1, C2, 5e6)[1] < pm - 5
+
+
+def closed_loop_radius(fc, fref):
+    """The largest |z| of the sampled loop's closed-loop poles, 1 + L(z) = 0, with
+    L = T K [T z (z - a) + (tz - tp) (1 - a) z (z - 1)] / ((z - 1)^2 (z - a))."""
+    period, tz, tp = 1 / fref, R * C1, R * C1 * C2 / (C1 + C2)
+    a, gain = math.exp(-period / tp), ss.gain_for(fc, R, C1, C2)
+    den = np.polymul(np.polymul([1, -1], [1, -1]), [1, -a])
+    num = period * gain * (period * np.array([1, -a, 0]) + (tz - tp) * (1 - a) * np.array([1, -1, 0]))
+    return max(abs(np.roots(np.polyadd(den, num))))
+
+
+@pytest.mark.parametrize("fc", [1e6, 3e6, 5e6, 7e6])
+def test_sampled_margin_agrees_with_the_closed_loop_poles(fc):
+    # up to about fref / 3.5 the sampled loop is stable, with less margin than the continuous one
+    icp = ss.gain_for(fc, R, C1, C2) * N * (C1 + C2) / KVCO
+    _, pms = ss.sampled_margin(icp, KVCO, N, R, C1, C2, 25e6)
+    assert 0 < pms < ss.loop(icp, KVCO, N, R, C1, C2)[1]
+    assert closed_loop_radius(fc, 25e6) < 1
+
+
+def test_sampled_loop_beyond_its_limit_is_refused():
+    # at fc = 8 MHz the gain stays above 1 to half the reference, where the phase is -180 deg:
+    # unstable (a closed-loop pole outside the unit circle), though the continuous margin is 27 deg
+    icp = ss.gain_for(8e6, R, C1, C2) * N * (C1 + C2) / KVCO
+    assert ss.loop(icp, KVCO, N, R, C1, C2)[1] > 25
+    assert closed_loop_radius(8e6, 25e6) > 1
+    with pytest.raises(ValueError):
+        ss.sampled_margin(icp, KVCO, N, R, C1, C2, 25e6)
+
+
 # ---- the sweep on synthetic curves ----
 
 VDD = 1.8
@@ -177,7 +267,8 @@ def test_sweep_refuses_garbled_input(garble):
 # ---- the spread and the extremes ----
 
 def pairs_of(values):
-    return [{"n": 16 + i, "band": i % 8, "fc": fc, "fc16": 2 * fc, "pm": 60 - i} for i, fc in enumerate(values)]
+    return [{"n": 16 + i, "band": i % 8, "fc": fc, "fc16": 2 * fc, "pm": 60 - i, "f3db": 1.5 * fc,
+             "pm_sampled": 59 - i} for i, fc in enumerate(values)]
 
 
 @pytest.mark.parametrize("values", [[1.0e6, 3.0e6, 2.0e6], [2.0e6, 3.0e6, 1.0e6], [3.0e6, 1.0e6, 2.0e6]])
@@ -195,6 +286,8 @@ def test_summary_names_each_end():
     result = ss.summary(pairs)
     assert result["bw_min"] is pairs[1] and result["bw_max"] is pairs[2]
     assert result["pm_min"] is pairs[2]
+    assert result["bw3db_min"] is pairs[1] and result["bw3db_max"] is pairs[2]
+    assert result["pm_sampled_min"] is pairs[2]
     before, high, low = result["spread_before"]
     assert (before, high, low) == (pytest.approx(5e6 / 1.6e6), pairs[0], pairs[1])
     assert result["spread_after"][0] == pytest.approx(2.0)
