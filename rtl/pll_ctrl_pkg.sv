@@ -2,7 +2,7 @@
 package pll_ctrl_pkg;
 
   // trim: code = clamp(round(G / dC), CODE_MIN, CODE_MAX); model/trim.py reads these lines
-  localparam int G = 510;
+  localparam int G = 411;
   localparam int CODE_MIN = 4;
   localparam int CODE_MAX = 63;
   localparam int CODE_FAIL = 16;

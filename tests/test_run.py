@@ -244,25 +244,27 @@ def test_bracket_pair_around_the_nearest_tap():
     assert trim.bracket_pair(f, 800e6) == (8, 10)
 
 
-def test_trim_code():
-    assert trim.trim_code(46, 82) == 14       # 510 / 36 = 14.17
-    assert trim.trim_code(41, 81) == 13       # 510 / 40 = 12.75
-    assert trim.trim_code(0, 60) == 9         # 8.5 rounds half up (not to even)
-    assert trim.trim_code(0, 17) == 30        # 30.0
-    assert trim.trim_code(0, 16) == 32        # 31.9: bit 5 on
-    assert trim.trim_code(0, 9) == 57         # 56.7: ss near the window's top (N = 32, band 2)
+def test_trim_code(monkeypatch):
+    assert trim.trim_code(46, 82) == 11       # 411 / 36 = 11.42
+    assert trim.trim_code(41, 79) == 11       # 411 / 38 = 10.82
+    assert trim.trim_code(0, 17) == 24        # 24.2
+    assert trim.trim_code(0, 13) == 32        # 31.6: bit 5 on
+    assert trim.trim_code(0, 9) == 46         # 45.7
     assert trim.trim_code(0, 200) == 4        # 2.55: clamped
     assert trim.trim_code(10, 10 + trim.DC_FLOOR) == 63   # the floor itself still trims
     with pytest.raises(ValueError, match="trim_fail"):
         trim.trim_code(50, 50 + trim.DC_FLOOR - 1)
+    # 411 = 3 * 137 gives no exact half below the clamp; with 510, 8.5 rounds half up (not to even)
+    monkeypatch.setattr(trim, "G", 510)
+    assert trim.trim_code(0, 60) == 9
 
 
 def test_trim_code_clamps_at_the_top_code():
     # A dC whose G / dC rounds above 63 takes 63, the six-bit DAC's top code.
     assert trim.CODE_MAX == 63
-    assert trim.trim_code(0, 8) == 63         # 63.75 rounds to 64: clamped
-    assert trim.trim_code(0, 5) == 63         # 102: clamped
-    assert trim.trim_code(20, 28) == trim.trim_code(0, 8)
+    assert trim.trim_code(0, 6) == 63         # 68.5: clamped
+    assert trim.trim_code(0, 5) == 63         # 82.2: clamped
+    assert trim.trim_code(20, 26) == trim.trim_code(0, 6)
 
 
 def test_controls_carry_six_code_bits():
@@ -273,20 +275,21 @@ def test_controls_carry_six_code_bits():
 
 
 def test_trim_constant_is_its_derivation():
-    # G = 2 pi fc Mg (0.1 Vdd) / (fref Iu R) with the pump and filter as designed at tt.
-    g = 2 * np.pi * 1.1e6 * trim.MG * 0.1 * 1.8 / (trim.FREF * 2.4954e-6 * 2500.4)
+    # G = 2 pi fc Mg (0.1 Vdd) / (fref Iu R) with the pump and filter as designed at tt, for the
+    # nominal fc of 0.886 MHz (model/trim.py: both bandwidth readings over every N, band and corner).
+    g = 2 * np.pi * 0.886e6 * trim.MG * 0.1 * 1.8 / (trim.FREF * 2.4954e-6 * 2500.4)
     assert trim.G == round(g)
-    # At the nominal gain (2.5 GHz/V, N = 32) it gives fc = 1.1 MHz within the quantisation.
+    # At the nominal gain (2.5 GHz/V, N = 32) it gives that fc within the quantisation.
     dc = trim.MG * 2.5e9 * 0.18 / (32 * trim.FREF)
     code = trim.G / dc
     fc = code * 2.4954e-6 * 2500.4 * 2.5e9 / (2 * np.pi * 32)
-    assert fc == pytest.approx(1.1e6, rel=2e-3)
+    assert fc == pytest.approx(0.886e6, rel=2e-3)
 
 
 def test_whole_choice_on_the_ideal_line():
     f = [run.ideal_ring(trim.tap_fraction(k), 1.8) for k in range(trim.TAPS)]
     got = trim.locate_and_trim(f, 32, 1.8)
-    assert (got["tap_lo"], got["tap_hi"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 46, 82, 14)
+    assert (got["tap_lo"], got["tap_hi"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 46, 82, 11)
     assert got["v_lock"] == pytest.approx(run.V0, abs=1e-12)
 
 

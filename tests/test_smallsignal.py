@@ -223,11 +223,11 @@ def test_sweep_pair_by_hand():
     c_lo = math.floor(64 * f[8] / (24 * 25e6) + 1e-9)
     c_hi = math.floor(64 * f[10] / (24 * 25e6) + 1e-9)
     assert (p["c_lo"], p["c_hi"]) == (c_lo, c_hi) == (57, 64)
-    assert p["code"] == min(max(math.floor(510 / (c_hi - c_lo) + 0.5), 4), 63) == 63
+    assert p["code"] == min(max(math.floor(trim.G / (c_hi - c_lo) + 0.5), 4), 63) == 59
     slope = 300e6 / (0.5 * VDD)
     assert p["kvco"] == pytest.approx(slope, rel=1e-12)
     assert p["v_lock"] == pytest.approx(0.8 * VDD, rel=1e-12)
-    assert p["fc"] == pytest.approx(ss.crossover(63 * IU, slope, 24, R, C1, C2), rel=1e-12)
+    assert p["fc"] == pytest.approx(ss.crossover(59 * IU, slope, 24, R, C1, C2), rel=1e-12)
     assert p["fc16"] == pytest.approx(ss.crossover(16 * IU, slope, 24, R, C1, C2), rel=1e-12)
 
 

@@ -9,14 +9,15 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
 | file | what it is |
 |---|---|
 | run.py | the entry: the ring's tuning curve, the logic's choice, the whole-loop run (`--transistors`, `make loop-long`), and `--bench model` / `--bench loop` |
-| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 510 and its derivation, lock voltage; G, the clamp and the windows are read from rtl/pll_ctrl_pkg.sv |
+| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 411 and its derivation, lock voltage; G, the clamp and the windows are read from rtl/pll_ctrl_pkg.sv |
 | vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
 | vco_bands.va | the same for all eight bands: one curve module a band (paced_curve) and the band and N bits choosing among them (paced_bands), for the runs with pll_ctrl |
 | cosim.py, cosim.sp | the model's loop with pll_ctrl and its testbench (benches/logic_tb.sv) through d_cosim: the deck, the Icarus build, the run, and the lock time |
 | fit.py | the module's curve for one band: a monotone spline through the ring's eleven taps, fitted at the corner |
 | ring.py, ring.sp | vco_ring alone at each band and tap, whole periods a point |
 | blocks.py, blocks_*.sp | the block runs at the corner for the model: Icp(code) of each bit, UP and DN, at the lock voltage; R, C1 and C2 from the filter's impedance; the PFD's reset pulse; the divider's delay |
-| smallsignal.py | G(s) = Icp Z(s) Kvco / (s N): crossover and phase margin, over every N and band after trim |
+| smallsignal.py | G(s) = Icp Z(s) Kvco / (s N): crossover, phase margin, closed-loop -3 dB and the sampled loop's margin, over every N and band after trim |
+| stepfit.py | fc fitted to a step response by least squares: the linear sampled loop, its gain the one parameter |
 | jitter.py | the jitter budget at 800 MHz: the ring's impulse sensitivity from charge kicks and .noise at the cycle's bias points, the mirror, the filter resistor, the pump, the divider and the PFD, each through its closed-loop transfer, 10 kHz to 12.5 MHz |
 | modelbench.py | the `model` bench |
 | loopbench.py, settle.sp, lockring.sp, loop.sp, step.sp | the `loop` bench's runs: the settling run, the ring's lock point, the ten-cycle transistor runs of pll_core, the model's two step cases |
@@ -32,8 +33,10 @@ run at tt, 1.8 V, 27 C with the whole kit library. The Verilog-A module is compi
    divider's delay.
 3. For every N = 16 to 32 and every band whose range holds N fref: the logic's bracket pair, its
    counts over 64 reference cycles, the code by trim.py, the lock voltage, Kvco as the fitted
-   curve's slope there, then crossover and phase margin of G(s). Printed: bw_min_mhz,
-   bw_max_mhz, pm_min_deg with the (N, band) that sets each, gain_spread_before and _after
+   curve's slope there, then crossover and phase margin of G(s), the closed-loop -3 dB of
+   G / (1 + G), and the margin of the sampled loop (the exact impulse-invariant loop: each
+   cycle's charge at the reference edge). Printed: bw_min_mhz, bw_max_mhz, pm_min_deg,
+   bw3db_min_mhz, bw3db_max_mhz, pm_sampled_min_deg with the (N, band) that sets each, gain_spread_before and _after
    (the spread of Icp Kvco / N with code 16 and with the trimmed code), trim_fail_pairs.
 4. The jitter budget at 800 MHz (jitter.py), each source printed, and jitter_ps. The reference
    is taken as ideal: its own phase noise is not in the budget.
@@ -69,7 +72,9 @@ The specification's two runs in place of one whole transistor run (the architect
    run's two half-windows differ by more than 10%, flagged by *_from_settle = 1).
 3. The step comparison: the per-cycle offsets of the step run less those of the run in lock, for
    the transistors and for the model (step.sp, the same two cases on the module), give
-   correction_sign, step_error_pct (model_agreement) and step_residual_pct.
+   correction_sign, step_error_pct (model_agreement) and step_residual_pct; and fc fitted to each
+   response (stepfit.py: the linear sampled loop with the model's filter, its gain the one
+   parameter), step_fc_transistor_mhz, step_fc_model_mhz and step_fc_error_pct (model_agreement_fc).
 
 Each run's wall time (*_s), the bench's (loop_run_s) and its core time (loop_core_min) are printed.
 The failure notes loop-start-kick.md, loop-ring-load.md and loop-bypass-charge.md tell why the

@@ -38,7 +38,7 @@ window ends.
 | BIAS | bias on, PFD in reset, pump off, preset at 0.55 Vdd | 50 |
 | BAND | binary search over the eight bands at 0.55 Vdd (first window after 24 cycles of settling, then 8), target 16 counts in 16 cycles; the nearer of the two bands around the target is kept. If the search ends on band 7 counting low, band 7 is counted again at 0.80 Vdd (band 0 high: at 0.30 Vdd), and only a miss of 2 counts or more sets out_of_range | 80 to 130 |
 | LOCATE | binary search over the taps for the first one that reaches 16 counts (24 cycles of settling a tap), starting from the preset tap's count; the tap nearest the lock point, m, is kept within 1 to 9 | 40 to 130 |
-| TRIM | taps m-1 and m+1 counted over 64 cycles each after 32 of settling; dC = C_hi - C_lo; cp_code = clamp(round(510 / dC), 4, 63), or 16 with trim_fail when dC < 4 | about 210 |
+| TRIM | taps m-1 and m+1 counted over 64 cycles each after 32 of settling; dC = C_hi - C_lo; cp_code = clamp(round(411 / dC), 4, 63), or 16 with trim_fail when dC < 4 | about 210 |
 | CLOSE | preset at tap m, then presets off, PFD released and pump on. The wait covers the pump's settling after a code step (up to 6.2 us at ss) | 160 |
 | ACQUIRE | windows of 32 cycles; two in a row within 32 +- 1 counts set lock, then sel_pll (unless bypass). Eight windows without lock restart from BAND | 70 and up |
 | LOCKED | a window off by 2 counts or more sets loss_of_lock and returns to ACQUIRE with band and code held | |
