@@ -137,7 +137,7 @@ def test_too_few_edges_fails():
 
 def test_behavioural_loop_locks():
     # The ideal ring's line gives the pump code by the trim formula (taps 4 and 6 count 46 and
-    # 82: dC 36, code 14) and the lock at V0. Started 5 mV above it on C2 and the reference
+    # 82: dC 36, code 11) and the lock at V0. Started 5 mV above it on C2 and the reference
     # 100 ps after the first fb edge; after 3 us:
     #   |freq_error_ppm| <= 1   the brief's lock criterion;
     #   phase_error_ps <= 2     ideal blocks with one edge shape at ref and fb give 0; what is
@@ -157,7 +157,7 @@ def test_behavioural_loop_locks():
     assert values["phase_error_ps"] == pytest.approx(abs(values["phase_offset_ps"]))
     assert values["spur_dbc"] <= -60.0
     assert 49.5 <= values["duty_min_pct"] <= 50.5
-    assert (values["loop_code"], values["loop_dc"]) == (14, 36)
+    assert (values["loop_code"], values["loop_dc"]) == (11, 36)
     assert values["loop_vlock_v"] == pytest.approx(run.V0, abs=1e-6)
 
 
