@@ -1,4 +1,6 @@
 mux bench: glitch-free switching of clkmux, through outbuf into 200 fF
+* benches/mux.py runs this deck in three parts side by side: it rewrites the schedule's PWL sources,
+* tstop and the raw file of each part, and judges the parts together as one run.
 .param tp=1.25n tstop=5906n
 Vdd vdd 0 {vdd}
 * the mux alone on vdm, for its power
