@@ -398,16 +398,10 @@ def settle_measure(w, vdd):
     return result
 
 
-FIRST_SETTLE_DONE = threading.Event()   # a slot of the settling pair is free for the block runs
-
-
 def settle_once(folder, choice, band_fit, tap, tmax, index):
     data = folder / f"settle{index}.txt"
     deck = settle_deck(folder, f"settle{index}", choice, band_fit, tap, tmax, data)
-    try:
-        simulate(deck, folder, data, "settle", "settle_run")
-    finally:
-        FIRST_SETTLE_DONE.set()
+    simulate(deck, folder, data, "settle", "settle_run")
     try:
         result = settle_measure(spice.read_table(data, SETTLE_VECTORS, SETTLE_KEYS), spice.corner_vdd())
     except ValueError as error:
@@ -420,27 +414,47 @@ def settle_once(folder, choice, band_fit, tap, tmax, index):
     return result
 
 
+def settle_moved(before, now):
+    """How far the static offset moved between two step limits (s); a run whose edges do not pair
+    (None) counts as moved."""
+    if before is None or now is None:
+        return float("inf")
+    return abs(now["settle_offset_ps"] - before["settle_offset_ps"]) * 1e-12
+
+
 def settling(folder, choice, band_fit, tap):
     """The settling run, its step limit halved until the static offset moves by less than SETTLE_MOVE.
 
-    The first two step limits run side by side; each further halving after the last. A run whose
-    edges do not pair (None) counts as moved.
+    Run i has the step limit SETTLE_TMAX0 / 2^i; the answer is run i of the first pair (i - 1, i)
+    that agrees. The first two runs go side by side; run i + 1 starts as soon as the pair (i - 1, i)
+    is known to disagree: at once when run i - 1's edges do not pair, whether or not run i has
+    ended. So it runs the runs that one halving after another would, each as early as it can.
     """
+    last = SETTLE_HALVINGS                     # as many halvings at most as one after another
+    tmax = [SETTLE_TMAX0 / 2 ** i for i in range(last + 1)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        before, now = pool.map(lambda i: settle_once(folder, choice, band_fit, tap, SETTLE_TMAX0 / 2 ** i, i), (0, 1))
-    tmax = SETTLE_TMAX0 / 2
-    for i in range(2, SETTLE_HALVINGS + 2):
-        moved = (abs(now["settle_offset_ps"] - before["settle_offset_ps"]) * 1e-12
-                 if before is not None and now is not None else float("inf"))
-        if moved < SETTLE_MOVE:
-            return now | {"settle_tmax_ps": tmax * 1e12, "settle_moved_ps": moved * 1e12}
-        if i == SETTLE_HALVINGS + 1:
-            break
-        tmax /= 2
-        before, now = now, settle_once(folder, choice, band_fit, tap, tmax, i)
+        jobs = {i: pool.submit(settle_once, folder, choice, band_fit, tap, tmax[i], i) for i in (0, 1)}
+        for i in range(1, last + 1):
+            before = jobs[i - 1].result()
+            if before is not None:
+                now = jobs[i].result()
+                moved = settle_moved(before, now)
+                if moved < SETTLE_MOVE:
+                    return now | {"settle_tmax_ps": tmax[i] * 1e12, "settle_moved_ps": moved * 1e12}
+            elif i < last:
+                # run i - 1 did not pair: the pair (i - 1, i) cannot agree, so run i + 1 is needed
+                jobs[i + 1] = pool.submit(settle_once, folder, choice, band_fit, tap, tmax[i + 1], i + 1)
+                now = jobs[i].result()
+                moved = float("inf")
+                continue
+            else:
+                now = jobs[i].result()
+                moved = float("inf")
+            if i < last:
+                jobs[i + 1] = pool.submit(settle_once, folder, choice, band_fit, tap, tmax[i + 1], i + 1)
     if moved == float("inf"):
-        fail(f"the settling run's edges did not pair down to a {tmax * 1e12:g} ps step limit")
-    fail(f"the settling run's offset still moved {moved * 1e12:.2f} ps at a {tmax * 1e12:g} ps step limit")
+        fail(f"the settling run's edges did not pair down to a {tmax[last] * 1e12:g} ps step limit")
+    fail(f"the settling run's offset still moved {moved * 1e12:.2f} ps at a {tmax[last] * 1e12:g} ps step limit")
 
 
 # ---- the model's two cases ----
@@ -527,14 +541,18 @@ def ten_cycle_run(folder, name, label, choice, v_lock, kick, t_src0, target):
 
 
 def characterise(folder, vdd, code, v_lock):
-    """The model's block figures at the corner (model/blocks.py), one run at a time in one slot,
-    once the settling pair has freed one."""
-    FIRST_SETTLE_DONE.wait()
+    """The model's block figures at the corner (model/blocks.py), one run at a time in one slot."""
     with SLOTS:
         try:
             return blocks.characterise(folder, vdd, code, v_lock, workers=1)
         except ValueError as error:
             fail(f"the block runs for the model failed: {error}")
+
+
+def model_side(folder, block_folder, choice, band_fit, target, vdd):
+    """Beside the ten-cycle runs, in the third slot: the block runs, then the model's two cases."""
+    block_figures = timed("blocks_run", characterise, block_folder, vdd, choice["code"], choice["v_lock"])
+    return model_cases(folder, choice, band_fit, block_figures, target)
 
 
 def timed(name, function, *args, **kwargs):
@@ -579,29 +597,26 @@ def main(only=None):
     block_folder = folder / "blocks"
     block_folder.mkdir(exist_ok=True)
 
-    # the settling pair holds two slots and the lock point and pre-runs the third; the block runs
-    # take the first slot that the pair frees
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the settling pair holds two slots and the lock point and pre-runs the third; a halving of
+    # the settling run takes the first slot that frees
+    with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling, folder, choice, band_fit, tap)
         lock_job = pool.submit(lock_and_pre_run, folder, choice, vdd)
-        block_job = pool.submit(timed, "blocks_run", characterise, block_folder, vdd, choice["code"],
-                                choice["v_lock"])
         settle = settle_job.result()
         begun = lock_job.result()
-        block_figures = block_job.result()
     target = settle["settle_offset_ps"] * 1e-12
     v_lock, kick, t_fb0, t_buffer = begun["v_lock"], begun["kick"], begun["t_fb0"], begun["t_buffer"]
     figures |= {"ring_vlock_v": begun["v_ring"], "ring_lock_ppm": begun["ring_error"], "loop_vlock_v": v_lock,
                 "loop_ring_ppm": begun["loop_error"], "start_kick_uv": kick * 1e6} | settle
 
-    # 2, 3. the ten-cycle runs side by side, and the model's two cases beside them
+    # 2, 3. the ten-cycle runs side by side, and beside them the block runs and the model's two cases
     t_src0 = t_fb0 - target - t_buffer
     note(f"reference source edge at {t_src0 * 1e9:.4f} ns, so that fb - ref = {target * 1e12:.2f} ps on the PFD")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         lock_job = pool.submit(ten_cycle_run, folder, "lock", "in lock", choice, v_lock, kick, t_src0, target)
         step_job = pool.submit(ten_cycle_run, folder, "step", "reference 1 ns early", choice, v_lock, kick,
                                t_src0 - STEP, target + STEP)
-        model_job = pool.submit(model_cases, folder, choice, band_fit, block_figures, target)
+        model_job = pool.submit(model_side, folder, block_folder, choice, band_fit, target, vdd)
         e_lock, in_lock = lock_job.result()
         e_step, stepped = step_job.result()
         m_lock, m_step = model_job.result()
