@@ -551,9 +551,10 @@ def characterise(folder, vdd, code, v_lock):
 
 
 def model_side(folder, block_folder, choice, band_fit, target, vdd):
-    """Beside the ten-cycle runs, in the third slot: the block runs, then the model's two cases."""
+    """Beside the ten-cycle runs, in the third slot: the block runs, then the model's two cases.
+    Returns the block figures (the step fit's filter) and the model's in-lock and step cases."""
     block_figures = timed("blocks_run", characterise, block_folder, vdd, choice["code"], choice["v_lock"])
-    return model_cases(folder, choice, band_fit, block_figures, target)
+    return (block_figures, *model_cases(folder, choice, band_fit, block_figures, target))
 
 
 def timed(name, function, *args, **kwargs):
@@ -620,7 +621,7 @@ def main(only=None):
         model_job = pool.submit(model_side, folder, block_folder, choice, band_fit, target, vdd)
         e_lock, in_lock = lock_job.result()
         e_step, stepped = step_job.result()
-        m_lock, m_step = model_job.result()
+        block_figures, m_lock, m_step = model_job.result()
 
     try:
         r_transistors = measure.step_response(e_step, e_lock, STEP)

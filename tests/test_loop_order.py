@@ -1,4 +1,4 @@
-"""model/loopbench.py's settling run: the halvings started early give what one halving after another gives."""
+"""benches/loop_bench.py's settling run: the halvings started early give what one halving after another gives."""
 
 import itertools
 import pathlib
@@ -10,18 +10,19 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-import loopbench  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import loop_bench  # noqa: E402
 
 
 def serial(results):
     """The settling run's rule, one halving after another: (index of the answer or None, runs made)."""
     made = [0, 1]
     before, now = results[0], results[1]
-    for i in range(2, loopbench.SETTLE_HALVINGS + 2):
-        moved = loopbench.settle_moved(before, now)
-        if moved < loopbench.SETTLE_MOVE:
+    for i in range(2, loop_bench.SETTLE_HALVINGS + 2):
+        moved = loop_bench.settle_moved(before, now)
+        if moved < loop_bench.SETTLE_MOVE:
             return i - 1, made
-        if i == loopbench.SETTLE_HALVINGS + 1:
+        if i == loop_bench.SETTLE_HALVINGS + 1:
             break
         made.append(i)
         before, now = now, results[i]
@@ -34,7 +35,7 @@ def fake_runs(monkeypatch, results, seconds):
     lock = threading.Lock()
 
     def once(folder, choice, band_fit, tap, tmax, index):
-        assert tmax == pytest.approx(loopbench.SETTLE_TMAX0 / 2 ** index)
+        assert tmax == pytest.approx(loop_bench.SETTLE_TMAX0 / 2 ** index)
         with lock:
             log["started"].append(index)
             log["running"] += 1
@@ -44,7 +45,7 @@ def fake_runs(monkeypatch, results, seconds):
             log["running"] -= 1
         return results[index]
 
-    monkeypatch.setattr(loopbench, "settle_once", once)
+    monkeypatch.setattr(loop_bench, "settle_once", once)
     return log
 
 
@@ -70,11 +71,11 @@ def test_settling_runs_what_the_halvings_run(monkeypatch, results, fast_first):
     log = fake_runs(monkeypatch, results, seconds)
     if answer is None:
         with pytest.raises(SystemExit):
-            loopbench.settling(pathlib.Path("."), {}, None, 5)
+            loop_bench.settling(pathlib.Path("."), {}, None, 5)
     else:
-        got = loopbench.settling(pathlib.Path("."), {}, None, 5)
+        got = loop_bench.settling(pathlib.Path("."), {}, None, 5)
         assert got["settle_offset_ps"] == results[answer]["settle_offset_ps"]
-        assert got["settle_tmax_ps"] == pytest.approx(loopbench.SETTLE_TMAX0 / 2 ** answer * 1e12)
+        assert got["settle_tmax_ps"] == pytest.approx(loop_bench.SETTLE_TMAX0 / 2 ** answer * 1e12)
         moved = abs(results[answer]["settle_offset_ps"] - results[answer - 1]["settle_offset_ps"])
         assert got["settle_moved_ps"] == pytest.approx(moved)
     assert sorted(log["started"]) == made
@@ -85,19 +86,19 @@ def test_settling_starts_the_next_halving_when_the_coarsest_does_not_pair(monkey
     # 500 ps ends first and slips: 125 ps must start before 250 ps ends
     results = offsets(None, -6.5, -6.0, 0, 0)
     log = fake_runs(monkeypatch, results, [0.01, 0.3, 0.01, 0.01, 0.01])
-    loopbench.settling(pathlib.Path("."), {}, None, 5)
+    loop_bench.settling(pathlib.Path("."), {}, None, 5)
     assert log["started"][:3] == [0, 1, 2] and log["most"] == 2
 
 
 def test_every_pattern_of_unpaired_runs(monkeypatch):
-    for pattern in itertools.product([None, 0.0, 5.0], repeat=loopbench.SETTLE_HALVINGS + 1):
+    for pattern in itertools.product([None, 0.0, 5.0], repeat=loop_bench.SETTLE_HALVINGS + 1):
         results = offsets(*pattern)
         answer, made = serial(results)
         log = fake_runs(monkeypatch, results, [0.0] * 5)
         if answer is None:
             with pytest.raises(SystemExit):
-                loopbench.settling(pathlib.Path("."), {}, None, 5)
+                loop_bench.settling(pathlib.Path("."), {}, None, 5)
         else:
-            assert loopbench.settling(pathlib.Path("."), {}, None, 5)["settle_tmax_ps"] == pytest.approx(
-                loopbench.SETTLE_TMAX0 / 2 ** answer * 1e12)
+            assert loop_bench.settling(pathlib.Path("."), {}, None, 5)["settle_tmax_ps"] == pytest.approx(
+                loop_bench.SETTLE_TMAX0 / 2 ** answer * 1e12)
         assert sorted(log["started"]) == made, pattern
