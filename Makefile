@@ -1,6 +1,6 @@
 # PACED-RING: the main job and the tests.
 #   make            netlists, the model's module, and the ring's sizing run beside the whole sign-off (the main job)
-#   make test       netlists and the modules built from source, the logic's lint and reset test, unit tests, and
+#   make test       netlists and the modules built from source, the logic's lint and reset test, unit tests beside
 #                   `signoff run` on each configuration in signoff/ (what .ci/run calls)
 #   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 37 to 67
 #                   minutes a corner on one core; appends what it ran and what it gave to longruns/record.md
@@ -90,7 +90,9 @@ loop-long:
 	  echo '```'; } >> longruns/record.md; \
 	tail -n 30 build/loop-long/sim.log; exit $$status
 
-test: netlists model rtl layout unit signoff
+# the unit tests run beside the configurations (each one's output printed whole when it ends)
+test: netlists model rtl layout
+	$(MAKE) -k -O -j$(words unit $(CONFIGS)) unit $(CONFIGS:signoff/%.toml=signoff-run-%)
 
 clean:
 	rm -rf build
