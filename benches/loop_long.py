@@ -84,23 +84,8 @@ def loop_deck(folder, name, transistors, core, choice, t_ref0, t_stop, t_save, p
 
 
 def read(data, want=WINDOW_VECTORS, keys=("t", "ref", "fb", "out", "vctrl", "i")):
-    """The wrdata table: a header of vector names, then rows of numbers, all of one width."""
-    lines = data.read_text().splitlines()
-    if len(lines) < 3:
-        fail(f"{data} holds {len(lines)} lines")
-    names = lines[0].split()
-    want = ["time", *want]
-    if names != want:
-        fail(f"{data} has columns {names}, not {want}")
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        fail(f"{data}: an unparsed line ({error})")
-    if rows.ndim != 2 or rows.shape[1] != len(want) or not np.all(np.isfinite(rows)):
-        fail(f"{data}: rows of unequal width or not finite")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        fail(f"{data}: time is not increasing")
-    return dict(zip(keys, rows.T))
+    """The wrdata table (model/spice.py's reader): the window's vectors by these keys."""
+    return spice.read_table(data, want, keys)
 
 
 def first_fb_edge(folder, transistors, choice):

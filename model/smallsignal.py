@@ -96,9 +96,13 @@ def crossover(icp, kvco, n, r, c1, c2):
     tz, tp = r * c1, r * c1 * c2 / (c1 + c2)
     gain = icp * kvco / (n * (c1 + c2))
     poly = np.array([tp ** 2, 1.0, -(gain * tz) ** 2, -gain ** 2])
+    return frequency_of(poly)
+
+
+def frequency_of(poly):
+    """f (Hz) from the cubic in u = w^2: its greatest positive real root, Newton-polished."""
     roots = np.roots(poly)
     u = max(root.real for root in roots if abs(root.imag) <= 1e-9 * abs(root) and root.real > 0)
-    # Newton polish on the same cubic
     for _ in range(3):
         u -= np.polyval(poly, u) / np.polyval(np.polyder(poly), u)
     return math.sqrt(u) / (2 * math.pi)
@@ -123,12 +127,7 @@ def closed_loop_3db(icp, kvco, n, r, c1, c2):
     check(icp=icp, kvco=kvco, n=n, r=r, c1=c1, c2=c2)
     tz, tp = r * c1, r * c1 * c2 / (c1 + c2)
     gain = icp * kvco / (n * (c1 + c2))
-    poly = np.array([tp ** 2, 1.0 - 2 * gain * tz * tp, -((gain * tz) ** 2 + 2 * gain), -gain ** 2])
-    roots = np.roots(poly)
-    u = max(root.real for root in roots if abs(root.imag) <= 1e-9 * abs(root) and root.real > 0)
-    for _ in range(3):
-        u -= np.polyval(poly, u) / np.polyval(np.polyder(poly), u)
-    return math.sqrt(u) / (2 * math.pi)
+    return frequency_of(np.array([tp ** 2, 1.0 - 2 * gain * tz * tp, -((gain * tz) ** 2 + 2 * gain), -gain ** 2]))
 
 
 def gain_for(fc, r, c1, c2):
