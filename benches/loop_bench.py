@@ -50,7 +50,9 @@ START_PS = 10                    # the start offset's budget (the design review,
 HALF_DIFFER = 0.1                # half-windows differing by more: the figure is still moving
 
 # ---- costs ----
-TIMEOUT_S = {"lock": 1200, "pre": 900, "ten": 3600, "settle": 2400, "model": 900}
+# Each ngspice run may take the bench's whole time (signoff's 90 minutes, which governs): under CI's
+# load a run takes two to three times its time alone (the start run at ff passed 900 s in CI).
+TIMEOUT_S = {kind: 5400 for kind in ("lock", "pre", "ten", "settle", "model")}
 WORKERS = 3                      # ngspice processes at once
 
 fail = spice.fail
