@@ -45,3 +45,25 @@ row power, met on the schematic: 5.58472 mW (at most 28) at tt
 row model_agreement, not measured: 3 of 3 runs gave no value: at tt, no line 'step_error_pct = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
 Not a sign-off. Schematic of vco_ring, div, pfd, cp, lpf and 5 more; runs in build/signoff/paced_ring_long.sim.loop/spec
 ```
+
+## 2026-12-24 03:37 UTC, commit e1fe9b1, exit 1
+
+```
+loop tt: freq_error_ppm=1.3714, phase_error_ps=1.2491, spur_dbc=-72.046, duty_min_pct=49.569, power_mw=6.0751, loop_band=3, loop_code=10, loop_dc=49, loop_vlock_v=0.98131, loop_run_s=6374.6
+loop ss: freq_error_ppm=0.065476, phase_error_ps=4.1033, spur_dbc=-68.156, duty_min_pct=49.484, power_mw=5.6257, loop_band=7, loop_code=18, loop_dc=29, loop_vlock_v=1.0209, loop_run_s=5801.4
+loop ff: freq_error_ppm=-1.6234, phase_error_ps=1.7408, spur_dbc=-51.886, duty_min_pct=48.792, power_mw=6.8911, loop_band=0, loop_code=9, loop_dc=59, loop_vlock_v=0.99023, loop_run_s=8232.5
+row locked, met on the schematic: -1.6234 ppm (at least -100, at most 100) at ff; 3 values from -1.6234 to 1.3714
+row locked_typical, met on the schematic: 1.37142 ppm (at least -100, at most 100) at tt
+row settled, not measured: 3 of 3 runs gave no value: at tt, no line 'settle_freq_error_ppm = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
+row settled_phase, not measured: 3 of 3 runs gave no value: at tt, no line 'settle_phase_error_ps = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
+row cycle_count, not measured: 3 of 3 runs gave no value: at tt, no line 'count_errors = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
+row correction_sign, not measured: 3 of 3 runs gave no value: at tt, no line 'correction_sign = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
+row duty_cycle, met on the schematic: 48.7921 % (at least 40) at ff; 3 values from 48.792 to 49.569
+row spur, met on the schematic: -51.886 dBc (at most -32) at ff; 3 values from -72.046 to -51.886
+row spur_stretch, met on the schematic: -51.886 dBc (at most -35) at ff; 3 values from -72.046 to -51.886
+row static_phase_error, met on the schematic: 4.10328 ps (at most 300) at ss; 3 values from 1.2491 to 4.1033
+row power, met on the schematic: 6.07511 mW (at most 28) at tt
+row model_agreement, not measured: 3 of 3 runs gave no value: at tt, no line 'step_error_pct = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
+row model_agreement_fc, not measured: 3 of 3 runs gave no value: at tt, no line 'step_fc_error_pct = number' was printed (only: freq_error_ppm, phase_error_ps, spur_dbc, duty_min_pct, power_mw, loop_band, loop_code, loop_dc and 2 more); see build/signoff/paced_ring_long.sim.loop/spec/loop/tt/command.log
+Not a sign-off. Schematic of div, pfd, cp, lpf, vpreset and 4 more; runs in build/signoff/paced_ring_long.sim.loop/spec
+```
