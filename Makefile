@@ -2,8 +2,8 @@
 #   make            netlists, the model's module, and the ring's sizing run beside the whole sign-off (the main job)
 #   make test       netlists and the modules built from source, the logic's lint and reset test, unit tests beside
 #                   `signoff run` on each configuration in signoff/ (what .ci/run calls)
-#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 37 to 67
-#                   minutes a corner on one core; appends what it ran and what it gave to longruns/record.md
+#   make loop-long  the whole transistor loop at every corner (longruns/), out of CI; 97 to 137
+#                   minutes a corner (one core each, the machine loaded); appends what it ran and what it gave to longruns/record.md
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
