@@ -3,7 +3,7 @@
 **Symptom.** CI on a clean clone of 4f592f7 (2026-12-24, 8 cores, empty HOME, with the whole-loop
 run of `make loop-long` at ff beside it for its first half hour) stopped the loop bench at ff:
 "ngspice ran over 900 s on .../loop/ff/start.sp". The load was 20 to 22 runnable processes on 8
-cores. The run was stopped by hand after 32 minutes, with the loop bench at tt and ss past their
+cores. The CI run was stopped after 32 minutes, the bench having failed, with the loop bench at tt and ss past their
 start runs and the logic bench (31 cases, none failed), the vco, model and mux benches done.
 
 **Cause.** Each of the loop bench's ngspice runs had a wall-clock limit of its own (pre-run and
