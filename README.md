@@ -403,8 +403,8 @@ under about 61 minutes (signoff/pending, ci_time_eight_cores), nor two cores und
     make            # the main job: netlists from the schematics, the model's module (OpenVAF),
                     # and the ring's sizing run beside the whole sign-off
     make test       # the tests: netlists and modules from source, the logic's lint and reset
-                    # test, unit tests (pytest), and `signoff run` on each configuration in
-                    # signoff/; .ci/run calls this
+                    # test, then the unit tests (pytest) beside `signoff run` on each
+                    # configuration in signoff/; .ci/run calls this
 
 Other targets: `make size` (the balanced-cell sizing run, sizing/README.md), `make netlists`,
 `make model`, `make rtl` (Verilator lint, Yosys elaboration with read_slang, the Icarus reset
@@ -412,7 +412,7 @@ test), `make layout` (the drawn ring: Magic by script, its GDS and extraction un
 its picture doc/vco_ring_layout.png), `make flow` (the logic through the kit's stock OpenROAD flow
 and its timing, DRC and LVS, in build/flow; the same bench that `make test` runs through
 signoff), `make unit`, and `make loop-long`: the whole transistor loop at every corner
-(`python3 model/run.py --transistors`, 37 to 67 minutes a corner on one core), out of CI,
+(`python3 model/run.py --transistors`, 97 to 137 minutes a corner on one core each), out of CI,
 which appends what it ran and what it gave, failures too, to longruns/record.md. One bench at
 one corner while working: `signoff sim signoff/paced_ring.toml BENCH --corner tt`. The
 datasheet's plots and tables come from a CI run's folder: `python3 doc/datasheet.py
@@ -446,7 +446,7 @@ bench's start_offset and step_residual) are in signoff/paced_ring.toml.
 - rtl/: pll_ctrl, one module a file, and its README (ports, sequence, crossings, registers).
 - flow/: the logic's flow: run.py (the flow bench), config.mk (ORFS), pll_ctrl.sdc (clocks,
   ports, crossings, derate), timing.tcl, magic.tcl, lvs.tcl, netlist.tcl.
-- benches/: one short bench a block (plain ngspice decks; div.py and mux_post.py are scripts),
+- benches/: one short bench a block (plain ngspice decks; div.py and mux.py run several decks side by side),
   the logic bench (logic.py, with its testbench logic_tb.sv), and the benches around the model:
   model_bench.py, loop_bench.py, loop_long.py (the whole loop, `make loop-long`).
 - model/: the model: the Verilog-A modules, the curve fit, the small-signal loop, the trim, the
