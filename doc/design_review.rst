@@ -5,8 +5,9 @@ The plan was reviewed twice before design work, and the loop bench's three runs 
 they replaced the whole transistor run in CI. Each reviewer had only the specification and the plan,
 worked concrete cases through it and reported faults with their failing case. The first release
 was then reviewed as a whole (its cells, benches, model, logic and flow, and its figures): findings
-DR-15 to DR-30 at the end of the table, of which DR-15 to DR-18 and DR-29 are built and run here
-and the rest wait for the logic and loop repairs, the ring's new tuning and the fractional mode. Each row below is one
+DR-15 to DR-30 at the end of the table, of which DR-15 to DR-18, DR-20 to DR-25 and DR-29 are
+built and run here; DR-19, DR-26 and DR-30 wait for the ring's new tuning, DR-27 and DR-28 for the
+fractional mode. Each row below is one
 such fault: the case, its severity, the fix carried into the plan, and the test or run that covers
 it, with its status in this project. Severity is *serious* where the case breaks a row of the
 specification or the lock, and *minor* where it costs margin or run time.
@@ -223,12 +224,19 @@ specification or the lock, and *minor* where it costs margin or run time.
        136 pairs at ff
      - serious
      - both readings of bandwidth as locked rows; the trim's spread at most 1.3
-     - open: bandwidth_closed_low and bandwidth_closed_high are not built yet (signoff/pending)
+     - the model bench prints bw3db_min_mhz and bw3db_max_mhz (the closed-loop -3 dB over every N,
+       band and corner after trim) and pm_sampled_min_deg (the exact sampled loop); rows
+       bandwidth_closed_low and bandwidth_closed_high. With the trim constant G = 510 the -3 dB
+       reached 2.13 MHz at tt; with G = 411 both readings hold at every corner (model bench runs at
+       tt, ss and ff; notes/failures/trim-closed-loop-bandwidth.md). In CI. The architecture's
+       narrower loop budget and its 58 deg sampled margin are missed and listed (signoff/pending)
    * - DR-21
      - step_error_pct under 20 passes a loop gain 0.68 to 1.45 times the model's
      - serious
      - fc fitted to each step response, the transistors' against the model's
-     - open: model_agreement_fc is not built yet (signoff/pending)
+     - the loop bench fits fc to each step response (model/stepfit.py, the linear sampled loop, its
+       gain the one parameter) and prints step_fc_error_pct; row model_agreement_fc (<= 20%);
+       tests/test_stepfit.py: a loop of twice the gain and of 0.7 and 1.4 times fail it. In CI
    * - DR-22
      - locked had no lower bound (-5000 ppm passed) and holds by construction
      - serious
