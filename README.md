@@ -198,29 +198,47 @@ resized (sizing/README.md).
 ### The logic
 
 pll_ctrl passes Verilator's lint (-Wall) and Yosys's elaboration with read_slang, and the reset
-test in Icarus (4000 samples from reset through 25 reference cycles, no output X or Z). The logic
-bench runs it in the model's loop, one ngspice run a case, on the vco bench's curves of a CI run
-(commit e175664) at tt, ss 125 C and ff -40 C and the model bench's pump, filter and PFD figures
-at tt (tests/cases). Every case passed in CI on a2725d2 and again, with the same figures, in CI on
-c7f5685; each line below is from those runs. In CI on 8c072bc, after the fit's new lowest knot
-and on the same curves, every case passed again, lock times 27.3 to 32.2 us as before and the
-ss drift 51.7 mV; and again in CI on 66aae57 (the logic and its cases unchanged).
+test in Icarus (4000 samples from reset through 25 reference cycles, no output X or Z). rst_n
+resets the whole IP and presetn only the bus interface: the CTRL word and its request toggle live
+in rst_n's domain (rst_n synchronised into pclk), the ref domain clamps a received N as it clamps
+the straps, and a reference loss in CLOSE resumes CLOSE with its whole wait (rtl/README.md). CTRL
+answers pslverr to a write until it holds the straps, two pclk edges after rst_n's release. The
+logic bench runs pll_ctrl in the model's loop, one ngspice run a case, on the vco bench's curves
+of CI's run of 4f592f7 (the drawn ring's extraction) at tt, ss 125 C and ff -40 C and that run's
+model-bench pump, filter and PFD figures at tt (tests/cases). Every case below passed in CI
+(31 of 31); each line is from that run. Each reference-loss case also judges the detection
+latency, fb edges from the last reference edge to ref_lost against the design's count (the
+sampled heartbeat's unchanged samples, 2 in ACQUIRE and LOCKED, 4 from CLOSE, 16 in the search,
+plus the first sample and the two synchronising flops), and the pump off at ref_lost.
 
 | case | curves, N | what is checked | result |
 |---|---|---|---|
-| lock_*_n16, n24, n32 and the band edge (n25 tt, n18 ss, n31 ff) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock; STATUS | pass; lock 27.3 to 32.2 us |
-| unreachable_frequency | tt, 50 MHz reference, N = 32 (1.6 GHz) | out_of_range, output gated, pump off, never locked | pass |
+| lock_*_n16, n24, n32 and the band edge (n29 tt, n21 ss; the ff -40 C curves have none: band 0 runs 1007 MHz at the preset tap) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock from the write that enabled the PLL; STATUS | pass; lock 27.44 to 33.68 us |
+| unreachable_frequency | tt, a reference 25% above band 7's top at 0.80 Vdd over 32 (70 MHz) | out_of_range, output gated, pump off, never locked | pass |
 | ring_does_not_run | a ring at 1 Hz in every band | trim_fail, code 16, output gated, pump off | pass |
-| reference_stops_in_lock | tt, 32 | within 0.3 us: pump tri-stated, PFD reset, output gated, lock pin low; band and code held; STATUS over APB in the gap reads lock 0, ref_lost 1; gated until relock | pass; vctrl moved 18.4 mV |
-| reference_stops_in_lock_ss_125c | ss 125 C, 32 (code 30) | the same | pass; vctrl moved 51.8 mV |
-| reference_stops_in_band, _in_trim | tt, 32 | pump off, band and code held in the gap, STATUS; the search again after it, then lock | pass |
-| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | the ring moved (32.7%); output gated and lock pin low until relock | pass |
-| reference_returns_for_four_edges | tt, 32 | back for 4 edges, then for 12, each time stopped again: pump off through the second gap, vctrl held (0.00 mV) | pass |
+| reference_stops_in_lock | tt, 32 | latency; within 0.3 us pump tri-stated, PFD reset, output gated, lock pin low; band and code held; STATUS in the gap reads lock 0, ref_lost 1; gated until relock | pass; latency 5 fb edges; vctrl moved 13.1 mV |
+| reference_stops_in_lock_ss_125c | ss 125 C, 32 | the same | pass; latency 5; vctrl moved 21.1 mV |
+| reference_stops_in_band, _in_trim | tt, 32 | latency; pump off, band and code held in the gap, STATUS; the search again after it, then lock | pass; latency 19 and 19 |
+| reference_stops_in_close | tt, 32 | latency; on return CLOSE resumes with its whole wait (the pump's code step) | pass; latency 7; CLOSE 160 cycles |
+| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | latency; the ring moved (33.9%); output gated and lock pin low until relock | pass |
+| reference_returns_for_four_edges | tt, 32 | back for 4 edges, then for 12, each time stopped again: latency each time, pump off through the second gap, vctrl held (0.00 mV) | pass |
+| frequency_steps_in_lock | tt, 32 | a 5% reference step keeps lock (the 1 MHz loop follows it inside one 32-cycle window); a 50% step sets loss_of_lock, drops lock and sel_pll, holds band and code in ACQUIRE, relocks | pass |
+| frequency_step_times_acquire_out | tt, 32 | the reference steps beyond the ring's top: ACQUIRE times out after its eight windows (281 cycles), BAND runs again and ends out of range, output gated; a restart at 25 MHz locks | pass |
+| reset_presetn_alone_after_one_write, _two_writes | tt, 32 | presetn alone: CTRL's read-back equals the ref domain's en, N (and n_div) and state; the sequence not restarted; STATUS not busy; a later write taken | pass |
+| reset_rst_n_alone_after_one_write, _two_writes | tt, 32 | rst_n alone: the IP restarts from its straps and CTRL reads the straps; the same checks | pass |
 | offset_sweep_through_zero | tt, 32, in lock | the logic's reference -1 to +1 ns through 0 against fb, 50 cycles at each of 9 offsets: no ref_lost, lock held | pass |
 | new_n_and_restart | tt, 32 then 24 | a new N over APB, then restart: output gated, then relock | pass |
 | bypass_on_and_off | tt, 32 | sel_ref on and sel_pll off, the loop still locked; and back | pass |
-| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 27.3 us |
+| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 28.36 us |
 | bus_unused_address_and_busy_write | tt, 32 | pslverr for an unused address, a read-only register and N = 40, nothing written; a CTRL write while the last is unanswered refused | pass |
+
+Each new case was shown to fail once, from a deliberate-bug patch on a copy (not committed): the
+reset fix reverted failed all four reset cases; the LOCKED watchdog's limit off by one failed
+reference_stops_in_lock and reference_returns_for_four_edges (6 fb edges against 5); ACQUIRE's
+window start dropped after a loss of lock failed frequency_steps_in_lock. The drift of vctrl on a
+reference loss stays a printed figure against the architecture's 30 mV (signoff/pending,
+reference_loss_drift): a 4 ns limit on the pump pulse's width, enabled in LOCKED, brought it to
+0.4 and 0.7 mV in the model loop, and is in neither transistor cell yet.
 
 The model bench's cold starts in CI on c7f5685, the same to 0.01 us in CI on 8c072bc (the model's
 loop on the extracted ring's bands fitted at the corner and its block runs, pll_ctrl booting from
