@@ -81,16 +81,15 @@ The ring is drawn and extracted (layout/, the extraction that both configuration
 other block is a schematic. Figures are at the specification's corners: tt 1.8 V 27 C; ss 1.71 V
 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The figures are from CI's `signoff run` on a clean clone of commit 1e15fb6 (2026-12-23, 8 cores,
-empty HOME), "CI" below, the first whole run on the cells with junctions and wire loads, unless a
-line says otherwise. In that run signoff/paced_ring.toml met every row that is built and ended
-SIGNOFF OPEN: its only failed items are the three rows of the specification not built yet
-(signoff/pending); faults 4 of 4. signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS,
-extraction, range_high, its fault). CI on 66aae57 (the same circuits and benches but the flow
-bench, which stopped at its floorplan there: the failure note "flow: the stock flow stopped at
-the floorplan under `make signoff`") gave every other value the same. The project's own open
-items stand in signoff/pending. The datasheet (doc/datasheet.md) has the same run's figures in
-full, per band and per source.
+The figures are from CI's `signoff run` on a clean clone of commit e3a0b13 (2026-12-24, 8 cores,
+empty HOME), "CI" below, unless a line says otherwise. In that run signoff/paced_ring.toml met all
+78 items of its spec check, every row of the specification among them, faults 4 of 4, and ended
+SIGNOFF PASS; signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS, extraction, range_high, its
+fault). Since CI on 1e15fb6: pll_ctrl's resets and the logic bench's new cases, the model's
+closed-loop -3 dB, sampled margin and the step fit of fc, the trim constant G = 411 (510 before),
+the flow's new rows and fb_clk at 5.6 ns, and the benches' new order (the mux bench in three
+parts, the lpf fault on the lpf bench). The project's own open items stand in signoff/pending. The
+datasheet (doc/datasheet.md) has the same run's figures in full, per band and per source.
 
 ### Specification rows
 
@@ -101,37 +100,36 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 | range_low: band 0 at 0.3 Vdd, MHz | <= 400 | 6.15 | 0.71 | 30.8 | vco bench, extracted ring | met |
 | range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1721.5 | 1210.9 | 2262.8 | vco bench, extracted ring (both configurations) | met |
 | band_overlap, least of seven, % | >= 10 | 192.2 | 191.9 | 184.2 | vco bench, extracted ring | met |
-| bandwidth_low, MHz | >= 0.7 | 0.954 | 0.851 | 1.002 | model bench, small-signal loop after trim, every N and band | met |
-| bandwidth_high, MHz | <= 1.8 | 1.361 | 1.167 | 1.376 | model bench | met |
-| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, MHz | >= 0.7, <= 1.8 | | | | model bench: not built yet | open (signoff/pending) |
-| phase_margin, deg | >= 55 | 62.1 | 61.1 | 61.0 | model bench | met |
-| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 7.85 | 6.12 | 8.02 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
-| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 12.07 | -10.27 | -35.32 | loop bench, ten-cycle transistor run in lock | met |
-| settled: mean frequency error over the settling run's last 2 us, ppm | -100 to 100 | -0.99 | -5.91 | 0.36 | loop bench, settling run | met |
-| settled_phase: mean offset at the PFD over the same 2 us, ps | <= 300 | 4.32 | 2.75 | 6.50 | loop bench, settling run | met |
+| bandwidth_low: crossover, MHz | >= 0.7 | 0.775 | 0.722 | 0.813 | model bench, small-signal loop after trim, every N and band | met |
+| bandwidth_high: crossover, MHz | <= 1.8 | 1.072 | 0.965 | 1.132 | model bench | met |
+| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, least and greatest, MHz | >= 0.7, <= 1.8 | 1.153, 1.631 | 1.089, 1.498 | 1.205, 1.690 | model bench, the same pairs | met |
+| phase_margin, deg (the sampled loop's beside it) | >= 55 | 61.4 (60.6) | 62.4 (61.5) | 58.7 (57.7) | model bench | met |
+| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 8.96 | 7.03 | 9.40 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
+| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 37.60 | -5.04 | -81.89 | loop bench, ten-cycle transistor run in lock | met |
+| settled: mean frequency error over the settling run's last 2 us, ppm | -100 to 100 | 0.47 | -5.81 | 0.11 | loop bench, settling run | met |
+| settled_phase: mean offset at the PFD over the same 2 us, ps | <= 300 | 4.46 | 2.03 | 6.17 | loop bench, settling run | met |
 | cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
 | correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
-| duty_cycle, % | >= 40 | 49.58 | 49.52 | 48.79 | loop bench, ten-cycle run in lock | met |
-| spur at 800 MHz, dBc | <= -32 (stretch -35) | -64.4 | -62.7 | -102.3 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
-| static_phase_error, ps | <= 300 | 4.32 (settling run) | 2.75 (settling run) | 6.50 (settling run) | loop bench | met |
-| power at 800 MHz, mW | <= 28 (tt) | 6.08 | | | loop bench, ten-cycle run in lock | met |
-| model_agreement: step_error_pct | <= 20 | 2.88 | 3.22 | 3.94 | loop bench, step comparison | met |
-| model_agreement_fc: fitted fc, transistors against model, % | <= 20 | | | | loop bench: not built yet | open (signoff/pending) |
+| duty_cycle, % | >= 40 | 49.58 | 49.50 | 48.79 | loop bench, ten-cycle run in lock | met |
+| spur at 800 MHz, dBc | <= -32 (stretch -35) | -107.6 (settling run) | -62.3 | -92.1 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
+| static_phase_error, ps | <= 300 | 4.46 (settling run) | 2.03 (settling run) | 6.17 (settling run) | loop bench | met |
+| power at 800 MHz, mW | <= 28 (tt) | 6.05 | | | loop bench, ten-cycle run in lock | met |
+| model_agreement: step_error_pct | <= 20 | 2.79 | 2.61 | 3.46 | loop bench, step comparison | met |
+| model_agreement_fc: fc fitted to the step responses, transistors against model, % (fc, MHz) | <= 20 | 3.08 (0.813, 0.839) | 1.54 (0.842, 0.855) | 3.12 (0.929, 0.959) | loop bench, step comparison (model/stepfit.py) | met |
 | glitch_free (mux bench), % | >= 40 | 49.64 | 48.61 | 48.61 | mux bench | met |
 | lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 33.52 | model bench, the model's loop with pll_ctrl through d_cosim | met |
-| logic_bench: failed cases | 0 | 0 of 25 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
-| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.333, 2.621 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
-| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.132, 0.357 | | | flow bench | met |
+| logic_bench: failed cases | 0 | 0 of 31 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
+| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.312, 2.627 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
+| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.146, 0.598 | | | flow bench | met |
 | flow_unconstrained: endpoints no constraint reaches | 0 | 0 | | | flow bench | met |
 | flow_drc, flow_lvs: errors | 0, 0 | 0, 0 | | | flow bench (Magic's full rules; netgen on Magic's extraction) | met |
 
 A ten-cycle run's figure whose two half-windows differ by more than 10% is still moving from the
-start, and the settling run's stands for the row (the rule of the architecture, Model). The
-ten-cycle runs' phase errors read 14.96 and 12.06 ps in their two half-windows at tt, 3.31 and
-0.82 at ss and 17.16 and 10.74 at ff, so the settling runs' 4.32, 2.75 and 6.50 ps stand; their
-spurs were -64.4 dBc at tt and -62.7 at ss, and at ff -61.4 and -50.0 in the two halves, so the
-settling run's -102.3 stands. At ff the extracted ring's band 0 is steep, so the settling run
-starts off in frequency on the tap nearest the lock point and pulls in with cycle slips.
+start, and the settling run's stands for the row (the rule of the architecture, Model); in CI the
+settling run's phase error stood at every corner and its spur at tt and ff (marked). At ff the
+ten-cycle run in lock reads -81.9 ppm over its ten cycles, inside the locked row's 100 with little
+margin, where the settling run reads 0.11 ppm over its last 2 us: with G = 411 the code at ff is
+7 (9 before) and the loop slower; the same run read -35.3 ppm with G = 510 in CI on 1e15fb6.
 
 With the cells' junctions, wire loads and new devices, the loop's figures moved from CI on
 8c072bc (the earlier cells): the frequency error in lock from -6.99, -15.82 and -17.02 ppm to
@@ -146,19 +144,19 @@ the order of a netlist's elements. Since d362892 the extraction is put in one fi
 commit give every value of every row the same (spec/values.csv; CI on 8c072bc and f3a6513, and
 on 66aae57 and 1e15fb6).
 
-The whole transistor loop, out of CI (`make loop-long` on commit 46849a8, longruns/record.md):
-pll_core with every block its cell, from its own lock point, 3 us of settling and 50 whole
-reference periods, one ngspice run a corner. It ran on the schematic ring with its estimated wire
-loads, before the ring was drawn, and has not been run on the extracted ring or on the cells with
-junctions and wire loads.
+The whole transistor loop, out of CI (`make loop-long` on commit e1fe9b1, 2026-12-24,
+longruns/record.md): pll_core with every block its cell and the drawn ring's extraction, from its
+own lock point, 3 us of settling and 50 whole reference periods, one ngspice run a corner (106,
+97 and 137 minutes at tt, ss and ff, one core each beside other runs). It ran with G = 510 (the
+trim constant before this round; codes 10, 18 and 9) and has not been run with 411.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| mean frequency error, ppm | <= 100 | 0.16 | 0.11 | 0.24 |
-| static phase error, ps | <= 300 | 6.0 | 9.0 | 1.0 |
-| spur at 800 MHz, dBc | <= -32 | -75.7 | -73.0 | -61.3 |
-| duty cycle, shorter phase, % | >= 40 | 49.36 | 49.61 | 48.54 |
-| power at 800 MHz, mW | <= 28 (tt) | 5.58 | 5.58 | 6.77 |
+| mean frequency error, ppm | <= 100 | 1.37 | 0.07 | -1.62 |
+| static phase error, ps | <= 300 | 1.2 | 4.1 | 1.7 |
+| spur at 800 MHz, dBc | <= -32 | -72.0 | -68.2 | -51.9 |
+| duty cycle, shorter phase, % | >= 40 | 49.57 | 49.48 | 48.79 |
+| power at 800 MHz, mW | <= 28 (tt) | 6.08 | 5.63 | 6.89 |
 
 Every figure of it stays far inside its limit.
 
@@ -166,18 +164,24 @@ The loop bench's own rows and figures (the project's), CI:
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.88 | 1.92 | 1.53 |
-| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 16.5 | 16.5 | 19.6 |
-| band and code of the logic's choice at 800 MHz | | 3, 10 | 7, 18 | 0, 9 |
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 1.85 | 1.87 | 2.05 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 12.3 | 12.1 | 20.3 |
+| band and code of the logic's choice at 800 MHz | | 3, 8 | 7, 14 | 0, 7 |
 | lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9900 |
-| the bench's wall time in CI on 66aae57, s, and its core time, min | | 2346, 47.4 | 2143, 43.6 | 2584, 54.9 |
+| the bench's wall time in CI, s, and its core time, min | | 2787, 48.4 | 2600, 45.2 | 2986, 56.0 |
 
 The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
-trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.43, 1.37 and 1.37 (CI). The jitter budget
-at 800 MHz by source, ps rms at tt / ss / ff: ring 5.63 / 4.39 / 6.28, filter resistor 5.38 / 4.13
-/ 4.90, pump 1.01 / 0.97 / 0.92, divider and PFD 0.17 / 0.31 / 0.13 (CI; the pump's and the
-PFD's shares moved with the new cells, from 0.92 / 0.90 / 0.78 and 0.21 / 0.35 / 0.20 in CI on
-8c072bc). The reference is taken as ideal: its own phase noise is not in the budget.
+trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.38, 1.34 and 1.39 (CI), over the
+architecture's 1.3 (signoff/pending, loop_bandwidth_budget). The trim constant G = 411 sets a
+nominal crossover of 0.886 MHz: with 510 the closed-loop -3 dB reached 2.13 MHz at tt, and both
+readings of the bandwidth hold at every corner only for G = 410 to 423
+(notes/failures/trim-closed-loop-bandwidth.md). The jitter budget at 800 MHz by source, ps rms at
+tt / ss / ff: ring 6.56 / 5.13 / 7.52, filter resistor 6.01 / 4.68 / 5.55, pump 1.05 / 1.00 /
+0.97, divider and PFD 0.16 / 0.28 / 0.12 (CI); the narrower loop lets more of the ring's and the
+resistor's noise through than with G = 510 (7.85 / 6.12 / 8.02 ps in all), over the
+architecture's 8 ps budget at tt and ff (signoff/pending, jitter_budget) and within the
+specification's 15 and its 12 ps stretch. The reference is taken as ideal: its own phase noise
+is not in the budget.
 
 ### The drawn ring
 
@@ -269,15 +273,19 @@ ns), the APB ports' budgets against pclk, a 20 ns bound on the analog controls a
 20 ns bound on the reset and the straps, and a bound on each direction of the crossings of
 rtl/README.md (the faster clock's period, hold not checked across domains).
 
-In CI on 8c072bc (4 cores, 532 s of which 456 s the flow itself): 2707 cells without fill and taps,
-a 77977 um2 core; setup slack 0.333 ns at the slow corner (the APB read path, paddr[0] to
-prdata[27], against the SDC's 8 ns budgets on each side) and 2.621 ns at the fast; hold slack 0.132
-ns at the fast corner and 0.357 ns at the slow; no unconstrained endpoint; DRC 0; LVS: circuits
-match uniquely. The same figures came from a `signoff sim` of the bench alone on the same sources.
+In CI: 2704 cells without fill and taps, a 79000 um2 core; setup slack 0.312 ns at the slow
+corner and 2.627 ns at the fast; hold slack 0.146 ns at the fast corner and 0.598 ns at the slow;
+no unconstrained endpoint; DRC 0; LVS: circuits match uniquely. The project's rows on the
+routed block, each read from the flow's own reports (a report or section missing fails the
+bench): the router's DRC violations 0, antenna violations after repair 0 nets, max slew, max
+capacitance and max fanout violators 0 at both corners (flow_route_drc, flow_antenna,
+flow_max_slew, flow_max_cap, flow_max_fanout). fb_clk's constraint is the drawn ring's maximum,
+band 7 at Vctrl = Vdd, 2.56 GHz at ff -40 C, 10% over, divided by the smallest ratio 16: 5.6 ns
+(8 ns before, shorter than the ring's maximum over 16).
 
 ### The project's own rows (each block's budget, from the architecture's budget table)
 
-CI (the drawn ring's rows unchanged from CI on 8c072bc; the rest on the new cells).
+CI.
 
 | row | budget | tt | ss | ff |
 |---|---|---|---|---|
@@ -302,6 +310,7 @@ CI (the drawn ring's rows unchanged from CI on 8c072bc; the rest on the new cell
 | cp_power (pump and bias at code 16), mW | <= 0.5 (tt) | 0.426 | | |
 | bias_startup | starts | yes | yes | yes |
 | lpf_ratio C1/C2 | 15.5 to 16.5 | 16.00 | 16.00 | 16.00 |
+| lpf_resistor: R from the filter's impedance, kohm | 1.9 to 3.3 (res_high_po's spread about 2.5) | 2.50 | 2.98 | 2.10 |
 | vpreset_taps, % of Vdd | <= 0.5 | 0.210 | 0.209 | 0.237 |
 | vpreset_settling, us | <= 1.28 | 0.680 | 0.951 | 0.466 |
 | vpreset_leakage, nA | <= 0.2 | 0.013 | 0.070 | 0.013 |
@@ -319,25 +328,27 @@ signoff/paced_ring.toml).
 
 Faults (signoff's faults check, 4 of 4 in CI; in signoff/vco_ring.toml 1 of 1): cp_dn_bit4_short
 (the DN DAC's bit 4 one unit short) is caught by cp_match (6.46 to 6.60% at the three corners),
-lpf_half_resistor (the filter resistor at half its length) by phase_margin (44.4 to 52.3 deg),
+lpf_half_resistor (the filter resistor at half its length) by lpf_resistor (1.17 to 1.65 kohm at the three corners; before, the whole model bench ran again at three corners for phase_margin),
 logic_clear_level (ref_lost cleared on the acknowledge's level) by logic_bench (one failed case,
 reference_returns_for_four_edges), and div_sd_keeper (the hold-low keeper of div23's sd node left
 out, so that the node is dynamic again) by div_ratios_hot (three wrong cases at 125 C at every
 corner). In signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates left
 without their strap to the b0n bus) is caught by lvs.
 
-Open (signoff/pending): the three rows of the specification not built yet (bandwidth_closed_low,
-bandwidth_closed_high, model_agreement_fc), vctrl's drift when the reference is lost in lock
-(18.4 mV at tt, 51.8 mV on the ss curves at code 30, against the architecture's 30 mV budget;
-three recorded attempts, the failure note on the reference-loss drift), CI's time on eight cores
-(Run time, below) and CI's time on two cores. The PFD's reset pulse, open at the crossings
-before, is met at every corner and crossing (doc/corners.md).
+Open (signoff/pending): every row of the specification is built and met. The project's own
+items: vctrl's drift when the reference is lost in lock (13.1 mV at tt and 21.1 mV on the ss
+125 C curves at N = 32 in the logic bench, about 1.6 mV a code unit against the architecture's
+30 mV, so over it above code 18; four recorded attempts, the failure note on the reference-loss
+drift), the loop's budget (fc 0.8 to 1.15 and -3 dB 1.2 to 1.7 MHz, spread 1.3), the sampled
+margin's 58 deg at ff (57.7), the 8 ps jitter budget at tt and ff, CI's time on eight cores (Run
+time, below) and CI's time on two cores.
 
 ## Release check
 
-`signoff run --release` has not been run on the cells with junctions and wire loads: with three
-rows of the specification not built yet it would fail them, as open items (signoff help). It ran
-on each configuration of the earlier cells, on clean clones beside the shared folder (8 cores,
+`signoff run --release` has not been run on the cells with junctions and wire loads, nor on this
+round's tree, where every row of the specification is built and CI's `signoff run` ended SIGNOFF
+PASS on both configurations; the release check is still owed. It ran on each configuration of the
+earlier cells, on clean clones beside the shared folder (8 cores,
 empty HOME), twice:
 
 - on 8c072bc (2026-12-23, 2866 s for both): signoff/paced_ring.toml SIGNOFF PASS, 56 of 56 rows
@@ -349,17 +360,19 @@ empty HOME), twice:
   a2162c8. signoff/vco_ring.toml SIGNOFF PASS.
 
 The project's own open items (signoff/pending: CI's time on eight and on two cores, the drift on a
-reference loss) are budgets of the architecture, not rows of the specification, and signoff does
+reference loss, the loop's, the sampled margin's and the jitter's budgets) are budgets of the architecture, not rows of the specification, and signoff does
 not judge them; each stands with its figure and its attempts for the lead.
 
 ## Run time
 
-Measured on this machine (8 cores), 2026-12-22 and 23. A bench's core time is the user and system time
+Measured on this machine (8 cores), 2026-12-22 to 24. A bench's core time is the user and system time
 of its processes. With every core busy the same run reads about 40% more core time than alone
 (the loop bench below), so core time taken from a full run is an upper figure.
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of e3a0b13 beside the shared folder, empty HOME, 8 cores (the configurations and pytest side by side, the mux bench in three parts, the lpf fault on the lpf bench) | 3855 s (64.3 min) | 495.5 min |
+| its paced_ring spec check, faults check; vco_ring's spec check beside; loop bench tt / ss / ff | 3510 s, 334 s; 294 s; 2787 / 2600 / 2986 s | 48.4 / 45.2 / 56.0 min for the loop bench |
 | CI: `.ci/run` on a clean clone of 1e15fb6 beside the shared folder, empty HOME, 8 cores; the crossing runs of doc/corners.md shared the machine for its first 29 minutes, and six more at the lowest priority for the rest | 5211 s (86.9 min) | 525.9 min |
 | CI on 66aae57, the same but for the flow bench, which stopped after 49 s (alone on the machine but for a 6-minute trial of the flow in its faults check) | 4312 s (71.9 min) | 485.6 min |
 | its paced_ring spec check, faults check; loop bench tt / ss / ff | 3125 s, 1112 s; 2346 / 2143 / 2584 s | 47.4 / 43.6 / 54.9 min for the loop bench |
@@ -410,11 +423,15 @@ six cores. On eight cores CI took 38.3 minutes on 6725085, and with the flow ben
 on 8c072bc and 45.5 minutes on f3a6513 (the same benches; that run spent 13% more core time on
 the same simulations), against the architecture's 45; the specification's aim is 30. On the
 cells with junctions, wire loads and the new devices, CI took 71.9 minutes and 485.6 core-minutes
-on 66aae57 without the flow bench's 5 to 9 minutes, and 86.9 minutes on 1e15fb6 with other runs beside it (table above): the
-loop bench's three corners alone take 146 core-minutes there (pll_core has 1053 transistors
-against 780, the failure note on the loop bench's time-out), so that eight cores cannot finish
-under about 61 minutes (signoff/pending, ci_time_eight_cores), nor two cores under about 243
-(ci_time_two_cores), against the budget's 45 and 110.
+on 66aae57 without the flow bench, 86.9 minutes on 1e15fb6 with other runs beside it, and 64.3
+minutes and 495.5 core-minutes on e3a0b13 after the cuts of this round (the mux bench in three
+parts side by side, the lpf fault on the lpf bench's row in place of the model bench at three
+corners, the loop bench's runs started as soon as their inputs exist, the unit tests beside the
+configurations; notes/failures/ci-time-eight-cores.md). The loop bench's three corners alone take
+about 150 core-minutes there (pll_core has 1053 transistors against 780), and its ff corner, 50
+minutes of wall time under CI's load, is the longest chain: eight cores cannot finish under
+about 62 minutes at that core time (signoff/pending, ci_time_eight_cores), nor two cores under
+about 248 (ci_time_two_cores), against the architecture's 45 and 110 and the issue's 40.
 
 ## Commands
 
