@@ -182,8 +182,10 @@ SPEC_ROWS = [  # row, what, how it is made
     ("range_high", "band 7 at 0.80 Vdd, worst of -40 and 125 C, MHz", "extracted, vco bench"),
     ("band_overlap", "least overlap of adjacent bands, %", "extracted, vco bench"),
     ("lock_time", "cold start to lock, worst of N = 16, 24, 32 and a band edge, us", "model with pll_ctrl"),
-    ("bandwidth_low", "loop bandwidth after trim, least over N and band, MHz", "model"),
-    ("bandwidth_high", "loop bandwidth after trim, most over N and band, MHz", "model"),
+    ("bandwidth_low", "loop bandwidth (crossover) after trim, least over N and band, MHz", "model"),
+    ("bandwidth_high", "loop bandwidth (crossover) after trim, most over N and band, MHz", "model"),
+    ("bandwidth_closed_low", "closed-loop -3 dB bandwidth after trim, least over N and band, MHz", "model"),
+    ("bandwidth_closed_high", "closed-loop -3 dB bandwidth after trim, most over N and band, MHz", "model"),
     ("phase_margin", "phase margin after trim, least, deg", "model"),
     ("jitter", "integrated jitter at 800 MHz, 10 kHz to 12.5 MHz, ps rms", "model: estimate from device noise"),
     ("spur", "reference spur at 800 MHz, dBc", "loop bench (see note)"),
@@ -193,6 +195,7 @@ SPEC_ROWS = [  # row, what, how it is made
     ("glitch_free", "shortest phase on a mux switch or a reference loss, % of the faster period", "schematic, mux bench"),
     ("power", "supply power at 800 MHz, tt, mW", "loop bench: ten-cycle transistor run"),
     ("model_agreement", "model against transistors on a phase step, %", "loop bench"),
+    ("model_agreement_fc", "fc fitted to the phase-step responses, transistors against model, %", "loop bench"),
 ]
 
 

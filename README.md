@@ -273,7 +273,7 @@ ns), the APB ports' budgets against pclk, a 20 ns bound on the analog controls a
 20 ns bound on the reset and the straps, and a bound on each direction of the crossings of
 rtl/README.md (the faster clock's period, hold not checked across domains).
 
-In CI: 2704 cells without fill and taps, a 79000 um2 core; setup slack 0.312 ns at the slow
+In CI: 2771 cells without fill and taps, an 80417 um2 core; setup slack 0.312 ns at the slow
 corner and 2.627 ns at the fast; hold slack 0.146 ns at the fast corner and 0.598 ns at the slow;
 no unconstrained endpoint; DRC 0; LVS: circuits match uniquely. The project's rows on the
 routed block, each read from the flow's own reports (a report or section missing fails the
