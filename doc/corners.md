@@ -262,7 +262,7 @@ and caught each: cp_dn_bit4_short (tests/faults/cp_dn_bit4_short.patch: the DN D
 units in place of sixteen) by cp_match, 6.46 to 6.60% at tt, ss and ff against 0.14 to 0.18%
 without it; div_sd_keeper (tests/faults/div_sd_keeper.patch: div23's hold-low keeper on sd left
 out) by div_ratios_hot, three wrong cases at 125 C at every corner against none;
-lpf_half_resistor by phase_margin (44.4 to 52.3 deg); logic_clear_level by logic_bench.
+lpf_half_resistor by phase_margin (44.4 to 52.3 deg); logic_clear_level by logic_bench. Since e3a0b13 lpf_half_resistor is judged on the lpf bench's row lpf_resistor (1.17 to 1.65 kohm in CI on e3a0b13).
 
 Earlier (2026-12-22), applied to a copy with `patch -p1` and run on the cp bench, the cp fault
 read cp_match 6.43, 6.57 and 6.39% at tt, ss and ff with the first-cut pump, and 6.42% at tt with

@@ -248,19 +248,19 @@ Each is made by a committed script from a run; none is a committed waveform.
 ![tuning curves](tuning_curves.png)
 
 Tuning curves of the eight bands, extracted ring, tt, ss and ff at -40 and 125 C (doc/datasheet.py
-from the vco bench's logs of CI on 1e15fb6).
+from the vco bench's logs of CI on e3a0b13).
 
 ![lock transient](lock_transient.png)
 
 Cold start to lock at 800 MHz (N = 32), tt: vctrl and the ring's frequency over each fb period
 (model: the model's loop with pll_ctrl through d_cosim; doc/datasheet.py from the model bench's run
-in CI on 1e15fb6).
+in CI on e3a0b13).
 
 ![phase noise by source](phase_noise.png)
 
 Phase noise at 800 MHz by source, tt, in the closed loop (model: an estimate from device noise and
 simulated sensitivities, since ngspice's devices are silent in transient; doc/datasheet.py from the
-model bench's jitter budget in CI on 1e15fb6). The reference is taken as ideal.
+model bench's jitter budget in CI on e3a0b13). The reference is taken as ideal.
 
 ![vco_ring layout](vco_ring_layout.png)
 
