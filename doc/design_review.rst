@@ -228,7 +228,7 @@ specification or the lock, and *minor* where it costs margin or run time.
        band and corner after trim) and pm_sampled_min_deg (the exact sampled loop); rows
        bandwidth_closed_low and bandwidth_closed_high. With the trim constant G = 510 the -3 dB
        reached 2.13 MHz at tt; with G = 411 both readings hold at every corner (model bench runs at
-       tt, ss and ff; notes/failures/trim-closed-loop-bandwidth.md). In CI. The architecture's
+       tt, ss and ff; notes/failures/trim-closed-loop-bandwidth.md), met in CI on e3a0b13. The architecture's
        narrower loop budget and its 58 deg sampled margin are missed and listed (signoff/pending)
    * - DR-21
      - step_error_pct under 20 passes a loop gain 0.68 to 1.45 times the model's
@@ -236,13 +236,14 @@ specification or the lock, and *minor* where it costs margin or run time.
      - fc fitted to each step response, the transistors' against the model's
      - the loop bench fits fc to each step response (model/stepfit.py, the linear sampled loop, its
        gain the one parameter) and prints step_fc_error_pct; row model_agreement_fc (<= 20%);
-       tests/test_stepfit.py: a loop of twice the gain and of 0.7 and 1.4 times fail it. In CI
+       tests/test_stepfit.py: a loop of twice the gain and of 0.7 and 1.4 times fail it. Met in CI on
+       e3a0b13 (3.08, 1.54, 3.12%)
    * - DR-22
      - locked had no lower bound (-5000 ppm passed) and holds by construction
      - serious
      - locked within +-100 ppm; the settling run's figures as rows
      - the locked rows (+-100 ppm), settled and settled_phase, from the loop bench at every corner
-       in CI on 1e15fb6
+       in CI on 1e15fb6 and on e3a0b13 (locked at ff -81.9 ppm there, with G = 411)
    * - DR-23
      - the control word crosses two reset domains: presetn alone after one CTRL write runs en = 0,
        n_div = 0 while CTRL reads en = 1, N = 32
@@ -253,7 +254,7 @@ specification or the lock, and *minor* where it costs margin or run time.
        reset_presetn_alone_after_two_writes, reset_rst_n_alone_after_one_write and
        reset_rst_n_alone_after_two_writes:
        CTRL's read-back against the ref domain's en, N and state; with the fix reverted on a copy all
-       four failed (run once, from a patch on a copy). In CI
+       four failed (run once, from a patch on a copy). All pass in CI on e3a0b13
    * - DR-24
      - the watchdog's limit off by one and ACQUIRE's window start dropped pass every logic case
      - serious
@@ -263,7 +264,7 @@ specification or the lock, and *minor* where it costs margin or run time.
        reference_stops_in_lock on a copy); frequency_steps_in_lock (5% keeps lock; 50% sets
        loss_of_lock, holds band and code, relocks; a dropped ACQUIRE window failed it on a copy);
        frequency_step_times_acquire_out (ACQUIRE's timeout back to BAND); reference_stops_in_close
-       (CLOSE resumed with its whole wait). In CI. A 5% step is followed inside one 32-cycle window
+       (CLOSE resumed with its whole wait). All pass in CI on e3a0b13. A 5% step is followed inside one 32-cycle window
        by the 1 MHz loop, so it cannot set loss_of_lock. The drift stays on the pending list
        (reference_loss_drift: a pulse-width limit in LOCKED meets it in the model, not in the cells)
    * - DR-25
@@ -274,7 +275,7 @@ specification or the lock, and *minor* where it costs margin or run time.
      - the locked rows and the project's rows flow_route_drc, flow_antenna, flow_max_slew,
        flow_max_cap and flow_max_fanout (each 0, read from the flow's reports; a missing report
        fails) in the flow bench, in CI; fb_clk constrained at 5.6 ns (the drawn ring's 2.56 GHz at
-       ff, 10% over, over 16)
+       ff, 10% over, over 16); every row met in CI on e3a0b13
    * - DR-26
      - at N = 32, ss, the trim's counts cannot resolve a lower Kvco (2 counts in 12 to 20)
      - serious

@@ -110,4 +110,11 @@ runs (loop-run-time.md lists them), and the duplicate pfd and vpreset points (ab
 Two cores (the architecture's 110 minutes) need about 220 core-minutes at most: about 230 minutes
 as it stands.
 
+**Measured after the cuts.** CI on a clean clone of e3a0b13 (2026-12-24, 8 cores, empty HOME,
+with the unit tests beside the configurations as well): 3855 s (64.3 min) and 495.5 core-minutes;
+the paced_ring spec check 3510 s and faults 334 s (1112 s on 66aae57); the loop bench 2787 / 2600
+/ 2986 s and 48.4 / 45.2 / 56.0 core-minutes at tt / ss / ff (its three ten-cycle pairs ran with
+the machine loaded to 17 to 22). The faults check's cut shows; the spec check's does not, as core
+time sets it.
+
 **State.** Open (signoff/pending: ci_time_eight_cores, ci_time_two_cores).
