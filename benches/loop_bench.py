@@ -439,21 +439,14 @@ def settling(folder, choice, band_fit, tap):
         jobs = {i: pool.submit(settle_once, folder, choice, band_fit, tap, tmax[i], i) for i in (0, 1)}
         for i in range(1, last + 1):
             before = jobs[i - 1].result()
-            if before is not None:
-                now = jobs[i].result()
-                moved = settle_moved(before, now)
-                if moved < SETTLE_MOVE:
-                    return now | {"settle_tmax_ps": tmax[i] * 1e12, "settle_moved_ps": moved * 1e12}
-            elif i < last:
+            if before is None and i < last:
                 # run i - 1 did not pair: the pair (i - 1, i) cannot agree, so run i + 1 is needed
                 jobs[i + 1] = pool.submit(settle_once, folder, choice, band_fit, tap, tmax[i + 1], i + 1)
-                now = jobs[i].result()
-                moved = float("inf")
-                continue
-            else:
-                now = jobs[i].result()
-                moved = float("inf")
-            if i < last:
+            now = jobs[i].result()
+            moved = settle_moved(before, now)
+            if moved < SETTLE_MOVE:
+                return now | {"settle_tmax_ps": tmax[i] * 1e12, "settle_moved_ps": moved * 1e12}
+            if i < last and i + 1 not in jobs:
                 jobs[i + 1] = pool.submit(settle_once, folder, choice, band_fit, tap, tmax[i + 1], i + 1)
     if moved == float("inf"):
         fail(f"the settling run's edges did not pair down to a {tmax[last] * 1e12:g} ps step limit")
