@@ -14,10 +14,10 @@ read-back against the ref domain's en, N and state, and a later write taken); an
 reference's frequency in lock: 5% (followed, lock held), 50% (loss_of_lock, ACQUIRE with band and
 code held locks again) and to 1.25 times the ring's top at N = 32 (ACQUIRE times out to BAND, the
 new search ends out of range with the output gated, and a restart at the first frequency locks).
-The unreachable frequency is that same 1.25 times the ring's top, from the tt curves. In every case whose reference stops, each ref_lost must come the architecture's
-number of fb edges after the last reference edge (2 unchanged heartbeat samples in ACQUIRE and
-LOCKED, 4 from CLOSE, 16 in BAND, LOCATE and TRIM, plus the first sample and the two synchronising
-flops), with the pump off.
+The unreachable frequency is that same 1.25 times the ring's top, from the tt curves. In every case
+whose reference stops, each ref_lost must come the architecture's number of fb edges after the last
+reference edge (2 unchanged heartbeat samples in ACQUIRE and LOCKED, 4 from CLOSE, 16 in BAND,
+LOCATE and TRIM, plus the first sample and the two synchronising flops), with the pump off.
 """
 
 import os

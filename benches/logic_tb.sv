@@ -249,6 +249,18 @@ module logic_tb #(
     check({name, "_not_busy"}, word[5] === 1'b0);
   endtask
 
+  // after a loss: locked again, the PLL selected a microsecond later, and STATUS's sticky flag
+  // (bit 2 ref_lost, bit 1 loss_of_lock) read over APB with lock
+  task automatic relocked_with_sticky(input int flag, input string name);
+    logic [31:0] word;
+    logic        e;
+    check("relocked", lock);
+    wait_us(1.0);
+    check("sel_pll_after_relock", sel_pll === 1'b1);
+    apb_read(6'h04, word, e);
+    check(name, word[flag] === 1'b1 && word[0] === 1'b1);
+  endtask
+
   // a third CTRL write after the reset is taken: request and acknowledge were equal
   task automatic write_taken(input string name);
     logic [31:0] word;
@@ -351,11 +363,7 @@ module logic_tb #(
           if (sel_pll) ok = 1'b0;
         end
         check("gated_until_relock", ok);
-        check("relocked", lock);
-        wait_us(1.0);
-        check("sel_pll_after_relock", sel_pll === 1'b1);
-        apb_read(6'h04, data, err);
-        check("status_ref_lost_sticky", data[2] === 1'b1 && data[0] === 1'b1);
+        relocked_with_sticky(2, "status_ref_lost_sticky");
       end
 
       C_STOP_IN_BAND, C_STOP_IN_TRIM: begin
@@ -586,11 +594,7 @@ module logic_tb #(
           if (band !== band_held || cp_code !== code_held || (dut.seq.state != 4'd6 && dut.seq.state != 4'd7)) ok = 1'b0;
         end
         check("band_code_held_in_acquire", ok);
-        check("relocked", lock);
-        wait_us(1.0);
-        check("sel_pll_after_relock", sel_pll === 1'b1);
-        apb_read(6'h04, data, err);
-        check("status_loss_of_lock_sticky", data[1] === 1'b1 && data[0] === 1'b1);
+        relocked_with_sticky(1, "status_loss_of_lock_sticky");
       end
 
       C_FREQ_STEP_LARGE: begin

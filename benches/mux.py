@@ -17,7 +17,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +24,9 @@ from decimal import Decimal
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import mux_post  # noqa: E402
+import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "mux.sp"
 SOURCES = ("vselp", "vselr", "vren", "vrhold")      # the schedule's PWL sources
@@ -39,15 +40,12 @@ PERIOD_NS = Decimal(40)                              # whole reference periods (
 TAIL_NS = Decimal(1)
 WORKERS = 3                                          # ngspice processes at once
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                    r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
-                    r"could not find|unknown subckt|singular matrix", re.I | re.M)
+TIMEOUT_S = 2700                                     # a part may take the bench's 45 minutes
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+\S+|\.?meas(?:ure)?\s+\w+\s+\S+.*failed!)")
 
 
 def fail(msg):
-    print(f"mux: {msg}", file=sys.stderr)
-    sys.exit(1)
+    spice.fail(msg, "mux")
 
 
 def ns(word):
@@ -154,13 +152,12 @@ def part_deck(lines, sources, header, netlist, k, start, end, shift):
 
 
 def simulate(folder, deck):
+    """One part by model/spice.py's runner (its error lines, exit and time-out), and no failed measure."""
     started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    bad = ERRORS.search(log) or FAILED_MEASURE.search(log)
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad.group(0) if bad else log[-400:]}")
+    log = spice.simulate(deck, folder, timeout=TIMEOUT_S)
+    bad = FAILED_MEASURE.search(log)
+    if bad:
+        fail(f"a measure failed on {deck.name}: {bad.group(0)}")
     return time.monotonic() - started
 
 
