@@ -371,6 +371,8 @@ of its processes. With every core busy the same run reads about 40% more core ti
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of 2994df7 (e3a0b13's code and README text) beside the shared folder, empty HOME, 8 cores; every value of values.csv the same as e3a0b13's | 4249 s (70.8 min) | 546.7 min |
+| its paced_ring spec check, faults check | 3884 s, 352 s | |
 | CI: `.ci/run` on a clean clone of e3a0b13 beside the shared folder, empty HOME, 8 cores (the configurations and pytest side by side, the mux bench in three parts, the lpf fault on the lpf bench) | 3855 s (64.3 min) | 495.5 min |
 | its paced_ring spec check, faults check; vco_ring's spec check beside; loop bench tt / ss / ff | 3510 s, 334 s; 294 s; 2787 / 2600 / 2986 s | 48.4 / 45.2 / 56.0 min for the loop bench |
 | CI: `.ci/run` on a clean clone of 1e15fb6 beside the shared folder, empty HOME, 8 cores; the crossing runs of doc/corners.md shared the machine for its first 29 minutes, and six more at the lowest priority for the rest | 5211 s (86.9 min) | 525.9 min |
@@ -424,7 +426,7 @@ on 8c072bc and 45.5 minutes on f3a6513 (the same benches; that run spent 13% mor
 the same simulations), against the architecture's 45; the specification's aim is 30. On the
 cells with junctions, wire loads and the new devices, CI took 71.9 minutes and 485.6 core-minutes
 on 66aae57 without the flow bench, 86.9 minutes on 1e15fb6 with other runs beside it, and 64.3
-minutes and 495.5 core-minutes on e3a0b13 after the cuts of this round (the mux bench in three
+minutes and 495.5 core-minutes on e3a0b13 (70.8 minutes and 546.7 core-minutes on 2994df7, the same code) after the cuts of this round (the mux bench in three
 parts side by side, the lpf fault on the lpf bench's row in place of the model bench at three
 corners, the loop bench's runs started as soon as their inputs exist, the unit tests beside the
 configurations; notes/failures/ci-time-eight-cores.md). The loop bench's three corners alone take
