@@ -104,9 +104,11 @@ model runs, about 5 minutes in; then the faults check).
 290 core-minutes under CI's load (about 250 as measured here), so about 170 of 460 must go, a
 third. No bench but the loop bench (146, a third of the whole) is that large; the next are the
 model bench (about 24 now), div_temp (41), mux (32), pfd (34), div (31) and logic (24). Within
-the rules (no row, case, sample, corner or fault dropped) what is left is to make the runs cheaper
-per point: fewer devices switching at 800 MHz in pll_core's blocks for the loop bench's ten-cycle
-runs (loop-run-time.md lists them), and the duplicate pfd and vpreset points (about 6).
+the rules (no row, case, sample, corner or fault dropped, and no device taken out of a block to
+save simulation time) what is left is to make the runs themselves cheaper: the loop bench's
+ten-cycle runs of pll_core at a lower cost a point (the simulator's settings, checked by equal
+figures; device bypass is ruled out, loop-bypass-charge.md), and the duplicate pfd and vpreset
+points that signoff does not merge (about 6).
 Two cores (the architecture's 110 minutes) need about 220 core-minutes at most: about 230 minutes
 as it stands.
 
