@@ -237,13 +237,19 @@ module logic_tb #(
     $display("@%0.3f reference_step %0.2f", $realtime, pct);
   endtask
 
+  // the divider's ratio for a target N: 16 while the searches and the trim count (BAND, LOCATE,
+  // TRIM), N from CLOSE on
+  function automatic logic [5:0] n_div_for(input logic [5:0] n);
+    return dut.seq.state == 4'd2 || dut.seq.state == 4'd3 || dut.seq.state == 4'd4 ? 6'd16 : n;
+  endfunction
+
   // CTRL read back against the ref domain: en, N (as n_div too) and the state (IDLE when off)
   task automatic ctrl_matches_ref(input string name);
     logic [31:0] word;
     logic        e;
     apb_read(6'h00, word, e);
     check({name, "_ref_en"}, dut.seq.cfg_en === word[0]);
-    check({name, "_ref_n"}, dut.seq.cfg_n === word[13:8] && n_div === word[13:8]);
+    check({name, "_ref_n"}, dut.seq.cfg_n === word[13:8] && n_div === n_div_for(word[13:8]));
     check({name, "_ref_state"}, word[0] ? dut.seq.state != 4'd0 : dut.seq.state == 4'd0);
     apb_read(6'h04, word, e);
     check({name, "_not_busy"}, word[5] === 1'b0);
@@ -268,7 +274,7 @@ module logic_tb #(
     check({name, "_accepted"}, err === 1'b0);
     wait_us(1.0);
     apb_read(6'h00, word, err);
-    check({name, "_taken"}, word === ctrl(1'b1, 1'b0, 1'b0, 28) && n_div === 6'd28
+    check({name, "_taken"}, word === ctrl(1'b1, 1'b0, 1'b0, 28) && n_div === n_div_for(6'd28)
                             && dut.seq.cfg_n === 6'd28 && dut.seq.cfg_en === 1'b1);
   endtask
 
@@ -441,7 +447,7 @@ module logic_tb #(
         apb_write(6'h00, ctrl(1'b1, 1'b0, 1'b0, 24), err);
         check("write_ok", err === 1'b0);
         wait_us(0.5);
-        check("gated_after_new_n", sel_pll === 1'b0 && lock === 1'b0 && n_div === 6'd24);
+        check("gated_after_new_n", sel_pll === 1'b0 && lock === 1'b0 && n_div === n_div_for(6'd24));
         wait_lock(45.0, ok);
         check("relocked_new_n", ok);
         wait_us(1.0);
@@ -486,7 +492,7 @@ module logic_tb #(
         apb_read(6'h00, data, err);
         check("first_write_kept", data === ctrl(1'b1, 1'b0, 1'b0, 20));
         wait_us(1.0);
-        check("n_div_from_first_write", n_div === 6'd20);
+        check("n_div_from_first_write", n_div === n_div_for(6'd20));
       end
 
       C_PRESETN_ONE, C_PRESETN_TWO, C_RST_ONE, C_RST_TWO: begin

@@ -1,14 +1,20 @@
 // PACED-RING pll_ctrl: the sequence's constants and register layout
 package pll_ctrl_pkg;
 
-  // trim: code = clamp(round(G / dC), CODE_MIN, CODE_MAX); model/trim.py reads these lines
+  // The searches and the trim count fb with the divider at N_SEARCH whatever the target N: a ring
+  // at N fref gives MB N / N_SEARCH edges in MB cycles (the target), and the trim's pair differs by
+  // dC16 = C_hi - C_lo over MG cycles. code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX):
+  // G / dC at the target N. model/trim.py reads these lines.
   localparam int G = 411;
   localparam int CODE_MIN = 4;
   localparam int CODE_MAX = 63;
   localparam int CODE_FAIL = 16;
-  localparam int DC_FLOOR = 4;
+  // dC16 below DC_FLOOR x MG / 64 is a dead or stuck ring (trim_fail): 8 in 64 cycles is a Kvco
+  // of 0.28 GHz/V (at N = 32 it is the former floor of 4 counted at N)
+  localparam int DC_FLOOR = 8;
+  localparam int N_SEARCH = 16;
 
-  // count windows, reference cycles
+  // count windows, reference cycles; MB a multiple of N_SEARCH (the target is then whole), MG up to 256
   localparam int MB = 16;
   localparam int MG = 64;
   localparam int LOCK_WINDOW = 32;
@@ -41,8 +47,12 @@ package pll_ctrl_pkg;
   localparam logic [1:0] MODE_CLOSE = 2'b11;
   localparam logic [1:0] MODE_LOCK = 2'b10;
 
-  localparam int COUNT_W = 10;
+  // fb edge count: the ring's maximum (2.6 GHz) over N_SEARCH in 256 cycles is 1664, 2047 with 23% margin
+  localparam int COUNT_W = 11;
+  // TRIM's C_lo and C_hi fields (STATUS word, TRIM register): counts over 511 read 511
   localparam int FIELD_W = 9;
+  // window and settling timer: up to 256 cycles
+  localparam int TIMER_W = 9;
 
   // sequencer states, as STATUS reads them
   typedef enum logic [3:0] {

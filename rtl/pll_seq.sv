@@ -68,8 +68,8 @@ module pll_seq
 
   // measurement: settle, count over len cycles, hold two cycles
   meas_t              m_phase;
-  logic [7:0]         m_timer;
-  logic [6:0]         m_len;
+  logic [TIMER_W-1:0] m_timer;
+  logic [TIMER_W-1:0] m_len;
   logic [COUNT_W-1:0] m_start, m_count;
   logic               m_done;
 
@@ -81,14 +81,21 @@ module pll_seq
   logic [3:0]         nlo, nhi;
   logic [COUNT_W-1:0] nbelow, nabove;
 
-  // trim
+  // trim: code = floor((G N + 8 dC16) / (16 dC16)) by restoring division; DIV_W holds the
+  // numerator at N = 32 and the largest count, and the denominator
+  localparam int DIV_W = $clog2(32 * G + 8 * (1 << COUNT_W) + 1);
+  localparam int DIV_IW = $clog2(DIV_W);
+  localparam int DC_MIN = DC_FLOOR * MG / 64;
   logic [2:0]         trim_step;
   logic [COUNT_W-1:0] c_lo, c_hi;
-  logic [10:0]        div_num, div_den, div_q;
-  logic [10:0]        div_r;
-  logic [11:0]        div_shift;
-  logic [3:0]         div_i;
+  logic [DIV_W-1:0]   div_num, div_den, div_q;
+  logic [DIV_W-1:0]   div_r;
+  logic [DIV_W:0]     div_shift;
+  logic [DIV_IW-1:0]  div_i;
   logic [COUNT_W:0]   dc;
+
+  // the searches' count target: MB N / N_SEARCH edges (N with MB = 16)
+  logic [COUNT_W-1:0] target;
 
   // lock detector
   logic [3:0] windows;
@@ -109,7 +116,7 @@ module pll_seq
   assign loss = (lost_seen != lock_clear) && state != S_RETURN;
   assign ctrl_new = ctrl_seen != ctrl_ack;
   assign ctrl_restart = ctrl_new && (new_en != cfg_en || (new_en && (new_restart || clamp_n(new_n) != cfg_n)));
-  assign m_done = m_phase == M_HOLD && m_timer == 8'd0;
+  assign m_done = m_phase == M_HOLD && m_timer == TIMER_W'(0);
   assign in_window = m_count >= COUNT_W'(LOCK_WINDOW - 1) && m_count <= COUNT_W'(LOCK_WINDOW + 1);
 
   // the bracket after this count
@@ -118,7 +125,7 @@ module pll_seq
     nhi = hi;
     nbelow = below_cnt;
     nabove = above_cnt;
-    if (m_count >= COUNT_W'(MB)) begin
+    if (m_count >= target) begin
       nhi = idx;
       nabove = m_count;
     end else begin
@@ -129,6 +136,7 @@ module pll_seq
   end
 
   assign dc = {1'b0, m_count} - {1'b0, c_lo};
+  assign target = COUNT_W'(MB / N_SEARCH) * COUNT_W'(cfg_n);
   assign div_shift = {div_r, div_num[div_i]};
 
   always_comb
@@ -204,20 +212,20 @@ module pll_seq
       // measurement
       case (m_phase)
         M_SETTLE:
-        if (m_timer == 8'd0) begin
+        if (m_timer == TIMER_W'(0)) begin
           m_start <= fb_bin;
-          m_timer <= 8'(m_len) - 8'd1;
+          m_timer <= m_len - TIMER_W'(1);
           m_phase <= M_COUNT;
-        end else m_timer <= m_timer - 8'd1;
+        end else m_timer <= m_timer - TIMER_W'(1);
         M_COUNT:
-        if (m_timer == 8'd0) begin
+        if (m_timer == TIMER_W'(0)) begin
           m_count <= fb_bin - m_start;
-          m_timer <= 8'd1;
+          m_timer <= TIMER_W'(1);
           m_phase <= M_HOLD;
-        end else m_timer <= m_timer - 8'd1;
+        end else m_timer <= m_timer - TIMER_W'(1);
         M_HOLD:
-        if (m_timer == 8'd0) m_phase <= M_IDLE;
-        else m_timer <= m_timer - 8'd1;
+        if (m_timer == TIMER_W'(0)) m_phase <= M_IDLE;
+        else m_timer <= m_timer - TIMER_W'(1);
         default: ;
       endcase
 
@@ -313,13 +321,13 @@ module pll_seq
             idx     <= cfg_band_ovr_en ? {1'b0, cfg_band_ovr} : 4'(BANDS / 2);
             band_r  <= cfg_band_ovr_en ? cfg_band_ovr : 3'(BANDS / 2);
             m_phase <= M_SETTLE;
-            m_timer <= 8'(TAP_SETTLE);
-            m_len   <= 7'(MB);
+            m_timer <= TIMER_W'(TAP_SETTLE);
+            m_len   <= TIMER_W'(MB);
           end else if (m_done) begin
             if (recount) begin
               // window-end recount of band 7 at 0.80 Vdd or band 0 at 0.30 Vdd
-              if (band_r == 3'(BANDS - 1) ? m_count + COUNT_W'(2) <= COUNT_W'(MB)
-                                          : m_count >= COUNT_W'(MB + 2))
+              if (band_r == 3'(BANDS - 1) ? m_count + COUNT_W'(2) <= target
+                                          : m_count >= target + COUNT_W'(2))
                 out_of_range <= 1'b1;
               state        <= S_LOCATE;
               start <= 1'b1;
@@ -337,9 +345,9 @@ module pll_seq
                 idx     <= mid;
                 band_r  <= mid[2:0];
                 m_phase <= M_SETTLE;
-                m_timer <= 8'(BAND_SETTLE);
-                m_len   <= 7'(MB);
-              end else if (nlo == 4'(BANDS) || (nlo == 4'd0 && nabove > COUNT_W'(MB))) begin
+                m_timer <= TIMER_W'(BAND_SETTLE);
+                m_len   <= TIMER_W'(MB);
+              end else if (nlo == 4'(BANDS) || (nlo == 4'd0 && nabove > target)) begin
                 // the search ends on band 7 counting low or band 0 counting high: count
                 // again at the window's end
                 band_r     <= nlo == 4'd0 ? 3'd0 : 3'(BANDS - 1);
@@ -347,14 +355,14 @@ module pll_seq
                 recount    <= 1'b1;
                 tap_r      <= nlo == 4'd0 ? 4'd0 : 4'(TAPS - 1);
                 m_phase    <= M_SETTLE;
-                m_timer    <= 8'(RECOUNT_SETTLE);
-                m_len      <= 7'(MB);
+                m_timer    <= TIMER_W'(RECOUNT_SETTLE);
+                m_len      <= TIMER_W'(MB);
               end else begin
                 // the nearer of the two bands around the target
                 if (nlo == 4'd0) begin
                   band_r     <= 3'd0;
                   preset_cnt <= nabove;
-                end else if (COUNT_W'(MB) - nbelow <= nabove - COUNT_W'(MB)) begin
+                end else if (target - nbelow <= nabove - target) begin
                   band_r     <= 3'(nlo - 1'b1);
                   preset_cnt <= nbelow;
                 end else begin
@@ -371,7 +379,7 @@ module pll_seq
           if (start) begin
             // the preset tap's count is known from the band search
             start <= 1'b0;
-            if (preset_cnt >= COUNT_W'(MB)) begin
+            if (preset_cnt >= target) begin
               lo        <= '0;
               hi        <= 4'(PRESET_TAP);
               above_cnt <= preset_cnt;
@@ -385,8 +393,8 @@ module pll_seq
               tap_r     <= 4'((PRESET_TAP + 1 + TAPS) / 2);
             end
             m_phase <= M_SETTLE;
-            m_timer <= 8'(TAP_SETTLE);
-            m_len   <= 7'(MB);
+            m_timer <= TIMER_W'(TAP_SETTLE);
+            m_len   <= TIMER_W'(MB);
           end else if (m_done) begin
             lo        <= nlo;
             hi        <= nhi;
@@ -396,14 +404,14 @@ module pll_seq
               idx     <= mid;
               tap_r   <= mid;
               m_phase <= M_SETTLE;
-              m_timer <= 8'(TAP_SETTLE);
-              m_len   <= 7'(MB);
+              m_timer <= TIMER_W'(TAP_SETTLE);
+              m_len   <= TIMER_W'(MB);
             end else begin
               // the tap nearest the lock point; its neighbours are the bracket pair
               if (nlo == 4'd0) lock_tap <= 4'd1;
               else if (nlo >= 4'(TAPS - 1)) lock_tap <= 4'(TAPS - 2);
               else if (nlo == 4'd1) lock_tap <= 4'd1;
-              else if (COUNT_W'(MB) - nbelow <= nabove - COUNT_W'(MB)) lock_tap <= nlo - 1'b1;
+              else if (target - nbelow <= nabove - target) lock_tap <= nlo - 1'b1;
               else lock_tap <= nlo;
               state     <= S_TRIM;
               trim_step <= 3'd0;
@@ -416,8 +424,8 @@ module pll_seq
               tap_r     <= lock_tap - 1'b1;
               trim_step <= 3'd1;
               m_phase   <= M_SETTLE;
-              m_timer   <= 8'(TRIM_SETTLE);
-              m_len     <= 7'(MG);
+              m_timer   <= TIMER_W'(TRIM_SETTLE);
+              m_len     <= TIMER_W'(MG);
             end
             3'd1:
             if (m_done) begin
@@ -425,40 +433,40 @@ module pll_seq
               tap_r     <= lock_tap + 1'b1;
               trim_step <= 3'd2;
               m_phase   <= M_SETTLE;
-              m_timer   <= 8'(TRIM_SETTLE);
-              m_len     <= 7'(MG);
+              m_timer   <= TIMER_W'(TRIM_SETTLE);
+              m_len     <= TIMER_W'(MG);
             end
             3'd2:
             if (m_done) begin
               c_hi <= m_count;
-              if (m_count < c_lo + COUNT_W'(DC_FLOOR)) begin
+              if ({1'b0, m_count} < {1'b0, c_lo} + (COUNT_W + 1)'(DC_MIN)) begin
                 // a dead or stuck ring
                 trim_fail <= 1'b1;
                 code_r    <= 6'(CODE_FAIL);
                 tap_r     <= lock_tap;
                 state     <= S_HALT;
               end else begin
-                // code = floor((2 G + dC) / (2 dC)), a restoring division
-                div_num   <= 11'(2 * G) + 11'(dc);
-                div_den   <= {dc[9:0], 1'b0};
+                // code = floor((G N + 8 dC16) / (16 dC16)) = round(G N / (16 dC16)), half up
+                div_num   <= DIV_W'(G) * DIV_W'(cfg_n) + DIV_W'({dc, 3'b000});
+                div_den   <= DIV_W'({dc, 4'b0000});
                 div_q     <= '0;
                 div_r     <= '0;
-                div_i     <= 4'd10;
+                div_i     <= DIV_IW'(DIV_W - 1);
                 trim_step <= 3'd3;
               end
             end
             3'd3: begin
               if (div_shift >= {1'b0, div_den}) begin
-                div_r        <= 11'(div_shift - {1'b0, div_den});
+                div_r        <= DIV_W'(div_shift - {1'b0, div_den});
                 div_q[div_i] <= 1'b1;
-              end else div_r <= div_shift[10:0];
-              if (div_i != 4'd0) div_i <= div_i - 1'b1;
+              end else div_r <= div_shift[DIV_W-1:0];
+              if (div_i != '0) div_i <= div_i - 1'b1;
               else trim_step <= 3'd4;
             end
             default: begin
               if (cfg_code_ovr_en) code_r <= cfg_code_ovr;
-              else if (div_q < 11'(CODE_MIN)) code_r <= 6'(CODE_MIN);
-              else if (div_q > 11'(CODE_MAX)) code_r <= 6'(CODE_MAX);
+              else if (div_q < DIV_W'(CODE_MIN)) code_r <= 6'(CODE_MIN);
+              else if (div_q > DIV_W'(CODE_MAX)) code_r <= 6'(CODE_MAX);
               else code_r <= div_q[5:0];
               tap_r <= lock_tap;
               if (out_of_range) state <= S_HALT;
@@ -482,8 +490,8 @@ module pll_seq
             windows <= '0;
             good    <= 1'b0;
             m_phase <= M_SETTLE;
-            m_timer <= 8'd0;
-            m_len   <= 7'(LOCK_WINDOW);
+            m_timer <= TIMER_W'(0);
+            m_len   <= TIMER_W'(LOCK_WINDOW);
           end else if (m_done) begin
             windows <= windows + 1'b1;
             good    <= in_window;
@@ -497,8 +505,8 @@ module pll_seq
                 locktime <= lock_count;
               end
               m_phase <= M_SETTLE;
-              m_timer <= 8'd0;
-              m_len   <= 7'(LOCK_WINDOW);
+              m_timer <= TIMER_W'(0);
+              m_len   <= TIMER_W'(LOCK_WINDOW);
             end
           end
 
@@ -510,8 +518,8 @@ module pll_seq
               start        <= 1'b1;
             end else begin
               m_phase <= M_SETTLE;
-              m_timer <= 8'd0;
-              m_len   <= 7'(LOCK_WINDOW);
+              m_timer <= TIMER_W'(0);
+              m_len   <= TIMER_W'(LOCK_WINDOW);
             end
           end
 
@@ -567,7 +575,8 @@ module pll_seq
       lock_r      <= state == S_LOCKED;
       sel_pll     <= lock_r && state == S_LOCKED && !cfg_bypass;
       sel_ref     <= cfg_bypass;
-      n_div       <= cfg_n;
+      // the searches and the trim count at N_SEARCH; CLOSE's preset wait covers the change to N
+      n_div       <= state == S_BAND || state == S_LOCATE || state == S_TRIM ? 6'(N_SEARCH) : cfg_n;
       status_word <= {locktime, field(c_hi), field(c_lo), lock_tap, code_r, band_r, state,
                       trim_fail, out_of_range, ref_lost_flag, loss_of_lock, lock_r};
     end

@@ -24,7 +24,7 @@ the logic. The file list is pll_ctrl.f.
 | cp_code | out | 6 | pump code, 4 to 63 after trim, 16 on trim_fail |
 | cp_en | out | 1 | pump enabled (0: both sources steered to the dummy) |
 | pfd_rst | out | 1 | PFD held in reset |
-| n_div | out | 6 | divide ratio, 16 to 32 |
+| n_div | out | 6 | divide ratio: 16 in BAND, LOCATE and TRIM, the target N (16 to 32) otherwise |
 | vp_en, vp_tap | out | 1, 4 | preset ladder on, tap 0 to 10 (0.30 + 0.05 tap Vdd) |
 | sel_pll, sel_ref | out | 1, 1 | output mux selects (both 0: output gated low) |
 | lock | out | 1 | lock pin |
@@ -32,14 +32,16 @@ the logic. The file list is pll_ctrl.f.
 ## Sequence
 
 In reference cycles. A count is the number of fb edges over a window, judged two cycles after the
-window ends.
+window ends. BAND, LOCATE and TRIM count with the divider at 16 whatever the target N (n_div = 16
+in those states); from CLOSE on n_div is N, and CLOSE's preset wait covers the change. A ring at
+N x fref then gives MB x N / 16 edges in MB cycles: the searches' target is N counts in 16 cycles.
 
 | step | what happens | cycles |
 |---|---|---|
 | BIAS | bias on, PFD in reset, pump off, preset at 0.55 Vdd | 50 |
-| BAND | binary search over the eight bands at 0.55 Vdd (first window after 24 cycles of settling, then 8), target 16 counts in 16 cycles; the nearer of the two bands around the target is kept. If the search ends on band 7 counting low, band 7 is counted again at 0.80 Vdd (band 0 high: at 0.30 Vdd), and only a miss of 2 counts or more sets out_of_range | 80 to 130 |
-| LOCATE | binary search over the taps for the first one that reaches 16 counts (24 cycles of settling a tap), starting from the preset tap's count; the tap nearest the lock point, m, is kept within 1 to 9 | 40 to 130 |
-| TRIM | taps m-1 and m+1 counted over 64 cycles each after 32 of settling; dC = C_hi - C_lo; cp_code = clamp(round(411 / dC), 4, 63), or 16 with trim_fail when dC < 4 | about 210 |
+| BAND | binary search over the eight bands at 0.55 Vdd (first window after 24 cycles of settling, then 8), target N counts in 16 cycles at 16; the nearer of the two bands around the target, in counts, is kept. If the search ends on band 7 counting low, band 7 is counted again at 0.80 Vdd (band 0 high: at 0.30 Vdd), and only a miss of 2 counts or more sets out_of_range | 80 to 130 |
+| LOCATE | binary search over the taps for the first one that reaches N counts (24 cycles of settling a tap), starting from the preset tap's count; the tap nearest the lock point, m, is kept within 1 to 9 | 40 to 130 |
+| TRIM | taps m-1 and m+1 counted at 16 over MG = 64 cycles each after 32 of settling; dC16 = C_hi - C_lo; cp_code = clamp(round(G N / (16 dC16)), 4, 63) with G = 411, or 16 with trim_fail when dC16 < 8 (DC_FLOOR x MG / 64) | about 215 |
 | CLOSE | preset at tap m, then presets off, PFD released and pump on. The wait covers the pump's settling after a code step (up to 6.2 us at ss); a reference loss in CLOSE starts it again | 160 |
 | ACQUIRE | windows of 32 cycles; two in a row within 32 +- 1 counts set lock, then sel_pll (unless bypass). Eight windows without lock restart from BAND | 70 and up |
 | LOCKED | a window off by 2 counts or more sets loss_of_lock and returns to ACQUIRE with band and code held | |
@@ -48,12 +50,34 @@ window ends.
 A new N, restart or en written over APB gates the output and starts again from BAND (from BIAS
 when the PLL was off). Bypass selects the reference at once and leaves the loop alone.
 
+### Where a count's meaning changed with the count at 16
+
+Until the searches counted at 16, every count was taken at the target N, so the searches compared
+against 16 counts in 16 cycles and the trim took round(411 / dC) of the pair's counts at N. Now:
+
+- BAND and LOCATE compare against N counts in 16 cycles (MB x N / 16). A count step is 1/N of the
+  target rather than 1/16, so the nearest-band and LOCATE choices resolve finer above N = 16, and
+  the window-end recount's miss of 2 counts is 2/N of the target (12.5% at N = 16, 6.25% at 32;
+  it was 12.5% at every N).
+- TRIM's dC16 is the pair's difference at 16: dC16 = dC_N x N / 16, so the code is
+  round(G N / (16 dC16)), the same as round(G / dC_N) up to the counts' rounding. Counted at 16,
+  dC16 holds the ring's Kvco alone (MG Kvco 0.1 Vdd / (16 fref)), whatever N.
+- The trim_fail floor is on dC16: DC_FLOOR x MG / 64 = 8 (a Kvco of 0.28 GHz/V), where it was 4
+  counts at N (the same at N = 32, twice as strict at N = 16).
+- TRIM's C_lo and C_hi fields read the counts at 16 (about 4 N at MG = 64), saturating at 511.
+- ACQUIRE and LOCKED count at N, as before: 32 +- 1 in 32 cycles.
+
+G, MG (up to 256), CODE_MIN and the floor are single constants in pll_ctrl_pkg.sv. The fb count is
+11 bits: the ring's maximum (about 2.6 GHz) over 16 gives 1664 edges in 256 cycles, and 2047 leaves
+23% margin. The window timer is 9 bits (windows up to 256 cycles), and the division's width
+follows G (DIV_W holds G x 32 + 8 x 2047).
+
 ## Reference loss
 
 The ref domain keeps a heartbeat: a 3-bit Gray count of reference edges and a 2-bit mode (off,
 search, close, lock) that tells the fb domain its limit. The fb domain samples it through two
 flops and sets ref_lost once it reads the same value for 16 fb samples in BAND, LOCATE and TRIM
-(fb may run at 2 to 3 times the reference there), 4 in CLOSE and 2 in ACQUIRE and LOCKED (a
+(fb may run at up to about 6.5 times the reference there: the ring's top over 16), 4 in CLOSE and 2 in ACQUIRE and LOCKED (a
 running reference leaves at most one). ref_lost at once forces cp_en to 0, pfd_rst to 1, sel_pll
 and the lock pin to 0, whatever the frozen ref domain holds, and band and code stay as they are.
 
@@ -77,7 +101,7 @@ These are all the signals that cross between the three domains.
 
 | | signal | from, to | scheme |
 |---|---|---|---|
-| (a) | fb edge count, 10 bits | fb to ref | Gray-coded counter register, two flops, converted to binary in the ref domain |
+| (a) | fb edge count, 11 bits | fb to ref | Gray-coded counter register, two flops, converted to binary in the ref domain |
 | (b) | heartbeat: reference edge count (3 bits) and mode (2 bits) | ref to fb | Gray count and Gray-ordered mode in one register that changes one bit a cycle (the count stands still on the cycle the mode changes; the two mode steps that change both bits pass through a value that only loosens the limit for one sample), two flops |
 | (c) | ref_lost | fb to ref and pclk | to ref as its request toggle, two flops; to pclk as a level, two flops |
 | (d) | CTRL word and its request toggle | pclk to ref | word held steady while the request is open; toggle through two flops, acknowledge toggle back through two flops. A CTRL write while a request is open is refused with pslverr. Word, toggle and the acknowledge's flops are reset by rst_n, as the ref domain is, never by presetn |
@@ -110,7 +134,7 @@ after rst_n's release reaches pclk, a CTRL write is refused with pslverr.
 |---|---|---|---|
 | 0x00 | CTRL | read, write | [0] en, [1] bypass, [2] restart (reads 0), [3] clear sticky flags (reads 0), [13:8] N (16 to 32, else pslverr), [18:16] band override, [19] band override on, [29:24] code override, [30] code override on |
 | 0x04 | STATUS | read | [0] lock, [1] loss_of_lock, [2] ref_lost, [3] out_of_range, [4] trim_fail, [5] busy (a CTRL write in flight), [11:8] state |
-| 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi |
+| 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi (the trim's counts at 16 over MG cycles, 511 above) |
 | 0x0c | LOCKTIME | read | [15:0] reference cycles from the start of the sequence to lock |
 
 CTRL resets to the straps on rst_n, not on presetn. STATUS reads lock as 0 and ref_lost as 1 while the fb domain holds
