@@ -1,5 +1,6 @@
 """The `model` bench: ring and blocks at the corner, the loop over every N and band, the budget."""
 
+import os
 import pathlib
 import resource
 import sys
@@ -81,7 +82,7 @@ def jitter_figures(folder, op, block, kvco):
 
 LOCK_NS = (16, 24, 32)   # and the N nearest a band edge
 LOCK_STOP = 50e-6        # each cold start's run
-LOCK_WORKERS = 4
+LOCK_WORKERS = int(os.environ.get("MODEL_LOCK_WORKERS", "4"))   # cold starts at once
 
 
 def lock_figures(folder, curves, vdd, block):
@@ -142,7 +143,7 @@ def table(pairs, fails):
                      f"  {p['v_lock']:8.4f}  {p['kvco'] / 1e6:10.1f}  {p['icp'] * 1e6:6.2f}  {p['fc'] / 1e6:6.3f}"
                      f"  {p['pm']:6.2f}  {p['f3db'] / 1e6:8.3f}  {p['pm_sampled']:7.2f}  {p['fc16'] / 1e6:8.3f}")
     for f in fails:
-        lines.append(f"  {f['n']:2d}   {f['band']}  trim_fail: dC = {f['dc']} below {trim.DC_FLOOR}")
+        lines.append(f"  {f['n']:2d}   {f['band']}  trim_fail: dC = {f['dc']} below {trim.DC_MIN}")
     return "\n".join(lines)
 
 

@@ -245,9 +245,11 @@ def sweep(curves, vdd, icp, r, c1, c2, kvco_at, n_all=N_ALL, fref=trim.FREF):
             if not holds(f_taps, target):
                 continue
             lo, hi = trim.bracket_pair(f_taps, target)
-            c_lo, c_hi = trim.count(f_taps[lo], n, trim.MG, fref), trim.count(f_taps[hi], n, trim.MG, fref)
+            # counted with the divider at trim.N_SEARCH, as the logic counts
+            c_lo = trim.count(f_taps[lo], trim.N_SEARCH, trim.MG, fref)
+            c_hi = trim.count(f_taps[hi], trim.N_SEARCH, trim.MG, fref)
             try:
-                code = trim.trim_code(c_lo, c_hi)
+                code = trim.trim_code(c_lo, c_hi, n)
             except ValueError:
                 fails.append({"n": n, "band": band, "dc": c_hi - c_lo})
                 continue

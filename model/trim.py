@@ -31,10 +31,14 @@ TAPS = _constant(_RTL, "TAPS")
 PRESET = _constant(_RTL, "PRESET_TAP")  # the band search's tap: 0.55 Vdd
 MB = _constant(_RTL, "MB")             # band and locate count window, reference cycles
 MG = _constant(_RTL, "MG")             # trim count window, reference cycles
+# The searches and the trim count fb with the divider at N_SEARCH whatever the target N; a ring at
+# N fref then gives target(N) = MB N / N_SEARCH edges in MB cycles (N with MB = 16).
+N_SEARCH = _constant(_RTL, "N_SEARCH")
 
-# The trim constant. With fc = Icp R Kvco / (2 pi N), Icp = code Iu and the counts'
-# dC = MG Kvco (0.1 Vdd) / (N fref), code = G / dC holds fc at its nominal value when
+# The trim constant. With fc = Icp R Kvco / (2 pi N), Icp = code Iu and the counts' difference
+# at N, dC = MG Kvco (0.1 Vdd) / (N fref), code = G / dC holds fc at its nominal value when
 #     G = 2 pi fc MG (0.1 Vdd) / (fref Iu R).
+# The logic counts at N_SEARCH, dC16 = dC N / N_SEARCH, so code = G N / (N_SEARCH dC16).
 # Iu = a Vdd / Rref (the architecture, The pump's reference current), so Vdd cancels, and Rref / R
 # is a ratio of like resistors: G holds at every corner. Numbers, as designed at tt (1.8 V, 27 C),
 # from one operating point of the bias and pump cells and the filter cell (build/loop/iu.sp):
@@ -53,7 +57,8 @@ G = _constant(_RTL, "G")
 
 CODE_MIN, CODE_MAX = _constant(_RTL, "CODE_MIN"), _constant(_RTL, "CODE_MAX")
 CODE_FAIL = _constant(_RTL, "CODE_FAIL")
-DC_FLOOR = _constant(_RTL, "DC_FLOOR")  # dC below this is a dead or stuck ring: trim_fail, code CODE_FAIL
+DC_FLOOR = _constant(_RTL, "DC_FLOOR")  # in 64 cycles: dC16 below DC_MIN is a dead or stuck ring
+DC_MIN = DC_FLOOR * MG // 64            # trim_fail, code CODE_FAIL (the logic's DC_MIN)
 BANDS = _constant(_RTL, "BANDS")
 
 
@@ -71,11 +76,18 @@ def count(f, n, m, fref=FREF):
     return int(math.floor(m * f / (n * fref) + 1e-9))
 
 
+def target(n):
+    """The searches' count target at the target N: MB N / N_SEARCH edges in MB cycles."""
+    return MB // N_SEARCH * n
+
+
 def nearest_band(f_preset, n, fref=FREF):
     """The band the search keeps: the one whose frequency at the PRESET tap is nearest n fref.
 
     f_preset[b] is band b's frequency there, all BANDS of them (0 for a ring that does not run).
-    The logic's binary search over monotonic bands, then its comparison of neighbours, ends there.
+    The logic's binary search over monotonic bands, then its comparison of neighbours, ends there
+    (its counts at N_SEARCH are proportional to the frequency, so the nearest count is the nearest
+    frequency, up to the counts' whole edges).
     """
     f_preset = [float(x) for x in f_preset]
     if len(f_preset) != BANDS or not all(np.isfinite(f_preset)) or min(f_preset) < 0:
@@ -87,15 +99,16 @@ def nearest_band(f_preset, n, fref=FREF):
 def out_of_range(band, f_band_preset, f_band_end, n, fref=FREF):
     """The window-end recount: True when the logic would set out_of_range.
 
-    Only band 7 counting low at the PRESET tap (count over MB below MB) is counted again at the
-    top tap, f_band_end its frequency there; only band 0 counting high, at the bottom tap. Out of
-    range when that count still misses MB by 2 or more. Any other band is in range.
+    The counts are over MB cycles at N_SEARCH, against target(n). Only band 7 counting low at the
+    PRESET tap is counted again at the top tap, f_band_end its frequency there; only band 0
+    counting high, at the bottom tap. Out of range when that count still misses the target by 2 or
+    more. Any other band is in range.
     """
-    c = count(f_band_preset, n, MB, fref)
-    if band == BANDS - 1 and c < MB:
-        return count(f_band_end, n, MB, fref) <= MB - 2
-    if band == 0 and c > MB:
-        return count(f_band_end, n, MB, fref) >= MB + 2
+    c, t = count(f_band_preset, N_SEARCH, MB, fref), target(n)
+    if band == BANDS - 1 and c < t:
+        return count(f_band_end, N_SEARCH, MB, fref) <= t - 2
+    if band == 0 and c > t:
+        return count(f_band_end, N_SEARCH, MB, fref) >= t + 2
     return False
 
 
@@ -140,32 +153,36 @@ def bracket_pair(f_taps, target):
     return m - 1, m + 1
 
 
-def trim_code(c_lo, c_hi):
-    """Pump code from the two bracket counts over MG: clamp(round(G / dC), 4, 63).
+def trim_code(c_lo, c_hi, n):
+    """Pump code from the two bracket counts over MG at N_SEARCH, for the target N:
+    clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX), dC16 = c_hi - c_lo.
 
-    round is half up (the logic's). dC below DC_FLOOR raises ValueError (trim_fail).
+    round is half up, in whole numbers as the logic divides: floor((G N + 8 dC16) / (16 dC16)).
+    dC16 below DC_MIN raises ValueError (trim_fail).
     """
     dc = c_hi - c_lo
-    if dc < DC_FLOOR:
-        raise ValueError(f"trim_fail: dC = {dc} is below {DC_FLOOR} (a dead or stuck ring)")
-    return min(max(int(math.floor(G / dc + 0.5)), CODE_MIN), CODE_MAX)
+    if dc < DC_MIN:
+        raise ValueError(f"trim_fail: dC = {dc} is below {DC_MIN} (a dead or stuck ring)")
+    half = N_SEARCH // 2
+    return min(max((G * n + half * dc) // (N_SEARCH * dc), CODE_MIN), CODE_MAX)
 
 
 def locate_and_trim(f_taps, n, vdd, fref=FREF):
-    """In the chosen band (its curve at every tap): the bracket pair, its counts over MG, the
-    pump code and the lock voltage. Raises ValueError for trim_fail or a target outside the band.
+    """In the chosen band (its curve at every tap): the bracket pair, its counts over MG at
+    N_SEARCH, the pump code for N and the lock voltage. Raises ValueError for trim_fail or a
+    target outside the band.
     """
-    target = n * fref
-    lo, hi = bracket_pair(f_taps, target)
-    c_lo, c_hi = count(f_taps[lo], n, MG, fref), count(f_taps[hi], n, MG, fref)
+    f_target = n * fref
+    lo, hi = bracket_pair(f_taps, f_target)
+    c_lo, c_hi = count(f_taps[lo], N_SEARCH, MG, fref), count(f_taps[hi], N_SEARCH, MG, fref)
     return {"tap_lo": lo, "tap_hi": hi, "c_lo": c_lo, "c_hi": c_hi,
-            "code": trim_code(c_lo, c_hi), "v_lock": lock_voltage(f_taps, target, vdd)}
+            "code": trim_code(c_lo, c_hi, n), "v_lock": lock_voltage(f_taps, f_target, vdd)}
 
 
 def band_edge_n(f_preset, ns, fref=FREF):
     """Of the divide ratios ns, the one whose target lies nearest a band edge of the search: where
-    the two bands around it count equally far from MB at the PRESET tap, so that the choice
-    between them is closest. f_preset[b] is band b's frequency there. Ratios whose target lies
+    the two bands around it count equally far from target(n) at the PRESET tap, so that the choice
+    between them is closest (in the logic's counts, at N_SEARCH). f_preset[b] is band b's frequency there. Ratios whose target lies
     beyond every band have no edge and are skipped; None if none is left.
     """
     f_preset = [float(x) for x in f_preset]
@@ -173,12 +190,12 @@ def band_edge_n(f_preset, ns, fref=FREF):
         raise ValueError(f"band_edge_n: {BANDS} preset frequencies rising with the band are needed")
     best, best_margin = None, None
     for n in ns:
-        counts = [MB * f / (n * fref) for f in f_preset]
-        above = [b for b in range(BANDS) if counts[b] >= MB]
+        counts, t = [MB * f / (N_SEARCH * fref) for f in f_preset], target(n)
+        above = [b for b in range(BANDS) if counts[b] >= t]
         if not above or above[0] == 0:
             continue
         k = above[0]
-        margin = abs((MB - counts[k - 1]) - (counts[k] - MB))
+        margin = abs((t - counts[k - 1]) - (counts[k] - t))
         if best_margin is None or margin < best_margin:
             best, best_margin = int(n), margin
     return best

@@ -139,8 +139,8 @@ def test_too_few_edges_fails():
 # ---- the behavioural loop ----
 
 def test_behavioural_loop_locks():
-    # The ideal ring's line gives the pump code by the trim formula (taps 4 and 6 count 46 and
-    # 82: dC 36, code 11) and the lock at V0. Started 5 mV above it on C2 and the reference
+    # The ideal ring's line gives the pump code by the trim formula (taps 4 and 6 count 92 and
+    # 164 at 16: dC16 72, code 411 x 32 / (16 x 72) = 11.4: 11) and the lock at V0. Started 5 mV above it on C2 and the reference
     # 100 ps after the first fb edge; after 3 us:
     #   |freq_error_ppm| <= 1   the brief's lock criterion;
     #   phase_error_ps <= 2     ideal blocks with one edge shape at ref and fb give 0; what is
@@ -160,7 +160,7 @@ def test_behavioural_loop_locks():
     assert values["phase_error_ps"] == pytest.approx(abs(values["phase_offset_ps"]))
     assert values["spur_dbc"] <= -60.0
     assert 49.5 <= values["duty_min_pct"] <= 50.5
-    assert (values["loop_code"], values["loop_dc"]) == (11, 36)
+    assert (values["loop_code"], values["loop_dc"]) == (11, 72)
     assert values["loop_vlock_v"] == pytest.approx(top.V0, abs=1e-6)
 
 
@@ -190,14 +190,18 @@ def test_nearest_band():
 
 
 def test_window_end_recount():
-    # Band 7 counting low at the preset (700 MHz: 14 of 16) is counted again at the top tap.
+    # Counts over 16 cycles at 16: a ring at f counts f / 25 MHz; the target at N = 32 is 32.
+    # Band 7 counting low at the preset (700 MHz: 28 of 32) is counted again at the top tap.
     assert not trim.out_of_range(7, 700e6, 900e6, 32)     # reaches the target there
-    assert not trim.out_of_range(7, 700e6, 760e6, 32)     # 15.2: 15, a miss of 1
-    assert trim.out_of_range(7, 700e6, 740e6, 32)         # 14.8: 14, a miss of 2
-    # Band 0 counting high (900 MHz: 18) is counted again at the bottom tap.
-    assert not trim.out_of_range(0, 900e6, 840e6, 32)     # 16.8: 16
-    assert not trim.out_of_range(0, 900e6, 880e6, 32)     # 17.6: 17, a miss of 1
-    assert trim.out_of_range(0, 900e6, 900e6, 32)         # 18, a miss of 2
+    assert not trim.out_of_range(7, 700e6, 790e6, 32)     # 31.6: 31, a miss of 1
+    assert trim.out_of_range(7, 700e6, 760e6, 32)         # 30.4: 30, a miss of 2
+    # Band 0 counting high (900 MHz: 36) is counted again at the bottom tap.
+    assert not trim.out_of_range(0, 900e6, 820e6, 32)     # 32.8: 32
+    assert not trim.out_of_range(0, 900e6, 840e6, 32)     # 33.6: 33, a miss of 1
+    assert trim.out_of_range(0, 900e6, 850e6, 32)         # 34, a miss of 2
+    # At N = 16 the target is 16 and a count is 16 f / (16 x 25 MHz): 370 MHz counts 14.8, a miss of 2
+    assert not trim.out_of_range(7, 350e6, 380e6, 16)     # 15.2: 15
+    assert trim.out_of_range(7, 350e6, 370e6, 16)
     # Any other band, or band 7 not counting low, is in range whatever its top.
     assert not trim.out_of_range(7, 805e6, 0.0, 32)
     assert not trim.out_of_range(3, 500e6, 0.0, 32)
@@ -248,26 +252,32 @@ def test_bracket_pair_around_the_nearest_tap():
 
 
 def test_trim_code(monkeypatch):
-    assert trim.trim_code(46, 82) == 11       # 411 / 36 = 11.42
-    assert trim.trim_code(41, 79) == 11       # 411 / 38 = 10.82
-    assert trim.trim_code(0, 17) == 24        # 24.2
-    assert trim.trim_code(0, 13) == 32        # 31.6: bit 5 on
-    assert trim.trim_code(0, 9) == 46         # 45.7
-    assert trim.trim_code(0, 200) == 4        # 2.55: clamped
-    assert trim.trim_code(10, 10 + trim.DC_FLOOR) == 63   # the floor itself still trims
+    # counts at 16; at N = 16 the code is G / dC16, at N it is G N / (16 dC16)
+    assert trim.trim_code(46, 82, 16) == 11       # 411 / 36 = 11.42
+    assert trim.trim_code(41, 79, 16) == 11       # 411 / 38 = 10.82
+    assert trim.trim_code(0, 17, 16) == 24        # 24.2
+    assert trim.trim_code(0, 13, 16) == 32        # 31.6: bit 5 on
+    assert trim.trim_code(0, 9, 16) == 46         # 45.7
+    assert trim.trim_code(0, 200, 16) == 4        # 2.55: clamped
+    assert trim.trim_code(92, 164, 32) == 11      # 411 x 32 / (16 x 72) = 11.42: as 411 / 36 at 32
+    assert trim.trim_code(0, 54, 24) == 11        # 411 x 24 / (16 x 54) = 11.42: as 411 / 36 at 24
+    assert trim.trim_code(0, 26, 32) == 32        # 31.6
+    assert trim.trim_code(10, 10 + trim.DC_MIN, 32) == 63   # the floor itself still trims
     with pytest.raises(ValueError, match="trim_fail"):
-        trim.trim_code(50, 50 + trim.DC_FLOOR - 1)
+        trim.trim_code(50, 50 + trim.DC_MIN - 1, 32)
     # 411 = 3 * 137 gives no exact half below the clamp; with 510, 8.5 rounds half up (not to even)
     monkeypatch.setattr(trim, "G", 510)
-    assert trim.trim_code(0, 60) == 9
+    assert trim.trim_code(0, 60, 16) == 9
+    assert trim.trim_code(0, 120, 32) == 9        # 8.5 again
 
 
 def test_trim_code_clamps_at_the_top_code():
-    # A dC whose G / dC rounds above 63 takes 63, the six-bit DAC's top code.
+    # A dC16 whose G N / (16 dC16) rounds above 63 takes 63, the six-bit DAC's top code.
     assert trim.CODE_MAX == 63
-    assert trim.trim_code(0, 6) == 63         # 68.5: clamped
-    assert trim.trim_code(0, 5) == 63         # 82.2: clamped
-    assert trim.trim_code(20, 26) == trim.trim_code(0, 6)
+    assert trim.trim_code(0, 12, 32) == 63         # 68.5: clamped
+    assert trim.trim_code(0, 10, 32) == 63         # 82.2: clamped
+    assert trim.trim_code(20, 32, 32) == trim.trim_code(0, 12, 32)
+    assert trim.trim_code(0, 14, 32) == 59         # 58.7: below the clamp
 
 
 def test_controls_carry_six_code_bits():
@@ -292,7 +302,7 @@ def test_trim_constant_is_its_derivation():
 def test_whole_choice_on_the_ideal_line():
     f = [top.ideal_ring(trim.tap_fraction(k), 1.8) for k in range(trim.TAPS)]
     got = trim.locate_and_trim(f, 32, 1.8)
-    assert (got["tap_lo"], got["tap_hi"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 46, 82, 11)
+    assert (got["tap_lo"], got["tap_hi"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 92, 164, 11)
     assert got["v_lock"] == pytest.approx(top.V0, abs=1e-12)
 
 

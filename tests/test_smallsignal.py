@@ -211,7 +211,7 @@ def test_sweep_pairs_taken_and_skipped():
     # band 0 holds 400 .. 600 MHz (N 16 .. 24), band 1 500 .. 800 (N 20 .. 32), band 2 only 700 (N 28)
     assert taken == {(n, 0) for n in range(16, 25)} | {(n, 1) for n in range(20, 33)}
     assert fails == [{"n": 28, "band": 2, "dc": fails[0]["dc"]}]
-    assert fails[0]["dc"] < trim.DC_FLOOR
+    assert fails[0]["dc"] < trim.DC_MIN
 
 
 def test_sweep_pair_by_hand():
@@ -220,14 +220,16 @@ def test_sweep_pair_by_hand():
     p = next(p for p in pairs if (p["n"], p["band"]) == (24, 0))
     f = CURVES[0]
     assert (p["tap_lo"], p["tap_hi"]) == (8, 10)
-    c_lo = math.floor(64 * f[8] / (24 * 25e6) + 1e-9)
-    c_hi = math.floor(64 * f[10] / (24 * 25e6) + 1e-9)
-    assert (p["c_lo"], p["c_hi"]) == (c_lo, c_hi) == (57, 64)
-    assert p["code"] == min(max(math.floor(trim.G / (c_hi - c_lo) + 0.5), 4), 63) == 59
+    # counted at 16: dC16 = 14 is dC at 24 (57 to 64 over 64 cycles) times 24 / 16, rounded down
+    c_lo = math.floor(64 * f[8] / (16 * 25e6) + 1e-9)
+    c_hi = math.floor(64 * f[10] / (16 * 25e6) + 1e-9)
+    assert (p["c_lo"], p["c_hi"]) == (c_lo, c_hi) == (86, 96)
+    # G N / (16 dC16) = 411 x 24 / 160 = 61.65 (round(G / dC) at 24 gave 59: dC 7 against 10 x 16 / 24)
+    assert p["code"] == min(max(math.floor(trim.G * 24 / (16 * (c_hi - c_lo)) + 0.5), 4), 63) == 62
     slope = 300e6 / (0.5 * VDD)
     assert p["kvco"] == pytest.approx(slope, rel=1e-12)
     assert p["v_lock"] == pytest.approx(0.8 * VDD, rel=1e-12)
-    assert p["fc"] == pytest.approx(ss.crossover(59 * IU, slope, 24, R, C1, C2), rel=1e-12)
+    assert p["fc"] == pytest.approx(ss.crossover(62 * IU, slope, 24, R, C1, C2), rel=1e-12)
     assert p["fc16"] == pytest.approx(ss.crossover(16 * IU, slope, 24, R, C1, C2), rel=1e-12)
 
 

@@ -15,7 +15,7 @@ entry.
 |---|---|
 | run.py | the entry: `--bench model` and `--bench loop` (the signoff benches), `--transistors` and `--cell` (the whole loop and the trials, benches/loop_long.py, `make loop-long`), `--jitter N` (the jitter budget alone) |
 | top.py | the analog top's names and start state that the decks share: pll_core's nets and ports, each block's ideal and transistor instance with its .ic, the control bits, N and the step limit, and the logic's choice (band, code, lock voltage) where a run starts |
-| trim.py | the logic's choice as plain functions: band search with the window-end recount, bracket pair, pump code = clamp(round(G / dC), 4, 63) with G = 411 and its derivation, lock voltage; G, the clamp and the windows are read from rtl/pll_ctrl_pkg.sv |
+| trim.py | the logic's choice as plain functions, counting with the divider at 16 as the logic does: band search against N counts in 16 cycles with the window-end recount, bracket pair, pump code = clamp(round(G N / (16 dC16)), 4, 63) with G = 411 and its derivation, lock voltage; G, the clamp, the floor and the windows are read from rtl/pll_ctrl_pkg.sv |
 | vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
 | vco_bands.va | the same for all eight bands: one curve module a band (paced_curve) and the band and N bits choosing among them (paced_bands), for the runs with pll_ctrl |
 | cosim.py, cosim.sp | the model's loop with pll_ctrl and its testbench (benches/logic_tb.sv) through d_cosim: the deck, the Icarus build, the run, and the lock time |
@@ -38,7 +38,7 @@ entry.
    800 MHz lock voltage, each code held 10 us (bit 5 settles in 6.2 us at ss); the filter's R, C1, C2; the PFD's reset pulse; the
    divider's delay.
 3. For every N = 16 to 32 and every band whose range holds N fref: the logic's bracket pair, its
-   counts over 64 reference cycles, the code by trim.py, the lock voltage, Kvco as the fitted
+   counts over 64 reference cycles at 16, the code by trim.py, the lock voltage, Kvco as the fitted
    curve's slope there, then crossover and phase margin of G(s), the closed-loop -3 dB of
    G / (1 + G), and the margin of the sampled loop (the exact impulse-invariant loop: each
    cycle's charge at the reference edge). Printed: bw_min_mhz, bw_max_mhz, pm_min_deg,
