@@ -14,10 +14,12 @@ read-back against the ref domain's en, N and state, and a later write taken); an
 reference's frequency in lock: 5% (followed, lock held), 50% (loss_of_lock, ACQUIRE with band and
 code held locks again) and to 1.25 times the ring's top at N = 32 (ACQUIRE times out to BAND, the
 new search ends out of range with the output gated, and a restart at the first frequency locks).
-The unreachable frequency is that same 1.25 times the ring's top, from the tt curves. In every case
-whose reference stops, each ref_lost must come the architecture's number of fb edges after the last
-reference edge (2 unchanged heartbeat samples in ACQUIRE and LOCKED, 4 from CLOSE, 16 in BAND,
-LOCATE and TRIM, plus the first sample and the two synchronising flops), with the pump off.
+The unreachable frequency is that same 1.25 times the ring's top, from the tt curves. In every lock
+case the logic's band, tap m and code must be model/trim.py's on the loop's own bands
+(model_choice), so that the model and pll_ctrl cannot drift apart. In every case whose reference
+stops, each ref_lost must come the architecture's number of fb edges after the last reference edge
+(2 unchanged heartbeat samples in ACQUIRE and LOCKED, 4 from CLOSE, 16 in BAND, LOCATE and TRIM,
+plus the first sample and the two synchronising flops), with the pump off.
 """
 
 import os
@@ -37,7 +39,7 @@ import trim  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases"
 CURVE_SETS = ("tt", "ss_125c", "ff_-40c")
-WORKERS = 4
+WORKERS = int(os.environ.get("LOGIC_WORKERS", "4"))   # cosimulations at once
 LOCK_LIMIT = 40e-6        # the specification's lock time
 MOVED_MIN = 0.05          # a long outage moves the ring by at least this fraction
 HELD_MAX = 1e-3           # vctrl's drift while the pump is held off, V
@@ -165,7 +167,44 @@ def judge_latency(result):
     return ok, notes
 
 
-def judge(name, loop, case, kind, t_stop, result):
+def model_choice(loop, n):
+    """What model/trim.py chooses on the loop's own bands (the fitted curves at the taps): the
+    band, and on each band the tap m and the codes that whole counts allow. A window of MB or MG
+    cycles holds floor(m f / (16 fref)) fb edges or one more, by the window's phase, so each count
+    of the pair may be one above trim.count: the codes of those four pairs."""
+    f_taps = [[float(band.f(trim.tap_fraction(k) * loop.vdd)) for k in range(trim.TAPS)] for band in loop.bands]
+    f_preset = [f[trim.PRESET] for f in f_taps]
+    band = trim.nearest_band(f_preset, n, loop.fref)
+    # the band search's choice is open where the two bands around the target are within a count
+    counts = sorted((abs(trim.MB * f / (trim.N_SEARCH * loop.fref) - trim.target(n)), b) for b, f in enumerate(f_preset))
+    bands = {band} | ({counts[1][1]} if counts[1][0] - counts[0][0] <= 1 else set())
+    choice = {}
+    for b in bands:
+        got = trim.locate_and_trim(f_taps[b], n, loop.vdd, loop.fref)
+        codes = set()
+        for d_lo in (0, 1):
+            for d_hi in (0, 1):
+                try:
+                    codes.add(trim.trim_code(got["c_lo"] + d_lo, got["c_hi"] + d_hi, n))
+                except ValueError:
+                    pass
+        choice[b] = (got["tap_lo"] + 1, codes)
+    return choice
+
+
+def judge_choice(loop, n, result):
+    """(passed, note): the logic's band, tap m and code against model/trim.py's on the same bands."""
+    band, tap, code = (event_value(result, key, None) for key in ("band", "tap", "code"))
+    if None in (band, tap, code):
+        return False, "no band, tap or code logged"
+    band, tap, code = int(band), int(tap), int(code)
+    choice = model_choice(loop, n)
+    want = "; ".join(f"band {b} tap {m} code {'/'.join(map(str, sorted(c)))}" for b, (m, c) in sorted(choice.items()))
+    ok = band in choice and choice[band][0] == tap and code in choice[band][1]
+    return ok, f"band {band} tap {tap} code {code} (model/trim.py: {want})"
+
+
+def judge(name, loop, case, kind, t_stop, result, n=None):
     """(passed, notes): the testbench's checks and the bench's own measures."""
     notes, ok = [], result.done
     if not result.done:
@@ -192,6 +231,10 @@ def judge(name, loop, case, kind, t_stop, result):
         notes += more
 
     if kind == "lock":
+        if n is not None:
+            passed, text = judge_choice(loop, n, result)
+            ok = ok and passed
+            notes.append(text)
         lock = cosim.lock_time(result, loop.vdd, t_stop)
         if lock["lock_s"] is None or lock["lock_s"] > LOCK_LIMIT:
             ok = False
@@ -248,7 +291,7 @@ def run_case(folder, item):
         result = cosim.run(folder / name, name, loop, case, n, t_stop, params)
     except cosim.CosimError as error:
         return name, False, [f"run failed: {error}"], 0.0
-    ok, notes = judge(name, loop, case, kind, t_stop, result)
+    ok, notes = judge(name, loop, case, kind, t_stop, result, n)
     return name, ok, notes, result.seconds
 
 

@@ -129,7 +129,8 @@ def test_band_edge_n_finds_the_closest_choice_in_either_order():
 
 
 def test_the_trim_constants_come_from_the_logic(tmp_path):
-    assert (trim.G, trim.CODE_MIN, trim.CODE_MAX, trim.DC_FLOOR, trim.MB, trim.MG) == (411, 4, 63, 4, 16, 64)
+    assert (trim.G, trim.CODE_MIN, trim.CODE_MAX, trim.DC_FLOOR, trim.MB, trim.MG) == (411, 4, 63, 8, 16, 64)
+    assert (trim.N_SEARCH, trim.DC_MIN, trim.target(32)) == (16, 8, 32)
     package = tmp_path / "pkg.sv"
     package.write_text("package p;\n  localparam int G = 123;\nendpackage\n")
     constants = trim._package_constants(package)
@@ -177,3 +178,23 @@ def test_case_files_read_back():
     assert table["vdd"] == [1.8] and all(len(table[f"band{b}"]) == 11 for b in range(8))
     blocks = logic.read_pairs(ROOT / "tests" / "cases" / "model_blocks_tt.txt")
     assert set(blocks) >= {"iu", "kup", "kdn", "r", "c1", "c2", "t_reset"}
+
+
+def test_the_logics_choice_is_judged_against_model_trim():
+    # On the tt curves at N = 32 model/trim.py keeps band 2 (band 3 lies within a count at 16, so
+    # the search may keep either), tap m = 5 and code 9; the logic's last band, tap and code must be one
+    # of those choices.
+    blocks = logic.read_pairs(ROOT / "tests" / "cases" / "model_blocks_tt.txt")
+    loop, _ = logic.loop_for("tt", blocks)
+    choice = logic.model_choice(loop, 32)
+    assert set(choice) == {2, 3} and choice[2] == (5, {9})
+
+    def result(band, tap, code):
+        return cosim.Result(events=[(0.0, "band", "4"), (0.0, "code", "16"), (1e-6, "band", str(band)),
+                                    (2e-6, "tap", str(tap)), (3e-6, "code", str(code))], done=True)
+
+    assert logic.judge_choice(loop, 32, result(2, 5, 9))[0]
+    assert not logic.judge_choice(loop, 32, result(2, 5, 10))[0]     # another code
+    assert not logic.judge_choice(loop, 32, result(2, 4, 9))[0]      # another tap
+    assert not logic.judge_choice(loop, 32, result(1, 5, 9))[0]      # a band the search cannot keep
+    assert not logic.judge_choice(loop, 32, cosim.Result(events=[], done=True))[0]
