@@ -1,9 +1,9 @@
 // ref domain of pll_ctrl: the start-up sequence and the lock detector. After the bias wait it
 // searches the band by counting fb edges against the reference at the 0.55 Vdd preset, finds the
 // preset pair 0.1 Vdd apart around the lock point, sets the pump code from the pair's count
-// difference, closes the loop and watches its frequency in windows of 32 cycles. Every count
-// is judged two cycles after its window ends, so a window that spans a reference outage is
-// dropped by the loss handling first.
+// difference (these three count with the divider at N_SEARCH = 16 whatever N), closes the loop and
+// watches its frequency in windows of 32 cycles. Every count is judged two cycles after its window
+// ends, so a window that spans a reference outage is dropped by the loss handling first.
 module pll_seq
   import pll_ctrl_pkg::*;
 (
