@@ -33,6 +33,14 @@ let qtries = 0
 let qdone = 0
 let qtstop = 0
 let qtmax = 0
+let qpick = -1
+let qlock = -1
+let qklock = 0
+let qslot = 0
+let qfp = vector(2)*0
+let qs = 0
+let qvp = 0
+let qx = 0
 op
 let const.qvs = v(vdd)
 let const.qvth = const.qvs/2
@@ -142,6 +150,95 @@ while const.qtries < 6
   end
   destroy all
 end
+* the band that the logic picks for 800 MHz: the one whose frequency at the preset tap 0.55 Vdd
+* (grid point 5) is nearest 800 MHz; its lock point is where its curve crosses 800 MHz (linear
+* between the grid points, the crossing nearest 0.55 Vdd), qslot the grid step that holds it
+if const.qbad = 0
+  let const.qk = 1e12
+  let const.qband = 0
+  while const.qband < 8
+    if abs(const.qf[11*const.qband + 5] - 800e6) < const.qk
+      let const.qk = abs(const.qf[11*const.qband + 5] - 800e6)
+      let const.qpick = const.qband
+    end
+    let const.qband = const.qband + 1
+  end
+  let const.qk = 1e9
+  let const.qi = 0
+  while const.qi < 10
+    let const.qtries = 11*const.qpick + const.qi
+    if const.qf[const.qtries] <= 800e6
+      if const.qf[const.qtries + 1] > 800e6
+        let const.qx = 0.3 + 0.05*(const.qi + (800e6 - const.qf[const.qtries])/(const.qf[const.qtries + 1] - const.qf[const.qtries]))
+        if abs(const.qx - 0.55) < const.qk
+          let const.qk = abs(const.qx - 0.55)
+          let const.qlock = const.qx
+          let const.qslot = const.qi
+          let const.qklock = (const.qf[const.qtries + 1] - const.qf[const.qtries])/(0.05*const.qvs)
+        end
+      end
+    end
+    let const.qi = const.qi + 1
+  end
+end
+* supply pushing: the picked band at the lock point's Vctrl (in volts, held) with Vdd 0.05 V above
+* and below, the band bits and the threshold at that Vdd; the grid points' rules, 10 runs at most
+if const.qlock > 0
+  let const.qbit2 = floor(const.qpick/4)
+  let const.qbit1 = floor(const.qpick/2) - 2*const.qbit2
+  let const.qbit0 = const.qpick - 2*floor(const.qpick/2)
+  let const.qx = const.qlock*const.qvs
+  alter vc dc = $&const.qx
+  let const.qs = 0
+  while const.qs < 2
+    let const.qvp = const.qvs + 0.05 - 0.1*const.qs
+    let const.qvth = const.qvp/2
+    alter vdd dc = $&const.qvp
+    let const.qlevel = const.qbit0*const.qvp
+    alter vb0 dc = $&const.qlevel
+    let const.qlevel = const.qbit1*const.qvp
+    alter vb1 dc = $&const.qlevel
+    let const.qlevel = const.qbit2*const.qvp
+    alter vb2 dc = $&const.qlevel
+    let const.qtg = 1.1/800e6
+    let const.qtries = 0
+    let const.qdone = 0
+    while const.qdone = 0
+      let const.qtstop = 11*const.qtg
+      let const.qtmax = const.qtg/50
+      tran $&const.qtmax $&const.qtstop 0 $&const.qtmax
+      let ta = -1
+      let tb = -1
+      let t2 = -1
+      let t3 = -1
+      meas tran ta when v(out)=$&const.qvth rise=3
+      meas tran tb when v(out)=$&const.qvth rise=9
+      if tb > 0
+        let tper = (tb - ta)/6
+        if tper < 0.7*const.qtg
+          let const.qtg = tper
+        else
+          let const.qfp[const.qs] = 1/tper
+          let const.qdone = 1
+        end
+      else
+        meas tran t2 when v(out)=$&const.qvth rise=1
+        meas tran t3 when v(out)=$&const.qvth rise=2
+        if t3 > 0
+          let const.qtg = 1.05*(t3 - t2)
+        else
+          let const.qtg = 8*const.qtg
+        end
+      end
+      let const.qtries = const.qtries + 1
+      if const.qtries >= 10
+        let const.qdone = 1
+      end
+      destroy all
+    end
+    let const.qs = const.qs + 1
+  end
+end
 setplot const
 if qvc > 0
   echo "fvdd_mhz = $&qvc"
@@ -153,6 +250,11 @@ if qbad > 0
   echo "fmin_mhz = failed"
   echo "fmax_mhz = failed"
   echo "overlap_min_pct = failed"
+  echo "band_pick = failed"
+  echo "lock_vdd = failed"
+  echo "kvco_lock_mhz_per_v = failed"
+  echo "band_ratio_lock = failed"
+  echo "push_mhz_per_v = failed"
 else
   let fm = qf/1e6
   let fmin = fm[0]
@@ -190,41 +292,42 @@ else
     echo "band{$&j}_kvco_mhz_per_v = $&kv"
     let j = j + 1
   end
-  * the band that holds 800 MHz nearest 0.55 Vdd, with the slope of the 0.05 Vdd step that holds it
-  * and the duty at the grid point nearest that lock point
-  let best = 1e9
-  let bsel = -1
-  let xsel = 0
-  let ksel = 0
-  let j = 0
-  while j < 8
-    let k = 0
-    while k < 10
-      let fa = fm[11*j + k]
-      let fb = fm[11*j + k + 1]
-      if fa <= 800
-        if fb > 800
-          let x = 0.3 + 0.05*(k + (800 - fa)/(fb - fa))
-          if abs(x - 0.55) < best
-            let best = abs(x - 0.55)
-            let bsel = j
-            let xsel = x
-            let ksel = (fb - fa)/(0.05*qvs)
-          end
-        end
-      end
-      let k = k + 1
-    end
-    let j = j + 1
-  end
-  if bsel >= 0
-    echo "band800 = $&bsel"
-    echo "vctrl800_vdd = $&xsel"
-    echo "kvco800_mhz_per_v = $&ksel"
-    let dsel = qdy[11*bsel + floor((xsel - 0.3)/0.05 + 0.5)]
+  * the logic's band for 800 MHz and its lock point (found above): the slope of the grid step that
+  * holds the lock point, band 7 over band 0 there (each on its own curve, linear between the grid
+  * points), the duty at the grid point nearest it, and the pushing runs' (f+ - f-)/0.1 V
+  echo "band_pick = $&qpick"
+  if qlock > 0
+    let kl = qklock/1e6
+    let pos = (qlock - 0.3)/0.05 - qslot
+    let r0 = fm[qslot] + pos*(fm[qslot + 1] - fm[qslot])
+    let r7 = fm[77 + qslot] + pos*(fm[78 + qslot] - fm[77 + qslot])
+    let rl = r7/r0
+    echo "lock_vdd = $&qlock"
+    echo "kvco_lock_mhz_per_v = $&kl"
+    echo "band_ratio_lock = $&rl"
+    let dsel = qdy[11*qpick + floor((qlock - 0.3)/0.05 + 0.5)]
     echo "duty800_pct = $&dsel"
+    let fpu = qfp[0]/1e6
+    let fpd = qfp[1]/1e6
+    echo "vco: band $&qpick at Vctrl $&qlock of Vdd, Vdd + 0.05 V: $&fpu MHz, Vdd - 0.05 V: $&fpd MHz"
+    let push = -1e12
+    if qfp[0] > 0
+      if qfp[1] > 0
+        let push = (fpu - fpd)/0.1
+      end
+    end
+    if push > -1e12
+      echo "push_mhz_per_v = $&push"
+    else
+      echo "vco: a pushing run never gave 6 whole periods"
+      echo "push_mhz_per_v = failed"
+    end
   else
-    echo "vco: no band holds 800 MHz between 0.3 and 0.8 Vdd"
+    echo "vco: band $&qpick, the logic's band for 800 MHz, does not cross 800 MHz between 0.3 and 0.8 Vdd"
+    echo "lock_vdd = failed"
+    echo "kvco_lock_mhz_per_v = failed"
+    echo "band_ratio_lock = failed"
+    echo "push_mhz_per_v = failed"
   end
   * band 7 at 800 MHz, linear between the two points that bracket it
   let psel = -1
