@@ -46,13 +46,12 @@ N_SEARCH = _constant(_RTL, "N_SEARCH")
 #     Iu = 39.93 uA / 16 = 2.4954 uA (code 16, up on, vctrl = 0.55 Vdd),
 #     R  = 2.5004 k (the filter's res_high_po_1p41, l = 9.65 um),
 #     G  = 2 pi 1.1e6 * 64 * 0.18 / (25e6 * 2.4954e-6 * 2500.4) = 510.4 for fc = 1.1 MHz.
-# G is 411 (nominal fc 0.886 MHz). The codes are small (4 to 29 over every N, band and corner,
+# G is 413 (nominal fc 0.890 MHz). The codes are small (4 to 29 over every N, band and corner,
 # most 10 or less, some held at the clamp 4), so their rounding spreads the trimmed loop by
-# about 1.4 at each corner and 1.6 over the three, and both readings of the bandwidth hold
-# 0.7 to 1.8 MHz only for G = 410 .. 423 (model bench at tt, ss and ff; with 510 the closed-loop
-# -3 dB reached 2.13 MHz at tt); 411 lies one step inside each jump of the plateau 410 .. 412
-# (above it the greatest -3 dB at ff jumps from 1.69 to 1.78 MHz; below it the least fc at ss,
-# from 0.72 to 0.69 MHz).
+# about 1.4 at each corner and 1.6 over the three. With the counts at 16, both readings of the
+# bandwidth hold 0.7 to 1.8 MHz for G = 413 alone (the three corners' sweep tables of CI with
+# G = 411, recomputed for each G, then the model bench at tt, ss and ff): at 412 the least fc at
+# ss is 0.690 MHz, at 414 the greatest -3 dB at ff 1.805 MHz.
 G = _constant(_RTL, "G")
 
 CODE_MIN, CODE_MAX = _constant(_RTL, "CODE_MIN"), _constant(_RTL, "CODE_MAX")

@@ -5,7 +5,7 @@ package pll_ctrl_pkg;
   // at N fref gives MB N / N_SEARCH edges in MB cycles (the target), and the trim's pair differs by
   // dC16 = C_hi - C_lo over MG cycles. code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX):
   // G / dC at the target N. model/trim.py reads these lines.
-  localparam int G = 411;
+  localparam int G = 413;
   localparam int CODE_MIN = 4;
   localparam int CODE_MAX = 63;
   localparam int CODE_FAIL = 16;

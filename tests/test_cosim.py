@@ -129,7 +129,7 @@ def test_band_edge_n_finds_the_closest_choice_in_either_order():
 
 
 def test_the_trim_constants_come_from_the_logic(tmp_path):
-    assert (trim.G, trim.CODE_MIN, trim.CODE_MAX, trim.DC_FLOOR, trim.MB, trim.MG) == (411, 4, 63, 8, 16, 64)
+    assert (trim.G, trim.CODE_MIN, trim.CODE_MAX, trim.DC_FLOOR, trim.MB, trim.MG) == (413, 4, 63, 8, 16, 64)
     assert (trim.N_SEARCH, trim.DC_MIN, trim.target(32)) == (16, 8, 32)
     package = tmp_path / "pkg.sv"
     package.write_text("package p;\n  localparam int G = 123;\nendpackage\n")

@@ -289,14 +289,14 @@ def test_controls_carry_six_code_bits():
 
 def test_trim_constant_is_its_derivation():
     # G = 2 pi fc Mg (0.1 Vdd) / (fref Iu R) with the pump and filter as designed at tt, for the
-    # nominal fc of 0.886 MHz (model/trim.py: both bandwidth readings over every N, band and corner).
-    g = 2 * np.pi * 0.886e6 * trim.MG * 0.1 * 1.8 / (trim.FREF * 2.4954e-6 * 2500.4)
+    # nominal fc of 0.890 MHz (model/trim.py: both bandwidth readings over every N, band and corner).
+    g = 2 * np.pi * 0.890e6 * trim.MG * 0.1 * 1.8 / (trim.FREF * 2.4954e-6 * 2500.4)
     assert trim.G == round(g)
     # At the nominal gain (2.5 GHz/V, N = 32) it gives that fc within the quantisation.
     dc = trim.MG * 2.5e9 * 0.18 / (32 * trim.FREF)
     code = trim.G / dc
     fc = code * 2.4954e-6 * 2500.4 * 2.5e9 / (2 * np.pi * 32)
-    assert fc == pytest.approx(0.886e6, rel=2e-3)
+    assert fc == pytest.approx(0.890e6, rel=2e-3)
 
 
 def test_whole_choice_on_the_ideal_line():

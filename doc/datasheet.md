@@ -95,7 +95,7 @@ out_of_range and trim_fail describe the last calibration. STATUS.state: 0 idle, 
 From reset or a CTRL write with en (in reference cycles at 25 MHz; rtl/README.md has the detail):
 bias (50), band search over the eight bands at 0.55 Vdd counting fb against the reference, the
 tap pair that brackets the lock point, the gain trim (the two taps 0.1 Vdd apart counted over 64
-cycles each: code = clamp(round(411 N / (16 dC16)), 4, 63)), all three counting with the divider
+cycles each: code = clamp(round(413 N / (16 dC16)), 4, 63)), all three counting with the divider
 at 16 whatever N, the filter preset at the lock point and the
 loop closed at a reference edge, then two 32-cycle windows within one count set lock and select
 the PLL. A window off by two counts or more in lock sets loss_of_lock and re-acquires with band

@@ -29,3 +29,10 @@ ff rises to 1.781). The price is jitter: 8.96 ps at tt and 9.40 at ff (ring 6.56
 not move at any corner. With 411, 56 of the 408 pairs sit at the clamp 4 (dC up to 148, where
 G / dC is 2.8), so there the loop runs wider than nominal. What widens the margins is the
 ring's tuning (lower Kvco, so larger codes and finer rounding), not G.
+
+**Counting at 16.** With the search and the trim counting at N = 16 (dC16 = dC N / 16, the code
+round(G N / (16 dC16))), 24 of the 408 pairs round to another code, and CI on cbc5dda (G = 411)
+missed bandwidth_low at ss: 0.690 MHz. The same sweep tables recomputed for each G left one
+value, G = 413 (nominal fc 0.890 MHz): the model bench then gives fc 0.705 to 0.965 MHz at ss and
+-3 dB up to 1.745 MHz at ff (at 412 the least fc at ss stays 0.690, at 414 the greatest -3 dB at
+ff is 1.805 on the tables).
