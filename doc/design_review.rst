@@ -218,7 +218,11 @@ specification or the lock, and *minor* where it costs margin or run time.
        184 to 192%) and makes vctrl's ripple and the filter resistor's noise count
      - serious
      - the ring's new tuning (the plan, Ring tuning)
-     - open: comes with the ring's new tuning
+     - partly built: the vco bench prints the band that the logic picks for 800 MHz, the lock point,
+       Kvco there, band 7 over band 0 at that Vctrl and the supply pushing; rows vco_kvco_lock
+       (<= 1500 MHz/V), vco_band_ratio (>= 2) and vco_lock_point (0.45 to 0.75 Vdd). Today's ring
+       misses the first two at every corner (2469 to 4190 MHz/V, 1.56 to 1.78), listed
+       (signoff/pending); the ring itself is open
    * - DR-20
      - the closed-loop -3 dB frequency is 1.48 to 1.55 times the crossover, above 1.8 MHz in 51 of
        136 pairs at ff
@@ -280,7 +284,10 @@ specification or the lock, and *minor* where it costs margin or run time.
      - at N = 32, ss, the trim's counts cannot resolve a lower Kvco (2 counts in 12 to 20)
      - serious
      - count at N = 16, Mg raised until dC >= 50, code 16..63, lock budgeted again
-     - open: comes with the ring's new tuning
+     - partly built: BAND, LOCATE and TRIM count with the divider at 16 and the code is computed
+       with the target N (rtl/pll_seq.sv, model/trim.py); the logic bench checks each lock case's
+       band, tap and code against model/trim.py, and gives the same codes as before in all 12 lock
+       cases. Mg, G and the code's range wait for the ring's new tuning
    * - DR-27, DR-28
      - the fractional mode's noise counted one-sided; down-spread wraps at integer settings
      - serious
