@@ -32,6 +32,10 @@ export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT    = 100
 
+# clock tree leaves within the SDC's max fanout of 16: CTS puts one pin more on a leaf than its cluster
+# size (17 at 16), and its own clusters are larger
+export CTS_CLUSTER_SIZE = 14
+
 # one seed, fixed
 export OR_SEED = 1
 
