@@ -19,12 +19,12 @@ the whole transistor loop started in lock. The logic is checked by lint, a reset
 and the logic bench, which closes it around the loop model, and goes through the kit's stock
 OpenROAD flow (flow/), routed and checked for timing at its slow and fast corners, DRC and LVS.
 The datasheet is doc/datasheet.md. On the cells with junctions and wire loads, `signoff run`
-ends SIGNOFF OPEN on signoff/paced_ring.toml (every row met but the three rows of the
-specification not built yet, which stand on the pending list) and SIGNOFF PASS on the drawn
-ring's signoff/vco_ring.toml (CI on 1e15fb6); only SIGNOFF PASS is signed off. Three of the
-architecture's own budgets are not met and stand on the pending list (signoff/pending), with
-their figures and attempts: CI's time on eight and on two cores, and vctrl's drift on a lost
-reference.
+ends SIGNOFF OPEN on signoff/paced_ring.toml (every row met but the ring's two tuning rows
+vco_kvco_lock and vco_band_ratio, which stand on the pending list while a new ring is designed)
+and SIGNOFF PASS on the drawn ring's signoff/vco_ring.toml (CI on f7fcb1b); only SIGNOFF PASS is
+signed off. Six of the architecture's own budgets are not met and stand on the pending list
+(signoff/pending), with their figures and attempts: CI's time on eight and on two cores, vctrl's
+drift on a lost reference, the loop's bandwidth budget, the sampled margin's and the jitter's.
 
 ## Block diagram
 
@@ -69,7 +69,7 @@ missing).
 The pump's DAC has six bits, where the architecture's port list has five (c0..c4, code 1..31):
 at ss the trim needs codes up to 57 where the ring's gain is lowest, near the top of the vctrl
 window (the design review's table, pump code range). pll_ctrl's cp_code is six bits and its
-clamp 4..63, with the same trim constant G = 411, which model/trim.py reads from the logic's
+clamp 4..63, with the same trim constant G = 413, which model/trim.py reads from the logic's
 package (rtl/pll_ctrl_pkg.sv).
 
 pll_ctrl (rtl/, one module a file) has its ports, sequence, crossings and registers in
@@ -81,15 +81,21 @@ The ring is drawn and extracted (layout/, the extraction that both configuration
 other block is a schematic. Figures are at the specification's corners: tt 1.8 V 27 C; ss 1.71 V
 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The figures are from CI's `signoff run` on a clean clone of commit e3a0b13 (2026-12-24, 8 cores,
-empty HOME), "CI" below, unless a line says otherwise. In that run signoff/paced_ring.toml met all
-78 items of its spec check, every row of the specification among them, faults 4 of 4, and ended
-SIGNOFF PASS; signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS, extraction, range_high, its
-fault). Since CI on 1e15fb6: pll_ctrl's resets and the logic bench's new cases, the model's
-closed-loop -3 dB, sampled margin and the step fit of fc, the trim constant G = 411 (510 before),
-the flow's new rows and fb_clk at 5.6 ns, and the benches' new order (the mux bench in three
-parts, the lpf fault on the lpf bench). The project's own open items stand in signoff/pending. The
-datasheet (doc/datasheet.md) has the same run's figures in full, per band and per source.
+The figures are from CI's `.ci/run` on a clean clone of commit f7fcb1b (2026-12-24, 8 cores,
+empty HOME, exit 0), "CI" below, unless a line says otherwise; other simulations (up to about
+four more processes at a time, load average up to 33) ran on the machine beside it, which bears
+on its times (Run time, below), not on its values. In that run signoff/paced_ring.toml passed 79
+of the 81 items of its spec check, every row of the specification among them, faults 4 of 4, and
+ended SIGNOFF OPEN: the two open items are the ring's tuning rows vco_kvco_lock and
+vco_band_ratio, listed in signoff/pending (today's ring misses them; a new ring is being
+designed). signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS, extraction, range_high, its
+fault). Since CI on e3a0b13: the band search, the locate step and the trim count fb with the
+divider at N = 16 whatever the target (pll_seq, model/trim.py; counters 11 bits, MG up to 256,
+the DC floor scaled), the vco bench's tuning figures at the 800 MHz lock point and its rows
+vco_kvco_lock, vco_band_ratio and vco_lock_point, the trim constant G = 413 (411 before), and
+the flow's clock tree clustered at 14 sinks. The project's own open items stand in
+signoff/pending. The datasheet (doc/datasheet.md) has the same run's figures in full, per band
+and per source.
 
 ### Specification rows
 
@@ -100,36 +106,38 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 | range_low: band 0 at 0.3 Vdd, MHz | <= 400 | 6.15 | 0.71 | 30.8 | vco bench, extracted ring | met |
 | range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1721.5 | 1210.9 | 2262.8 | vco bench, extracted ring (both configurations) | met |
 | band_overlap, least of seven, % | >= 10 | 192.2 | 191.9 | 184.2 | vco bench, extracted ring | met |
-| bandwidth_low: crossover, MHz | >= 0.7 | 0.775 | 0.722 | 0.813 | model bench, small-signal loop after trim, every N and band | met |
-| bandwidth_high: crossover, MHz | <= 1.8 | 1.072 | 0.965 | 1.132 | model bench | met |
-| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, least and greatest, MHz | >= 0.7, <= 1.8 | 1.153, 1.631 | 1.089, 1.498 | 1.205, 1.690 | model bench, the same pairs | met |
+| bandwidth_low: crossover, MHz | >= 0.7 | 0.775 | 0.705 | 0.813 | model bench, small-signal loop after trim, every N and band | met |
+| bandwidth_high: crossover, MHz | <= 1.8 | 1.072 | 0.965 | 1.167 | model bench | met |
+| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, least and greatest, MHz | >= 0.7, <= 1.8 | 1.153, 1.631 | 1.061, 1.498 | 1.205, 1.745 | model bench, the same pairs | met |
 | phase_margin, deg (the sampled loop's beside it) | >= 55 | 61.4 (60.6) | 62.4 (61.5) | 58.7 (57.7) | model bench | met |
-| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 8.96 | 7.03 | 9.40 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
-| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 37.60 | -5.04 | -81.89 | loop bench, ten-cycle transistor run in lock | met |
-| settled: mean frequency error over the settling run's last 2 us, ppm | -100 to 100 | 0.47 | -5.81 | 0.11 | loop bench, settling run | met |
-| settled_phase: mean offset at the PFD over the same 2 us, ps | <= 300 | 4.46 | 2.03 | 6.17 | loop bench, settling run | met |
+| jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 8.36 | 7.03 | 9.40 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
+| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 21.03 | -5.04 | -81.89 | loop bench, ten-cycle transistor run in lock | met |
+| settled: mean frequency error over the settling run's last 2 us, ppm | -100 to 100 | -0.05 | -5.81 | 0.11 | loop bench, settling run | met |
+| settled_phase: mean offset at the PFD over the same 2 us, ps | <= 300 | 4.51 | 2.03 | 6.17 | loop bench, settling run | met |
 | cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
 | correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
 | duty_cycle, % | >= 40 | 49.58 | 49.50 | 48.79 | loop bench, ten-cycle run in lock | met |
-| spur at 800 MHz, dBc | <= -32 (stretch -35) | -107.6 (settling run) | -62.3 | -92.1 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
-| static_phase_error, ps | <= 300 | 4.46 (settling run) | 2.03 (settling run) | 6.17 (settling run) | loop bench | met |
-| power at 800 MHz, mW | <= 28 (tt) | 6.05 | | | loop bench, ten-cycle run in lock | met |
-| model_agreement: step_error_pct | <= 20 | 2.79 | 2.61 | 3.46 | loop bench, step comparison | met |
-| model_agreement_fc: fc fitted to the step responses, transistors against model, % (fc, MHz) | <= 20 | 3.08 (0.813, 0.839) | 1.54 (0.842, 0.855) | 3.12 (0.929, 0.959) | loop bench, step comparison (model/stepfit.py) | met |
+| spur at 800 MHz, dBc | <= -32 (stretch -35) | -73.4 | -62.3 | -92.1 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
+| static_phase_error, ps | <= 300 | 15.06 | 2.03 (settling run) | 6.17 (settling run) | loop bench | met |
+| power at 800 MHz, mW | <= 28 (tt) | 6.07 | | | loop bench, ten-cycle run in lock | met |
+| model_agreement: step_error_pct | <= 20 | 3.02 | 2.61 | 3.46 | loop bench, step comparison | met |
+| model_agreement_fc: fc fitted to the step responses, transistors against model, % (fc, MHz) | <= 20 | 3.45 (0.902, 0.934) | 1.54 (0.842, 0.855) | 3.12 (0.929, 0.959) | loop bench, step comparison (model/stepfit.py) | met |
 | glitch_free (mux bench), % | >= 40 | 49.64 | 48.61 | 48.61 | mux bench | met |
-| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.40 | 31.04 | 33.52 | model bench, the model's loop with pll_ctrl through d_cosim | met |
+| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 31.96 | 31.20 | 33.68 | model bench, the model's loop with pll_ctrl through d_cosim | met |
 | logic_bench: failed cases | 0 | 0 of 31 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
-| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.312, 2.627 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
-| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.146, 0.598 | | | flow bench | met |
+| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.448, 2.664 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
+| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.143, 0.374 | | | flow bench | met |
 | flow_unconstrained: endpoints no constraint reaches | 0 | 0 | | | flow bench | met |
 | flow_drc, flow_lvs: errors | 0, 0 | 0, 0 | | | flow bench (Magic's full rules; netgen on Magic's extraction) | met |
 
 A ten-cycle run's figure whose two half-windows differ by more than 10% is still moving from the
 start, and the settling run's stands for the row (the rule of the architecture, Model); in CI the
-settling run's phase error stood at every corner and its spur at tt and ff (marked). At ff the
-ten-cycle run in lock reads -81.9 ppm over its ten cycles, inside the locked row's 100 with little
-margin, where the settling run reads 0.11 ppm over its last 2 us: with G = 411 the code at ff is
-7 (9 before) and the loop slower; the same run read -35.3 ppm with G = 510 in CI on 1e15fb6.
+settling run's phase error stood at ss and ff and its spur at ff (marked). At tt the ten-cycle
+run's own figures stood (15.06 ps and -73.4 dBc, its half-windows within 10%), where in CI on
+e3a0b13 the settling run's 4.46 ps and -107.6 dBc stood. At ff the ten-cycle run in lock reads
+-81.9 ppm over its ten cycles, inside the locked row's 100 with little margin, where the settling
+run reads 0.11 ppm over its last 2 us: with G = 413 the code at ff is 7 (9 with G = 510) and the
+loop slower; the same run read -35.3 ppm with G = 510 in CI on 1e15fb6.
 
 With the cells' junctions, wire loads and new devices, the loop's figures moved from CI on
 8c072bc (the earlier cells): the frequency error in lock from -6.99, -15.82 and -17.02 ppm to
@@ -148,7 +156,7 @@ The whole transistor loop, out of CI (`make loop-long` on commit e1fe9b1, 2026-1
 longruns/record.md): pll_core with every block its cell and the drawn ring's extraction, from its
 own lock point, 3 us of settling and 50 whole reference periods, one ngspice run a corner (106,
 97 and 137 minutes at tt, ss and ff, one core each beside other runs). It ran with G = 510 (the
-trim constant before this round; codes 10, 18 and 9) and has not been run with 411.
+trim constant before G = 411; codes 10, 18 and 9) and has not been run with 413, today's.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -160,28 +168,45 @@ trim constant before this round; codes 10, 18 and 9) and has not been run with 4
 
 Every figure of it stays far inside its limit.
 
-The loop bench's own rows and figures (the project's), CI:
+The loop bench's own rows and figures (the project's), CI (its times with other simulations beside it):
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 1.85 | 1.87 | 2.05 |
-| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 12.3 | 12.1 | 20.3 |
-| band and code of the logic's choice at 800 MHz | | 3, 8 | 7, 14 | 0, 7 |
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.86 | 1.87 | 2.05 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 14.6 | 12.1 | 20.3 |
+| band and code of the logic's choice at 800 MHz | | 3, 9 | 7, 14 | 0, 7 |
 | lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9900 |
-| the bench's wall time in CI, s, and its core time, min | | 2787, 48.4 | 2600, 45.2 | 2986, 56.0 |
+| the bench's wall time in CI, s, and its core time, min | | 3630, 46.7 | 3527, 43.7 | 3902, 54.4 |
 
 The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
-trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.38, 1.34 and 1.39 (CI), over the
-architecture's 1.3 (signoff/pending, loop_bandwidth_budget). The trim constant G = 411 sets a
-nominal crossover of 0.886 MHz: with 510 the closed-loop -3 dB reached 2.13 MHz at tt, and both
-readings of the bandwidth hold at every corner only for G = 410 to 423
-(notes/failures/trim-closed-loop-bandwidth.md). The jitter budget at 800 MHz by source, ps rms at
-tt / ss / ff: ring 6.56 / 5.13 / 7.52, filter resistor 6.01 / 4.68 / 5.55, pump 1.05 / 1.00 /
-0.97, divider and PFD 0.16 / 0.28 / 0.12 (CI); the narrower loop lets more of the ring's and the
+trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.38, 1.37 and 1.44 (CI), over the
+architecture's 1.3 (signoff/pending, loop_bandwidth_budget). The trim constant G = 413 sets a
+nominal crossover of 0.890 MHz: with 510 the closed-loop -3 dB reached 2.13 MHz at tt, and with
+the counts at 16 both readings of the bandwidth hold at every corner for G = 413 alone (at 411
+the least fc at ss fell to 0.690 MHz; notes/failures/trim-closed-loop-bandwidth.md). The jitter
+budget at 800 MHz by source, ps rms at tt / ss / ff: ring 6.05 / 5.13 / 7.52, filter resistor
+5.67 / 4.68 / 5.55, pump 1.03 / 1.00 / 0.97, divider and PFD 0.16 / 0.28 / 0.12, in all 8.36 /
+7.03 / 9.40 (CI); the narrower loop lets more of the ring's and the
 resistor's noise through than with G = 510 (7.85 / 6.12 / 8.02 ps in all), over the
 architecture's 8 ps budget at tt and ff (signoff/pending, jitter_budget) and within the
 specification's 15 and its 12 ps stretch. The reference is taken as ideal: its own phase noise
 is not in the budget.
+
+The vco bench's tuning at the 800 MHz lock point (CI; extracted ring): the band that the logic
+picks (the one nearest 800 MHz at the preset tap 0.55 Vdd), the Vctrl where that band crosses
+800 MHz (linear between grid points), Kvco there (the slope of the 0.05 Vdd step that holds the
+crossing), band 7 over band 0 at that Vctrl, and the supply pushing at the lock Vctrl (Vdd +-
+0.05 V). The rows vco_kvco_lock (<= 1500 MHz/V) and vco_band_ratio (>= 2) are missed at every
+temperature end and stand on the pending list while a new ring is designed; vco_lock_point
+(0.45 to 0.75 Vdd) is met. The rows judge -40 and 125 C; tt at 27 C is printed beside them.
+
+| figure | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|
+| band_pick | 5 | 3 | 1 | 7 | 7 | 0 | 0 |
+| lock_vdd, Vctrl / Vdd | 0.551 | 0.545 | 0.544 | 0.638 | 0.597 | 0.524 | 0.486 |
+| kvco_lock_mhz_per_v | 4113 | 3578 | 2988 | 3473 | 2469 | 4190 | 3806 |
+| band_ratio_lock | 1.78 | 1.68 | 1.56 | 1.71 | 1.56 | 1.69 | 1.67 |
+| push_mhz_per_v | 350 | 222 | 59 | 505 | 335 | 136 | -297 |
 
 ### The drawn ring
 
@@ -217,14 +242,14 @@ plus the first sample and the two synchronising flops), and the pump off at ref_
 
 | case | curves, N | what is checked | result |
 |---|---|---|---|
-| lock_*_n16, n24, n32 and the band edge (n29 tt, n21 ss; the ff -40 C curves have none: band 0 runs 1007 MHz at the preset tap) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock from the write that enabled the PLL; STATUS | pass; lock 27.44 to 33.68 us |
+| lock_*_n16, n24, n32 and the band edge (n29 tt, n21 ss; the ff -40 C curves have none: band 0 runs 1007 MHz at the preset tap) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock from the write that enabled the PLL; STATUS | pass, each with the band, tap and code of model/trim.py; lock 27.60 to 33.84 us |
 | unreachable_frequency | tt, a reference 25% above band 7's top at 0.80 Vdd over 32 (70 MHz) | out_of_range, output gated, pump off, never locked | pass |
 | ring_does_not_run | a ring at 1 Hz in every band | trim_fail, code 16, output gated, pump off | pass |
 | reference_stops_in_lock | tt, 32 | latency; within 0.3 us pump tri-stated, PFD reset, output gated, lock pin low; band and code held; STATUS in the gap reads lock 0, ref_lost 1; gated until relock | pass; latency 5 fb edges; vctrl moved 13.1 mV |
-| reference_stops_in_lock_ss_125c | ss 125 C, 32 | the same | pass; latency 5; vctrl moved 21.1 mV |
+| reference_stops_in_lock_ss_125c | ss 125 C, 32 | the same | pass; latency 5; vctrl moved 21.0 mV |
 | reference_stops_in_band, _in_trim | tt, 32 | latency; pump off, band and code held in the gap, STATUS; the search again after it, then lock | pass; latency 19 and 19 |
 | reference_stops_in_close | tt, 32 | latency; on return CLOSE resumes with its whole wait (the pump's code step) | pass; latency 7; CLOSE 160 cycles |
-| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | latency; the ring moved (33.9%); output gated and lock pin low until relock | pass |
+| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | latency; the ring moved (33.8%); output gated and lock pin low until relock | pass |
 | reference_returns_for_four_edges | tt, 32 | back for 4 edges, then for 12, each time stopped again: latency each time, pump off through the second gap, vctrl held (0.00 mV) | pass |
 | frequency_steps_in_lock | tt, 32 | a 5% reference step keeps lock (the 1 MHz loop follows it inside one 32-cycle window); a 50% step sets loss_of_lock, drops lock and sel_pll, holds band and code in ACQUIRE, relocks | pass |
 | frequency_step_times_acquire_out | tt, 32 | the reference steps beyond the ring's top: ACQUIRE times out after its eight windows (281 cycles), BAND runs again and ends out of range, output gated; a restart at 25 MHz locks | pass |
@@ -233,7 +258,7 @@ plus the first sample and the two synchronising flops), and the pump off at ref_
 | offset_sweep_through_zero | tt, 32, in lock | the logic's reference -1 to +1 ns through 0 against fb, 50 cycles at each of 9 offsets: no ref_lost, lock held | pass |
 | new_n_and_restart | tt, 32 then 24 | a new N over APB, then restart: output gated, then relock | pass |
 | bypass_on_and_off | tt, 32 | sel_ref on and sel_pll off, the loop still locked; and back | pass |
-| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 28.36 us |
+| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 30.56 us |
 | bus_unused_address_and_busy_write | tt, 32 | pslverr for an unused address, a read-only register and N = 40, nothing written; a CTRL write while the last is unanswered refused | pass |
 
 Each new case was shown to fail once, from a deliberate-bug patch on a copy (not committed): the
@@ -244,20 +269,21 @@ reference loss stays a printed figure against the architecture's 30 mV (signoff/
 reference_loss_drift): a 4 ns limit on the pump pulse's width, enabled in LOCKED, brought it to
 0.4 and 0.7 mV in the model loop, and is in neither transistor cell yet.
 
-The model bench's cold starts in CI on c7f5685, the same to 0.01 us in CI on 8c072bc (the model's
+The model bench's cold starts in CI, with the searches and the trim counting at 16 (the model's
 loop on the extracted ring's bands fitted at the corner and its block runs, pll_ctrl booting from
 its straps), lock time in us:
 
 | corner | N = 16 | 24 | 32 | band edge |
 |---|---|---|---|---|
-| tt | 30.40 | 28.36 | 27.28 | 28.36 (N = 29) |
-| ss | 28.36 | 27.28 | 31.04 | 27.28 (N = 21) |
-| ff | 33.52 | 32.12 | 30.40 | none: every band at 0.55 Vdd runs above 800 MHz, so no N lies at a band edge |
+| tt | 31.96 | 30.56 | 29.16 | 29.16 (N = 29) |
+| ss | 28.52 | 27.44 | 31.20 | 29.16 (N = 21) |
+| ff | 33.68 | 32.28 | 30.56 | none: every band at 0.55 Vdd runs above 800 MHz, so no N lies at a band edge |
 
-The sequence takes 27 to 32 us to lock: bias 2, band search 3.9 to 7.0 (with the window-end
+The sequence takes 27.4 to 33.7 us to lock in CI. Before the counts at 16 (CI on c7f5685, 27 to
+32 us) its phases were: bias 2, band search 3.9 to 7.0 (with the window-end
 recount), locate 3.5 to 5.2, trim 8.4, close 6.4 (the pump's settling after the code step) and two
-lock windows 2.8. That is over the architecture's 30 us budget at some corners and N, and within
-the specification's 40 us.
+lock windows 2.8; the phases' lengths have not been measured since. The lock time is over the
+architecture's 30 us budget at some corners and N, and within the specification's 40 us.
 
 ### The logic's flow
 
@@ -273,9 +299,13 @@ ns), the APB ports' budgets against pclk, a 20 ns bound on the analog controls a
 20 ns bound on the reset and the straps, and a bound on each direction of the crossings of
 rtl/README.md (the faster clock's period, hold not checked across domains).
 
-In CI: 2771 cells without fill and taps, an 80417 um2 core; setup slack 0.312 ns at the slow
-corner and 2.627 ns at the fast; hold slack 0.146 ns at the fast corner and 0.598 ns at the slow;
-no unconstrained endpoint; DRC 0; LVS: circuits match uniquely. The project's rows on the
+In CI: 3046 cells without fill and taps, an 88375 um2 core; setup slack 0.448 ns at the slow
+corner and 2.664 ns at the fast; hold slack 0.143 ns at the fast corner and 0.374 ns at the slow;
+no unconstrained endpoint; DRC 0; LVS: circuits match uniquely; the flow bench's wall time
+1866 s, of it 1614 s in ORFS (with other simulations beside it). The clock tree is clustered at
+14 sinks (CTS_CLUSTER_SIZE in flow/config.mk), so that each leaf stays within the SDC's max
+fanout of 16 (CTS puts one pin more on a leaf than its cluster size;
+notes/failures/flow-cts-leaf-fanout.md). The project's rows on the
 routed block, each read from the flow's own reports (a report or section missing fails the
 bench): the router's DRC violations 0, antenna violations after repair 0 nets, max slew, max
 capacitance and max fanout violators 0 at both corners (flow_route_drc, flow_antenna,
@@ -292,6 +322,9 @@ CI.
 | vco_band7_reach (band 7, 0.8 Vdd, worst of -40 and 125 C, extracted ring), MHz | >= 880 | 1721.5 | 1210.9 | 2262.8 |
 | vco_band0_bottom (band 0, 0.3 Vdd, worst of -40 and 125 C, extracted ring), MHz | <= 360 | 6.15 | 0.71 | 30.8 |
 | vco_overlap (extracted ring), % | >= 20 | 192.2 | 191.9 | 184.2 |
+| vco_kvco_lock (Kvco at the 800 MHz lock point, worst of -40 and 125 C, extracted ring), MHz/V: missed, signoff/pending | <= 1500 | 4113 | 3473 | 4190 |
+| vco_band_ratio (band 7 over band 0 at that Vctrl, worst of -40 and 125 C): missed, signoff/pending | >= 2 | 1.56 | 1.56 | 1.67 |
+| vco_lock_point (Vctrl of the 800 MHz crossing, -40 and 125 C, range), Vdd | 0.45 to 0.75 | 0.544 to 0.551 | 0.597 to 0.638 | 0.486 to 0.524 |
 | vco_ring_power at 800 MHz (extracted ring), mW | 3 to 5 (tt) | 3.79 | | |
 | div_ratios, div_start: wrong cases (N = 16..32 at 400 MHz and 1.1 x the ring's maximum) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | div_fb_high, ns | >= 1 | 1.89 | 2.71 | 1.39 |
@@ -335,8 +368,10 @@ out, so that the node is dynamic again) by div_ratios_hot (three wrong cases at 
 corner). In signoff/vco_ring.toml, layout_b0n_strap (the b0 band leg's PMOS switch gates left
 without their strap to the b0n bus) is caught by lvs.
 
-Open (signoff/pending): every row of the specification is built and met. The project's own
-items: vctrl's drift when the reference is lost in lock (13.1 mV at tt and 21.1 mV on the ss
+Open (signoff/pending): every row of the specification is built and met; the ring's tuning rows
+vco_kvco_lock and vco_band_ratio (the architecture, Ring tuning) are missed at every corner
+(Kvco up to 4190 MHz/V against at most 1500, the ratio down to 1.56 against at least 2) and listed while a new ring is
+designed. The project's own items: vctrl's drift when the reference is lost in lock (13.1 mV at tt and 21.0 mV on the ss
 125 C curves at N = 32 in the logic bench, about 1.6 mV a code unit against the architecture's
 30 mV, so over it above code 18; four recorded attempts, the failure note on the reference-loss
 drift), the loop's budget (fc 0.8 to 1.15 and -3 dB 1.2 to 1.7 MHz, spread 1.3), the sampled
@@ -346,8 +381,9 @@ time, below) and CI's time on two cores.
 ## Release check
 
 `signoff run --release` has not been run on the cells with junctions and wire loads, nor on this
-round's tree, where every row of the specification is built and CI's `signoff run` ended SIGNOFF
-PASS on both configurations; the release check is still owed. It ran on each configuration of the
+round's tree, where every row of the specification is built and met and CI's `signoff run` on
+f7fcb1b ended SIGNOFF OPEN on signoff/paced_ring.toml (the two ring tuning rows, listed) and
+SIGNOFF PASS on signoff/vco_ring.toml; the release check is still owed. It ran on each configuration of the
 earlier cells, on clean clones beside the shared folder (8 cores,
 empty HOME), twice:
 
@@ -371,6 +407,8 @@ of its processes. With every core busy the same run reads about 40% more core ti
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of f7fcb1b beside the shared folder, empty HOME, 8 cores, exit 0; other simulations (up to about four more processes at a time, load average up to 33) ran beside it, so this is not CI's own time on 8 cores | 4967 s (82.8 min) | 487.0 min |
+| its paced_ring spec check, faults check; vco_ring's spec check beside; loop bench tt / ss / ff; model bench tt / ss / ff; flow bench; logic bench | 4618 s, 340 s; 401 s; 3630 / 3527 / 3902 s; 1415 / 1239 / 1665 s; 1866 s; 402 s | 46.7 / 43.7 / 54.4 min for the loop bench |
 | CI: `.ci/run` on a clean clone of 2994df7 (e3a0b13's code and README text) beside the shared folder, empty HOME, 8 cores; every value of values.csv the same as e3a0b13's | 4249 s (70.8 min) | 546.7 min |
 | its paced_ring spec check, faults check | 3884 s, 352 s | |
 | CI: `.ci/run` on a clean clone of e3a0b13 beside the shared folder, empty HOME, 8 cores (the configurations and pytest side by side, the mux bench in three parts, the lpf fault on the lpf bench) | 3855 s (64.3 min) | 495.5 min |
@@ -426,7 +464,7 @@ on 8c072bc and 45.5 minutes on f3a6513 (the same benches; that run spent 13% mor
 the same simulations), against the architecture's 45; the specification's aim is 30. On the
 cells with junctions, wire loads and the new devices, CI took 71.9 minutes and 485.6 core-minutes
 on 66aae57 without the flow bench, 86.9 minutes on 1e15fb6 with other runs beside it, and 64.3
-minutes and 495.5 core-minutes on e3a0b13 (70.8 minutes and 546.7 core-minutes on 2994df7, the same code) after the cuts of this round (the mux bench in three
+minutes and 495.5 core-minutes on e3a0b13 (70.8 minutes and 546.7 core-minutes on 2994df7, the same code) after the cuts of that round (the mux bench in three
 parts side by side, the lpf fault on the lpf bench's row in place of the model bench at three
 corners, the loop bench's runs started as soon as their inputs exist, the unit tests beside the
 configurations; notes/failures/ci-time-eight-cores.md). The loop bench's three corners alone take
@@ -434,6 +472,11 @@ about 150 core-minutes there (pll_core has 1053 transistors against 780), and it
 minutes of wall time under CI's load, is the longest chain: eight cores cannot finish under
 about 62 minutes at that core time (signoff/pending, ci_time_eight_cores), nor two cores under
 about 248 (ci_time_two_cores), against the architecture's 45 and 110 and the issue's 40.
+CI on f7fcb1b (the counts at 16, G = 413, the vco bench's tuning rows, the clock tree at 14
+sinks) took 4967 s (82.8 minutes) and 487.0 core-minutes with other simulations running beside
+it (up to about four more processes at a time, load average up to 33), so its
+time is not CI's own time on eight cores and is not compared with the clean runs above; its loop
+bench took 3630 / 3527 / 3902 s at tt / ss / ff under that load.
 
 ## Commands
 
