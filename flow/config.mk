@@ -32,8 +32,8 @@ export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT    = 100
 
-# clock tree leaves within the SDC's max fanout of 16: CTS puts one pin more on a leaf than its cluster
-# size (17 at 16), and its own clusters are larger
+# clock tree leaves within the SDC's max fanout of 16: with clusters of 16 every ref_clk leaf drove 17
+# loads, and CTS's own clusters are larger
 export CTS_CLUSTER_SIZE = 14
 
 # one seed, fixed
