@@ -169,9 +169,10 @@ def judge_latency(result):
 
 def model_choice(loop, n):
     """What model/trim.py chooses on the loop's own bands (the fitted curves at the taps): the
-    band, and on each band the tap m and the codes that whole counts allow. A window of MB or MG
-    cycles holds floor(m f / (16 fref)) fb edges or one more, by the window's phase, so each count
-    of the pair may be one above trim.count: the codes of those four pairs."""
+    band, and on each band the taps m, the codes and the trim's pairs that whole counts allow. A window of MB or MG
+    cycles holds floor(m f / (16 fref)) fb edges or one more, by the window's phase, so each of
+    LOCATE's two last counts and each count of the pair may be one above trim.count: the pairs,
+    taps m and codes of those cases."""
     f_taps = [[float(band.f(trim.tap_fraction(k) * loop.vdd)) for k in range(trim.TAPS)] for band in loop.bands]
     f_preset = [f[trim.PRESET] for f in f_taps]
     band = trim.nearest_band(f_preset, n, loop.fref)
@@ -180,28 +181,50 @@ def model_choice(loop, n):
     bands = {band} | ({counts[1][1]} if counts[1][0] - counts[0][0] <= 1 else set())
     choice = {}
     for b in bands:
-        got = trim.locate_and_trim(f_taps[b], n, loop.vdd, loop.fref)
-        codes = set()
-        for d_lo in (0, 1):
-            for d_hi in (0, 1):
-                try:
-                    codes.add(trim.trim_code(got["c_lo"] + d_lo, got["c_hi"] + d_hi, n))
-                except ValueError:
-                    pass
-        choice[b] = (got["tap_lo"] + 1, codes)
+        nlo, c_below, c_above = trim.locate(f_taps[b], n, loop.fref)
+        taps, codes, pairs = set(), set(), set()
+        for d_below in ((0, 1) if c_below is not None else (0,)):
+            for d_above in ((0, 1) if c_above is not None else (0,)):
+                below = None if c_below is None else c_below + d_below
+                above = None if c_above is None else c_above + d_above
+                if below is not None and below >= trim.target(n):
+                    continue
+                lo, hi, m = trim.trim_pair(nlo, below, above, n)
+                taps.add(m)
+                pairs.add((lo, hi))
+                c_lo = trim.count(f_taps[b][lo], trim.N_SEARCH, trim.MG, loop.fref)
+                c_hi = trim.count(f_taps[b][hi], trim.N_SEARCH, trim.MG, loop.fref)
+                for d_lo in (0, 1):
+                    for d_hi in (0, 1):
+                        try:
+                            codes.add(trim.trim_code(c_lo + d_lo, c_hi + d_hi, n, hi - lo))
+                        except ValueError:
+                            pass
+        choice[b] = (taps, codes, pairs)
     return choice
 
 
 def judge_choice(loop, n, result):
-    """(passed, note): the logic's band, tap m and code against model/trim.py's on the same bands."""
+    """(passed, note): the logic's band, tap m and code, and the trim's pair where the testbench
+    read the TRIM register, against model/trim.py's on the same bands."""
     band, tap, code = (event_value(result, key, None) for key in ("band", "tap", "code"))
     if None in (band, tap, code):
         return False, "no band, tap or code logged"
     band, tap, code = int(band), int(tap), int(code)
+    pair = event_value(result, "trim_pair", None)
     choice = model_choice(loop, n)
-    want = "; ".join(f"band {b} tap {m} code {'/'.join(map(str, sorted(c)))}" for b, (m, c) in sorted(choice.items()))
-    ok = band in choice and choice[band][0] == tap and code in choice[band][1]
-    return ok, f"band {band} tap {tap} code {code} (model/trim.py: {want})"
+    want = "; ".join(f"band {b} tap {'/'.join(map(str, sorted(m)))} code {'/'.join(map(str, sorted(c)))} "
+                     f"pair {'/'.join(f'{lo}-{hi}' for lo, hi in sorted(p))}" for b, (m, c, p) in sorted(choice.items()))
+    ok = band in choice and tap in choice[band][0] and code in choice[band][1]
+    got = f"band {band} tap {tap} code {code}"
+    if pair is not None:
+        try:
+            lo, hi = (int(word) for word in pair.split())
+        except ValueError:
+            return False, f"{got}, TRIM register's pair unread ('{pair}')"
+        ok = ok and (lo, hi) in choice[band][2]
+        got += f" pair {lo}-{hi}"
+    return ok, f"{got} (model/trim.py: {want})"
 
 
 def judge(name, loop, case, kind, t_stop, result, n=None):

@@ -320,6 +320,9 @@ module logic_tb #(
                 && (t_lock - t_boot) / (2.0 * HALF) - real'(data[15:0]) > -2.0);
           apb_read(6'h04, data, err);
           check("status_lock", data[0] === 1'b1 && data[5:1] === 5'b0);
+          apb_read(6'h08, data, err);
+          check("trim_code_reads_cp_code", data[9:4] === cp_code && data[2:0] === band);
+          $display("@%0.3f trim_pair %0d %0d", $realtime, data[13:10], data[13:10] + 4'd1 + 4'(data[3]));
         end
       end
 

@@ -518,8 +518,7 @@ def model_cases(folder, choice, band_fit, blocks, target):
 
 def lock_and_pre_run(folder, choice, vdd):
     """The ring's own lock voltage alone and in the loop deck, then the pre-run of the ten-cycle deck."""
-    k = choice["tap_lo"]
-    slope = (choice["f_taps"][choice["tap_hi"]] - choice["f_taps"][k]) / (2 * trim.TAP_STEP * vdd)
+    slope = trim.pair_slope(choice, vdd)
     v_ring, error, slope = lock_search(folder, choice["band"], choice["v_lock"], slope, vdd)
     kick, v_lock, loop_error = start_run(folder, choice, v_ring, slope)
     t_fb0, t_buffer = pre_run(folder, choice, v_lock, kick)
@@ -581,9 +580,9 @@ def main(only=None):
         band_fit = fit.fit_band(choice["f_taps"], vdd)
     except ValueError as error:
         fail(f"the band's curve cannot be fitted: {error}")
-    tap = (choice["tap_lo"] + choice["tap_hi"]) // 2
+    tap = choice["tap"]
     figures = {"loop_band": choice["band"], "loop_code": choice["code"],
-               "loop_dc": choice["c_hi"] - choice["c_lo"], "loop_tap": tap}
+               "loop_dc": choice["dc"], "loop_tap": tap}
 
     # 1. the settling run; beside it the ring's lock point, the pre-run and the block runs
     if only == "settle":

@@ -152,8 +152,7 @@ def run_loop(folder, transistors, core, choice, probe):
     """
     t_source = 0.0
     if core:
-        k = choice["tap_lo"]
-        slope = (choice["f_taps"][choice["tap_hi"]] - choice["f_taps"][k]) / (2 * trim.TAP_STEP * spice.corner_vdd())
+        slope = trim.pair_slope(choice, spice.corner_vdd())
         choice["v_lock"], _, _ = loop_bench.lock_search(folder, choice["band"], choice["v_lock"], slope, spice.corner_vdd())
         t_fb0, t_buffer = loop_bench.pre_run(folder, choice, choice["v_lock"])
         t_ref0 = t_fb0
@@ -201,7 +200,7 @@ def main(transistors_all, cells, probe, timeout):
                  f"duty_min_pct {result['duty_min_pct']:.4g}, power_mw {result['power_mw']:.4g} (not figures)")
             shown = {"freq_error_ppm": result["freq_error_ppm"]}
     shown |= {"loop_band": choice["band"], "loop_code": choice["code"],
-              "loop_dc": choice["c_hi"] - choice["c_lo"], "loop_vlock_v": choice["v_lock"],
+              "loop_dc": choice["dc"], "loop_vlock_v": choice["v_lock"],
               "loop_run_s": time.monotonic() - start}
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")

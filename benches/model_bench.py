@@ -1,4 +1,5 @@
-"""The `model` bench: ring and blocks at the corner, the loop over every N and band, the budget."""
+"""The `model` bench: ring and blocks at the corner, the loop over every N and band, the budget; the
+`crossings` bench: the same loop alone, at the crossings of the supply and temperature ranges."""
 
 import os
 import pathlib
@@ -147,13 +148,8 @@ def table(pairs, fails):
     return "\n".join(lines)
 
 
-def main():
-    start = time.monotonic()
-    vdd = spice.corner_vdd()
-    folder = spice.run_folder("blocks_model")
-    note(f"corner {spice.corner_name()}, vdd {vdd:g} V, in {folder}")
-
-    # ring, then the operating point at 800 MHz
+def loop_sweep(folder, vdd):
+    """The ring, the 800 MHz operating point, the blocks there and the loop over every N and band."""
     curves = characterise_ring(folder, vdd)
     for band, f_taps in curves.items():
         note(f"band {band}, MHz by tap: " + " ".join(f"{f / 1e6:.1f}" for f in f_taps))
@@ -161,7 +157,6 @@ def main():
     kvco_at = slopes(curves, vdd)
     kvco = kvco_at(op["band"], op["v_lock"])
 
-    # blocks at that point
     try:
         block = blocks.characterise(folder, vdd, op["code"], op["v_lock"], WORKERS)
     except ValueError as error:
@@ -170,8 +165,8 @@ def main():
          f"R {block['r']:.6g} ohm, C1 {block['c1'] * 1e12:.5g} pF, C2 {block['c2'] * 1e12:.5g} pF; "
          f"reset pulse up {block['t_up'] * 1e12:.4g} ps, dn {block['t_dn'] * 1e12:.4g} ps; "
          f"divider delay {block['t_div'] * 1e12:.4g} ps")
+    note("Icp by code, uA: " + " ".join(f"{block['icp'](k) * 1e6:.4g}" for k in blocks.CODES))
 
-    # the loop over every N and band
     try:
         pairs, fails = smallsignal.sweep(curves, vdd, block["icp"], block["r"], block["c1"], block["c2"], kvco_at)
         loop = smallsignal.summary(pairs)
@@ -182,14 +177,17 @@ def main():
     note("the sweep (N, band), the logic's pair and code, the slope at the lock point:\n" + table(pairs, fails))
     for f in fails:
         note(f"trim_fail at N = {f['n']}, band {f['band']}: dC = {f['dc']} (no loop; counted in trim_fail_pairs)")
+    return {"curves": curves, "op": op, "kvco": kvco, "block": block, "pairs": pairs, "fails": fails,
+            "loop": loop, "fc_op": fc_op, "pm_op": pm_op}
 
-    jitter = jitter_figures(folder, op, block, kvco)
-    lock, lock_worst = lock_figures(folder, curves, vdd, block)
 
+def loop_figures(sweep):
+    """The bandwidth, margin and gain spread figures over the sweep, each with its (N, band)."""
+    loop = sweep["loop"]
     low, high, margin = loop["bw_min"], loop["bw_max"], loop["pm_min"]
     low3, high3, sampled = loop["bw3db_min"], loop["bw3db_max"], loop["pm_sampled_min"]
     before, before_high, before_low = loop["spread_before"]
-    figures = {
+    return {
         "bw_min_mhz": low["fc"] / 1e6, "bw_min_n": low["n"], "bw_min_band": low["band"],
         "bw_max_mhz": high["fc"] / 1e6, "bw_max_n": high["n"], "bw_max_band": high["band"],
         "pm_min_deg": margin["pm"], "pm_min_n": margin["n"], "pm_min_band": margin["band"],
@@ -201,9 +199,24 @@ def main():
         "gain_spread_before_max_n": before_high["n"], "gain_spread_before_max_band": before_high["band"],
         "gain_spread_before_min_n": before_low["n"], "gain_spread_before_min_band": before_low["band"],
         "gain_spread_after": loop["spread_after"][0],
-        "pairs": len(pairs), "trim_fail_pairs": len(fails),
+        "pairs": len(sweep["pairs"]), "trim_fail_pairs": len(sweep["fails"]),
+    }
+
+
+def main():
+    start = time.monotonic()
+    vdd = spice.corner_vdd()
+    folder = spice.run_folder("blocks_model")
+    note(f"corner {spice.corner_name()}, vdd {vdd:g} V, in {folder}")
+
+    sweep = loop_sweep(folder, vdd)
+    op, block, kvco = sweep["op"], sweep["block"], sweep["kvco"]
+    jitter = jitter_figures(folder, op, block, kvco)
+    lock, lock_worst = lock_figures(folder, sweep["curves"], vdd, block)
+
+    figures = loop_figures(sweep) | {
         "op800_band": op["band"], "op800_code": op["code"], "op800_vlock_v": op["v_lock"],
-        "op800_kvco_mhz_per_v": kvco / 1e6, "op800_fc_mhz": fc_op / 1e6, "op800_pm_deg": pm_op,
+        "op800_kvco_mhz_per_v": kvco / 1e6, "op800_fc_mhz": sweep["fc_op"] / 1e6, "op800_pm_deg": sweep["pm_op"],
         "icp_up_ua": block["icp_up"] * 1e6, "icp_dn_ua": block["icp_dn"] * 1e6,
         "icp_mismatch_pct": 100 * block["icp_mismatch"],
         "lpf_r_kohm": block["r"] / 1e3, "lpf_c1_pf": block["c1"] * 1e12, "lpf_c2_pf": block["c2"] * 1e12,
@@ -215,6 +228,18 @@ def main():
     print(spice.figure_lines(figures))
     if lock_worst is None:
         print("lock_us = failed")
+
+
+def crossings():
+    """The `crossings` bench: the ring, the blocks and the loop over every N and band after trim,
+    without the jitter budget and the cold starts, at whatever supply and temperature signoff sets."""
+    start = time.monotonic()
+    vdd = spice.corner_vdd()
+    folder = spice.run_folder("blocks_crossings")
+    note(f"corner {spice.corner_name()}, vdd {vdd:g} V, temperature {spice.corner_temp():g} C, in {folder}")
+    sweep = loop_sweep(folder, vdd)
+    figures = loop_figures(sweep) | {"crossings_wall_s": time.monotonic() - start, "crossings_cpu_s": cost()}
+    print(spice.figure_lines(figures))
 
 
 def jitter_alone(n):

@@ -7,7 +7,7 @@ Writes doc/tuning_curves.png (the vco bench's curves, extracted ring), doc/lock_
 model bench's cold start at tt, N = 32: the model's loop with pll_ctrl) and doc/phase_noise.png (the
 model bench's phase noise at 800 MHz by source, tt), and rewrites the part of doc/datasheet.md
 between its two "generated" markers: the figures of every row, each band's range and overlap, gain
-spread, lock time, jitter by source, power by block and area (doc/area.py, with the ring's GDS,
+spread, lock time, jitter by source, the loop at the crossings of the ranges, power by block and area (doc/area.py, with the ring's GDS,
 by default build/layout/vco_ring.gds). The ring's layout picture is layout/plot.py's.
 Needs matplotlib (pip install matplotlib) and the klayout module; not run in CI.
 """
@@ -253,6 +253,33 @@ def model_tables(run, out):
         out.append(f"| {label} | " + " | ".join(f"{float(model[c][key]):.2f}" for c in CORNERS) + " |")
 
 
+CROSSING_ROWS = (("crossings_bandwidth_low", "fc least"), ("crossings_bandwidth_high", "fc most"),
+                 ("crossings_closed_low", "-3 dB least"), ("crossings_closed_high", "-3 dB most"),
+                 ("crossings_phase_margin", "PM least, deg"))
+
+
+def crossings_table(run, out):
+    """The loop after trim at each corner's 1.71 and 1.89 V, -40 and 125 C (the crossings bench)."""
+    table = values(run)
+    places = sorted({where for row, _ in CROSSING_ROWS for where in table.get(row, {})},
+                    key=lambda w: (CORNERS.index(w.split()[0]), w))
+    if not places:
+        sys.exit("doc/datasheet.py: the run holds no crossings rows")
+    out.append("\nThe loop after trim at the crossings of the supply and temperature ranges, over every N and band, "
+               "MHz (crossings bench: the model bench's sweep alone):\n")
+    out.append("| corner, supply, temperature | " + " | ".join(label for _, label in CROSSING_ROWS) + " |")
+    out.append("|---" * (len(CROSSING_ROWS) + 1) + "|")
+    for where in places:
+        corner, temp, vdd = where.split()
+        label = f"{corner}, {float(vdd.split('=')[1]):g} V, {float(temp.split('=')[1]):g} C"
+        cells = []
+        for row, _ in CROSSING_ROWS:
+            if where not in table.get(row, {}):
+                sys.exit(f"doc/datasheet.py: no {row} at {where}")
+            cells.append(fmt(table[row][where][0]))
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+
+
 def power_table(run, out):
     table = values(run)
     rows = [("vco_ring_power", "vco_ring at 800 MHz, band 7, with its mirror, band inverters, dummies and tap buffer", 1, "extracted, vco bench"),
@@ -302,6 +329,7 @@ def tables(run, commit, gds):
     out.append("")
     band_table(run, out)
     model_tables(run, out)
+    crossings_table(run, out)
     power_table(run, out)
     flow_table(run, out)
     area_table(run, gds, out)

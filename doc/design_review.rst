@@ -310,3 +310,8 @@ specification or the lock, and *minor* where it costs margin or run time.
      - minor
      - only the lower bound (15%) stays
      - open: comes with the ring's new tuning
+   * - Trim, crossings
+     - tt, 1.89 V, -40 C, band 5: the trim's secant 0.75 of the lock point's slope; -3 dB 1.85 MHz
+     - serious
+     - pair centred on the lock point; G = 420
+     - crossings bench's rows: met

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The model's entry: the signoff benches `model` and `loop`, the whole transistor loop and the
+"""The model's entry: the signoff benches `model`, `crossings` and `loop`, the whole transistor loop and the
 trials (`--transistors`, `--cell`, `make loop-long`), and the jitter budget alone (`--jitter N`).
 The benches live in benches/ and import the model; the model imports no bench."""
 
@@ -17,7 +17,7 @@ LOOP_TIMEOUT_S = 10800   # the whole loop's ngspice run, wall clock (the bench's
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", choices=("model", "loop"),
+    parser.add_argument("--bench", choices=("model", "crossings", "loop"),
                         help="the signoff bench of that name (the architecture, Model)")
     parser.add_argument("--only", choices=("settle",),
                         help="with --bench loop: the settling run alone (a development run, not the bench)")
@@ -37,6 +37,9 @@ def main():
     if args.bench == "model":
         import model_bench
         model_bench.main()
+    elif args.bench == "crossings":
+        import model_bench
+        model_bench.crossings()
     elif args.bench == "loop":
         import loop_bench
         loop_bench.main(args.only)

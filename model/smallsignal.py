@@ -230,7 +230,7 @@ def sweep(curves, vdd, icp, r, c1, c2, kvco_at, n_all=N_ALL, fref=trim.FREF):
 
     curves: {band: frequencies at the TAPS preset taps, Hz}; icp: code -> A; kvco_at(band, v):
     the band's slope at vctrl = v, Hz/V. Returns (pairs, fails): a dict a pair (n, band, tap_lo,
-    tap_hi, c_lo, c_hi, dc, code, v_lock, kvco, icp, fc, pm, f3db, pm_sampled, and fc16, pm16 at the
+    tap_hi, c_lo, c_hi, dc (dC16 over 0.1 Vdd), code, v_lock, kvco, icp, fc, pm, f3db, pm_sampled, and fc16, pm16 at the
     code held at 16), and a dict a trim_fail (n, band, dc), which has no loop and stands in no figure.
     """
     check(vdd=vdd, r=r, c1=c1, c2=c2)
@@ -244,14 +244,14 @@ def sweep(curves, vdd, icp, r, c1, c2, kvco_at, n_all=N_ALL, fref=trim.FREF):
             trim._checked_curve(f_taps)
             if not holds(f_taps, target):
                 continue
-            lo, hi = trim.bracket_pair(f_taps, target)
+            lo, hi, _ = trim.bracket_pair(f_taps, n, fref)
             # counted with the divider at trim.N_SEARCH, as the logic counts
             c_lo = trim.count(f_taps[lo], trim.N_SEARCH, trim.MG, fref)
             c_hi = trim.count(f_taps[hi], trim.N_SEARCH, trim.MG, fref)
             try:
-                code = trim.trim_code(c_lo, c_hi, n)
+                code = trim.trim_code(c_lo, c_hi, n, hi - lo)
             except ValueError:
-                fails.append({"n": n, "band": band, "dc": c_hi - c_lo})
+                fails.append({"n": n, "band": band, "dc": (c_hi - c_lo) * 2 // (hi - lo)})
                 continue
             v_lock = trim.lock_voltage(f_taps, target, vdd)
             kvco = kvco_at(band, v_lock)
@@ -261,7 +261,7 @@ def sweep(curves, vdd, icp, r, c1, c2, kvco_at, n_all=N_ALL, fref=trim.FREF):
             _, pm_sampled = sampled_margin(icp(code), kvco, n, r, c1, c2, fref)
             fc16, pm16 = loop(icp(CODE_UNTRIMMED), kvco, n, r, c1, c2)
             pairs.append({"n": n, "band": band, "tap_lo": lo, "tap_hi": hi, "c_lo": c_lo, "c_hi": c_hi,
-                          "dc": c_hi - c_lo, "code": code, "v_lock": v_lock, "kvco": kvco,
+                          "dc": (c_hi - c_lo) * 2 // (hi - lo), "code": code, "v_lock": v_lock, "kvco": kvco,
                           "icp": icp(code), "fc": fc, "pm": pm, "f3db": f3db, "pm_sampled": pm_sampled,
                           "fc16": fc16, "pm16": pm16})
     return pairs, fails

@@ -43,6 +43,11 @@ def corner_vdd():
     return float(value) if value else DEV_VDD
 
 
+def corner_temp():
+    value = os.environ.get("SIGNOFF_TEMP")
+    return float(value) if value else DEV_TEMP
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER") or "tt"
 

@@ -128,7 +128,7 @@ def operating_point(transistor_ring, folder, vdd):
         fail(f"the logic would stop here: {error}")
     choice |= {"band": band, "f_taps": f_taps}
     note(f"taps {choice['tap_lo']} and {choice['tap_hi']} count {choice['c_lo']} and {choice['c_hi']} "
-         f"(dC {choice['c_hi'] - choice['c_lo']}): code {choice['code']}; lock at {choice['v_lock']:.4f} V")
+         f"(dC16 {choice['dc']} over 0.1 Vdd): code {choice['code']}; lock at {choice['v_lock']:.4f} V")
     return choice
 
 

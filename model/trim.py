@@ -46,12 +46,12 @@ N_SEARCH = _constant(_RTL, "N_SEARCH")
 #     Iu = 39.93 uA / 16 = 2.4954 uA (code 16, up on, vctrl = 0.55 Vdd),
 #     R  = 2.5004 k (the filter's res_high_po_1p41, l = 9.65 um),
 #     G  = 2 pi 1.1e6 * 64 * 0.18 / (25e6 * 2.4954e-6 * 2500.4) = 510.4 for fc = 1.1 MHz.
-# G is 413 (nominal fc 0.890 MHz). The codes are small (4 to 29 over every N, band and corner,
-# most 10 or less, some held at the clamp 4), so their rounding spreads the trimmed loop by
-# about 1.4 at each corner and 1.6 over the three. With the counts at 16, both readings of the
-# bandwidth hold 0.7 to 1.8 MHz for G = 413 alone (the three corners' sweep tables of CI with
-# G = 411, recomputed for each G, then the model bench at tt, ss and ff): at 412 the least fc at
-# ss is 0.690 MHz, at 414 the greatest -3 dB at ff 1.805 MHz.
+# G is 420 (nominal fc 0.905 MHz). The trim's pair is centred on the lock point to a quarter tap
+# step (trim_pair), so its secant stays within about 0.92 to 1.18 of the slope at the lock point;
+# the codes are small (4 to 30), and their rounding spreads the trimmed loop further. On the
+# crossings bench's curves and block figures at the twelve crossings of the supply and
+# temperature ranges and at tt, both readings of the bandwidth hold 0.7 to 1.8 MHz for G = 382 to
+# 467 over every N and band; 420 lies near the geometric centre of that window.
 G = _constant(_RTL, "G")
 
 CODE_MIN, CODE_MAX = _constant(_RTL, "CODE_MIN"), _constant(_RTL, "CODE_MAX")
@@ -139,43 +139,84 @@ def lock_voltage(f_taps, target, vdd):
     return x * vdd
 
 
-def bracket_pair(f_taps, target):
-    """The taps (m - 1, m + 1) around the tap m nearest the lock point, m in 1 .. TAPS - 2.
-
-    They are 0.1 Vdd apart and bracket the target, and their secant is the slope nearest the one
-    the loop runs on (the design review, DR-2).
-    """
+def locate(f_taps, n, fref=FREF):
+    """LOCATE's end on the band's curve: (nlo, c_below, c_above). nlo is the first tap whose count
+    over MB at N_SEARCH reaches target(n) (TAPS where none does), c_below and c_above the counts at
+    taps nlo - 1 and nlo (None off the window). The logic's binary search over rising counts ends
+    there and holds those two counts."""
     f = _checked_curve(f_taps)
-    x = lock_voltage(f, target, 1.0)
-    m = int(round((x - TAP0) / TAP_STEP))
-    m = min(max(m, 1), TAPS - 2)
-    return m - 1, m + 1
+    counts = [count(x, N_SEARCH, MB, fref) for x in f]
+    t = target(n)
+    nlo = next((k for k, c in enumerate(counts) if c >= t), TAPS)
+    return nlo, counts[nlo - 1] if nlo > 0 else None, counts[nlo] if nlo < TAPS else None
 
 
-def trim_code(c_lo, c_hi, n):
-    """Pump code from the two bracket counts over MG at N_SEARCH, for the target N:
-    clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX), dC16 = c_hi - c_lo.
+def trim_pair(nlo, c_below, c_above, n):
+    """(tap_lo, tap_hi, tap m) from LOCATE's end, as the logic takes them.
+
+    The lock point lies between taps nlo - 1 and nlo, at p = (target - c_below) / (c_above -
+    c_below) of the way in counts. The pair is centred on it to a quarter of a tap step: taps
+    nlo - 2 and nlo (centred on nlo - 1) for p < 1/4, nlo - 1 and nlo + 1 for p > 3/4, else the two
+    taps around it. A secant's error grows with the distance of the lock point from the pair's
+    centre, and the ring's curve bends hardest in the lower half of the window. m is the tap
+    nearer the lock point in counts, the preset that CLOSE holds. A lock point outside the window
+    takes the last step at that end.
+    """
+    if nlo <= 0:
+        return 0, 1, 0
+    if nlo >= TAPS:
+        return TAPS - 2, TAPS - 1, TAPS - 1
+    t = target(n)
+    below, span = t - c_below, c_above - c_below
+    if not 0 < below <= span:
+        raise ValueError(f"LOCATE's counts {c_below} and {c_above} do not bracket the target {t}")
+    m = nlo - 1 if below <= c_above - t else nlo
+    if 4 * below < span and nlo >= 2:
+        return nlo - 2, nlo, m
+    if 4 * below > 3 * span and nlo <= TAPS - 2:
+        return nlo - 1, nlo + 1, m
+    return nlo - 1, nlo, m
+
+
+def bracket_pair(f_taps, n, fref=FREF):
+    """The trim's pair and tap m on the band's curve for N: (tap_lo, tap_hi, tap m)."""
+    return trim_pair(*locate(f_taps, n, fref), n)
+
+
+def trim_code(c_lo, c_hi, n, steps):
+    """Pump code from the pair's counts over MG at N_SEARCH, the pair steps tap steps apart (1 or
+    2), for the target N. The difference is taken over 0.1 Vdd, dC16 = (c_hi - c_lo) 2 / steps,
+    and code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX).
 
     round is half up, in whole numbers as the logic divides: floor((G N + 8 dC16) / (16 dC16)).
     dC16 below DC_MIN raises ValueError (trim_fail).
     """
-    dc = c_hi - c_lo
+    if steps not in (1, 2):
+        raise ValueError(f"the pair is 1 or 2 tap steps wide, not {steps}")
+    dc = (c_hi - c_lo) * (2 // steps)
     if dc < DC_MIN:
-        raise ValueError(f"trim_fail: dC = {dc} is below {DC_MIN} (a dead or stuck ring)")
+        raise ValueError(f"trim_fail: dC16 = {dc} is below {DC_MIN} (a dead or stuck ring)")
     half = N_SEARCH // 2
     return min(max((G * n + half * dc) // (N_SEARCH * dc), CODE_MIN), CODE_MAX)
 
 
 def locate_and_trim(f_taps, n, vdd, fref=FREF):
-    """In the chosen band (its curve at every tap): the bracket pair, its counts over MG at
-    N_SEARCH, the pump code for N and the lock voltage. Raises ValueError for trim_fail or a
+    """In the chosen band (its curve at every tap): the pair and tap m, the pair's counts over MG
+    at N_SEARCH and dC16 over 0.1 Vdd, the pump code for N and the lock voltage. Raises ValueError for trim_fail or a
     target outside the band.
     """
     f_target = n * fref
-    lo, hi = bracket_pair(f_taps, f_target)
+    lo, hi, m = bracket_pair(f_taps, n, fref)
     c_lo, c_hi = count(f_taps[lo], N_SEARCH, MG, fref), count(f_taps[hi], N_SEARCH, MG, fref)
-    return {"tap_lo": lo, "tap_hi": hi, "c_lo": c_lo, "c_hi": c_hi,
-            "code": trim_code(c_lo, c_hi, n), "v_lock": lock_voltage(f_taps, f_target, vdd)}
+    return {"tap_lo": lo, "tap_hi": hi, "tap": m, "c_lo": c_lo, "c_hi": c_hi, "dc": (c_hi - c_lo) * 2 // (hi - lo),
+            "code": trim_code(c_lo, c_hi, n, hi - lo), "v_lock": lock_voltage(f_taps, f_target, vdd)}
+
+
+def pair_slope(choice, vdd):
+    """The secant of the trim's pair on the chosen band's curve, Hz/V (choice from locate_and_trim
+    with its f_taps)."""
+    lo, hi = choice["tap_lo"], choice["tap_hi"]
+    return (choice["f_taps"][hi] - choice["f_taps"][lo]) / ((hi - lo) * TAP_STEP * vdd)
 
 
 def band_edge_n(f_preset, ns, fref=FREF):

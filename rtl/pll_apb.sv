@@ -102,7 +102,7 @@ module pll_apb
   // reads
   assign status_read = {20'b0, status[8:5], 2'b0, busy, status[4], status[3], status[2] | lost_seen,
                         status[1], status[0] & ~lost_seen};
-  assign trim_read = {status[39:31], status[30:22], status[21:18], status[17:12], 1'b0, status[11:9]};
+  assign trim_read = {status[39:31], status[30:22], status[21:18], status[17:12], status[56], status[11:9]};
   assign locktime_read = {16'b0, status[55:40]};
 
   always_comb begin

@@ -3,9 +3,10 @@ package pll_ctrl_pkg;
 
   // The searches and the trim count fb with the divider at N_SEARCH whatever the target N: a ring
   // at N fref gives MB N / N_SEARCH edges in MB cycles (the target), and the trim's pair differs by
-  // dC16 = C_hi - C_lo over MG cycles. code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX):
-  // G / dC at the target N. model/trim.py reads these lines.
-  localparam int G = 413;
+  // dC16 over MG cycles and 0.1 Vdd (twice C_hi - C_lo for a pair one tap step wide).
+  // code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX): G / dC at the target N.
+  // model/trim.py reads these lines.
+  localparam int G = 420;
   localparam int CODE_MIN = 4;
   localparam int CODE_MAX = 63;
   localparam int CODE_FAIL = 16;
@@ -78,9 +79,9 @@ package pll_ctrl_pkg;
   localparam int CTRL_W = 21;
 
   // status word, ref to pclk:
-  // {locktime[15:0], c_hi, c_lo, tap[3:0], code[5:0], band[2:0], state[3:0],
+  // {pair_wide, locktime[15:0], c_hi, c_lo, pair_lo[3:0], code[5:0], band[2:0], state[3:0],
   //  trim_fail, out_of_range, ref_lost, loss_of_lock, lock}
-  localparam int STATUS_W = 16 + 2 * FIELD_W + 4 + 6 + 3 + 4 + 5;
+  localparam int STATUS_W = 1 + 16 + 2 * FIELD_W + 4 + 6 + 3 + 4 + 5;
 
   // N as the divider takes it: the straps and a received CTRL word are clamped to 16 .. 32
   function automatic logic [5:0] clamp_n(input logic [5:0] n);

@@ -1,7 +1,8 @@
 // ref domain of pll_ctrl: the start-up sequence and the lock detector. After the bias wait it
 // searches the band by counting fb edges against the reference at the 0.55 Vdd preset, finds the
-// preset pair 0.1 Vdd apart around the lock point, sets the pump code from the pair's count
-// difference (these three count with the divider at N_SEARCH = 16 whatever N), closes the loop and
+// two presets around the lock point, counts a pair of presets centred on it to a quarter tap step,
+// sets the pump code from the pair's count difference (these three count with the divider at
+// N_SEARCH = 16 whatever N), closes the loop and
 // watches its frequency in windows of 32 cycles. Every count is judged two cycles after its window
 // ends, so a window that spans a reference outage is dropped by the loss handling first.
 module pll_seq
@@ -74,16 +75,18 @@ module pll_seq
   logic               m_done;
 
   // searches: lo .. hi brackets the first index whose count reaches the target
-  logic [3:0]         lo, hi, idx, lock_tap, mid;
+  logic [3:0]         lo, hi, idx, lock_tap, mid, pair_lo;
+  logic               pair_wide;
   logic [COUNT_W-1:0] below_cnt, above_cnt, preset_cnt;
   logic               recount;
   logic               start;  // first cycle in BAND, LOCATE or ACQUIRE
   logic [3:0]         nlo, nhi;
   logic [COUNT_W-1:0] nbelow, nabove;
 
-  // trim: code = floor((G N + 8 dC16) / (16 dC16)) by restoring division; DIV_W holds the
-  // numerator at N = 32 and the largest count, and the denominator
-  localparam int DIV_W = $clog2(32 * G + 8 * (1 << COUNT_W) + 1);
+  // trim: code = floor((G N + 8 dC16) / (16 dC16)) by restoring division, dC16 over 0.1 Vdd
+  // (twice the count difference of a pair one tap step wide); DIV_W holds the numerator at N = 32
+  // and twice the largest count, and the denominator
+  localparam int DIV_W = $clog2(32 * G + 16 * (1 << COUNT_W) + 1);
   localparam int DIV_IW = $clog2(DIV_W);
   localparam int DC_MIN = DC_FLOOR * MG / 64;
   logic [2:0]         trim_step;
@@ -93,6 +96,8 @@ module pll_seq
   logic [DIV_W:0]     div_shift;
   logic [DIV_IW-1:0]  div_i;
   logic [COUNT_W:0]   dc;
+  logic [COUNT_W+1:0] dc16;
+  logic [COUNT_W+1:0] quarter, span;
 
   // the searches' count target: MB N / N_SEARCH edges (N with MB = 16)
   logic [COUNT_W-1:0] target;
@@ -136,6 +141,10 @@ module pll_seq
   end
 
   assign dc = {1'b0, m_count} - {1'b0, c_lo};
+  assign dc16 = pair_wide ? {1'b0, dc} : {dc, 1'b0};
+  // LOCATE's end: where the target lies between the counts at nlo - 1 and nlo, in quarters
+  assign quarter = {(target - nbelow), 2'b00};
+  assign span = {2'b00, nabove - nbelow};
   assign target = COUNT_W'(MB / N_SEARCH) * COUNT_W'(cfg_n);
   assign div_shift = {div_r, div_num[div_i]};
 
@@ -182,6 +191,8 @@ module pll_seq
       hi              <= '0;
       idx             <= '0;
       lock_tap        <= 4'(PRESET_TAP);
+      pair_lo         <= 4'(PRESET_TAP - 1);
+      pair_wide       <= 1'b1;
       below_cnt       <= '0;
       above_cnt       <= '0;
       preset_cnt      <= '0;
@@ -407,12 +418,31 @@ module pll_seq
               m_timer <= TIMER_W'(TAP_SETTLE);
               m_len   <= TIMER_W'(MB);
             end else begin
-              // the tap nearest the lock point; its neighbours are the bracket pair
-              if (nlo == 4'd0) lock_tap <= 4'd1;
-              else if (nlo >= 4'(TAPS - 1)) lock_tap <= 4'(TAPS - 2);
-              else if (nlo == 4'd1) lock_tap <= 4'd1;
-              else if (target - nbelow <= nabove - target) lock_tap <= nlo - 1'b1;
-              else lock_tap <= nlo;
+              // The lock point lies between taps nlo - 1 and nlo. The trim's pair is centred on it
+              // to a quarter tap step: the secant of the ring's bent curve is far from its slope at
+              // the lock point when the pair is not. lock_tap, the nearer tap in counts, is
+              // CLOSE's preset. A lock point outside the window takes the last step at that end.
+              if (nlo == 4'd0) begin
+                lock_tap  <= 4'd0;
+                pair_lo   <= 4'd0;
+                pair_wide <= 1'b0;
+              end else if (nlo >= 4'(TAPS)) begin
+                lock_tap  <= 4'(TAPS - 1);
+                pair_lo   <= 4'(TAPS - 2);
+                pair_wide <= 1'b0;
+              end else begin
+                lock_tap <= target - nbelow <= nabove - target ? nlo - 1'b1 : nlo;
+                if (quarter < span && nlo >= 4'd2) begin
+                  pair_lo   <= nlo - 4'd2;
+                  pair_wide <= 1'b1;
+                end else if (quarter > 3 * span && nlo <= 4'(TAPS - 2)) begin
+                  pair_lo   <= nlo - 4'd1;
+                  pair_wide <= 1'b1;
+                end else begin
+                  pair_lo   <= nlo - 4'd1;
+                  pair_wide <= 1'b0;
+                end
+              end
               state     <= S_TRIM;
               trim_step <= 3'd0;
             end
@@ -421,7 +451,7 @@ module pll_seq
           S_TRIM:
           case (trim_step)
             3'd0: begin
-              tap_r     <= lock_tap - 1'b1;
+              tap_r     <= pair_lo;
               trim_step <= 3'd1;
               m_phase   <= M_SETTLE;
               m_timer   <= TIMER_W'(TRIM_SETTLE);
@@ -430,7 +460,7 @@ module pll_seq
             3'd1:
             if (m_done) begin
               c_lo      <= m_count;
-              tap_r     <= lock_tap + 1'b1;
+              tap_r     <= pair_lo + (pair_wide ? 4'd2 : 4'd1);
               trim_step <= 3'd2;
               m_phase   <= M_SETTLE;
               m_timer   <= TIMER_W'(TRIM_SETTLE);
@@ -439,7 +469,7 @@ module pll_seq
             3'd2:
             if (m_done) begin
               c_hi <= m_count;
-              if ({1'b0, m_count} < {1'b0, c_lo} + (COUNT_W + 1)'(DC_MIN)) begin
+              if (m_count < c_lo || dc16 < (COUNT_W + 2)'(DC_MIN)) begin
                 // a dead or stuck ring
                 trim_fail <= 1'b1;
                 code_r    <= 6'(CODE_FAIL);
@@ -447,8 +477,8 @@ module pll_seq
                 state     <= S_HALT;
               end else begin
                 // code = floor((G N + 8 dC16) / (16 dC16)) = round(G N / (16 dC16)), half up
-                div_num   <= DIV_W'(G) * DIV_W'(cfg_n) + DIV_W'({dc, 3'b000});
-                div_den   <= DIV_W'({dc, 4'b0000});
+                div_num   <= DIV_W'(G) * DIV_W'(cfg_n) + DIV_W'({dc16, 3'b000});
+                div_den   <= DIV_W'({dc16, 4'b0000});
                 div_q     <= '0;
                 div_r     <= '0;
                 div_i     <= DIV_IW'(DIV_W - 1);
@@ -577,7 +607,7 @@ module pll_seq
       sel_ref     <= cfg_bypass;
       // the searches and the trim count at N_SEARCH; CLOSE's preset wait covers the change to N
       n_div       <= state == S_BAND || state == S_LOCATE || state == S_TRIM ? 6'(N_SEARCH) : cfg_n;
-      status_word <= {locktime, field(c_hi), field(c_lo), lock_tap, code_r, band_r, state,
+      status_word <= {pair_wide, locktime, field(c_hi), field(c_lo), pair_lo, code_r, band_r, state,
                       trim_fail, out_of_range, ref_lost_flag, loss_of_lock, lock_r};
     end
 

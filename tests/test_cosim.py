@@ -129,7 +129,7 @@ def test_band_edge_n_finds_the_closest_choice_in_either_order():
 
 
 def test_the_trim_constants_come_from_the_logic(tmp_path):
-    assert (trim.G, trim.CODE_MIN, trim.CODE_MAX, trim.DC_FLOOR, trim.MB, trim.MG) == (413, 4, 63, 8, 16, 64)
+    assert (trim.G, trim.CODE_MIN, trim.CODE_MAX, trim.DC_FLOOR, trim.MB, trim.MG) == (420, 4, 63, 8, 16, 64)
     assert (trim.N_SEARCH, trim.DC_MIN, trim.target(32)) == (16, 8, 32)
     package = tmp_path / "pkg.sv"
     package.write_text("package p;\n  localparam int G = 123;\nendpackage\n")
@@ -187,7 +187,9 @@ def test_the_logics_choice_is_judged_against_model_trim():
     blocks = logic.read_pairs(ROOT / "tests" / "cases" / "model_blocks_tt.txt")
     loop, _ = logic.loop_for("tt", blocks)
     choice = logic.model_choice(loop, 32)
-    assert set(choice) == {2, 3} and choice[2] == (5, {9})
+    assert set(choice) == {2, 3} and choice[2] == ({5}, {9}, {(4, 6)})
+    # at N = 16 LOCATE's counts, each one edge up or not, leave code 5 or 6 open on band 0
+    assert logic.model_choice(loop, 16) == {0: ({4}, {5, 6}, {(3, 5)})}
 
     def result(band, tap, code):
         return cosim.Result(events=[(0.0, "band", "4"), (0.0, "code", "16"), (1e-6, "band", str(band)),
@@ -198,3 +200,14 @@ def test_the_logics_choice_is_judged_against_model_trim():
     assert not logic.judge_choice(loop, 32, result(2, 4, 9))[0]      # another tap
     assert not logic.judge_choice(loop, 32, result(1, 5, 9))[0]      # a band the search cannot keep
     assert not logic.judge_choice(loop, 32, cosim.Result(events=[], done=True))[0]
+
+    # where the testbench read the TRIM register, its pair must be the model's too
+    def with_pair(text):
+        got = result(2, 5, 9)
+        got.events.append((4e-6, "trim_pair", text))
+        return got
+
+    assert logic.judge_choice(loop, 32, with_pair("4 6"))[0]
+    assert not logic.judge_choice(loop, 32, with_pair("4 5"))[0]     # the taps around the lock point
+    assert not logic.judge_choice(loop, 32, with_pair("5 6"))[0]
+    assert not logic.judge_choice(loop, 32, with_pair("4"))[0]       # garbled

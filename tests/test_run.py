@@ -139,8 +139,8 @@ def test_too_few_edges_fails():
 # ---- the behavioural loop ----
 
 def test_behavioural_loop_locks():
-    # The ideal ring's line gives the pump code by the trim formula (taps 4 and 6 count 92 and
-    # 164 at 16: dC16 72, code 411 x 32 / (16 x 72) = 11.4: 11) and the lock at V0. Started 5 mV above it on C2 and the reference
+    # The ideal ring's line gives the pump code by the trim formula (the lock on tap 5, so taps 4
+    # and 6 count 92 and 164 at 16: dC16 72, code 420 x 32 / (16 x 72) = 11.7: 12) and the lock at V0. Started 5 mV above it on C2 and the reference
     # 100 ps after the first fb edge; after 3 us:
     #   |freq_error_ppm| <= 1   the brief's lock criterion;
     #   phase_error_ps <= 2     ideal blocks with one edge shape at ref and fb give 0; what is
@@ -160,7 +160,7 @@ def test_behavioural_loop_locks():
     assert values["phase_error_ps"] == pytest.approx(abs(values["phase_offset_ps"]))
     assert values["spur_dbc"] <= -60.0
     assert 49.5 <= values["duty_min_pct"] <= 50.5
-    assert (values["loop_code"], values["loop_dc"]) == (11, 72)
+    assert (values["loop_code"], values["loop_dc"]) == (12, 72)
     assert values["loop_vlock_v"] == pytest.approx(top.V0, abs=1e-6)
 
 
@@ -235,49 +235,86 @@ def test_curve_checks():
         trim.lock_voltage(line(800e6, 2e9)[:10], 800e6, 1.8)        # ten taps
 
 
-def test_bracket_pair_around_the_nearest_tap():
-    assert trim.bracket_pair(line(800e6, 2e9), 800e6) == (4, 6)      # lock on tap 5
-    assert trim.bracket_pair(line(800e6, 2e9), 835e6) == (4, 6)      # 0.5597 Vdd: tap 5 nearest
-    assert trim.bracket_pair(line(800e6, 2e9), 850e6) == (4, 6)      # 0.5639 Vdd: tap 5 nearest
-    assert trim.bracket_pair(line(800e6, 2e9), 900e6) == (5, 7)      # 0.5778 Vdd: tap 6 nearest
-    low = line(1300e6, 2e9)                                          # lock near 0.41 Vdd
-    assert trim.bracket_pair(low, 800e6) == (1, 3)
-    assert trim.bracket_pair(line(1700e6, 2e9), 800e6) == (0, 2)     # 0.30 Vdd: tap 0, clamped to 1
-    f = line(300e6, 2e9)                                             # 0.689 Vdd: tap 8 nearest
-    assert trim.bracket_pair(f, 800e6) == (7, 9)
-    f = line(100e6, 2.2e9)                                           # 0.727 Vdd: tap 9 nearest
-    assert trim.bracket_pair(f, 800e6) == (8, 10)
-    f = line(-189.9e6, 2.2e9)                                        # 0.79997 Vdd: tap 10, clamped to 9
-    assert trim.bracket_pair(f, 800e6) == (8, 10)
+def test_pair_centred_on_the_lock_point():
+    # A straight line of 2 GHz/V at 1.8 V: 180 MHz, 7.2 counts at 16 over MB, a tap step. N = 32
+    # (800 MHz, 32 counts). (tap_lo, tap_hi, m) from where the lock point lies between two taps.
+    assert trim.bracket_pair(line(800e6, 2e9), 32) == (4, 6, 5)       # on tap 5 (counts 24, 32)
+    assert trim.bracket_pair(line(780e6, 2e9), 32) == (4, 6, 5)       # 5.11 steps (31, 38): p = 1/7
+    assert trim.bracket_pair(line(764e6, 2e9), 32) == (5, 6, 5)       # 5.20 steps (30, 37): p = 2/7
+    assert trim.bracket_pair(line(710e6, 2e9), 32) == (5, 6, 6)       # 5.50 steps (28, 35): p = 4/7
+    assert trim.bracket_pair(line(656e6, 2e9), 32) == (5, 7, 6)       # 5.80 steps (26, 33): p = 6/7
+    # at the window's ends the pair keeps to the window
+    assert trim.bracket_pair(line(1682e6, 2e9), 32) == (0, 1, 0)      # 0.10 steps (31, 38): p = 1/7
+    assert trim.bracket_pair(line(-64e6, 2e9), 32) == (9, 10, 10)     # 9.80 steps (26, 33): p = 6/7
+    assert trim.bracket_pair(line(1700e6, 2e9), 32) == (0, 1, 0)      # tap 0 already counts 32
+    assert trim.bracket_pair(line(-200e6, 2e9), 32) == (9, 10, 10)    # no tap reaches 32
 
 
-def test_trim_code(monkeypatch):
-    # counts at 16; at N = 16 the code is G / dC16, at N it is G N / (16 dC16)
-    assert trim.trim_code(46, 82, 16) == 11       # 411 / 36 = 11.42
-    assert trim.trim_code(41, 79, 16) == 11       # 411 / 38 = 10.82
-    assert trim.trim_code(0, 17, 16) == 24        # 24.2
-    assert trim.trim_code(0, 13, 16) == 32        # 31.6: bit 5 on
-    assert trim.trim_code(0, 9, 16) == 46         # 45.7
-    assert trim.trim_code(0, 200, 16) == 4        # 2.55: clamped
-    assert trim.trim_code(92, 164, 32) == 11      # 411 x 32 / (16 x 72) = 11.42: as 411 / 36 at 32
-    assert trim.trim_code(0, 54, 24) == 11        # 411 x 24 / (16 x 54) = 11.42: as 411 / 36 at 24
-    assert trim.trim_code(0, 26, 32) == 32        # 31.6
-    assert trim.trim_code(10, 10 + trim.DC_MIN, 32) == 63   # the floor itself still trims
+def test_pair_slope_over_its_own_width():
+    # the secant of the pair, whichever its width: 2 GHz/V on the straight line
+    for f_mid in (800e6, 710e6, 656e6):
+        got = trim.locate_and_trim(line(f_mid, 2e9), 32, 1.8)
+        assert trim.pair_slope(got | {"f_taps": line(f_mid, 2e9)}, 1.8) == pytest.approx(2e9, rel=1e-12)
+    bent = [1e6 * k * k for k in range(1, 12)]
+    choice = {"tap_lo": 4, "tap_hi": 5, "f_taps": bent}
+    assert trim.pair_slope(choice, 2.0) == pytest.approx((36e6 - 25e6) / 0.1, rel=1e-12)
+    choice["tap_hi"] = 6
+    assert trim.pair_slope(choice, 2.0) == pytest.approx((49e6 - 25e6) / 0.2, rel=1e-12)
+
+
+def test_trim_pair_from_the_counts():
+    # LOCATE's end as the logic holds it: the first tap nlo that counts N, the counts at nlo - 1 and nlo
+    assert trim.trim_pair(6, 24, 32, 32) == (5, 7, 6)     # p = 1: the target on tap 6, centred on it
+    assert trim.trim_pair(6, 31, 39, 32) == (4, 6, 5)     # p = 1/8: centred on tap 5
+    assert trim.trim_pair(6, 30, 38, 32) == (5, 6, 5)     # p = 2/8, not under a quarter
+    assert trim.trim_pair(6, 26, 34, 32) == (5, 6, 6)     # p = 6/8, not over three quarters
+    assert trim.trim_pair(6, 25, 33, 32) == (5, 7, 6)     # p = 7/8: centred on tap 6
+    assert trim.trim_pair(1, 31, 39, 32) == (0, 1, 0)     # p = 1/8, no tap below 0
+    assert trim.trim_pair(10, 25, 33, 32) == (9, 10, 10)  # p = 7/8, no tap above 10
+    assert trim.trim_pair(0, None, 40, 32) == (0, 1, 0)
+    assert trim.trim_pair(11, 20, None, 32) == (9, 10, 10)
+    for below, above in ((32, 40), (20, 31), (33, 31)):   # counts that do not bracket the target
+        with pytest.raises(ValueError):
+            trim.trim_pair(6, below, above, 32)
+
+
+def test_trim_code():
+    # counts at 16 over 0.1 Vdd; at N = 16 the code is G / dC16, at N it is G N / (16 dC16)
+    assert trim.G == 420
+    assert trim.trim_code(46, 82, 16, 2) == 12        # 420 / 36 = 11.67
+    assert trim.trim_code(41, 79, 16, 2) == 11        # 420 / 38 = 11.05
+    assert trim.trim_code(0, 17, 16, 2) == 25         # 24.7
+    assert trim.trim_code(0, 13, 16, 2) == 32         # 32.3: bit 5 on
+    assert trim.trim_code(0, 9, 16, 2) == 47          # 46.7
+    assert trim.trim_code(0, 200, 16, 2) == 4         # 2.1: clamped
+    assert trim.trim_code(92, 164, 32, 2) == 12       # 420 x 32 / (16 x 72) = 11.67: as 420 / 36 at 32
+    assert trim.trim_code(0, 54, 24, 2) == 12         # 420 x 24 / (16 x 54) = 11.67: as 420 / 36 at 24
+    assert trim.trim_code(0, 26, 32, 2) == 32         # 32.3
+    # a pair one tap step wide counts half the difference: dC16 is twice it
+    assert trim.trim_code(46, 64, 16, 1) == trim.trim_code(46, 82, 16, 2) == 12
+    assert trim.trim_code(41, 60, 16, 1) == 11        # dC16 38
+    assert trim.trim_code(0, 27, 24, 1) == 12         # dC16 54
+    assert trim.trim_code(10, 10 + trim.DC_MIN, 32, 2) == 63   # the floor itself still trims
+    assert trim.trim_code(10, 10 + trim.DC_MIN // 2, 32, 1) == 63
     with pytest.raises(ValueError, match="trim_fail"):
-        trim.trim_code(50, 50 + trim.DC_MIN - 1, 32)
-    # 411 = 3 * 137 gives no exact half below the clamp; with 510, 8.5 rounds half up (not to even)
-    monkeypatch.setattr(trim, "G", 510)
-    assert trim.trim_code(0, 60, 16) == 9
-    assert trim.trim_code(0, 120, 32) == 9        # 8.5 again
+        trim.trim_code(50, 50 + trim.DC_MIN - 1, 32, 2)
+    with pytest.raises(ValueError, match="trim_fail"):
+        trim.trim_code(50, 50 + trim.DC_MIN // 2 - 1, 32, 1)
+    with pytest.raises(ValueError):
+        trim.trim_code(0, 40, 32, 3)                  # a pair is 1 or 2 tap steps wide
+    # 8.5 rounds half up (not to even): 420 x 16 / (16 dC16) = 8.5 at dC16 = 49.41 has no whole
+    # dC16; at N = 17, 420 x 17 / (16 x 105) = 4.25, at N = 32, 420 x 32 / (16 x 80) = 10.5
+    assert trim.trim_code(0, 80, 32, 2) == 11
+    assert trim.trim_code(0, 40, 32, 1) == 11
 
 
 def test_trim_code_clamps_at_the_top_code():
     # A dC16 whose G N / (16 dC16) rounds above 63 takes 63, the six-bit DAC's top code.
     assert trim.CODE_MAX == 63
-    assert trim.trim_code(0, 12, 32) == 63         # 68.5: clamped
-    assert trim.trim_code(0, 10, 32) == 63         # 82.2: clamped
-    assert trim.trim_code(20, 32, 32) == trim.trim_code(0, 12, 32)
-    assert trim.trim_code(0, 14, 32) == 59         # 58.7: below the clamp
+    assert trim.trim_code(0, 12, 32, 2) == 63         # 70.0: clamped
+    assert trim.trim_code(0, 10, 32, 2) == 63         # 84.0: clamped
+    assert trim.trim_code(20, 32, 32, 2) == trim.trim_code(0, 12, 32, 2)
+    assert trim.trim_code(0, 14, 32, 2) == 60         # 60.0: below the clamp
 
 
 def test_controls_carry_six_code_bits():
@@ -289,20 +326,21 @@ def test_controls_carry_six_code_bits():
 
 def test_trim_constant_is_its_derivation():
     # G = 2 pi fc Mg (0.1 Vdd) / (fref Iu R) with the pump and filter as designed at tt, for the
-    # nominal fc of 0.890 MHz (model/trim.py: both bandwidth readings over every N, band and corner).
-    g = 2 * np.pi * 0.890e6 * trim.MG * 0.1 * 1.8 / (trim.FREF * 2.4954e-6 * 2500.4)
+    # nominal fc of 0.905 MHz (model/trim.py: both bandwidth readings over every N, band, corner
+    # and crossing of the ranges).
+    g = 2 * np.pi * 0.905e6 * trim.MG * 0.1 * 1.8 / (trim.FREF * 2.4954e-6 * 2500.4)
     assert trim.G == round(g)
     # At the nominal gain (2.5 GHz/V, N = 32) it gives that fc within the quantisation.
     dc = trim.MG * 2.5e9 * 0.18 / (32 * trim.FREF)
     code = trim.G / dc
     fc = code * 2.4954e-6 * 2500.4 * 2.5e9 / (2 * np.pi * 32)
-    assert fc == pytest.approx(0.890e6, rel=2e-3)
+    assert fc == pytest.approx(0.905e6, rel=2e-3)
 
 
 def test_whole_choice_on_the_ideal_line():
     f = [top.ideal_ring(trim.tap_fraction(k), 1.8) for k in range(trim.TAPS)]
     got = trim.locate_and_trim(f, 32, 1.8)
-    assert (got["tap_lo"], got["tap_hi"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 92, 164, 11)
+    assert (got["tap_lo"], got["tap_hi"], got["tap"], got["c_lo"], got["c_hi"], got["code"]) == (4, 6, 5, 92, 164, 12)
     assert got["v_lock"] == pytest.approx(top.V0, abs=1e-12)
 
 

@@ -215,21 +215,22 @@ def test_sweep_pairs_taken_and_skipped():
 
 
 def test_sweep_pair_by_hand():
-    # N = 24 in band 0: the lock at 600 MHz is the top tap; the pair is taps 8 and 10
+    # N = 24 in band 0: the lock at 600 MHz is the top tap, which counts 24 at 16 over MB (tap 9:
+    # 22, so p = 1); the pair keeps to the window: taps 9 and 10, one step wide
     pairs, _ = ss.sweep(CURVES, VDD, icp, R, C1, C2, kvco_at)
     p = next(p for p in pairs if (p["n"], p["band"]) == (24, 0))
     f = CURVES[0]
-    assert (p["tap_lo"], p["tap_hi"]) == (8, 10)
-    # counted at 16: dC16 = 14 is dC at 24 (57 to 64 over 64 cycles) times 24 / 16, rounded down
-    c_lo = math.floor(64 * f[8] / (16 * 25e6) + 1e-9)
+    assert (p["tap_lo"], p["tap_hi"]) == (9, 10)
+    c_lo = math.floor(64 * f[9] / (16 * 25e6) + 1e-9)
     c_hi = math.floor(64 * f[10] / (16 * 25e6) + 1e-9)
-    assert (p["c_lo"], p["c_hi"]) == (c_lo, c_hi) == (86, 96)
-    # G N / (16 dC16) = 411 x 24 / 160 = 61.65 (round(G / dC) at 24 gave 59: dC 7 against 10 x 16 / 24)
-    assert p["code"] == min(max(math.floor(trim.G * 24 / (16 * (c_hi - c_lo)) + 0.5), 4), 63) == 62
+    assert (p["c_lo"], p["c_hi"]) == (c_lo, c_hi) == (91, 96)
+    # dC16 over 0.1 Vdd is twice the pair's difference: 10; G N / (16 dC16) = 420 x 24 / 160 = 63.0
+    assert p["dc"] == 10
+    assert p["code"] == min(max(math.floor(trim.G * 24 / (16 * 2 * (c_hi - c_lo)) + 0.5), 4), 63) == 63
     slope = 300e6 / (0.5 * VDD)
     assert p["kvco"] == pytest.approx(slope, rel=1e-12)
     assert p["v_lock"] == pytest.approx(0.8 * VDD, rel=1e-12)
-    assert p["fc"] == pytest.approx(ss.crossover(62 * IU, slope, 24, R, C1, C2), rel=1e-12)
+    assert p["fc"] == pytest.approx(ss.crossover(63 * IU, slope, 24, R, C1, C2), rel=1e-12)
     assert p["fc16"] == pytest.approx(ss.crossover(16 * IU, slope, 24, R, C1, C2), rel=1e-12)
 
 

@@ -69,7 +69,7 @@ missing).
 The pump's DAC has six bits, where the architecture's port list has five (c0..c4, code 1..31):
 at ss the trim needs codes up to 57 where the ring's gain is lowest, near the top of the vctrl
 window (the design review's table, pump code range). pll_ctrl's cp_code is six bits and its
-clamp 4..63, with the same trim constant G = 413, which model/trim.py reads from the logic's
+clamp 4..63, with the same trim constant G = 420, which model/trim.py reads from the logic's
 package (rtl/pll_ctrl_pkg.sv).
 
 pll_ctrl (rtl/, one module a file) has its ports, sequence, crossings and registers in

@@ -82,7 +82,7 @@ pslverr and writes nothing.
 |---|---|---|---|
 | 0x00 | CTRL | read, write | [0] en, [1] bypass, [2] restart (reads 0), [3] clear sticky flags (reads 0), [13:8] N (16 to 32, else pslverr), [18:16] band override, [19] band override on, [29:24] code override, [30] code override on |
 | 0x04 | STATUS | read | [0] lock, [1] loss_of_lock, [2] ref_lost, [3] out_of_range, [4] trim_fail, [5] busy (a CTRL write in flight), [11:8] state |
-| 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi |
+| 0x08 | TRIM | read | [2:0] band, [3] the pair is 0.1 Vdd wide (0: 0.05 Vdd), [9:4] code, [13:10] the pair's lower tap, [22:14] C_lo, [31:23] C_hi |
 | 0x0c | LOCKTIME | read | [15:0] reference cycles from the start of the sequence to lock |
 
 CTRL resets to the straps. A CTRL write while the last one is not yet taken by the reference
@@ -94,8 +94,9 @@ out_of_range and trim_fail describe the last calibration. STATUS.state: 0 idle, 
 
 From reset or a CTRL write with en (in reference cycles at 25 MHz; rtl/README.md has the detail):
 bias (50), band search over the eight bands at 0.55 Vdd counting fb against the reference, the
-tap pair that brackets the lock point, the gain trim (the two taps 0.1 Vdd apart counted over 64
-cycles each: code = clamp(round(413 N / (16 dC16)), 4, 63)), all three counting with the divider
+taps around the lock point, the gain trim (a pair of taps centred on the lock point to a quarter
+tap step, 0.05 or 0.1 Vdd apart, counted over 64 cycles each: code = clamp(round(420 N /
+(16 dC16)), 4, 63), dC16 the pair's difference over 0.1 Vdd), all three counting with the divider
 at 16 whatever N, the filter preset at the lock point and the
 loop closed at a reference edge, then two 32-cycle windows within one count set lock and select
 the PLL. A window off by two counts or more in lock sets loss_of_lock and re-acquires with band

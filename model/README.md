@@ -13,9 +13,9 @@ entry.
 
 | file | what it is |
 |---|---|
-| run.py | the entry: `--bench model` and `--bench loop` (the signoff benches), `--transistors` and `--cell` (the whole loop and the trials, benches/loop_long.py, `make loop-long`), `--jitter N` (the jitter budget alone) |
+| run.py | the entry: `--bench model`, `--bench crossings` and `--bench loop` (the signoff benches), `--transistors` and `--cell` (the whole loop and the trials, benches/loop_long.py, `make loop-long`), `--jitter N` (the jitter budget alone) |
 | top.py | the analog top's names and start state that the decks share: pll_core's nets and ports, each block's ideal and transistor instance with its .ic, the control bits, N and the step limit, and the logic's choice (band, code, lock voltage) where a run starts |
-| trim.py | the logic's choice as plain functions, counting with the divider at 16 as the logic does: band search against N counts in 16 cycles with the window-end recount, bracket pair, pump code = clamp(round(G N / (16 dC16)), 4, 63) with G = 411 and its derivation, lock voltage; G, the clamp, the floor and the windows are read from rtl/pll_ctrl_pkg.sv |
+| trim.py | the logic's choice as plain functions, counting with the divider at 16 as the logic does: band search against N counts in 16 cycles with the window-end recount, the trim's pair centred on the lock point from LOCATE's last two counts, pump code = clamp(round(G N / (16 dC16)), 4, 63) with G = 420 and its derivation, lock voltage; G, the clamp, the floor and the windows are read from rtl/pll_ctrl_pkg.sv |
 | vco_div.va | the oscillator and divider in the phase domain (module paced_vcodiv): excess phase of f(vctrl) against N fref, bounded, and fb with real edges; no 800 MHz waveform |
 | vco_bands.va | the same for all eight bands: one curve module a band (paced_curve) and the band and N bits choosing among them (paced_bands), for the runs with pll_ctrl |
 | cosim.py, cosim.sp | the model's loop with pll_ctrl and its testbench (benches/logic_tb.sv) through d_cosim: the deck, the Icarus build, the run, and the lock time |
@@ -37,7 +37,7 @@ entry.
 2. The block runs at the corner (blocks.py): the pump's current of every bit, UP and DN, at the
    800 MHz lock voltage, each code held 10 us (bit 5 settles in 6.2 us at ss); the filter's R, C1, C2; the PFD's reset pulse; the
    divider's delay.
-3. For every N = 16 to 32 and every band whose range holds N fref: the logic's bracket pair, its
+3. For every N = 16 to 32 and every band whose range holds N fref: the logic's pair (trim.py), its
    counts over 64 reference cycles at 16, the code by trim.py, the lock voltage, Kvco as the fitted
    curve's slope there, then crossover and phase margin of G(s), the closed-loop -3 dB of
    G / (1 + G), and the margin of the sampled loop (the exact impulse-invariant loop: each
@@ -54,6 +54,14 @@ entry.
    final value (the median over the last 2 us of a 50 us run), from the release of reset.
    Printed: lock_us (the worst) and lock_us_nN for each case; a case that does not lock prints
    lock_us as failed.
+
+## The crossings bench (`--bench crossings`)
+
+Steps 1 to 3 of the model bench alone, with the same figures, where signoff sets the supply and
+temperature: at 1.71 and 1.89 V, -40 and 125 C at every corner, which takes in the crossings of
+the ranges that the three corners do not pair (tt cold at 1.89 V among them, where the ring's
+curve still bends at the lock point). The rows crossings_* judge the bandwidth, both readings,
+and the margin there.
 
 ## The loop bench (`--bench loop`)
 

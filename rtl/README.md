@@ -40,8 +40,8 @@ N x fref then gives MB x N / 16 edges in MB cycles: the searches' target is N co
 |---|---|---|
 | BIAS | bias on, PFD in reset, pump off, preset at 0.55 Vdd | 50 |
 | BAND | binary search over the eight bands at 0.55 Vdd (first window after 24 cycles of settling, then 8), target N counts in 16 cycles at 16; the nearer of the two bands around the target, in counts, is kept. If the search ends on band 7 counting low, band 7 is counted again at 0.80 Vdd (band 0 high: at 0.30 Vdd), and only a miss of 2 counts or more sets out_of_range | 80 to 130 |
-| LOCATE | binary search over the taps for the first one that reaches N counts (24 cycles of settling a tap), starting from the preset tap's count; the tap nearest the lock point, m, is kept within 1 to 9 | 40 to 130 |
-| TRIM | taps m-1 and m+1 counted at 16 over MG = 64 cycles each after 32 of settling; dC16 = C_hi - C_lo; cp_code = clamp(round(G N / (16 dC16)), 4, 63) with G = 411, or 16 with trim_fail when dC16 < 8 (DC_FLOOR x MG / 64) | about 215 |
+| LOCATE | binary search over the taps for the first one that reaches N counts (24 cycles of settling a tap), starting from the preset tap's count. The lock point lies between that tap and the one below; m is the nearer of the two in counts | 40 to 130 |
+| TRIM | a pair of taps centred on the lock point to a quarter tap step, from LOCATE's last two counts: the two taps around it (0.05 Vdd apart), or the two neighbours of a tap that it lies within a quarter step of (0.1 Vdd apart). Each is counted at 16 over MG = 64 cycles after 32 of settling; dC16 = C_hi - C_lo over 0.1 Vdd (twice the difference for a pair 0.05 Vdd apart); cp_code = clamp(round(G N / (16 dC16)), 4, 63) with G = 420, or 16 with trim_fail when dC16 < 8 (DC_FLOOR x MG / 64) | about 215 |
 | CLOSE | preset at tap m, then presets off, PFD released and pump on. The wait covers the pump's settling after a code step (up to 6.2 us at ss); a reference loss in CLOSE starts it again | 160 |
 | ACQUIRE | windows of 32 cycles; two in a row within 32 +- 1 counts set lock, then sel_pll (unless bypass). Eight windows without lock restart from BAND | 70 and up |
 | LOCKED | a window off by 2 counts or more sets loss_of_lock and returns to ACQUIRE with band and code held | |
@@ -49,6 +49,19 @@ N x fref then gives MB x N / 16 edges in MB cycles: the searches' target is N co
 
 A new N, restart or en written over APB gates the output and starts again from BAND (from BIAS
 when the PLL was off). Bypass selects the reference at once and leaves the loop alone.
+
+### The trim's pair
+
+The code holds the loop's gain only as well as the pair's secant matches the ring's slope at the
+lock point. A secant gives the slope near its own centre, and the ring's curve bends hard in the
+lower half of the window, so the pair is centred on the lock point. LOCATE ends with the counts
+C_below at tap nlo - 1 and C_above at nlo, which place the lock point p = (N - C_below) / (C_above -
+C_below) of the way through that step. For p below 1/4 the pair is nlo - 2 and nlo, for p above 3/4
+it is nlo - 1 and nlo + 1, and otherwise nlo - 1 and nlo; at the window's ends the pair keeps to the
+window. The pair's centre is then within a quarter tap step of the lock point, where the two
+neighbours of the nearest tap could be half a step off. For example, on the crossings bench's curves
+at tt, 1.89 V and -40 C, N = 16 in band 5 locks at 0.47 Vdd: the taps 0.40 and 0.50 Vdd gave 0.75
+times the slope there, and the taps 0.45 and 0.50 Vdd give 1.01 times.
 
 ### Where a count's meaning changed with the count at 16
 
@@ -59,7 +72,7 @@ against 16 counts in 16 cycles and the trim took round(411 / dC) of the pair's c
   target rather than 1/16, so the nearest-band and LOCATE choices resolve finer above N = 16, and
   the window-end recount's miss of 2 counts is 2/N of the target (12.5% at N = 16, 6.25% at 32;
   it was 12.5% at every N).
-- TRIM's dC16 is the pair's difference at 16: dC16 = dC_N x N / 16, so the code is
+- TRIM's dC16 is the pair's difference at 16 over 0.1 Vdd: dC16 = dC_N x N / 16, so the code is
   round(G N / (16 dC16)), the same as round(G / dC_N) up to the counts' rounding. Counted at 16,
   dC16 holds the ring's Kvco alone (MG Kvco 0.1 Vdd / (16 fref)), whatever N.
 - The trim_fail floor is on dC16: DC_FLOOR x MG / 64 = 8 (a Kvco of 0.28 GHz/V), where it was 4
@@ -70,7 +83,7 @@ against 16 counts in 16 cycles and the trim took round(411 / dC) of the pair's c
 G, MG (up to 256), CODE_MIN and the floor are single constants in pll_ctrl_pkg.sv. The fb count is
 11 bits: the ring's maximum (about 2.6 GHz) over 16 gives 1664 edges in 256 cycles, and 2047 leaves
 23% margin. The window timer is 9 bits (windows up to 256 cycles), and the division's width
-follows G (DIV_W holds G x 32 + 8 x 2047).
+follows G (DIV_W holds G x 32 + 16 x 2047).
 
 ## Reference loss
 
@@ -134,7 +147,7 @@ after rst_n's release reaches pclk, a CTRL write is refused with pslverr.
 |---|---|---|---|
 | 0x00 | CTRL | read, write | [0] en, [1] bypass, [2] restart (reads 0), [3] clear sticky flags (reads 0), [13:8] N (16 to 32, else pslverr), [18:16] band override, [19] band override on, [29:24] code override, [30] code override on |
 | 0x04 | STATUS | read | [0] lock, [1] loss_of_lock, [2] ref_lost, [3] out_of_range, [4] trim_fail, [5] busy (a CTRL write in flight), [11:8] state |
-| 0x08 | TRIM | read | [2:0] band, [9:4] code, [13:10] tap m, [22:14] C_lo, [31:23] C_hi (the trim's counts at 16 over MG cycles, 511 above) |
+| 0x08 | TRIM | read | [2:0] band, [3] the pair is 0.1 Vdd wide (0: 0.05 Vdd), [9:4] code, [13:10] the pair's lower tap, [22:14] C_lo, [31:23] C_hi (the trim's counts at 16 over MG cycles, 511 above) |
 | 0x0c | LOCKTIME | read | [15:0] reference cycles from the start of the sequence to lock |
 
 CTRL resets to the straps on rst_n, not on presetn. STATUS reads lock as 0 and ref_lost as 1 while the fb domain holds
