@@ -276,7 +276,8 @@ def crossings_table(run, out):
         for row, _ in CROSSING_ROWS:
             if where not in table.get(row, {}):
                 sys.exit(f"doc/datasheet.py: no {row} at {where}")
-            cells.append(fmt(table[row][where][0]))
+            value = table[row][where][0]
+            cells.append(f"{value:.1f}" if row == "crossings_phase_margin" else f"{value:.3f}")
         out.append(f"| {label} | " + " | ".join(cells) + " |")
 
 

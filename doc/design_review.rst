@@ -221,7 +221,7 @@ specification or the lock, and *minor* where it costs margin or run time.
      - partly built: the vco bench prints the band that the logic picks for 800 MHz, the lock point,
        Kvco there, band 7 over band 0 at that Vctrl and the supply pushing; rows vco_kvco_lock
        (<= 1500 MHz/V), vco_band_ratio (>= 2) and vco_lock_point (0.45 to 0.75 Vdd). In CI on
-       f7fcb1b today's ring misses the first two at every corner (2469 to 4190 MHz/V, 1.56 to
+       ce035b3 today's ring misses the first two at every corner (2469 to 4190 MHz/V, 1.56 to
        1.78), listed (signoff/pending), and meets the third (0.486 to 0.638 Vdd); the ring itself
        is open
    * - DR-20
@@ -232,9 +232,10 @@ specification or the lock, and *minor* where it costs margin or run time.
      - the model bench prints bw3db_min_mhz and bw3db_max_mhz (the closed-loop -3 dB over every N,
        band and corner after trim) and pm_sampled_min_deg (the exact sampled loop); rows
        bandwidth_closed_low and bandwidth_closed_high. With the trim constant G = 510 the -3 dB
-       reached 2.13 MHz at tt; with the counts at 16 and G = 413 both readings hold at every corner
-       (notes/failures/trim-closed-loop-bandwidth.md), met in CI on f7fcb1b (fc 0.705 to 1.167 MHz,
-       -3 dB 1.061 to 1.745 MHz). The architecture's
+       reached 2.13 MHz at tt; with the trim's pair centred on the lock point and G = 420 both
+       readings hold at every corner and at the crossings of the ranges
+       (notes/failures/trim-pair-crossings.md), met in CI on ce035b3 (fc 0.780 to 1.112 MHz, -3 dB
+       1.156 to 1.659 MHz over the corners and crossings). The architecture's
        narrower loop budget and its 58 deg sampled margin are missed and listed (signoff/pending)
    * - DR-21
      - step_error_pct under 20 passes a loop gain 0.68 to 1.45 times the model's
@@ -243,7 +244,7 @@ specification or the lock, and *minor* where it costs margin or run time.
      - the loop bench fits fc to each step response (model/stepfit.py, the linear sampled loop, its
        gain the one parameter) and prints step_fc_error_pct; row model_agreement_fc (<= 20%);
        tests/test_stepfit.py: a loop of twice the gain and of 0.7 and 1.4 times fail it. Met in CI on
-       f7fcb1b (3.45, 1.54, 3.12%)
+       ce035b3 (3.45, 1.54, 2.69%)
    * - DR-22
      - locked had no lower bound (-5000 ppm passed) and holds by construction
      - serious
@@ -282,7 +283,7 @@ specification or the lock, and *minor* where it costs margin or run time.
        flow_max_cap and flow_max_fanout (each 0, read from the flow's reports; a missing report
        fails) in the flow bench, in CI; fb_clk constrained at 5.6 ns (the drawn ring's 2.56 GHz at
        ff, 10% over, over 16); the clock tree clustered at 14 sinks so that each leaf stays within
-       the SDC's max fanout of 16; every row met in CI on f7fcb1b
+       the SDC's max fanout of 16; every row met in CI on ce035b3
    * - DR-26
      - at N = 32, ss, the trim's counts cannot resolve a lower Kvco (2 counts in 12 to 20)
      - serious
@@ -290,8 +291,8 @@ specification or the lock, and *minor* where it costs margin or run time.
      - partly built: BAND, LOCATE and TRIM count with the divider at 16 and the code is computed
        with the target N (rtl/pll_seq.sv, model/trim.py); the logic bench checks each lock case's
        band, tap and code against model/trim.py, and gives the same codes as before in all 12 lock
-       cases; in CI on f7fcb1b all 12 agree with model/trim.py and lock in 27.6 to 33.8 us, with
-       G = 413 (the bandwidth rows met). Mg, G and the code's range wait for the ring's new tuning
+       cases; in CI on ce035b3 all 12 agree with model/trim.py (the TRIM register's pair too) and
+       lock in 27.6 to 33.9 us, with G = 420 (the bandwidth rows met). Mg, G and the code's range wait for the ring's new tuning
    * - DR-27, DR-28
      - the fractional mode's noise counted one-sided; down-spread wraps at integer settings
      - serious

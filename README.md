@@ -21,7 +21,7 @@ OpenROAD flow (flow/), routed and checked for timing at its slow and fast corner
 The datasheet is doc/datasheet.md. On the cells with junctions and wire loads, `signoff run`
 ends SIGNOFF OPEN on signoff/paced_ring.toml (every row met but the ring's two tuning rows
 vco_kvco_lock and vco_band_ratio, which stand on the pending list while a new ring is designed)
-and SIGNOFF PASS on the drawn ring's signoff/vco_ring.toml (CI on f7fcb1b); only SIGNOFF PASS is
+and SIGNOFF PASS on the drawn ring's signoff/vco_ring.toml (CI on ce035b3); only SIGNOFF PASS is
 signed off. Six of the architecture's own budgets are not met and stand on the pending list
 (signoff/pending), with their figures and attempts: CI's time on eight and on two cores, vctrl's
 drift on a lost reference, the loop's bandwidth budget, the sampled margin's and the jitter's.
@@ -81,19 +81,16 @@ The ring is drawn and extracted (layout/, the extraction that both configuration
 other block is a schematic. Figures are at the specification's corners: tt 1.8 V 27 C; ss 1.71 V
 125 C, resistors and capacitors high; ff 1.89 V -40 C, low. Each names its run.
 
-The figures are from CI's `.ci/run` on a clean clone of commit f7fcb1b (2026-12-24, 8 cores,
-empty HOME, exit 0), "CI" below, unless a line says otherwise; other simulations (up to about
-four more processes at a time, load average up to 33) ran on the machine beside it, which bears
-on its times (Run time, below), not on its values. In that run signoff/paced_ring.toml passed 79
-of the 81 items of its spec check, every row of the specification among them, faults 4 of 4, and
-ended SIGNOFF OPEN: the two open items are the ring's tuning rows vco_kvco_lock and
-vco_band_ratio, listed in signoff/pending (today's ring misses them; a new ring is being
-designed). signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS, extraction, range_high, its
-fault). Since CI on e3a0b13: the band search, the locate step and the trim count fb with the
-divider at N = 16 whatever the target (pll_seq, model/trim.py; counters 11 bits, MG up to 256,
-the DC floor scaled), the vco bench's tuning figures at the 800 MHz lock point and its rows
-vco_kvco_lock, vco_band_ratio and vco_lock_point, the trim constant G = 413 (411 before), and
-the flow's clock tree clustered at 14 sinks. The project's own open items stand in
+The figures are from CI's `.ci/run` on a clean clone of commit ce035b3 (2026-12-25, 8 cores,
+empty HOME, exit 0, nothing else simulating on the machine), "CI" below, unless a line says
+otherwise. In that run signoff/paced_ring.toml passed 85 of the 87 items of its spec check, every
+row of the specification among them, faults 4 of 4, and ended SIGNOFF OPEN: the two open items are
+the ring's tuning rows vco_kvco_lock and vco_band_ratio, listed in signoff/pending (today's ring
+misses them; a new ring is being designed). signoff/vco_ring.toml ended SIGNOFF PASS (DRC, LVS,
+extraction, range_high, its fault). Since CI on f7fcb1b: the trim counts a pair of taps centred
+on the lock point to a quarter tap step (rtl/README.md, The trim's pair), the trim constant is
+G = 420 (413 before), and the crossings bench judges the loop after trim at 1.71 and 1.89 V, -40
+and 125 C at every corner (rows crossings_*, below). The project's own open items stand in
 signoff/pending. The datasheet (doc/datasheet.md) has the same run's figures in full, per band
 and per source.
 
@@ -106,27 +103,27 @@ Worst value at each corner (the range rows over -40 and 125 C at that corner).
 | range_low: band 0 at 0.3 Vdd, MHz | <= 400 | 6.15 | 0.71 | 30.8 | vco bench, extracted ring | met |
 | range_high: band 7 at 0.8 Vdd, MHz | >= 800 | 1721.5 | 1210.9 | 2262.8 | vco bench, extracted ring (both configurations) | met |
 | band_overlap, least of seven, % | >= 10 | 192.2 | 191.9 | 184.2 | vco bench, extracted ring | met |
-| bandwidth_low: crossover, MHz | >= 0.7 | 0.775 | 0.705 | 0.813 | model bench, small-signal loop after trim, every N and band | met |
-| bandwidth_high: crossover, MHz | <= 1.8 | 1.072 | 0.965 | 1.167 | model bench | met |
-| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, least and greatest, MHz | >= 0.7, <= 1.8 | 1.153, 1.631 | 1.061, 1.498 | 1.205, 1.745 | model bench, the same pairs | met |
-| phase_margin, deg (the sampled loop's beside it) | >= 55 | 61.4 (60.6) | 62.4 (61.5) | 58.7 (57.7) | model bench | met |
+| bandwidth_low: crossover, MHz | >= 0.7 | 0.798 | 0.781 | 0.827 | model bench, small-signal loop after trim, every N and band | met |
+| bandwidth_high: crossover, MHz | <= 1.8 | 1.004 | 0.962 | 1.112 | model bench | met |
+| bandwidth_closed_low, bandwidth_closed_high: closed-loop -3 dB, least and greatest, MHz | >= 0.7, <= 1.8 | 1.189, 1.518 | 1.186, 1.493 | 1.226, 1.659 | model bench, the same pairs | met |
+| phase_margin, deg (the sampled loop's beside it) | >= 55 | 61.6 (60.8) | 62.4 (61.5) | 58.9 (57.9) | model bench | met |
 | jitter at 800 MHz, ps rms | <= 15 (stretch 12) | 8.36 | 7.03 | 9.40 | model bench, jitter budget (an estimate from device noise and sensitivities) | met, and the stretch |
-| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 21.03 | -5.04 | -81.89 | loop bench, ten-cycle transistor run in lock | met |
+| locked, locked_typical: mean frequency error, ppm | -100 to 100 | 21.03 | -5.04 | -28.91 | loop bench, ten-cycle transistor run in lock | met |
 | settled: mean frequency error over the settling run's last 2 us, ppm | -100 to 100 | -0.05 | -5.81 | 0.11 | loop bench, settling run | met |
 | settled_phase: mean offset at the PFD over the same 2 us, ps | <= 300 | 4.51 | 2.03 | 6.17 | loop bench, settling run | met |
 | cycle_count: wrong fb counts | 0 | 0 | 0 | 0 | loop bench, both ten-cycle runs | met |
 | correction_sign | >= 1 | 1 | 1 | 1 | loop bench, step comparison | met |
-| duty_cycle, % | >= 40 | 49.58 | 49.50 | 48.79 | loop bench, ten-cycle run in lock | met |
+| duty_cycle, % | >= 40 | 49.58 | 49.50 | 48.80 | loop bench, ten-cycle run in lock | met |
 | spur at 800 MHz, dBc | <= -32 (stretch -35) | -73.4 | -62.3 | -92.1 (settling run) | loop bench, ten-cycle run in lock, or the settling run where marked | met, and the stretch |
 | static_phase_error, ps | <= 300 | 15.06 | 2.03 (settling run) | 6.17 (settling run) | loop bench | met |
 | power at 800 MHz, mW | <= 28 (tt) | 6.07 | | | loop bench, ten-cycle run in lock | met |
-| model_agreement: step_error_pct | <= 20 | 3.02 | 2.61 | 3.46 | loop bench, step comparison | met |
-| model_agreement_fc: fc fitted to the step responses, transistors against model, % (fc, MHz) | <= 20 | 3.45 (0.902, 0.934) | 1.54 (0.842, 0.855) | 3.12 (0.929, 0.959) | loop bench, step comparison (model/stepfit.py) | met |
+| model_agreement: step_error_pct | <= 20 | 3.02 | 2.61 | 3.70 | loop bench, step comparison | met |
+| model_agreement_fc: fc fitted to the step responses, transistors against model, % (fc, MHz) | <= 20 | 3.45 (0.902, 0.934) | 1.54 (0.842, 0.855) | 2.69 (0.933, 0.959) | loop bench, step comparison (model/stepfit.py) | met |
 | glitch_free (mux bench), % | >= 40 | 49.64 | 48.61 | 48.61 | mux bench | met |
-| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 31.96 | 31.20 | 33.68 | model bench, the model's loop with pll_ctrl through d_cosim | met |
+| lock_time: cold start to lock, worst of N = 16, 24, 32 and a band edge, us | <= 40 | 30.60 | 31.24 | 33.72 | model bench, the model's loop with pll_ctrl through d_cosim | met |
 | logic_bench: failed cases | 0 | 0 of 31 | | | logic bench (no corners: pll_ctrl in the loop model) | met |
-| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.448, 2.664 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
-| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.143, 0.374 | | | flow bench | met |
+| flow_setup, flow_setup_fast: worst setup slack, slow and fast corners, ns | >= 0 | 0.422, 2.689 | | | flow bench (no corners: the cells' slow Liberty, ss 1.60 V 100 C, and fast, ff 1.95 V -40 C, 5% derate) | met |
+| flow_hold, flow_hold_slow: worst hold slack, fast and slow corners, ns | >= 0 | 0.149, 0.386 | | | flow bench | met |
 | flow_unconstrained: endpoints no constraint reaches | 0 | 0 | | | flow bench | met |
 | flow_drc, flow_lvs: errors | 0, 0 | 0, 0 | | | flow bench (Magic's full rules; netgen on Magic's extraction) | met |
 
@@ -135,9 +132,36 @@ start, and the settling run's stands for the row (the rule of the architecture, 
 settling run's phase error stood at ss and ff and its spur at ff (marked). At tt the ten-cycle
 run's own figures stood (15.06 ps and -73.4 dBc, its half-windows within 10%), where in CI on
 e3a0b13 the settling run's 4.46 ps and -107.6 dBc stood. At ff the ten-cycle run in lock reads
--81.9 ppm over its ten cycles, inside the locked row's 100 with little margin, where the settling
-run reads 0.11 ppm over its last 2 us: with G = 413 the code at ff is 7 (9 with G = 510) and the
-loop slower; the same run read -35.3 ppm with G = 510 in CI on 1e15fb6.
+-28.9 ppm over its ten cycles, where the settling run reads 0.11 ppm over its last 2 us. The same
+run read -81.9 ppm in CI on f7fcb1b with the same band and code (0, 7): the ring's lock search
+now starts from the trim pair's secant, taps 4 and 5 where it was 3 and 5, and the run starts
+from a lock voltage that reads 0.9900 V to four places in both. A ten-cycle mean is that
+sensitive to where the run starts, and the settling run's figure is the loop's own.
+
+The crossings bench runs the model bench's sweep alone (the ring at every band and tap, the block
+runs, the loop over every N and band after trim) at each corner's 1.71 and 1.89 V, -40 and 125 C,
+so that the crossings of the supply and temperature ranges that the corners do not pair are
+judged too; its rows crossings_bandwidth_low, _high, crossings_closed_low, _high,
+crossings_phase_margin and crossings_trim_fail hold the specification's limits there. CI, model,
+MHz but the margin:
+
+| corner, supply, temperature | fc least | fc most | -3 dB least | -3 dB most | PM least, deg |
+|---|---|---|---|---|---|
+| tt, 1.71 V, -40 C | 0.811 | 1.001 | 1.207 | 1.509 | 61.6 |
+| tt, 1.89 V, -40 C | 0.812 | 1.041 | 1.209 | 1.575 | 61.6 |
+| tt, 1.71 V, 125 C | 0.814 | 0.979 | 1.217 | 1.485 | 62.1 |
+| tt, 1.89 V, 125 C | 0.784 | 1.035 | 1.171 | 1.578 | 61.9 |
+| ss, 1.71 V, -40 C | 0.788 | 0.981 | 1.189 | 1.513 | 62.6 |
+| ss, 1.89 V, -40 C | 0.791 | 0.973 | 1.194 | 1.498 | 62.6 |
+| ss, 1.71 V, 125 C | 0.781 | 0.962 | 1.186 | 1.493 | 62.4 |
+| ss, 1.89 V, 125 C | 0.790 | 0.947 | 1.201 | 1.467 | 62.4 |
+| ff, 1.71 V, -40 C | 0.810 | 1.054 | 1.201 | 1.569 | 58.6 |
+| ff, 1.89 V, -40 C | 0.827 | 1.112 | 1.226 | 1.659 | 58.9 |
+| ff, 1.71 V, 125 C | 0.799 | 1.037 | 1.184 | 1.548 | 59.5 |
+| ff, 1.89 V, 125 C | 0.780 | 1.040 | 1.156 | 1.552 | 59.2 |
+
+Every row is met at every point, and no pair fails the trim. The model bench's own corners (ss,
+1.71 V, 125 C and ff, 1.89 V, -40 C) give the same figures in both benches.
 
 With the cells' junctions, wire loads and new devices, the loop's figures moved from CI on
 8c072bc (the earlier cells): the frequency error in lock from -6.99, -15.82 and -17.02 ppm to
@@ -156,7 +180,7 @@ The whole transistor loop, out of CI (`make loop-long` on commit e1fe9b1, 2026-1
 longruns/record.md): pll_core with every block its cell and the drawn ring's extraction, from its
 own lock point, 3 us of settling and 50 whole reference periods, one ngspice run a corner (106,
 97 and 137 minutes at tt, ss and ff, one core each beside other runs). It ran with G = 510 (the
-trim constant before G = 411; codes 10, 18 and 9) and has not been run with 413, today's.
+trim constant before G = 411; codes 10, 18 and 9) and has not been run with 420, today's.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -168,22 +192,25 @@ trim constant before G = 411; codes 10, 18 and 9) and has not been run with 413,
 
 Every figure of it stays far inside its limit.
 
-The loop bench's own rows and figures (the project's), CI (its times with other simulations beside it):
+The loop bench's own rows and figures (the project's), CI:
 
 | figure | budget | tt | ss | ff |
 |---|---|---|---|---|
-| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.86 | 1.87 | 2.05 |
-| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 14.6 | 12.1 | 20.3 |
+| start_offset_ps: first offset at the PFD against the settling run's | <= 10 | 2.86 | 1.87 | 1.91 |
+| step_residual_pct: of a 1 ns reference step after ten cycles | <= 50 | 14.6 | 12.1 | 19.6 |
 | band and code of the logic's choice at 800 MHz | | 3, 9 | 7, 14 | 0, 7 |
 | lock voltage in the loop deck, V | | 0.9814 | 1.0209 | 0.9900 |
-| the bench's wall time in CI, s, and its core time, min | | 3630, 46.7 | 3527, 43.7 | 3902, 54.4 |
+| the bench's wall time in CI, s, and its core time, min | | 2653, 46.5 | 2562, 44.4 | 2845, 53.0 |
 
 The model bench's gain spread (Icp Kvco / N over every N and band, largest over smallest): before
-trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.38, 1.37 and 1.44 (CI), over the
-architecture's 1.3 (signoff/pending, loop_bandwidth_budget). The trim constant G = 413 sets a
-nominal crossover of 0.890 MHz: with 510 the closed-loop -3 dB reached 2.13 MHz at tt, and with
-the counts at 16 both readings of the bandwidth hold at every corner for G = 413 alone (at 411
-the least fc at ss fell to 0.690 MHz; notes/failures/trim-closed-loop-bandwidth.md). The jitter
+trim 2.25, 4.78 and 1.81 at tt, ss and ff; after trim 1.26, 1.23 and 1.35 (CI), over the
+architecture's 1.3 at ff (signoff/pending, loop_bandwidth_budget). The trim counts a pair of taps
+centred on the lock point, so that its secant is near the ring's slope there, and the trim
+constant G = 420 sets a nominal crossover of 0.905 MHz: on the crossings bench's twelve sweeps and
+tt's, recomputed offline for each G, both readings of the bandwidth hold for G = 382 to 467, and
+420 lies near the middle of that window (notes/failures/trim-pair-crossings.md). With the two
+neighbours of the nearest tap and G = 413 the closed-loop -3 dB reached 1.85 MHz at tt, 1.89 V,
+-40 C. The jitter
 budget at 800 MHz by source, ps rms at tt / ss / ff: ring 6.05 / 5.13 / 7.52, filter resistor
 5.67 / 4.68 / 5.55, pump 1.03 / 1.00 / 0.97, divider and PFD 0.16 / 0.28 / 0.12, in all 8.36 /
 7.03 / 9.40 (CI); the narrower loop lets more of the ring's and the
@@ -242,14 +269,14 @@ plus the first sample and the two synchronising flops), and the pump off at ref_
 
 | case | curves, N | what is checked | result |
 |---|---|---|---|
-| lock_*_n16, n24, n32 and the band edge (n29 tt, n21 ss; the ff -40 C curves have none: band 0 runs 1007 MHz at the preset tap) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock from the write that enabled the PLL; STATUS | pass, each with the band, tap and code of model/trim.py; lock 27.60 to 33.84 us |
+| lock_*_n16, n24, n32 and the band edge (n29 tt, n21 ss; the ff -40 C curves have none: band 0 runs 1007 MHz at the preset tap) | each set, booted over APB | locks within 45 us; sel_pll never without lock and follows it; LOCKTIME reads the reference cycles to lock from the write that enabled the PLL; STATUS; TRIM's band and code read those driven | pass, each with the band, tap, code and the TRIM register's pair of model/trim.py; lock 27.64 to 33.88 us |
 | unreachable_frequency | tt, a reference 25% above band 7's top at 0.80 Vdd over 32 (70 MHz) | out_of_range, output gated, pump off, never locked | pass |
 | ring_does_not_run | a ring at 1 Hz in every band | trim_fail, code 16, output gated, pump off | pass |
-| reference_stops_in_lock | tt, 32 | latency; within 0.3 us pump tri-stated, PFD reset, output gated, lock pin low; band and code held; STATUS in the gap reads lock 0, ref_lost 1; gated until relock | pass; latency 5 fb edges; vctrl moved 13.1 mV |
+| reference_stops_in_lock | tt, 32 | latency; within 0.3 us pump tri-stated, PFD reset, output gated, lock pin low; band and code held; STATUS in the gap reads lock 0, ref_lost 1; gated until relock | pass; latency 5 fb edges; vctrl moved 13.0 mV |
 | reference_stops_in_lock_ss_125c | ss 125 C, 32 | the same | pass; latency 5; vctrl moved 21.0 mV |
 | reference_stops_in_band, _in_trim | tt, 32 | latency; pump off, band and code held in the gap, STATUS; the search again after it, then lock | pass; latency 19 and 19 |
 | reference_stops_in_close | tt, 32 | latency; on return CLOSE resumes with its whole wait (the pump's code step) | pass; latency 7; CLOSE 160 cycles |
-| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | latency; the ring moved (33.8%); output gated and lock pin low until relock | pass |
+| reference_returns_after_long_outage | tt, 32, 8 us gap with a 2 uA droop on vctrl | latency; the ring moved (33.9%); output gated and lock pin low until relock | pass |
 | reference_returns_for_four_edges | tt, 32 | back for 4 edges, then for 12, each time stopped again: latency each time, pump off through the second gap, vctrl held (0.00 mV) | pass |
 | frequency_steps_in_lock | tt, 32 | a 5% reference step keeps lock (the 1 MHz loop follows it inside one 32-cycle window); a 50% step sets loss_of_lock, drops lock and sel_pll, holds band and code in ACQUIRE, relocks | pass |
 | frequency_step_times_acquire_out | tt, 32 | the reference steps beyond the ring's top: ACQUIRE times out after its eight windows (281 cycles), BAND runs again and ends out of range, output gated; a restart at 25 MHz locks | pass |
@@ -258,7 +285,7 @@ plus the first sample and the two synchronising flops), and the pump off at ref_
 | offset_sweep_through_zero | tt, 32, in lock | the logic's reference -1 to +1 ns through 0 against fb, 50 cycles at each of 9 offsets: no ref_lost, lock held | pass |
 | new_n_and_restart | tt, 32 then 24 | a new N over APB, then restart: output gated, then relock | pass |
 | bypass_on_and_off | tt, 32 | sel_ref on and sel_pll off, the loop still locked; and back | pass |
-| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 30.56 us |
+| straps_alone | tt, 24, no APB clock or reset release | boots, locks and selects the PLL on its straps | pass; lock 30.60 us |
 | bus_unused_address_and_busy_write | tt, 32 | pslverr for an unused address, a read-only register and N = 40, nothing written; a CTRL write while the last is unanswered refused | pass |
 
 Each new case was shown to fail once, from a deliberate-bug patch on a copy (not committed): the
@@ -275,11 +302,11 @@ its straps), lock time in us:
 
 | corner | N = 16 | 24 | 32 | band edge |
 |---|---|---|---|---|
-| tt | 31.96 | 30.56 | 29.16 | 29.16 (N = 29) |
-| ss | 28.52 | 27.44 | 31.20 | 29.16 (N = 21) |
-| ff | 33.68 | 32.28 | 30.56 | none: every band at 0.55 Vdd runs above 800 MHz, so no N lies at a band edge |
+| tt | 30.60 | 30.60 | 29.20 | 29.20 (N = 29) |
+| ss | 28.56 | 27.48 | 31.24 | 29.20 (N = 21) |
+| ff | 33.72 | 32.32 | 30.60 | none: every band at 0.55 Vdd runs above 800 MHz, so no N lies at a band edge |
 
-The sequence takes 27.4 to 33.7 us to lock in CI. Before the counts at 16 (CI on c7f5685, 27 to
+The sequence takes 27.5 to 33.7 us to lock in CI. Before the counts at 16 (CI on c7f5685, 27 to
 32 us) its phases were: bias 2, band search 3.9 to 7.0 (with the window-end
 recount), locate 3.5 to 5.2, trim 8.4, close 6.4 (the pump's settling after the code step) and two
 lock windows 2.8; the phases' lengths have not been measured since. The lock time is over the
@@ -299,10 +326,10 @@ ns), the APB ports' budgets against pclk, a 20 ns bound on the analog controls a
 20 ns bound on the reset and the straps, and a bound on each direction of the crossings of
 rtl/README.md (the faster clock's period, hold not checked across domains).
 
-In CI: 3046 cells without fill and taps, an 88375 um2 core; setup slack 0.448 ns at the slow
-corner and 2.664 ns at the fast; hold slack 0.143 ns at the fast corner and 0.374 ns at the slow;
+In CI: 3187 cells without fill and taps, a 90287 um2 core; setup slack 0.422 ns at the slow
+corner and 2.689 ns at the fast; hold slack 0.149 ns at the fast corner and 0.386 ns at the slow;
 no unconstrained endpoint; DRC 0; LVS: circuits match uniquely; the flow bench's wall time
-1866 s, of it 1614 s in ORFS (with other simulations beside it). The clock tree is clustered at
+991 s, of it 827 s in ORFS. The clock tree is clustered at
 14 sinks (CTS_CLUSTER_SIZE in flow/config.mk), so that each leaf stays within the SDC's max
 fanout of 16 (CTS puts one pin more on a leaf than its cluster size;
 notes/failures/flow-cts-leaf-fanout.md). The project's rows on the
@@ -371,18 +398,18 @@ without their strap to the b0n bus) is caught by lvs.
 Open (signoff/pending): every row of the specification is built and met; the ring's tuning rows
 vco_kvco_lock and vco_band_ratio (the architecture, Ring tuning) are missed at every corner
 (Kvco up to 4190 MHz/V against at most 1500, the ratio down to 1.56 against at least 2) and listed while a new ring is
-designed. The project's own items: vctrl's drift when the reference is lost in lock (13.1 mV at tt and 21.0 mV on the ss
+designed. The project's own items: vctrl's drift when the reference is lost in lock (13.0 mV at tt and 21.0 mV on the ss
 125 C curves at N = 32 in the logic bench, about 1.6 mV a code unit against the architecture's
 30 mV, so over it above code 18; four recorded attempts, the failure note on the reference-loss
 drift), the loop's budget (fc 0.8 to 1.15 and -3 dB 1.2 to 1.7 MHz, spread 1.3), the sampled
-margin's 58 deg at ff (57.7), the 8 ps jitter budget at tt and ff, CI's time on eight cores (Run
+margin's 58 deg at ff (57.9), the 8 ps jitter budget at tt and ff, CI's time on eight cores (Run
 time, below) and CI's time on two cores.
 
 ## Release check
 
 `signoff run --release` has not been run on the cells with junctions and wire loads, nor on this
 round's tree, where every row of the specification is built and met and CI's `signoff run` on
-f7fcb1b ended SIGNOFF OPEN on signoff/paced_ring.toml (the two ring tuning rows, listed) and
+ce035b3 ended SIGNOFF OPEN on signoff/paced_ring.toml (the two ring tuning rows, listed) and
 SIGNOFF PASS on signoff/vco_ring.toml; the release check is still owed. It ran on each configuration of the
 earlier cells, on clean clones beside the shared folder (8 cores,
 empty HOME), twice:
@@ -401,12 +428,14 @@ not judge them; each stands with its figure and its attempts for the lead.
 
 ## Run time
 
-Measured on this machine (8 cores), 2026-12-22 to 24. A bench's core time is the user and system time
+Measured on this machine (8 cores), 2026-12-22 to 25. A bench's core time is the user and system time
 of its processes. With every core busy the same run reads about 40% more core time than alone
 (the loop bench below), so core time taken from a full run is an upper figure.
 
 | run | wall time | core time |
 |---|---|---|
+| CI: `.ci/run` on a clean clone of ce035b3 beside the shared folder, empty HOME, 8 cores, exit 0, nothing else simulating on the machine (the crossings bench added: 12 runs) | 4314 s (71.9 min) | 547.9 min |
+| its paced_ring spec check, faults check; vco_ring's spec check beside; loop bench tt / ss / ff; model bench tt / ss / ff; crossings bench, its 12 runs; flow bench; logic bench | 4018 s, 286 s; 311 s; 2653 / 2562 / 2845 s; 1104 / 972 / 1383 s; 226 to 425 s each, 75.9 core-minutes in all; 991 s; 324 s | 46.5 / 44.4 / 53.0 min for the loop bench |
 | CI: `.ci/run` on a clean clone of f7fcb1b beside the shared folder, empty HOME, 8 cores, exit 0; other simulations (up to about four more processes at a time, load average up to 33) ran beside it, so this is not CI's own time on 8 cores | 4967 s (82.8 min) | 487.0 min |
 | its paced_ring spec check, faults check; vco_ring's spec check beside; loop bench tt / ss / ff; model bench tt / ss / ff; flow bench; logic bench | 4618 s, 340 s; 401 s; 3630 / 3527 / 3902 s; 1415 / 1239 / 1665 s; 1866 s; 402 s | 46.7 / 43.7 / 54.4 min for the loop bench |
 | CI: `.ci/run` on a clean clone of 2994df7 (e3a0b13's code and README text) beside the shared folder, empty HOME, 8 cores; every value of values.csv the same as e3a0b13's | 4249 s (70.8 min) | 546.7 min |
@@ -471,12 +500,14 @@ configurations; notes/failures/ci-time-eight-cores.md). The loop bench's three c
 about 150 core-minutes there (pll_core has 1053 transistors against 780), and its ff corner, 50
 minutes of wall time under CI's load, is the longest chain: eight cores cannot finish under
 about 62 minutes at that core time (signoff/pending, ci_time_eight_cores), nor two cores under
-about 248 (ci_time_two_cores), against the architecture's 45 and 110 and the issue's 40.
+about 248 (ci_time_two_cores), against the architecture's 45 and 110 and the 40 minutes aimed at.
 CI on f7fcb1b (the counts at 16, G = 413, the vco bench's tuning rows, the clock tree at 14
 sinks) took 4967 s (82.8 minutes) and 487.0 core-minutes with other simulations running beside
 it (up to about four more processes at a time, load average up to 33), so its
 time is not CI's own time on eight cores and is not compared with the clean runs above; its loop
-bench took 3630 / 3527 / 3902 s at tt / ss / ff under that load.
+bench took 3630 / 3527 / 3902 s at tt / ss / ff under that load. CI on ce035b3, with the crossings
+bench's twelve runs added (75.9 core-minutes), took 4314 s (71.9 minutes) and 547.9 core-minutes
+with nothing else simulating on the machine.
 
 ## Commands
 

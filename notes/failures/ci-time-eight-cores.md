@@ -3,7 +3,7 @@
 **Symptom.** CI on a clean clone of 66aae57 (8 cores, empty HOME) took 4312 s (71.9 min) and
 485.6 core-minutes: the paced_ring spec check 3125 s, its faults check 1112 s after it, the loop
 bench 2346 / 2143 / 2584 s of wall time and 47.4 / 43.6 / 54.9 core-minutes at tt / ss / ff. On
-1e15fb6, with other runs beside it, 5211 s and 525.9 core-minutes. The issue asks 40 minutes, the
+1e15fb6, with other runs beside it, 5211 s and 525.9 core-minutes. The aim is 40 minutes, the
 architecture 45 (Budgets: CI).
 
 **Cause.** Core time, not the order of the runs. Eight cores give 40 minutes only to about 290

@@ -30,7 +30,9 @@ kept: always the two taps around the lock point (0.85 to 1.36, no better), and a
 the secant by the target over the pair's mean count, or by the log of their ratio (both assume an
 exponential curve; they made the spread worse where the curve straightens).
 
-Result, crossings bench on the working tree of this change (`signoff sim`, the same command):
+Result, CI on ce035b3 (the crossings bench's twelve runs, the model bench at tt, ss and ff):
 crossover 0.780 to 1.112 MHz, -3 dB 1.156 to 1.659 MHz, phase margin at least 58.6 deg, gain
 spread after trim 1.20 to 1.35 over the 12 points; at tt, 1.89 V, -40 C the -3 dB is 1.575 MHz at
-most. The logic bench passes 31 of 31 with the TRIM register's pair judged against model/trim.py.
+most. At the three corners fc 0.781 to 1.112 MHz and -3 dB 1.186 to 1.659 MHz (0.705 MHz at ss
+and 1.745 MHz at ff before); lock 30.60, 31.24 and 33.72 us. The logic bench passes 31 of 31 with
+the TRIM register's pair judged against model/trim.py.
