@@ -169,10 +169,10 @@ def judge_latency(result):
 
 def model_choice(loop, n):
     """What model/trim.py chooses on the loop's own bands (the fitted curves at the taps): the
-    band, and on each band the taps m, the codes and the trim's pairs that whole counts allow. A window of MB or MG
-    cycles holds floor(m f / (16 fref)) fb edges or one more, by the window's phase, so each of
-    LOCATE's two last counts and each count of the pair may be one above trim.count: the pairs,
-    taps m and codes of those cases."""
+    band, and on each band the taps m, the codes and the trim's pairs that whole counts allow. A
+    window of MB or MG cycles holds floor(m f / (16 fref)) fb edges or one more, by the window's
+    phase, so each of LOCATE's two last counts and each count of the pair may be one above
+    trim.count: the pairs, taps m and codes of those cases."""
     f_taps = [[float(band.f(trim.tap_fraction(k) * loop.vdd)) for k in range(trim.TAPS)] for band in loop.bands]
     f_preset = [f[trim.PRESET] for f in f_taps]
     band = trim.nearest_band(f_preset, n, loop.fref)
@@ -192,8 +192,7 @@ def model_choice(loop, n):
                 lo, hi, m = trim.trim_pair(nlo, below, above, n)
                 taps.add(m)
                 pairs.add((lo, hi))
-                c_lo = trim.count(f_taps[b][lo], trim.N_SEARCH, trim.MG, loop.fref)
-                c_hi = trim.count(f_taps[b][hi], trim.N_SEARCH, trim.MG, loop.fref)
+                c_lo, c_hi = trim.pair_counts(f_taps[b], lo, hi, loop.fref)
                 for d_lo in (0, 1):
                     for d_hi in (0, 1):
                         try:

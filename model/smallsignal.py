@@ -245,13 +245,12 @@ def sweep(curves, vdd, icp, r, c1, c2, kvco_at, n_all=N_ALL, fref=trim.FREF):
             if not holds(f_taps, target):
                 continue
             lo, hi, _ = trim.bracket_pair(f_taps, n, fref)
-            # counted with the divider at trim.N_SEARCH, as the logic counts
-            c_lo = trim.count(f_taps[lo], trim.N_SEARCH, trim.MG, fref)
-            c_hi = trim.count(f_taps[hi], trim.N_SEARCH, trim.MG, fref)
+            c_lo, c_hi = trim.pair_counts(f_taps, lo, hi, fref)
+            dc = trim.dc16(c_lo, c_hi, hi - lo)
             try:
                 code = trim.trim_code(c_lo, c_hi, n, hi - lo)
             except ValueError:
-                fails.append({"n": n, "band": band, "dc": (c_hi - c_lo) * 2 // (hi - lo)})
+                fails.append({"n": n, "band": band, "dc": dc})
                 continue
             v_lock = trim.lock_voltage(f_taps, target, vdd)
             kvco = kvco_at(band, v_lock)
@@ -261,7 +260,7 @@ def sweep(curves, vdd, icp, r, c1, c2, kvco_at, n_all=N_ALL, fref=trim.FREF):
             _, pm_sampled = sampled_margin(icp(code), kvco, n, r, c1, c2, fref)
             fc16, pm16 = loop(icp(CODE_UNTRIMMED), kvco, n, r, c1, c2)
             pairs.append({"n": n, "band": band, "tap_lo": lo, "tap_hi": hi, "c_lo": c_lo, "c_hi": c_hi,
-                          "dc": (c_hi - c_lo) * 2 // (hi - lo), "code": code, "v_lock": v_lock, "kvco": kvco,
+                          "dc": dc, "code": code, "v_lock": v_lock, "kvco": kvco,
                           "icp": icp(code), "fc": fc, "pm": pm, "f3db": f3db, "pm_sampled": pm_sampled,
                           "fc16": fc16, "pm16": pm16})
     return pairs, fails

@@ -48,7 +48,7 @@ N_SEARCH = _constant(_RTL, "N_SEARCH")
 #     G  = 2 pi 1.1e6 * 64 * 0.18 / (25e6 * 2.4954e-6 * 2500.4) = 510.4 for fc = 1.1 MHz.
 # G is 420 (nominal fc 0.905 MHz). The trim's pair is centred on the lock point to a quarter tap
 # step (trim_pair), so its secant stays within about 0.92 to 1.18 of the slope at the lock point;
-# the codes are small (4 to 30), and their rounding spreads the trimmed loop further. On the
+# the codes are small (4 to 35), and their rounding spreads the trimmed loop further. On the
 # crossings bench's curves and block figures at the twelve crossings of the supply and
 # temperature ranges and at tt, both readings of the bandwidth hold 0.7 to 1.8 MHz for G = 382 to
 # 467 over every N and band; 420 lies near the geometric centre of that window.
@@ -183,17 +183,26 @@ def bracket_pair(f_taps, n, fref=FREF):
     return trim_pair(*locate(f_taps, n, fref), n)
 
 
+def pair_counts(f_taps, lo, hi, fref=FREF):
+    """The pair's counts over MG at N_SEARCH, as the logic counts them: (c_lo, c_hi)."""
+    return count(f_taps[lo], N_SEARCH, MG, fref), count(f_taps[hi], N_SEARCH, MG, fref)
+
+
+def dc16(c_lo, c_hi, steps):
+    """The pair's count difference over 0.1 Vdd, the pair steps tap steps apart (1 or 2)."""
+    if steps not in (1, 2):
+        raise ValueError(f"the pair is 1 or 2 tap steps wide, not {steps}")
+    return (c_hi - c_lo) * (2 // steps)
+
+
 def trim_code(c_lo, c_hi, n, steps):
-    """Pump code from the pair's counts over MG at N_SEARCH, the pair steps tap steps apart (1 or
-    2), for the target N. The difference is taken over 0.1 Vdd, dC16 = (c_hi - c_lo) 2 / steps,
-    and code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX).
+    """Pump code from the pair's counts over MG at N_SEARCH, the pair steps tap steps apart, for
+    the target N: code = clamp(round(G N / (N_SEARCH dC16)), CODE_MIN, CODE_MAX), dC16 = dc16().
 
     round is half up, in whole numbers as the logic divides: floor((G N + 8 dC16) / (16 dC16)).
     dC16 below DC_MIN raises ValueError (trim_fail).
     """
-    if steps not in (1, 2):
-        raise ValueError(f"the pair is 1 or 2 tap steps wide, not {steps}")
-    dc = (c_hi - c_lo) * (2 // steps)
+    dc = dc16(c_lo, c_hi, steps)
     if dc < DC_MIN:
         raise ValueError(f"trim_fail: dC16 = {dc} is below {DC_MIN} (a dead or stuck ring)")
     half = N_SEARCH // 2
@@ -202,13 +211,13 @@ def trim_code(c_lo, c_hi, n, steps):
 
 def locate_and_trim(f_taps, n, vdd, fref=FREF):
     """In the chosen band (its curve at every tap): the pair and tap m, the pair's counts over MG
-    at N_SEARCH and dC16 over 0.1 Vdd, the pump code for N and the lock voltage. Raises ValueError for trim_fail or a
-    target outside the band.
+    at N_SEARCH and dC16 over 0.1 Vdd, the pump code for N and the lock voltage. Raises ValueError
+    for trim_fail or a target outside the band.
     """
     f_target = n * fref
     lo, hi, m = bracket_pair(f_taps, n, fref)
-    c_lo, c_hi = count(f_taps[lo], N_SEARCH, MG, fref), count(f_taps[hi], N_SEARCH, MG, fref)
-    return {"tap_lo": lo, "tap_hi": hi, "tap": m, "c_lo": c_lo, "c_hi": c_hi, "dc": (c_hi - c_lo) * 2 // (hi - lo),
+    c_lo, c_hi = pair_counts(f_taps, lo, hi, fref)
+    return {"tap_lo": lo, "tap_hi": hi, "tap": m, "c_lo": c_lo, "c_hi": c_hi, "dc": dc16(c_lo, c_hi, hi - lo),
             "code": trim_code(c_lo, c_hi, n, hi - lo), "v_lock": lock_voltage(f_taps, f_target, vdd)}
 
 

@@ -431,7 +431,7 @@ module pll_seq
                 pair_lo   <= 4'(TAPS - 2);
                 pair_wide <= 1'b0;
               end else begin
-                lock_tap <= target - nbelow <= nabove - target ? nlo - 1'b1 : nlo;
+                lock_tap <= (target - nbelow <= nabove - target) ? nlo - 1'b1 : nlo;
                 if (quarter < span && nlo >= 4'd2) begin
                   pair_lo   <= nlo - 4'd2;
                   pair_wide <= 1'b1;
